@@ -1,0 +1,24 @@
+transimpedance bandwidth at the trimmed code
+.include ../circuit/tia_channel.spice
+.include fixture.spice
+
+XCH VDD 0 IN VREF VOUT TEST CLK SEARCH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PAD_VOUT PAD_TGT COMP tia_channel
+
+* sensor, 10 pF of source and routing
+IIN IN 0 dc 0 ac 1
+CSRC IN 0 10p
+RLEAK IN 0 100g
+
+.include search.ctl
+
+.control
+ac dec 40 100 10meg
+let z = mag(v(vout))
+let zdc = z[0]
+meas ac bw when z=zdc/sqrt(2)
+let bw_khz = bw/1e3
+let zdc_mohm = zdc/1e6
+let peak_db = db(vecmax(z)/zdc)
+print bw_khz zdc_mohm peak_db
+.endc
+.end

@@ -1,0 +1,37 @@
+* supply and reference
+VSUP VDD 0 {vdd}
+VREFS VREFS 0 0.7
+RREF VREFS VREF 1k
+CREF VREF 0 10p
+
+* static pins, driven like the tester's pins through 1 k
+VT4 T4S 0 0
+VT3 T3S 0 0
+VT2 T2S 0 0
+VT1 T1S 0 0
+VT0 T0S 0 0
+VSEARCH SEARCHS 0 0
+VTEST TESTS 0 0
+VCLK CLKS 0 {vdd}
+RT4 T4S TRIM4 1k
+RT3 T3S TRIM3 1k
+RT2 T2S TRIM2 1k
+RT1 T1S TRIM1 1k
+RT0 T0S TRIM0 1k
+RSEARCH SEARCHS SEARCH 1k
+RTEST TESTS TEST 1k
+RCLK CLKS CLK 1k
+
+* tester side of the pads
+CPADV PAD_VOUT 0 20p
+RMETER PAD_VOUT 0 1g
+VTGT TGTS 0 0
+RTGT TGTS PAD_TGT 1k
+CPADT PAD_TGT 0 20p
+
+* sampling load
+CLOAD VOUT 0 2p
+CCOMP COMP 0 10f
+
+* res_xhigh_po can pull the solver into a false operating point with IN below ground, so start it near the reference
+.nodeset v(in)=0.7 v(vout)=0.7

@@ -1,0 +1,14 @@
+.subckt tia_channel VDD VSS IN VREF VOUT TEST CLK SEARCH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PAD_VOUT PAD_TGT COMP
+
+XBIAS VDD VSS PBIAS tia_bias
+XAMP VDD VSS VREF IN VOUT PBIAS tia_opamp
+XTRIM VDD VSS IN VOUT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH tia_trim
+XMUX VDD VSS TEST VOUT PAD_VOUT PAD_TGT CMP_REF tia_mux
+XCOMP VDD VSS CLK SEARCH VOUT CMP_REF COMP tia_comp
+
+* wire between blocks, estimate
+CWIN IN VSS 30f
+CWOUT VOUT VSS 60f
+CWBIAS PBIAS VSS 30f
+CWREF CMP_REF VSS 20f
+.ends

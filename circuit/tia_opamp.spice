@@ -1,0 +1,32 @@
+.subckt tia_opamp VDD VSS INP INN OUT PBIAS
+
+* tail, three bias units, 3 uA
+XMT1 TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT2 TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT3 TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* input pair, lvt in its own well tied to the tail for headroom at ss_cold
+* 48 x 2.25 = 108 um2 each for sigma(Vos) near 1 mV and low flicker noise
+XM1 MIR INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=48 l=2.25 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XM2 X INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=48 l=2.25 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+
+* mirror, long and strongly inverted so its gm and flicker noise stay small
+XM3 MIR MIR VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM4 X MIR VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* second stage, 5 uA, wide for gm2 above 60 uS at every corner
+XM6 OUT X VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XML1 OUT PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML2 OUT PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML3 OUT PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML4 OUT PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML5 OUT PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* miller compensation, 1.5 pf, with the nulling resistor above 1/gm2
+XRZ X XZ VSS sky130_fd_pr__res_xhigh_po w=1.41 l=14.5
+XCC XZ OUT sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+
+* wire, estimate
+CWX X VSS 5f
+CWT TAIL VSS 5f
+.ends
