@@ -1,0 +1,53 @@
+input-referred current noise at the trimmed code
+.include ../circuit/tia_channel.spice
+.include fixture.spice
+
+XCH VDD 0 IN VREF VOUT TEST CLK SEARCH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PAD_VOUT PAD_TGT COMP tia_channel
+
+* sensor, 10 pF of source and routing
+IIN IN 0 dc 0 ac 0
+CSRC IN 0 10p
+RLEAK IN 0 100g
+
+* a lone res_xhigh_po, to see whether the kit's model makes thermal noise
+ITEST 0 RTEST dc 1u ac 0
+XRTEST RTEST 0 0 sky130_fd_pr__res_xhigh_po w=1.41 l=141
+BTEMP TKELVIN 0 v=temper+273.15
+RTEMP TKELVIN 0 1meg
+
+* KLU gives wrong noise results, so the Sparse solver is used
+.option sparse
+
+.include search.ctl
+
+.control
+op
+let kelvin = v(tkelvin)
+set kelvin = "$&kelvin"
+let rtest = v(rtest)/1u
+set rtest = "$&rtest"
+alter iin dc = 250n
+op
+let drawn = v(vout)
+set drawn = "$&drawn"
+alter iin dc = 0
+op
+let rfeedback = ($drawn - v(vout))/250n
+set rfeedback = "$&rfeedback"
+
+noise v(rtest) itest dec 1 1k 1k
+let rnoise_ratio = onoise_spectrum/sqrt(4*1.380649e-23*$kelvin*$rtest)
+set rnoise_ratio = "$&rnoise_ratio"
+
+noise v(vout) iin dec 1 1k 1k
+let in_sim_fa = 1e15*inoise_spectrum
+let missing = 0
+if $rnoise_ratio < 0.5
+  let missing = 4*1.380649e-23*$kelvin/$rfeedback
+end
+let in_fa = 1e15*sqrt(inoise_spectrum^2 + missing)
+let rf_mohm = $rfeedback/1e6
+echo rnoise_ratio = $rnoise_ratio
+print in_sim_fa in_fa rf_mohm
+.endc
+.end

@@ -1,0 +1,62 @@
+supply power with the comparator idle after two decisions
+.include ../circuit/tia_channel.spice
+
+* supply and reference
+VSUP VDD 0 pwl(0 0 5u {vdd})
+VREFS VREFS 0 0.7
+RREF VREFS VREF 1k
+CREF VREF 0 10p
+
+* tester pins behind 1 k and 1 pF, code 13 on the trim pins
+VT4 T4S 0 0
+VT3 T3S 0 pwl(0 0 5u {vdd})
+VT2 T2S 0 pwl(0 0 5u {vdd})
+VT1 T1S 0 0
+VT0 T0S 0 pwl(0 0 5u {vdd})
+RT4 T4S TRIM4 1k
+RT3 T3S TRIM3 1k
+RT2 T2S TRIM2 1k
+RT1 T1S TRIM1 1k
+RT0 T0S TRIM0 1k
+
+* two decisions with CMP_REF 100 mV above VOUT, then CLK high and TEST low
+VSEARCH SEARCHS 0 pwl(0 0 10u 0 10.005u {vdd} 60u {vdd} 60.005u 0)
+VTEST TESTS 0 pwl(0 0 5u {vdd} 60u {vdd} 60.005u 0)
+VCLK CLKS 0 pwl(0 0 5u {vdd} 20u {vdd} 20.005u 0 32.5u 0 32.505u {vdd} 45u {vdd} 45.005u 0 57.5u 0 57.505u {vdd})
+RSEARCH SEARCHS SEARCH 1k
+RTEST TESTS TEST 1k
+RCLK CLKS CLK 100
+CSEARCH SEARCH 0 1p
+CTEST TEST 0 1p
+VTGT TGTS 0 0.8
+RTGT TGTS PAD_TGT 1k
+CPADT PAD_TGT 0 20p
+CPADV PAD_VOUT 0 20p
+RMETER PAD_VOUT 0 1g
+
+* sensor, no current
+IIN IN 0 dc 0
+CSRC IN 0 10p
+RLEAK IN 0 100g
+
+XCH VDD 0 IN VREF VOUT TEST CLK SEARCH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PAD_VOUT PAD_TGT COMP tia_channel
+CLOAD VOUT 0 2p
+CCOMP COMP 0 10f
+
+.control
+tran 20n 120u 0 200n
+meas tran supply find v(vdd) at=119u
+meas tran current avg i(vsup) from=100u to=120u
+let p_uw = -1e6*supply*current
+print p_uw
+let rail = 0.1*supply
+foreach node xch.xcomp.lat_p xch.xcomp.lat_n xch.xcomp.q xch.xcomp.q_b xch.xcomp.din_p xch.xcomp.din_n
+  let level = v($node)[length(time) - 1]
+  if level gt rail & level lt supply - rail
+    echo Error: $node sits at $&level V, between the rails
+  end
+end
+let decided = v(xch.xcomp.q_b)[length(time) - 1]
+echo decision_level = $&decided
+.endc
+.end

@@ -1,0 +1,166 @@
+"""Trim bench: the whole channel searches its own code, then runs on the kept code as the product does."""
+
+import os
+import sys
+from pathlib import Path
+
+from tia import measure, spice
+
+ROOT = spice.ROOT
+
+# tester sequence, seconds
+READ_ZERO = (50e-6, 60e-6)
+RELEASE_RESET = 100e-6
+SEARCH_OVER = 245e-6
+READ_DRAWN = (275e-6, 285e-6)
+READ_RELEASED = (320e-6, 330e-6)
+DRAWN = 250e-9
+
+STIMULUS = """
+* supply and reference
+VRAMP VSUPPLY 0 pwl(0 0 5u {vdd})
+RSUPPLY VSUPPLY VDD 1
+VREFS VREFS 0 0.7
+RREF VREFS VREF 1k
+CREF VREF 0 10p
+
+* tester pins, each behind 1 k and 1 pF
+VTEST TESTS 0 {vdd}
+VRST RSTS 0 pwl(0 0 %(release)g 0 %(release_edge)g {vdd})
+VSTART STARTS 0 pwl(0 0 10u 0 10.005u {vdd})
+VCLK CLKS 0 pulse(0 {vdd} 12.5u 5n 5n 12.495u 25u)
+VSET4 SET4S 0 0
+VSET3 SET3S 0 0
+VSET2 SET2S 0 0
+VSET1 SET1S 0 0
+VSET0 SET0S 0 0
+VTGT TGTS 0 0
+RTEST TESTS TEST 1k
+RRST RSTS RST_N 1k
+RSTART STARTS START 1k
+RCLK CLKS CLK 100
+RSET4 SET4S SET4 1k
+RSET3 SET3S SET3 1k
+RSET2 SET2S SET2 1k
+RSET1 SET1S SET1 1k
+RSET0 SET0S SET0 1k
+RTGT TGTS PAD_TGT 1k
+CTEST TEST 0 1p
+CRST RST_N 0 1p
+CSTART START 0 1p
+CSET4 SET4 0 1p
+CSET3 SET3 0 1p
+CSET2 SET2 0 1p
+CSET1 SET1 0 1p
+CSET0 SET0 0 1p
+CPADT PAD_TGT 0 20p
+
+* voltmeter on the output pad
+CPADV PAD_VOUT 0 20p
+RMETER PAD_VOUT 0 1g
+
+* sensor, 250 nA drawn out of IN once V0 is read
+IIN IN 0 dc 0
+CSRC IN 0 10p
+RLEAK IN 0 100g
+
+* channel, controller and loads
+XCH VDD 0 IN VREF VOUT TEST CLK SEARCH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PAD_VOUT PAD_TGT COMP tia_channel
+XCTL VDD 0 CLK RST_N TEST START COMP SET4 SET3 SET2 SET1 SET0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 DONE SEARCH tia_controller
+CLOAD VOUT 0 2p
+CDONE DONE 0 20f
+.nodeset v(in)=0.7 v(vout)=0.7
+
+* the default reltol moves a near-threshold decision of the comparator by millivolts
+.option reltol=1e-5
+"""
+
+CONTROL = """
+.control
+stop when time > %(zero_end)g
+tran 20n %(end)g 0 100n
+meas tran zero avg v(pad_vout) from=%(zero_start)g to=%(zero_end)g
+let target = zero + 0.5
+set target = "$&target"
+let supply = v(vdd)[length(time) - 1]
+set supply = "$&supply"
+alter vtgt dc = $target
+alter iin dc = %(drawn)g
+delete all
+
+stop when time > %(search_over)g
+resume
+foreach bit 4 3 2 1 0
+  let level = v(trim$bit)[length(time) - 1]
+  echo trim_level$bit = $&level
+  let drive = (level gt $supply/2)*$supply
+  set drive = "$&drive"
+  alter vset$bit dc = $drive
+end
+let done_level = v(done)[length(time) - 1]
+echo done_level = $&done_level
+echo supply = $supply
+alter vtest dc = 0
+delete all
+
+stop when time > %(drawn_end)g
+resume
+meas tran drawn avg v(vout) from=%(drawn_start)g to=%(drawn_end)g
+alter iin dc = 0
+delete all
+resume
+meas tran released avg v(vout) from=%(released_start)g to=%(released_end)g
+echo zero_volts = $&zero
+.endc
+.end
+"""
+
+
+def deck(folder):
+    design = ROOT / "build/cosim/tia_search_cosim.vvp"
+    if not design.exists():
+        raise RuntimeError(f"{design} is missing; build it with flow/build_cosim.sh")
+    root = str(ROOT)
+    if root != root.lower():
+        raise RuntimeError(f"the project's path {root} has capitals, which ngspice's d_cosim loses")
+    controller = (ROOT / "bench/controller.spice").read_text().replace("$ROOT", root)
+    (folder / "controller.spice").write_text(controller)
+    (folder / "kit_cells.spice").write_text(spice.kit_cell("sky130_fd_sc_hd__buf_2"))
+    times = {"release": RELEASE_RESET, "release_edge": RELEASE_RESET + 5e-9, "zero_start": READ_ZERO[0],
+             "zero_end": READ_ZERO[1], "search_over": SEARCH_OVER, "drawn_start": READ_DRAWN[0],
+             "drawn_end": READ_DRAWN[1], "released_start": READ_RELEASED[0], "released_end": READ_RELEASED[1],
+             "end": READ_RELEASED[1], "drawn": DRAWN}
+    return "\n".join([
+        "trim search of the whole channel",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".include {ROOT / 'circuit/tia_channel.spice'}",
+        ".include kit_cells.spice",
+        ".include controller.spice",
+        STIMULUS % times,
+        CONTROL % times,
+    ])
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    log = spice.run(deck(folder), folder, "trim")
+    found = spice.figures(log)
+    supply = found["supply"]
+    code = measure.code_from_levels([found[f"trim_level{bit}"] for bit in range(4, -1, -1)], supply)
+    done = int(found["done_level"] > supply / 2)
+    z = measure.transimpedance(found["drawn"], found["released"], DRAWN)
+    print(f"code = {code}")
+    print(f"done = {done}")
+    print(f"v0_volts = {found['zero_volts']:.6f}")
+    print(f"z_mohm = {z / 1e6:.5f}")
+    usage = os.times()
+    print(f"cpu_s = {usage.children_user + usage.children_system:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, KeyError, ValueError) as error:
+        print(f"trim bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,59 @@
+import numpy as np
+import pytest
+
+from tia import measure
+
+
+def test_window_mean_of_a_step():
+    time = [0, 1e-6, 1e-6, 2e-6]
+    value = [0, 0, 1, 1]
+    assert measure.window_mean(time, value, 0.5e-6, 1.5e-6) == pytest.approx(0.5, abs=1e-3)
+    assert measure.window_mean(time, value, 1.2e-6, 2e-6) == pytest.approx(1.0)
+
+
+def test_window_mean_outside_the_run_fails():
+    with pytest.raises(ValueError):
+        measure.window_mean([0, 1], [0, 1], 0.5, 2)
+    with pytest.raises(ValueError):
+        measure.window_mean([0, 1], [0, 1, 2], 0, 1)
+
+
+def test_transimpedance_sign_and_size():
+    assert measure.transimpedance(1.2, 0.7, 250e-9) == pytest.approx(2.0e6)
+    assert measure.transimpedance(0.7, 1.2, 250e-9) == pytest.approx(-2.0e6)
+    with pytest.raises(ValueError):
+        measure.transimpedance(1.2, 0.7, 0)
+
+
+def test_inl_of_a_line_is_zero():
+    current = np.linspace(-250e-9, 250e-9, 11)
+    assert measure.inl_percent(current, 0.7 - 2e6 * current) == pytest.approx(0, abs=1e-9)
+
+
+def test_inl_of_a_bow():
+    current = np.linspace(-1, 1, 201)
+    voltage = current + 0.01 * current**2
+    # best line leaves the parabola's ends and middle at 2/3 and 1/3 of its height
+    assert measure.inl_percent(current, voltage) == pytest.approx(100 * 0.01 * 2 / 3 / 2, rel=0.02)
+
+
+def test_inl_needs_a_sweep():
+    with pytest.raises(ValueError):
+        measure.inl_percent([0, 1], [0, 1])
+    with pytest.raises(ValueError):
+        measure.inl_percent([0, 1, 2], [0, float("nan"), 2])
+    with pytest.raises(ValueError):
+        measure.inl_percent([0, 1, 2], [1, 1, 1])
+
+
+def test_code_from_levels_msb_first():
+    assert measure.code_from_levels([1.8, 0, 0, 0, 0], 1.8) == 16
+    assert measure.code_from_levels([0, 0, 0, 0, 1.8], 1.8) == 1
+    assert measure.code_from_levels([0, 1.8, 1.8, 0, 1.8], 1.8) == 13
+
+
+def test_code_from_levels_rejects_a_pin_between_rails():
+    with pytest.raises(ValueError):
+        measure.code_from_levels([0.9, 0, 0, 0, 0], 1.8)
+    with pytest.raises(ValueError):
+        measure.code_from_levels([0, 0, 0, 0], 1.8)

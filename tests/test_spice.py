@@ -1,0 +1,64 @@
+import math
+
+import pytest
+
+from tia import spice
+
+# the locked corner values
+LOCKED = [("typ", 27, 1990.1), ("high", -40, 2717.9), ("low", 85, 1479.9)]
+
+
+@pytest.mark.parametrize("res, temp, value", LOCKED)
+def test_xhigh_rs_locked_corners(res, temp, value):
+    assert spice.xhigh_rs(res, temp) == pytest.approx(value, abs=0.05)
+
+
+def test_xhigh_rs_falls_with_temperature():
+    assert spice.xhigh_rs("typ", 85) < spice.xhigh_rs("typ", 27) < spice.xhigh_rs("typ", -40)
+    assert spice.xhigh_rs("typ", 85) == pytest.approx(1723.0, abs=0.1)
+
+
+def test_xhigh_rs_at_25_is_the_sheet():
+    assert spice.xhigh_rs("high", 25) == 2300.0
+    assert spice.xhigh_rs("low", 25) == 1700.0
+
+
+def test_xhigh_rs_rejects_unknown_corner():
+    with pytest.raises(ValueError):
+        spice.xhigh_rs("nokit", 27)
+    with pytest.raises(ValueError):
+        spice.xhigh_rs("typ", 400)
+
+
+def test_figures_reads_last_value():
+    log = "code = 12\nnoise here\nz_mohm = 1.98\ncode = 13\n"
+    assert spice.figures(log) == {"code": 13.0, "z_mohm": 1.98}
+
+
+def test_figures_reads_a_measure_with_its_window():
+    assert spice.figures("drawn               =  1.195049e+00 from=  2.75e-04 to=  2.85e-04\n") == {"drawn": 1.195049}
+
+
+def test_figures_skips_garbled_lines():
+    assert spice.figures("z_mohm = 1.9x8\nbw = \n") == {}
+
+
+def test_thermal_current_density_of_two_megohm():
+    assert spice.thermal_current_density(2e6, 27) == pytest.approx(91.0e-15, rel=0.01)
+    assert spice.thermal_current_density(1e6, 27) == pytest.approx(math.sqrt(2) * 91.0e-15, rel=0.01)
+
+
+def test_run_fails_on_a_broken_deck(tmp_path):
+    with pytest.raises(RuntimeError):
+        spice.run("broken\nr1 a 0\n.control\nop\n.endc\n.end\n", tmp_path)
+
+
+def test_run_reads_a_divider(tmp_path):
+    log = spice.run("divider\nv1 a 0 1\nr1 a b 3k\nr2 b 0 1k\n.control\nop\nprint v(b)\n.endc\n.end\n", tmp_path)
+    assert "v(b) = 2.5" in log
+
+
+def test_kit_cell_found_and_missing():
+    assert spice.kit_cell("sky130_fd_sc_hd__buf_2").startswith(".subckt sky130_fd_sc_hd__buf_2 ")
+    with pytest.raises(LookupError):
+        spice.kit_cell("nokit__buf_2")
