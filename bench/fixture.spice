@@ -35,3 +35,7 @@ CCOMP COMP 0 10f
 
 * res_xhigh_po can pull the solver into a false operating point with IN below ground, so start it near the reference
 .nodeset v(in)=0.7 v(vout)=0.7
+
+* mismatch samples still found that false state from the nodeset with dynamic gmin stepping,
+* which twenty fixed gmin steps avoid
+.option gminsteps=20

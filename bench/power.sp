@@ -45,6 +45,16 @@ CCOMP COMP 0 10f
 
 .control
 tran 20n 120u 0 200n
+
+* latch at a rail after power-up, before any decision
+meas tran supply_early find v(vdd) at=9u
+foreach node xch.xcomp.q xch.xcomp.q_b
+  meas tran level find v($node) at=9u
+  if level gt 0.1*supply_early & level lt 0.9*supply_early
+    echo Error: $node sits at $&level V after power-up
+  end
+end
+
 meas tran supply find v(vdd) at=119u
 meas tran current avg i(vsup) from=100u to=120u
 let p_uw = -1e6*supply*current
