@@ -2,12 +2,20 @@ PYTHON ?= python3
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+TOOLS := signoff ngspice iverilog vvp
 
-.PHONY: trim cosim logic pytest signoff test crossings clean
+.PHONY: trim setup cosim logic pytest signoff test clean
 
 # whole channel trimming itself
-trim: cosim
+trim: setup cosim
 	signoff sim signoff/tia.toml trim --corner $(CORNER)
+
+# apt and pip packages; the EDA tools come with the machine and are only checked
+setup:
+	DEBIAN_FRONTEND=noninteractive apt-get update -qq
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq patch >/dev/null
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "$$tool is not on PATH" >&2; exit 1; }; done
 
 cosim:
 	sh flow/build_cosim.sh
@@ -23,7 +31,7 @@ signoff: cosim
 		signoff run $$config -j $(JOBS) || status=1; \
 	done; exit $$status
 
-test: pytest signoff
+test: setup pytest signoff
 	@echo "signoff/pending:"; cat signoff/pending
 
 clean:

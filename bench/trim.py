@@ -9,11 +9,13 @@ from tia import measure, spice
 ROOT = spice.ROOT
 
 # tester sequence, seconds
-READ_ZERO = (50e-6, 60e-6)
-RELEASE_RESET = 100e-6
-SEARCH_OVER = 245e-6
-READ_DRAWN = (275e-6, 285e-6)
-READ_RELEASED = (320e-6, 330e-6)
+# PAD_VOUT settles behind R_iso and the pad (about 6 us at ss_cold) only after the op-amp has
+# slewed the 10 pF source up to the reference, so V0 is read late
+READ_ZERO = (90e-6, 100e-6)
+RELEASE_RESET = 150e-6
+SEARCH_OVER = 295e-6
+READ_DRAWN = (325e-6, 335e-6)
+READ_RELEASED = (370e-6, 380e-6)
 DRAWN = 250e-9
 
 STIMULUS = """
