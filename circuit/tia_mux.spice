@@ -22,4 +22,8 @@ XM7 CMP_REF TEST_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.
 * kickback reservoir, 3.0 pF to match the 3.2 pF on VOUT
 XC1 CMP_REF VSS sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
 
+* wire estimates
+CWISO ISO VSS 5f
+CWREF CMP_REF VSS 10f
+
 .ends tia_mux

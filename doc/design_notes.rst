@@ -1,0 +1,94 @@
+Design notes
+============
+
+Each entry is a failure met while the channel was designed, with its cause and its fix. Figures
+are from schematic runs of the benches named, made with ``signoff sim signoff/tia.toml BENCH``
+at the corner given.
+
+Sheet resistance override did not take
+--------------------------------------
+
+The first ``signoff/xhigh_rs.spice`` set ``sw_sky130_fd_pr__res_xhigh_po_rs`` to ``{xhigh_rs}``
+with a plain ``.param``. The sheet bench (a lone res_xhigh_po of 104.2 squares) then read
+208.3, 239.6 and 177.1 kOhm at tt, ss_cold and ff_hot, which are the kit's 2000, 2300 and
+1700 ohm/sq at 25 C. The kit's own definition carries a ``GAUSS`` term, and ngspice keeps the
+first of two such definitions unless the later one has one too. The override now repeats the
+kit's form, and the sheet bench reads 207.3, 283.1 and 154.2 kOhm (104.16, 104.15 and 104.17
+squares of 1990.1, 2717.9 and 1479.9 ohm/sq). The project row xhigh_override holds it at every
+corner.
+
+res_xhigh_po makes no thermal noise
+-----------------------------------
+
+The body of res_xhigh_po is a resistor whose value is an expression of its own voltage, which
+ngspice treats as noiseless. The noise bench measures a lone resistor in every run and finds
+0.023 to 0.027 of the expected 4kT/R (the heads alone). The bench therefore adds 4kT/R of the
+measured feedback resistance at the run's temperature and prints both figures (in_sim_fa and
+in_fa). At tt, 93 fA/rtHz simulated becomes 130 fA/rtHz.
+
+False operating points with the feedback resistor
+-------------------------------------------------
+
+The loop bench at tt found, at code 15 with SEARCH high, an operating point with IN at -0.90 V
+and VOUT at 2.10 V, where the loop gain came out near zero. A ``.nodeset`` of IN and VOUT at
+0.7 V removed it. Two of 30 mismatch samples of the offset bench at ss_cold still found another
+one, with IN at 2.54 V and VOUT at 0.04 V. Source stepping failed there and fell back to a
+transient operating point that ran for over ten minutes. Twenty fixed gmin steps
+(``.option gminsteps=20``) reach the right point in every sample. Every static bench also checks
+that IN sits within 50 mV of the reference after each operating point, and fails otherwise.
+
+Standard-Vt trim switches at ss_cold
+------------------------------------
+
+The first trim network used standard-Vt transmission gates (2 and 4 um). At ss_cold the inl bench
+read 4.9 %FS at code 1 because the four closed switches dropped 73 mV at +100 nA, where their
+nodes sit near 1 V and neither device is well on at 1.62 V and -40 C. LVT gates of 6 and 12 um
+(pfet at l = 0.35) bring it to 0.034 %FS. The test mux met the same problem (3.6 MOhm per gate
+at 0.9 V) and uses LVT gates as well.
+
+V0 read before the pad had settled
+----------------------------------
+
+At ss_cold the trim bench first kept code 2 and read 2.051 MOhm, 2.5% high. The comparator had
+decided correctly against its target, but the tester's V0 was 7.6 mV high. After the supply ramp
+the op-amp slews the 10 pF source up to the reference for about 30 us, and PAD_VOUT then settles
+behind R_iso and the 20 pF pad with a time constant near 6 us, so the read at 50 to 60 us was
+early. The tester now reads V0 at 90 to 100 us, and ss_cold keeps code 1 at 1.992 MOhm.
+
+Op-amp bandwidth
+----------------
+
+With an input pair of 24/4.5 um and 2 pF of Miller capacitance the open-loop GBW was 1.45 MHz at
+ff_hot, below the 2.5 MHz that the phase margin at code 0 needs. An input pair of 48/2.25 um
+(the same 108 um2) and 1.5 pF give 2.3 MHz with a fixed 1 uA bias, and more with the
+constant-gm bias, which rises to 1.66 uA at ff_hot.
+
+Comparator
+----------
+
+The NAND latch loaded directly on the StrongARM's nodes flipped at every decision, because its
+input capacitance follows its stored state, so two inverters a side now sit between them. The
+default reltol of 1e-3 moved the decision threshold by several mV against a 10 mV kick, so the
+comp and trim benches run at 1e-5. The 0.15 um pfet leaks about 52 nA per um when off at ff and
+85 C, which made the idle comparator draw 414 nA, so every pfet of the comparator and mux, and the
+trim network's inverters, is at l = 0.35. An operating point at ss_cold left the latch at 0.65 V,
+so EN low now forces Q_B high and the latch can never idle between the rails in the product.
+
+Bias and its start-up bench
+---------------------------
+
+With trapezoidal integration the probe current of the startup bench stayed about 12% high for
+milliseconds after the fast ramp at ss_cold while the node voltages had settled, so the bench
+runs with Gear integration. The start-up branch holds its gate node on a 0.2 pF MIM capacitor, so
+it starts the loop on a supply ramp from zero and does not restart a loop that is knocked off
+later. A power cycle without a full discharge has not been simulated.
+
+Controller in d_cosim
+---------------------
+
+ngspice lowers the case of the path in ``sim_args``, and Icarus then finds no file while ngspice
+runs on with the outputs low. The trim bench refuses a project path with capitals and fails when
+Icarus cannot open its input. d_cosim's default delay of 1 ns gives a warning of an impossible
+delay for the reset values at time zero, so the controller runs with 10 ns. In Icarus 13
+``$isunknown`` of a concatenation returned 1 with every bit known, so the testbench tests the
+reduction XOR for x instead.
