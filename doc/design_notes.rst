@@ -92,3 +92,13 @@ Icarus cannot open its input. d_cosim's default delay of 1 ns gives a warning of
 delay for the reset values at time zero, so the controller runs with 10 ns. In Icarus 13
 ``$isunknown`` of a concatenation returned 1 with every bit known, so the testbench tests the
 reduction XOR for x instead.
+
+Static and transient searches disagree at tt
+--------------------------------------------
+
+The ac, loop, noise and inl benches find their trimmed code by a static search with the
+comparator taken as ideal (bench/search.ctl). At ss_cold and ff_hot it keeps the same code as the
+trim bench (1 and 29). At tt it keeps 14 where the trim bench keeps 13, because code 14 with the
+half step shorted lands within a few mV of the target and the comparator's own threshold decides
+it. The loop bench covers every code in any case, and the bandwidth and noise change by less than
+the step between the two codes.
