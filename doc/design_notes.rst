@@ -98,7 +98,8 @@ Static and transient searches disagree at tt
 
 The ac, loop, noise and inl benches find their trimmed code by a static search with the
 comparator taken as ideal (bench/search.ctl). At ss_cold and ff_hot it keeps the same code as the
-trim bench (1 and 29). At tt it keeps 14 where the trim bench keeps 13, because code 14 with the
-half step shorted lands within a few mV of the target and the comparator's own threshold decides
-it. The loop bench covers every code in any case, and the bandwidth and noise change by less than
+trim bench (1 and 29). At tt it keeps 14 where the trim bench keeps 13. In the trim bench's transient,
+code 14 with the half step shorted puts VOUT 0.09 mV above the target at the decision, so the
+comparator clears the bit, while the static search, with test mode and the comparator's load
+not settled the same way, sees it just below. The loop bench covers every code in any case, and the bandwidth and noise change by less than
 the step between the two codes.
