@@ -100,6 +100,6 @@ The ac, loop, noise and inl benches find their trimmed code by a static search w
 comparator taken as ideal (bench/search.ctl). At ss_cold and ff_hot it keeps the same code as the
 trim bench (1 and 29). At tt it keeps 14 where the trim bench keeps 13. In the trim bench's transient,
 code 14 with the half step shorted puts VOUT 0.09 mV above the target at the decision, so the
-comparator clears the bit, while the static search, with test mode and the comparator's load
-not settled the same way, sees it just below. The loop bench covers every code in any case, and the bandwidth and noise change by less than
+comparator clears the bit, while the static search sees it just below the target. The cause of
+the 0.1 mV difference between the two searches has not been traced. The loop bench covers every code in any case, and the bandwidth and noise change by less than
 the step between the two codes.
