@@ -101,5 +101,5 @@ comparator taken as ideal (bench/search.ctl). At ss_cold and ff_hot it keeps the
 trim bench (1 and 29). At tt it keeps 14 where the trim bench keeps 13. In the trim bench's transient,
 code 14 with the half step shorted puts VOUT 0.09 mV above the target at the decision, so the
 comparator clears the bit, while the static search sees it just below the target. The cause of
-the 0.1 mV difference between the two searches has not been traced. The loop bench covers every code in any case, and the bandwidth and noise change by less than
-the step between the two codes.
+the 0.1 mV difference between the two searches has not been traced. The loop bench covers
+every code, but the ac and noise figures at tt are for code 14.
