@@ -1,5 +1,3 @@
-import math
-
 import pytest
 
 from tia import spice
@@ -41,11 +39,6 @@ def test_figures_reads_a_measure_with_its_window():
 
 def test_figures_skips_garbled_lines():
     assert spice.figures("z_mohm = 1.9x8\nbw = \n") == {}
-
-
-def test_thermal_current_density_of_two_megohm():
-    assert spice.thermal_current_density(2e6, 27) == pytest.approx(91.0e-15, rel=0.01)
-    assert spice.thermal_current_density(1e6, 27) == pytest.approx(math.sqrt(2) * 91.0e-15, rel=0.01)
 
 
 def test_run_fails_on_a_broken_deck(tmp_path):

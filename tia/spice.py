@@ -1,6 +1,5 @@
 """Corner parameters and ngspice runs for the channel's command benches."""
 
-import math
 import os
 import re
 import subprocess
@@ -65,8 +64,3 @@ def kit_cell(name):
     if not match:
         raise LookupError(f"{name} is not in {library}")
     return match[0] + "\n"
-
-
-def thermal_current_density(resistance, temp):
-    """Thermal current noise of a resistor, A/sqrt(Hz)."""
-    return math.sqrt(4 * 1.380649e-23 * (temp + 273.15) / resistance)
