@@ -26,13 +26,18 @@ logic:
 pytest: cosim
 	$(PYTHON) -m pytest -q tests
 
+# every configuration, then every row that signoff wrote, met or not, and the pending list
 signoff: cosim
 	@status=0; for config in $(CONFIGS); do \
 		signoff run $$config -j $(JOBS) || status=1; \
-	done; exit $$status
+	done; \
+	for config in $(CONFIGS); do \
+		echo; echo "$$config:"; cat build/signoff/$$(basename $$config .toml)/spec/table.md || status=1; \
+	done; \
+	echo; echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
 
 test: setup pytest signoff
-	@echo "signoff/pending:"; cat signoff/pending
 
 clean:
 	rm -rf build

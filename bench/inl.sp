@@ -13,6 +13,6 @@ RLEAK IN 0 100g
 
 .control
 dc iin -250n 250n 10n
-wrdata inl.dat v(vout)
+wrdata inl.dat v(vout) v(in)
 .endc
 .end

@@ -18,6 +18,14 @@ READ_DRAWN = (325e-6, 335e-6)
 READ_RELEASED = (370e-6, 380e-6)
 DRAWN = 250e-9
 
+# TEST glitches of 200 ns at the pin, each cutting a search that restarts at the next edge:
+# across the falling edge of the second decision, just before the third decision of the
+# restarted search, and after the last decision of the next one. The fourth search runs to
+# its end, ten periods later than an undisturbed one.
+GLITCHES = (199.9e-6, 274.7e-6, 402e-6)
+GLITCH_WIDTH = 200e-9
+GLITCH_DELAY = 250e-6
+
 STIMULUS = """
 * supply and reference
 VRAMP VSUPPLY 0 pwl(0 0 5u {vdd})
@@ -27,7 +35,7 @@ RREF VREFS VREF 1k
 CREF VREF 0 10p
 
 * tester pins, each behind 1 k and 1 pF
-VTEST TESTS 0 {vdd}
+VTEST TESTS 0 %(test)s
 VRST RSTS 0 pwl(0 0 %(release)g 0 %(release_edge)g {vdd})
 VSTART STARTS 0 pwl(0 0 10u 0 10.005u {vdd})
 VCLK CLKS 0 pulse(0 {vdd} 12.5u 5n 5n 12.495u 25u)
@@ -113,12 +121,33 @@ delete all
 resume
 meas tran released avg v(vout) from=%(released_start)g to=%(released_end)g
 echo zero_volts = $&zero
+%(checks)s
 .endc
 .end
 """
 
 
-def deck(folder):
+def test_source(glitches):
+    """TEST pin source: held high, or pulled low for GLITCH_WIDTH at each glitch."""
+    if not glitches:
+        return "{vdd}"
+    points = ["0 {vdd}"]
+    for start in glitches:
+        points += [f"{start:g} {{vdd}}", f"{start + 5e-9:g} 0", f"{start + GLITCH_WIDTH:g} 0",
+                   f"{start + GLITCH_WIDTH + 5e-9:g} {{vdd}}"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def glitch_checks(glitches):
+    """Measures of SEARCH 1 us before each glitch and at its end."""
+    lines = []
+    for index, start in enumerate(glitches):
+        lines.append(f"meas tran search_before{index} find v(search) at={start - 1e-6:g}")
+        lines.append(f"meas tran search_after{index} find v(search) at={start + GLITCH_WIDTH:g}")
+    return "\n".join(lines)
+
+
+def deck(folder, glitches=()):
     design = ROOT / "build/cosim/tia_search_cosim.vvp"
     if not design.exists():
         raise RuntimeError(f"{design} is missing; build it with flow/build_cosim.sh")
@@ -128,10 +157,13 @@ def deck(folder):
     controller = (ROOT / "bench/controller.spice").read_text().replace("$ROOT", root)
     (folder / "controller.spice").write_text(controller)
     (folder / "kit_cells.spice").write_text(spice.kit_cell("sky130_fd_sc_hd__buf_2"))
+    delay = GLITCH_DELAY if glitches else 0
     times = {"release": RELEASE_RESET, "release_edge": RELEASE_RESET + 5e-9, "zero_start": READ_ZERO[0],
-             "zero_end": READ_ZERO[1], "search_over": SEARCH_OVER, "drawn_start": READ_DRAWN[0],
-             "drawn_end": READ_DRAWN[1], "released_start": READ_RELEASED[0], "released_end": READ_RELEASED[1],
-             "end": READ_RELEASED[1], "drawn": DRAWN}
+             "zero_end": READ_ZERO[1], "search_over": SEARCH_OVER + delay,
+             "drawn_start": READ_DRAWN[0] + delay, "drawn_end": READ_DRAWN[1] + delay,
+             "released_start": READ_RELEASED[0] + delay, "released_end": READ_RELEASED[1] + delay,
+             "end": READ_RELEASED[1] + delay, "drawn": DRAWN, "test": test_source(glitches),
+             "checks": glitch_checks(glitches)}
     return "\n".join([
         "trim search of the whole channel",
         f".include {os.environ['SIGNOFF_HEADER']}",
@@ -146,7 +178,10 @@ def deck(folder):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    log = spice.run(deck(folder), folder, "trim")
+    glitches = GLITCHES if sys.argv[1:] == ["--glitches"] else ()
+    if sys.argv[1:] not in ([], ["--glitches"]):
+        raise ValueError(f"unknown arguments {sys.argv[1:]}")
+    log = spice.run(deck(folder, glitches), folder, "trim")
     found = spice.figures(log)
     supply = found["supply"]
     code = measure.code_from_levels([found[f"trim_level{bit}"] for bit in range(4, -1, -1)], supply)
@@ -156,6 +191,10 @@ def main():
     print(f"done = {done}")
     print(f"v0_volts = {found['zero_volts']:.6f}")
     print(f"z_mohm = {z / 1e6:.5f}")
+    if glitches:
+        before = [found[f"search_before{index}"] for index in range(len(glitches))]
+        after = [found[f"search_after{index}"] for index in range(len(glitches))]
+        print(f"cuts = {measure.cut_searches(before, after, supply)}")
     usage = os.times()
     print(f"cpu_s = {usage.children_user + usage.children_system:.1f}")
 

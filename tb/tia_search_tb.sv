@@ -48,12 +48,23 @@ module tia_search_tb;
         return best;
     endfunction
 
-    // comparator decides while clk is low and holds its result otherwise
-    always @(negedge clk) begin
-        if (search) begin
-            #(PERIOD / 8);
-            comp = channel_out(trim) > target;
-        end
+    // CMP_REF as tia_mux gives it: grounded while test is low, back at the target 200 ns after
+    // test returns
+    real cmp_ref = 0.0;
+    always @(test or target) begin
+        if (!test)
+            cmp_ref = 0.0;
+        else
+            #200 if (test) cmp_ref = target;
+    end
+
+    // strongarm: decides when clk is low and search (its EN) is high, from either edge,
+    // holds through clk high, and is forced low by EN low
+    always @(negedge clk or posedge search or negedge search) begin
+        if (!search)
+            comp = 1'b0;
+        else if (!clk)
+            comp = channel_out(trim) > cmp_ref;
     end
 
     // Icarus 13 gives $isunknown of a concatenation as 1 even when every bit is known,
@@ -143,6 +154,39 @@ module tia_search_tb;
         check(trim === kept, "kept code lost while test was low");
     endtask
 
+    // a new search with start still high, from the next edge, to its right code
+    task automatic finish_restarted(input int expected);
+        int edges = 0;
+        while (!done && edges < 10) begin
+            @(posedge clk);
+            #1;
+            edges++;
+        end
+        check(done === 1'b1, "no done after a search cut by test");
+        check(edges == 6, $sformatf("restarted search done after %0d edges, not 6", edges));
+        check(trim === expected[4:0], $sformatf("restarted search found %0d, expected %0d", trim, expected));
+    endtask
+
+    // test low for 200 ns, starting at offset ns from the falling edge of decision cycle
+    // 'decision' (1 to 5)
+    task automatic glitch_search(input int code, input int decision, input real offset);
+        target = channel_out(code) + 5.0;
+        enter_reset();
+        @(negedge clk);
+        start = 1'b1;
+        rst_n = 1'b1;
+        repeat (decision) @(posedge clk);
+        #(PERIOD / 2 + offset);
+        test = 1'b0;
+        #1;
+        check(search === 1'b0, "search high during a test glitch");
+        #199;
+        test = 1'b1;
+        #1;
+        check(done === 1'b0, $sformatf("done high after a glitch in decision %0d", decision));
+        finish_restarted(code);
+    endtask
+
     initial begin
         $timeformat(-9, 0, " ns", 12);
 
@@ -181,7 +225,7 @@ module tia_search_tb;
         check(trim === FIRST_TRIAL && done === 1'b0 && search === 1'b0, "reset during a search");
         run_search(channel_out(20) + 5.0);
 
-        // test low between edges hands trim back and gates search
+        // test low between edges hands trim back and ends the search
         target = channel_out(9) + 5.0;
         enter_reset();
         @(negedge clk);
@@ -196,10 +240,18 @@ module tia_search_tb;
         check(trim === 5'b00111, "trim not trim_set with test low during a search");
         test = 1'b1;
         #1;
-        check(search === 1'b1, "search lost after test returned");
-        repeat (5) @(posedge clk);
-        #1;
-        check(done === 1'b1 && trim === 5'd9, $sformatf("search with a test pulse found %0d", trim));
+        check(search === 1'b0, "search resumed without a clock edge after test returned");
+        finish_restarted(9);
+
+        // test glitches of 200 ns, each of which must end the search and let a new one finish:
+        // across the falling edge, just before it, and in the last decision's cycle
+        glitch_search(12, 2, -100.0);
+        glitch_search(12, 2, -300.0);
+        glitch_search(25, 1, -100.0);
+        glitch_search(25, 4, -100.0);
+        glitch_search(25, 5, -100.0);
+        glitch_search(3, 5, -300.0);
+        glitch_search(30, 5, 2000.0);
 
         // start ignored with test low
         enter_reset();

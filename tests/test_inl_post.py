@@ -35,7 +35,20 @@ def test_cut_sweep_fails(tmp_path):
 
 
 def test_garbled_sweep_fails(tmp_path):
-    (tmp_path / "inl.dat").write_text("-2.5e-07 0.2\nnot a number\n")
+    (tmp_path / "inl.dat").write_text("-2.5e-07 0.2 -2.5e-07 0.7\nnot a number\n")
+    assert run_post(tmp_path).returncode != 0
+
+
+def test_false_operating_point_fails(tmp_path):
+    (tmp_path / "inl.dat").write_text((CASES / "inl_false_point.dat").read_text())
+    done = run_post(tmp_path)
+    assert done.returncode != 0
+    assert "1 sweep points" in done.stderr
+
+
+def test_two_column_sweep_fails(tmp_path):
+    table = np.loadtxt(CASES / "inl_bow.dat")
+    np.savetxt(tmp_path / "inl.dat", table[:, :2])
     assert run_post(tmp_path).returncode != 0
 
 
@@ -43,3 +56,4 @@ def test_case_file_is_the_documented_bow():
     table = np.loadtxt(CASES / "inl_bow.dat")
     current = table[:, 0]
     assert np.allclose(table[:, 1], 0.7 - 2e6 * current + 1e-3 * (current / 250e-9) ** 2)
+    assert np.allclose(table[:, 3], 0.7, atol=2e-6)

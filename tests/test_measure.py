@@ -4,20 +4,6 @@ import pytest
 from tia import measure
 
 
-def test_window_mean_of_a_step():
-    time = [0, 1e-6, 1e-6, 2e-6]
-    value = [0, 0, 1, 1]
-    assert measure.window_mean(time, value, 0.5e-6, 1.5e-6) == pytest.approx(0.5, abs=1e-3)
-    assert measure.window_mean(time, value, 1.2e-6, 2e-6) == pytest.approx(1.0)
-
-
-def test_window_mean_outside_the_run_fails():
-    with pytest.raises(ValueError):
-        measure.window_mean([0, 1], [0, 1], 0.5, 2)
-    with pytest.raises(ValueError):
-        measure.window_mean([0, 1], [0, 1, 2], 0, 1)
-
-
 def test_transimpedance_sign_and_size():
     assert measure.transimpedance(1.2, 0.7, 250e-9) == pytest.approx(2.0e6)
     assert measure.transimpedance(0.7, 1.2, 250e-9) == pytest.approx(-2.0e6)
@@ -57,3 +43,33 @@ def test_code_from_levels_rejects_a_pin_between_rails():
         measure.code_from_levels([0.9, 0, 0, 0, 0], 1.8)
     with pytest.raises(ValueError):
         measure.code_from_levels([0, 0, 0, 0], 1.8)
+
+
+def test_cut_searches_counts_only_a_fall():
+    assert measure.cut_searches([1.8, 1.8, 1.8], [0, 0, 0], 1.8) == 3
+    assert measure.cut_searches([1.8, 0, 1.8], [0, 0, 1.8], 1.8) == 1
+    # a rise across the glitch is no cut, in either order
+    assert measure.cut_searches([0, 1.8], [1.8, 0], 1.8) == 1
+    assert measure.cut_searches([1.8, 0], [0, 1.8], 1.8) == 1
+
+
+def test_cut_searches_rejects_bad_levels():
+    with pytest.raises(ValueError):
+        measure.cut_searches([1.8], [0.9], 1.8)
+    with pytest.raises(ValueError):
+        measure.cut_searches([1.8, 1.8], [0], 1.8)
+    with pytest.raises(ValueError):
+        measure.cut_searches([], [], 1.8)
+
+
+def test_virtual_ground_held_passes():
+    measure.check_virtual_ground([-1e-7, 0, 1e-7], [0.69, 0.7, 0.74])
+
+
+def test_virtual_ground_false_point_fails_at_either_end():
+    with pytest.raises(ValueError, match="the first at 1e-07"):
+        measure.check_virtual_ground([-1e-7, 0, 1e-7], [0.7, 0.7, -0.9])
+    with pytest.raises(ValueError, match="the first at -1e-07"):
+        measure.check_virtual_ground([-1e-7, 0, 1e-7], [2.54, 0.7, 0.7])
+    with pytest.raises(ValueError):
+        measure.check_virtual_ground([0, 1e-7], [0.7, float("nan")])

@@ -3,17 +3,6 @@
 import numpy as np
 
 
-def window_mean(time, value, start, stop):
-    """Time-weighted mean of a waveform over [start, stop]."""
-    time, value = np.asarray(time, float), np.asarray(value, float)
-    if time.ndim != 1 or time.shape != value.shape or len(time) < 2:
-        raise ValueError("time and value must be equal one-dimensional arrays")
-    if not time[0] <= start < stop <= time[-1]:
-        raise ValueError(f"window {start}..{stop} lies outside the run {time[0]}..{time[-1]}")
-    grid = np.linspace(start, stop, 2001)
-    return float(np.mean(np.interp(grid, time, value)))
-
-
 def transimpedance(v_drawn, v_zero, current):
     """Output step over the input current step, ohm; current drawn out of IN is positive."""
     if current == 0:
@@ -33,6 +22,16 @@ def inl_percent(current, voltage):
     return float(100 * np.max(np.abs(voltage - (slope * current + offset))) / span)
 
 
+def check_virtual_ground(current, vin, reference=0.7, window=0.05):
+    """Fail on any sweep point whose IN is not held at the reference, which marks a false operating point."""
+    current, vin = np.asarray(current, float), np.asarray(vin, float)
+    bad = ~(np.abs(vin - reference) <= window)
+    if bad.any():
+        first = int(np.argmax(bad))
+        raise ValueError(f"{bad.sum()} sweep points with IN away from {reference} V, the first at "
+                         f"{current[first]:.4g} A with IN at {vin[first]:.4g} V")
+
+
 def code_from_levels(levels, supply):
     """The trim code read off TRIM4..TRIM0 pin voltages, most significant first."""
     if len(levels) != 5:
@@ -43,3 +42,13 @@ def code_from_levels(levels, supply):
             raise ValueError(f"trim pin at {level:.3f} V is not at a rail")
         code = 2 * code + (level > supply / 2)
     return code
+
+
+def cut_searches(before, after, supply):
+    """How many TEST glitches found SEARCH high just before them and low at their end."""
+    if len(before) != len(after) or not before:
+        raise ValueError("one level before and one after each glitch")
+    for level in [*before, *after]:
+        if 0.1 * supply < level < 0.9 * supply:
+            raise ValueError(f"SEARCH at {level:.3f} V is not at a rail")
+    return sum(high > supply / 2 and low < supply / 2 for high, low in zip(before, after))
