@@ -59,9 +59,12 @@ op-amp's offset cancels. RST_N is released with START high. The code is searched
 decision per rising CLK edge. During the search the half-step segment is shorted, so the search
 keeps the largest code whose output is not above the target, and inserting the half step
 afterwards rounds to the nearest step. DONE rises after the fifth decision and SEARCH falls. The
-tester applies the kept code on TRIM_SET and deasserts TEST. The trim bench runs this sequence
-at each corner in about one minute of one CPU (56 to 58 s alone, 74 to 85 s with eight runs at
-once).
+tester applies the kept code on TRIM_SET and deasserts TEST.
+
+TEST low ends a search at once, wherever it falls in a cycle, and DONE stays low, because the mux
+grounds CMP_REF at the same moment. While START is high, a new search begins at the next rising
+edge of CLK after TEST returns, so its first decision comes at least half a period after CMP_REF
+is driven again.
 
 Block figures
 -------------

@@ -56,11 +56,23 @@ On a fresh machine of the project's kind, from the project's root:
 
 ```
 make          # the whole channel trims itself at the typical corner and prints code and z_mohm
-make test     # builds everything, runs pytest and signoff run on each configuration, prints signoff/pending
+make test     # builds everything, runs pytest and signoff run on each configuration, prints every row and signoff/pending
 ```
 
-Both install what they use (`patch` from Debian, numpy and pytest from PyPI) and check that the
-machine's tools are on PATH. CI runs `make test` through `.ci/run`.
+Both install what they use (`patch` from Debian, numpy and pytest from PyPI), so they must run as
+root for apt-get, and both check that the machine's tools are on PATH. `PDK_ROOT` must point at the
+folder that holds sky130A. The project's path must be in lower case, because ngspice lowers the case
+of the path that d_cosim hands to Icarus. CI runs `make test` through `.ci/run`.
+
+One bench at one corner, while designing:
+
+```
+make cosim layout
+signoff sim signoff/tia.toml loop --corner ss_cold
+```
+
+`--schematic` runs the schematics in place of the drawn core's extraction, and `--samples 0` leaves
+out the rows with mismatch samples.
 
 The project needs these tools, which the machine provides:
 
