@@ -1,35 +1,49 @@
-tia_bias start-up after 1 us and 1 ms supply ramps from zero
+tia_bias start-up after supply ramps, and its recovery from a knock-off, a push and supply dips
 .include ../circuit/tia_bias.spice
+.include ../circuit/tia_opamp.spice
+.include ../circuit/tia_comp.spice
 
-* supply ramp
+* supply, a ramp from zero and then a dip to vdip
 .param tramp=1u
-vsupply supply 0 pwl(0 0 1u 0 {1u+tramp} {vdd})
+.param tdip=1
+.param vdip=0
+vsupply supply 0 pwl(0 0 1u 0 {1u+tramp} {vdd} {tdip} {vdd} {tdip+1u} {vdip} {tdip+11u} {vdip} {tdip+12u} {vdd})
 rsupply supply vdd 10
 
 xbias vdd 0 pbias tia_bias
 
+* knock-off, 1 uA out of nbias for 200 ns
+* nbias is inside tia_bias, and ngspice joins a top-level node named after the flattened inner net
+.param tknock=1
+iknock xbias.nbias 0 pwl(0 0 {tknock} 0 {tknock+10n} 1u {tknock+200n} 1u {tknock+210n} 0)
+rknock xbias.nbias 0 100g
+
+* push, 3 uA into PBIAS for 200 ns
+.param tpush=1
+ipush vdd pbias pwl(0 0 {tpush} 0 {tpush+10n} 3u {tpush+200n} 3u {tpush+210n} 0)
+rpush vdd pbias 100g
+
+* op-amp with both inputs at the reference
+vrefs refs 0 0.7
+rref refs ref 1k
+cref ref 0 10p
+xamp vdd 0 ref ref out pbias tia_opamp
+cout out 0 2p
+
+* comparator idle, SEARCH low and CLK high
+rclk vdd clk 100
+rsearch search 0 1k
+rcmpref cmpref 0 1k
+ccmpref cmpref 0 3p
+xcomp vdd 0 clk search out cmpref comp tia_comp
+ccomp comp 0 10f
+
 * wire estimate
-cwire pbias 0 50f
+cwire pbias 0 30f
 
-* op-amp sources, 3 tail and 5 second-stage units
-xload1 drain1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload2 drain2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload3 drain3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload4 drain4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload5 drain5 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload6 drain6 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload7 drain7 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload8 drain8 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* diode loads, unit 1 measured
-xsink1 drain1 drain1 probe 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink2 drain2 drain2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink3 drain3 drain3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink4 drain4 drain4 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink5 drain5 drain5 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink6 drain6 drain6 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink7 drain7 drain7 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink8 drain8 drain8 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* current probe, one more unit source into a diode
+xprobe drain pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsink drain drain probe 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vprobe probe 0 0
 
 * gear integration, because the trapezoidal rule left the probe current about 12 % off
@@ -37,53 +51,87 @@ vprobe probe 0 0
 .option method=gear
 
 .control
-* a run counts as started only if its final current lies in 0.4 to 2.5 uA, because
-* the loop's dead state is settled at once. A run outside it scores its whole window.
+* A case recovers when the current, from the end of its disturbance on, stays within 5 % of its
+* final value and inside 0.4 to 2.5 uA. A final value outside that window scores the whole window.
 let ilow = 0.4u
 let ihigh = 2.5u
 let window = 300u
+let worst = 0
+let lowest = 1
 
-* 1 us ramp
-let rampend = 2u
-tran 0.1u 302u 0 0.1u
-let ibias = i(vprobe)
-let ifinal = ibias[length(ibias) - 1]
-let outside = abs(ibias - ifinal) gt 0.05 * ifinal
-let settle = vecmax(time * outside) - rampend
-if settle < 0
-  let settle = 0
-end
-if ifinal < ilow or ifinal > ihigh
-  let settle = window
-end
-set settle_fast = $&settle
-set ifinal_fast = $&ifinal
+foreach case 1 2 3 4 5 6
+  alterparam tramp=1u
+  alterparam tknock=1
+  alterparam tpush=1
+  alterparam tdip=1
+  alterparam vdip=0
+  set label = ramp_fast
+  let start = 0
+  let finish = 2u
+  let step = 0.1u
 
-* 1 ms ramp
-alterparam tramp=1m
-reset
-let rampend = 1001u
-tran 1u 1301u 0 1u
-let ibias = i(vprobe)
-let ifinal = ibias[length(ibias) - 1]
-let outside = abs(ibias - ifinal) gt 0.05 * ifinal
-let settle = vecmax(time * outside) - rampend
-if settle < 0
-  let settle = 0
-end
-if ifinal < ilow or ifinal > ihigh
-  let settle = window
+  if $case = 2
+    set label = ramp_slow
+    alterparam tramp=1m
+    let finish = 1001u
+    let step = 1u
+  end
+  if $case = 3
+    set label = knock
+    alterparam tknock=100u
+    let start = 100u
+    let finish = 100.21u
+  end
+  if $case = 4
+    set label = push
+    alterparam tpush=100u
+    let start = 100u
+    let finish = 100.21u
+  end
+  if $case = 5
+    set label = dip
+    alterparam tdip=100u
+    alterparam vdip=0.6
+    let start = 100u
+    let finish = 112u
+  end
+  if $case = 6
+    set label = dropout
+    alterparam tdip=100u
+    alterparam vdip=0
+    let start = 100u
+    let finish = 112u
+  end
+
+  reset
+  let stop = finish + window
+  tran $&step $&stop 0 $&step
+
+  let ibias = i(vprobe)
+  let ifinal = ibias[length(ibias) - 1]
+  let outside = (abs(ibias - ifinal) gt 0.05 * ifinal) or (ibias lt ilow) or (ibias gt ihigh)
+  let settle = vecmax(time * outside * (time ge start)) - finish
+  if settle < 0
+    let settle = 0
+  end
+  if ifinal < ilow or ifinal > ihigh
+    let settle = window
+  end
+  let settle_us = 1e6 * settle
+  let final_ua = 1e6 * ifinal
+  echo t_{$label}_us = $&settle_us
+  echo i_{$label}_ua = $&final_ua
+
+  if settle > worst
+    let worst = settle
+  end
+  if ifinal < lowest
+    let lowest = ifinal
+  end
 end
 
-* worse of the two ramps
-if $settle_fast > settle
-  let settle = $settle_fast
-end
-if $ifinal_fast < ifinal
-  let ifinal = $ifinal_fast
-end
-let t_us = 1e6 * settle
-let i_ua = 1e6 * ifinal
+let t_us = 1e6 * worst
+let i_ua = 1e6 * lowest
 print t_us i_ua
 .endc
 .end

@@ -79,9 +79,9 @@ Bias and its start-up bench
 
 With trapezoidal integration the probe current of the startup bench stayed about 12% high for
 milliseconds after the fast ramp at ss_cold while the node voltages had settled, so the bench
-runs with Gear integration. The start-up branch holds its gate node on a 0.2 pF MIM capacitor, so
-it starts the loop on a supply ramp from zero and does not restart a loop that is knocked off
-later. A power cycle without a full discharge has not been simulated.
+runs with Gear integration. The first start-up branch held its gate node on a 0.2 pF MIM
+capacitor with no path to discharge it, so it started the loop on a supply ramp from zero only
+(see `Bias did not restart after a knock-off`_).
 
 Controller in d_cosim
 ---------------------
@@ -103,3 +103,67 @@ code 14 with the half step shorted puts VOUT 0.09 mV above the target at the dec
 comparator clears the bit, while the static search sees it just below the target. The cause of
 the 0.1 mV difference between the two searches has not been traced. The loop bench covers
 every code, but the ac and noise figures at tt are for code 14.
+
+Bias did not restart after a knock-off
+--------------------------------------
+
+With the supply up, 1 uA drawn from nbias for 200 ns (0.2 pC) stopped the bias, and so did 3 uA
+pushed into PBIAS for 200 ns. The start-up gate node, hold, stayed at the supply because nothing
+discharged it, so XMS gave no current and only leakage could restart the loop. With the first
+branch the startup bench at ss_cold read 15 pA 300 us after the knock-off and 1.6 pA after the
+push. Supply dips recovered, because hold follows the supply down through the junction of XMU.
+
+XMD now drains hold whenever XMU stops. Its current is mirrored 1 to 40 from a reference of a
+res_xhigh_po (0.69/380 um) into a diode nfet, because a plain nfet even of 0.42/100 um passes
+about 0.6 uA with its gate at VDD. A trial deck of the reference alone gave 14.4, 25.4 and 42.5 nA
+at ss_cold, tt and ff_hot, and 19.6 to 32.3 nA at the four crossings below, which is at most a
+22nd of the current of XMU. Once the loop stops, hold falls at about 50 mV/us at ss_cold and
+XMS restarts the loop after about 20 us. The reference adds about 2 uW, and the power bench at tt
+reads 19.8 uW (was 17.8).
+
+The startup bench now loads PBIAS with an instance of tia_opamp, both inputs at a 0.70 V
+reference, and an idle tia_comp, as in the channel, and runs six cases at each corner: ramps of
+1 us and 1 ms from zero, the knock-off, the push, and dips to 0.6 V and to 0 V for 10 us. The
+knock-off source is tied to ``xbias.nbias``, which ngspice joins to the inner net, and a trial
+at ss_cold saw nbias pulled to -0.53 V. The control language of ngspice does not compare strings in
+``if``, so the cases are numbered. Each case is timed from the end of its disturbance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst recovery (us)
+     - Case
+     - Lowest final current (uA)
+   * - tt
+     - 10.9
+     - knock-off
+     - 0.992
+   * - ss_cold
+     - 22.9
+     - knock-off
+     - 0.546
+   * - ff_hot
+     - 4.8
+     - push
+     - 1.663
+   * - ff, 1.62 V, 85 C, res low
+     - 6.2
+     - push
+     - 1.598
+   * - ff, 1.98 V, -40 C, res high
+     - 12.6
+     - knock-off
+     - 0.584
+   * - ss, 1.62 V, 85 C, res low
+     - 8.2
+     - push
+     - 1.595
+   * - ss, 1.98 V, -40 C, res high
+     - 17.1
+     - knock-off
+     - 0.581
+
+The three corners are from ``signoff sim signoff/tia.toml startup --corner CORNER -j 1``, and the
+crossings from the same bench in a configuration that includes signoff/tia.toml and adds them as
+corners.

@@ -36,17 +36,21 @@ controller in d_cosim, through the tester's sequence at each corner.
 | Phase margin, every code, normal and test mode (deg) | ≥ 45 | 63.8 | 64.3 | 61.9 | met, schematic |
 | Input current noise at 1 kHz (fA/√Hz) | ≤ 200 | 128.6 | 130.3 | 131.6 | met, schematic, with 4kT/R added |
 | Untrimmed offset current, mean ± 3σ of 30 samples (nA) | ±5 | -2.81 to 2.15 | | | met, schematic |
-| Power at 1.8 V, 27 °C, comparator idle (µW) | ≤ 30 | 17.8 | | | met, schematic |
-| Bias start-up after 1 µs and 1 ms ramps (µs) | ≤ 100 | 0.07 | 0.36 | 0.02 | met, schematic |
+| Power at 1.8 V, 27 °C, comparator idle (µW) | ≤ 30 | 19.8 | | | met, schematic |
+| Bias start-up and recovery after ramps, dips, a knock-off and a push (µs) | ≤ 100 | 10.9 | 22.9 | 4.8 | met, schematic |
 | Integral nonlinearity over ±250 nA (%FS), stretch | ≤ 0.1 | 0.004 | 0.034 | 0.002 | met, schematic |
 | Controller testbench and reset test, failed checks | 0 | 0 | | | met, Icarus |
 | Model against extracted transistors (%) | ±1 | | | | pending, no model yet |
 | Post-trim gain yield of 1,000 model draws (%), stretch | ≥ 99.7 | | | | pending, no model yet |
 | Controller slack and violations after the flow | ≥ 0 | | | | pending, no flow yet |
 
+The power and start-up rows are from `signoff sim signoff/tia.toml power --corner tt` and
+`signoff sim signoff/tia.toml startup --corner CORNER -j 1`, run after the bias gained its hold
+discharge, and the other rows from the whole run.
+
 Rows 1 to 3 of the specification bind on the extracted core, which is not drawn yet, so the
-figures above do not sign those rows off. The design's own rows (bias current at the end of the
-ramps, the res_xhigh_po sheet override, the comparator's threshold with kickback) are in
+figures above do not sign those rows off. The design's own rows (bias current after start-up and
+recovery, the res_xhigh_po sheet override, the comparator's threshold with kickback) are in
 signoff/tia.toml, and doc/datasheet.rst gives the rest. What is not met or not built yet is
 listed in signoff/pending, which CI prints.
 
