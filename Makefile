@@ -1,13 +1,14 @@
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TOOLS := signoff ngspice iverilog vvp
 
-.PHONY: trim setup cosim logic pytest signoff test clean
+.PHONY: trim setup cosim layout plots logic pytest signoff test clean
 
 # whole channel trimming itself
-trim: setup cosim
+trim: setup cosim layout
 	signoff sim signoff/tia.toml trim --corner $(CORNER)
 
 # apt and pip packages; the EDA tools come with the machine and are only checked
@@ -20,18 +21,25 @@ setup:
 cosim:
 	sh flow/build_cosim.sh
 
+# the drawn core, rebuilt every time because the script takes under a second
+layout:
+	$(LAYOUT_PYTHON) layout/tia_core.py build/layout/tia_core.gds
+
+plots: layout
+	$(LAYOUT_PYTHON) layout/plot_core.py build/layout/tia_core.gds doc/plots/tia_core.png
+
 logic:
 	sh tb/run_bench.sh
 
 pytest: cosim
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+signoff: cosim layout
 	@status=0; for config in $(CONFIGS); do \
 		signoff run $$config -j $(JOBS) || status=1; \
 	done; exit $$status
 
-test: setup pytest signoff
+test: setup layout pytest signoff
 	@echo "signoff/pending:"; cat signoff/pending
 
 clean:

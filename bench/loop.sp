@@ -1,12 +1,11 @@
 loop gain by a tian probe between the op-amp output and its network
 .include fixture.spice
 
-* the channel's blocks and wire loads as in tia_channel, with the probe at the op-amp output
+* the channel's blocks and wire loads as in tia_channel, with the probe between the core's AOUT and VOUT
 XBIAS VDD 0 PBIAS tia_bias
-XAMP VDD 0 VREF IN AOUT PBIAS tia_opamp
+XCORE VDD 0 VREF IN AOUT VOUT PBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH tia_core
 VPROBE VOUT AOUT dc 0 ac 0
 IPROBE 0 VOUT dc 0 ac 0
-XTRIM VDD 0 IN VOUT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH tia_trim
 XMUX VDD 0 TEST VOUT PAD_VOUT PAD_TGT CMP_REF tia_mux
 XCOMP VDD 0 CLK SEARCH VOUT CMP_REF COMP tia_comp
 CWIN IN 0 30f

@@ -1,8 +1,7 @@
 .subckt tia_channel VDD VSS IN VREF VOUT TEST CLK SEARCH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PAD_VOUT PAD_TGT COMP
 
 XBIAS VDD VSS PBIAS tia_bias
-XAMP VDD VSS VREF IN VOUT PBIAS tia_opamp
-XTRIM VDD VSS IN VOUT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH tia_trim
+XCORE VDD VSS VREF IN VOUT VOUT PBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH tia_core
 XMUX VDD VSS TEST VOUT PAD_VOUT PAD_TGT CMP_REF tia_mux
 XCOMP VDD VSS CLK SEARCH VOUT CMP_REF COMP tia_comp
 

@@ -26,7 +26,4 @@ XML5 OUT PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4
 XRZ X XZ VSS sky130_fd_pr__res_xhigh_po w=1.41 l=14.5
 XCC XZ OUT sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 
-* wire, estimate
-CWX X VSS 5f
-CWT TAIL VSS 5f
 .ends

@@ -1,0 +1,608 @@
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "nsdm": (93, 44),
+    "psdm": (94, 20), "lvtn": (125, 44), "npc": (95, 20), "urpm": (79, 20), "rpoly": (66, 13),
+    "capm": (89, 44),
+}
+LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+
+# mos
+STRIP = 0.5
+ENDCAP = 0.13
+BAR_GAP = 0.36
+BAR = 0.33
+
+# res_xhigh_po, w=1.41
+UNIT_W = 1.41
+UNIT_L = 29.735
+HEAD = 2.08
+UNIT_PITCH = 1.89
+
+
+def nm(value):
+    """Micrometres to database units on the 5 nm grid."""
+    return 5 * round(value * 200)
+
+
+class Drawing:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self.index = {key: self.layout.layer(*number) for key, number in LAYERS.items()}
+        self.label_index = {key: self.layout.layer(*number) for key, number in LABELS.items()}
+
+    def box(self, layer, x1, y1, x2, y2):
+        left, right = sorted((x1, x2))
+        bottom, top = sorted((y1, y2))
+        self.top.shapes(self.index[layer]).insert(db.Box(nm(left), nm(bottom), nm(right), nm(top)))
+
+    def label(self, layer, name, x, y):
+        self.top.shapes(self.label_index[layer]).insert(db.Text(name, db.Trans(nm(x), nm(y))))
+
+    def hwire(self, layer, x1, x2, y, width):
+        self.box(layer, x1, y - width / 2, x2, y + width / 2)
+
+    def vwire(self, layer, x, y1, y2, width):
+        self.box(layer, x - width / 2, y1, x + width / 2, y2)
+
+    def cuts(self, layer, x1, y1, x2, y2, size, pitch):
+        """As many cuts as fit in the box, centred on it."""
+        columns = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
+        rows = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
+        left = (x1 + x2) / 2 - ((columns - 1) * pitch + size) / 2
+        bottom = (y1 + y2) / 2 - ((rows - 1) * pitch + size) / 2
+        left, bottom = nm(left) / 1000, nm(bottom) / 1000
+        for column in range(columns):
+            for row in range(rows):
+                x = left + column * pitch
+                y = bottom + row * pitch
+                self.box(layer, x, y, x + size, y + size)
+
+    # single contacts with their landing pads
+
+    def mcon(self, x, y):
+        self.box("li", x - 0.085, y - 0.17, x + 0.085, y + 0.17)
+        self.box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        self.box("met1", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+
+    def via1(self, x, y):
+        self.box("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+        self.box("met1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+        self.box("met2", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+
+    def via2(self, x, y):
+        self.box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        self.box("met2", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+        self.box("met3", x - 0.245, y - 0.245, x + 0.245, y + 0.245)
+
+    def via3(self, x, y):
+        self.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        self.box("met3", x - 0.245, y - 0.245, x + 0.245, y + 0.245)
+        self.box("met4", x - 0.245, y - 0.245, x + 0.245, y + 0.245)
+
+    def stack(self, x, y, low, high):
+        """Vias from metal level low up to metal level high, li being level 0."""
+        steps = [self.mcon, self.via1, self.via2, self.via3]
+        for level in range(low, high):
+            steps[level](x, y)
+
+    def write(self, path):
+        self.layout.write(str(path))
+
+
+def mos(drawing, x0, y0, w, l, gates, kind, lvt=False, strip=STRIP):
+    """One diffusion row of fingers. gates holds (net, side) a finger, side being 'top' or 'bottom'
+    for the poly bar that joins the fingers of one net. Returns the strip centres and the bars."""
+    count = len(gates)
+    pitch = strip + l
+    x_end = x0 + count * pitch + strip
+    drawing.box("diff", x0, y0, x_end, y0 + w)
+    implant = "nsdm" if kind == "n" else "psdm"
+    drawing.box(implant, x0 - 0.125, y0 - 0.125, x_end + 0.125, y0 + w + 0.125)
+
+    strips = [x0 + index * pitch + strip / 2 for index in range(count + 1)]
+    span = max(w - 0.24, 0.17)
+    licon_bottom = y0 + w / 2 - span / 2
+    li_length = max(span + 0.16, 0.36)
+    li_bottom = y0 + w / 2 - li_length / 2
+    for x in strips:
+        drawing.cuts("licon", x - 0.085, licon_bottom, x + 0.085, licon_bottom + span, 0.17, 0.34)
+        drawing.box("li", x - 0.085, li_bottom, x + 0.085, li_bottom + li_length)
+        drawing.cuts("mcon", x - 0.085, li_bottom, x + 0.085, li_bottom + li_length, 0.17, 0.36)
+        drawing.box("met1", x - 0.115, li_bottom - 0.03, x + 0.115, li_bottom + li_length + 0.03)
+
+    # gates and their bars
+    groups = {}
+    for index, (net, side) in enumerate(gates):
+        groups.setdefault((net, side), []).append(index)
+    bars = {}
+    for (net, side), members in groups.items():
+        if side == "top":
+            bar_bottom = y0 + w + BAR_GAP
+        else:
+            bar_bottom = y0 - BAR_GAP - BAR
+        left = x0 + strip + members[0] * pitch
+        right = x0 + strip + members[-1] * pitch + l
+        centre = (left + right) / 2
+        half = max((right - left) / 2, 0.185)
+        left, right = centre - half, centre + half
+        drawing.box("poly", left, bar_bottom, right, bar_bottom + BAR)
+        drawing.cuts("licon", left + 0.08, bar_bottom + 0.08, right - 0.08, bar_bottom + 0.25, 0.17, 0.34)
+        drawing.box("npc", left - 0.02, bar_bottom - 0.02, right + 0.02, bar_bottom + BAR + 0.02)
+        drawing.box("li", left, bar_bottom + 0.08, right, bar_bottom + 0.25)
+        bars[(net, side)] = (left, right, bar_bottom + BAR / 2)
+        for index in members:
+            gx = x0 + strip + index * pitch
+            if side == "top":
+                drawing.box("poly", gx, y0 - ENDCAP, gx + l, bar_bottom + BAR)
+            else:
+                drawing.box("poly", gx, bar_bottom, gx + l, y0 + w + ENDCAP)
+    if lvt:
+        drawing.box("lvtn", x0 + strip - 0.18, y0 - 0.18, x_end - strip + 0.18, y0 + w + 0.18)
+    return {"strips": strips, "bars": bars, "x_end": x_end, "bottom": y0, "top": y0 + w}
+
+
+def tap(drawing, x1, y1, x2, y2, kind, contacts=True):
+    """A tap strip; kind 'n' ties a well, 'p' the substrate."""
+    drawing.box("tap", x1, y1, x2, y2)
+    drawing.box("nsdm" if kind == "n" else "psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    if contacts:
+        drawing.cuts("licon", x1 + 0.12, y1 + 0.12, x2 - 0.12, y2 - 0.12, 0.17, 0.34)
+        drawing.box("li", x1 + 0.04, y1 + 0.04, x2 - 0.04, y2 - 0.04)
+
+
+def unit(drawing, x, y0, length=UNIT_L):
+    """One res_xhigh_po strip of w=1.41 with its two heads, without the array's urpm and psdm."""
+    top = y0 + 2 * HEAD + length
+    drawing.box("poly", x, y0, x + UNIT_W, top)
+    drawing.box("rpoly", x, y0 + HEAD, x + UNIT_W, top - HEAD)
+    drawing.box("npc", x - 0.095, y0 - 0.095, x + UNIT_W + 0.095, top + 0.095)
+    for head_bottom, head_top, bar_bottom in ((y0, y0 + HEAD + 0.08, y0 + 0.08),
+                                              (top - HEAD - 0.08, top, top - HEAD)):
+        for offset in (0.255, UNIT_W - 0.445):
+            drawing.box("licon", x + offset, bar_bottom, x + offset + 0.19, bar_bottom + 2.0)
+        drawing.box("li", x, head_bottom, x + UNIT_W, head_top)
+    return {"bottom": (x + UNIT_W / 2, y0 + HEAD / 2), "top": (x + UNIT_W / 2, top - HEAD / 2), "top_y": top}
+
+
+def head_contacts(drawing, x_centre, y_centre):
+    """mcons and met1 over one head."""
+    drawing.cuts("mcon", x_centre - 0.6, y_centre - 0.9, x_centre + 0.6, y_centre + 0.9, 0.17, 0.36)
+    drawing.box("met1", x_centre - 0.655, y_centre - 0.955, x_centre + 0.655, y_centre + 0.955)
+
+
+def mim(drawing, x, y, width, length, via_side="left"):
+    """cap_mim_m3_1 with its met3 bottom plate, which reaches 1.66 further on via_side for its via2
+    column. Returns the bottom plate and the top plate's strap centre."""
+    drawing.box("capm", x, y, x + width, y + length)
+    left, right = x - 0.2, x + width + 0.2
+    if via_side == "left":
+        left -= 1.66
+        column = x - 1.3 - 0.1
+    else:
+        right += 1.66
+        column = x + width + 1.3 + 0.1
+    drawing.box("met3", left, y - 0.2, right, y + length + 0.2)
+    drawing.box("met2", column - 0.285, y + 0.2, column + 0.285, y + length - 0.2)
+    drawing.cuts("via2", column - 0.1, y + 0.5, column + 0.1, y + length - 0.5, 0.2, 0.4)
+    return {"column": column, "capm": (x, y, x + width, y + length)}
+
+
+def strap(drawing, x1, y1, x2, y2, capm):
+    """A met4 strap onto a top plate, with via3 where it lies over capm."""
+    drawing.box("met4", x1, y1, x2, y2)
+    left, bottom, right, top = capm
+    drawing.cuts("via3", max(x1 + 0.1, left + 0.4), max(y1 + 0.1, bottom + 0.4),
+                 min(x2 - 0.1, right - 0.4), min(y2 - 0.1, top - 0.4), 0.2, 0.4)
+
+
+def ring(drawing, x1, y1, x2, y2, kind, width=0.41):
+    """A tap ring whose outer edge is the box given."""
+    tap(drawing, x1, y1, x2, y1 + width, kind)
+    tap(drawing, x1, y2 - width, x2, y2, kind)
+    tap(drawing, x1, y1 + width, x1 + width, y2 - width, kind)
+    tap(drawing, x2 - width, y1 + width, x2, y2 - width, kind)
+    drawing.box("li", x1 + 0.04, y1 + 0.04, x1 + width - 0.04, y2 - 0.04)
+    drawing.box("li", x2 - width + 0.04, y1 + 0.04, x2 - 0.04, y2 - 0.04)
+
+
+# floorplan, um
+VSS_RAIL = (0.3, 1.1)
+TRUNK_Y = 2.0
+X_RAIL = 5.6
+MIR_RAIL = 6.4
+TAIL_RAIL = 19.3
+AOUT_RAIL = 20.3
+IN_Y = 22.34
+
+MIRROR_X, MIRROR_Y = 32.0, 2.3
+STAGE_X, STAGE_Y = 6.0, 2.3
+PAIR_X, PAIR_Y = 32.0, 10.0
+SOURCE_X, SOURCE_Y = 4.0, 21.5
+X_WEST = 27.5
+AOUT_WEST = 2.6
+VDD_WEST = 0.8
+VSS_EAST = 85.2
+
+CC_BOX = (4.0, 27.0, 27.0)
+CF_BOX = (56.6, 24.5, 22.2)
+RZ_X, RZ_Y, RZ_L = 32.0, 27.0, 14.5
+
+ARRAY_X, ARRAY_Y = 88.0, 21.3
+SLICE_X, SLICE_PITCH = 168.5, 6.5
+TRACK_Y, TRACK_PITCH = 15.2, 0.7
+SWITCH_N, SWITCH_P = 2.3, 7.3
+SWITCH_VDD = (13.8, 14.6)
+VDD_EAST = 166.5
+
+
+def draw_mirror(drawing):
+    """NMOS mirror, A B B A with a dummy at each end, XM3 diode-connected. The dummies sit between
+    two MIR strips, so their gates are on MIR too."""
+    gates = [("MIR", "top")] * 6
+    row = mos(drawing, MIRROR_X, MIRROR_Y, 2, 8, gates, "n")
+    strips = row["strips"]
+    top = row["top"]
+
+    # gates to MIR at strips 1 and 5
+    left, right, bar_y = row["bars"][("MIR", "top")]
+    drawing.box("li", strips[1] - 0.085, bar_y - 0.085, strips[5] + 0.085, bar_y + 0.085)
+    for index in (1, 5):
+        drawing.mcon(strips[index], bar_y)
+
+    for index in (2, 4):
+        drawing.vwire("met1", strips[index], VSS_RAIL[0], MIRROR_Y + 0.5, 0.23)
+    for index in (0, 1, 5, 6):
+        drawing.vwire("met1", strips[index], top - 0.5, MIR_RAIL, 0.23)
+        drawing.via1(strips[index], MIR_RAIL)
+    drawing.vwire("met1", strips[3], top - 0.5, X_RAIL, 0.23)
+    drawing.via1(strips[3], X_RAIL)
+    return strips
+
+
+def draw_second_stage(drawing):
+    """XM6, four fingers of 3 um; sources to VSS, drains to AOUT, gate to X."""
+    row = mos(drawing, STAGE_X, STAGE_Y, 3, 1, [("X", "top")] * 4, "n")
+    strips = row["strips"]
+    for index in (0, 2, 4):
+        drawing.vwire("met1", strips[index], VSS_RAIL[0], STAGE_Y + 0.5, 0.23)
+    strap_y = 7.0
+    for index in (1, 3):
+        drawing.vwire("met1", strips[index], row["top"] - 0.5, strap_y + 0.15, 0.23)
+    drawing.box("met1", AOUT_WEST - 0.16, strap_y - 0.15, strips[3] + 0.115, strap_y + 0.15)
+    drawing.via1(AOUT_WEST, strap_y)
+    left, right, bar_y = row["bars"][("X", "top")]
+    gate_x = STAGE_X + 0.5 + 0.5
+    drawing.mcon(gate_x, bar_y)
+    drawing.via1(gate_x, bar_y)
+    drawing.box("met2", gate_x - 0.16, X_RAIL - 0.16, gate_x + 0.16, bar_y)
+    return strap_y
+
+
+def draw_pair(drawing):
+    """lvt input pair, A = XM1 (gate IN, drain MIR), B = XM2 (gate VREF, drain X), in a TAIL well
+    inside an n ring, with a VSS ring outside it."""
+    pattern = "AABBBBAAAABBBBAA"
+    gates = [("TAIL", "top")]
+    gates += [("IN", "top") if device == "A" else ("VREF", "bottom") for device in pattern]
+    gates += [("TAIL_END", "top")]
+    row = mos(drawing, PAIR_X, PAIR_Y, 6, 2.25, gates, "p", lvt=True)
+    strips = row["strips"]
+    drains = {}
+    for index in range(1, len(pattern), 2):
+        drains[index + 1] = pattern[index]
+
+    # rings
+    n_ring = (PAIR_X - 1.91, PAIR_Y - 1.81, row["x_end"] + 1.41, PAIR_Y + 6 + 1.81)
+    ring(drawing, *n_ring, "n")
+    drawing.box("nwell", n_ring[0] - 0.18, n_ring[1] - 0.18, n_ring[2] + 0.18, n_ring[3] + 0.18)
+    p_ring = (n_ring[0] - 0.89, n_ring[1] - 0.99, n_ring[2] + 0.89, n_ring[3] + 0.89)
+    ring(drawing, *p_ring, "p")
+
+    # dummies, gate and both sides on TAIL
+    for index, end in ((0, 0), (17, 18)):
+        left, right, bar_y = row["bars"][("TAIL" if index == 0 else "TAIL_END", "top")]
+        x = strips[end]
+        drawing.box("li", min(x - 0.085, left), bar_y - 0.085, max(x + 0.085, right), bar_y + 0.085)
+        drawing.mcon(x, bar_y)
+
+    # sources up to the TAIL rail, tying the n ring on the way
+    for index, x in enumerate(strips):
+        if index in drains:
+            rail = MIR_RAIL if drains[index] == "A" else X_RAIL
+            drawing.vwire("met1", x, rail, PAIR_Y + 0.5, 0.23)
+            drawing.via1(x, rail)
+        else:
+            drawing.vwire("met1", x, PAIR_Y + 5.5, TAIL_RAIL, 0.23)
+            drawing.mcon(x, n_ring[3] - 0.205)
+    drawing.hwire("met1", SOURCE_X, strips[-1] + 0.115, TAIL_RAIL, 0.6)
+
+    # drain rails
+    mir = [x for index, x in enumerate(strips) if drains.get(index) == "A"]
+    x_side = [x for index, x in enumerate(strips) if drains.get(index) == "B"]
+    drawing.hwire("met2", MIRROR_X + 0.1, MIRROR_X + 51.41, MIR_RAIL, 0.32)
+    drawing.hwire("met2", STAGE_X + 0.84, max(x_side) + 0.16, X_RAIL, 0.32)
+
+    # VREF west, on met1 across both rings
+    left, right, vref_y = row["bars"][("VREF", "bottom")]
+    west = PAIR_X - 0.8
+    drawing.box("li", west - 0.085, vref_y - 0.085, left, vref_y + 0.085)
+    drawing.mcon(west, vref_y)
+    drawing.hwire("met1", 0.0, west, vref_y, 0.29)
+    drawing.label("met1", "VREF", 0.2, vref_y)
+
+    # IN up from the last A finger
+    left, right, in_y = row["bars"][("IN", "top")]
+    in_x = PAIR_X + 0.5 + 16 * 2.75 + 1.125
+    drawing.mcon(in_x, in_y)
+    drawing.via1(in_x, in_y)
+    drawing.vwire("met2", in_x, in_y, IN_Y, 0.32)
+
+    # VSS ring to the east VSS line
+    drawing.mcon(p_ring[2] - 0.205, PAIR_Y + 3)
+    drawing.hwire("met1", p_ring[2] - 0.205, VSS_EAST, PAIR_Y + 3, 0.29)
+    return {"in_x": in_x, "p_ring": p_ring}
+
+
+def draw_sources(drawing):
+    """Tail (T) and second-stage (L) current sources, 3 and 5 units of 2/2 in a VDD well."""
+    gates = [("PBIAS", "bottom")] * 8
+    row = mos(drawing, SOURCE_X, SOURCE_Y, 2, 2, gates, "p")
+    strips = row["strips"]
+    roles = ["T", "S", "T", "S", "L", "S", "L", "S", "L"]
+
+    tap_y = SOURCE_Y + 2 + 0.6
+    tap(drawing, SOURCE_X, tap_y, row["x_end"], tap_y + 0.41, "n")
+    vdd_y = tap_y + 0.205
+    drawing.cuts("mcon", SOURCE_X + 0.3, vdd_y - 0.085, row["x_end"] - 0.3, vdd_y + 0.085, 0.17, 0.36)
+    drawing.hwire("met1", VDD_WEST - 0.16, row["x_end"], vdd_y, 0.6)
+    drawing.box("nwell", SOURCE_X - 0.5, SOURCE_Y - 0.5, row["x_end"] + 0.5, tap_y + 0.41 + 0.3)
+
+    for x, role in zip(strips, roles):
+        if role == "S":
+            drawing.vwire("met1", x, SOURCE_Y + 1.5, vdd_y, 0.23)
+        elif role == "T":
+            drawing.vwire("met1", x, TAIL_RAIL, SOURCE_Y + 0.5, 0.23)
+        else:
+            drawing.vwire("met1", x, AOUT_RAIL, SOURCE_Y + 0.5, 0.23)
+            drawing.via1(x, AOUT_RAIL)
+    drawing.hwire("met2", AOUT_WEST - 0.16, strips[-1] + 0.16, AOUT_RAIL, 0.32)
+
+    # PBIAS west
+    left, right, bias_y = row["bars"][("PBIAS", "bottom")]
+    west = SOURCE_X - 0.7
+    drawing.box("li", west - 0.085, bias_y - 0.085, left, bias_y + 0.085)
+    drawing.mcon(west, bias_y)
+    drawing.hwire("met1", 0.0, west, bias_y, 0.29)
+    drawing.label("met1", "PBIAS", 0.2, bias_y)
+
+    drawing.via1(VDD_WEST, vdd_y)
+    drawing.label("met1", "VDD", SOURCE_X + 1.0, vdd_y)
+    return vdd_y
+
+
+def draw_compensation(drawing):
+    """Cc with Rz, and the AOUT and X lines west of the pair."""
+    x, y, side = CC_BOX
+    cc = mim(drawing, x, y, side, side, "left")
+    drawing.vwire("met2", AOUT_WEST, 7.0, y + side - 0.2, 0.32)
+    drawing.label("met2", "AOUT", AOUT_WEST, y + 10)
+
+    rz = unit(drawing, RZ_X, RZ_Y, RZ_L)
+    top = rz["top_y"]
+    drawing.box("urpm", RZ_X - 0.2, RZ_Y - 0.2, RZ_X + UNIT_W + 0.2, top + 0.2)
+    drawing.box("psdm", RZ_X - 0.2, RZ_Y - 0.2, RZ_X + UNIT_W + 0.2, top + 0.2)
+    for end in ("bottom", "top"):
+        head_contacts(drawing, *rz[end])
+
+    # X from the rail below the mirror up to the bottom head
+    hx, hy = rz["bottom"]
+    drawing.vwire("met2", X_WEST, X_RAIL - 0.16, hy + 0.16, 0.32)
+    drawing.hwire("met2", X_WEST - 0.16, hx, hy, 0.32)
+    drawing.via1(hx, hy)
+
+    # XZ, top head up to a strap across Cc
+    hx, hy = rz["top"]
+    drawing.stack(hx, hy, 1, 4)
+    strap(drawing, x + 4.0, hy - 1.0, hx + 0.245, hy + 1.0, cc["capm"])
+
+
+def draw_feedback_cap(drawing, in_x):
+    """Cf, top plate down to IN, bottom plate (VOUT) by its via column east."""
+    x, y, side = CF_BOX
+    cf = mim(drawing, x, y, side, side, "right")
+    drawing.stack(in_x, IN_Y, 2, 4)
+    strap(drawing, in_x - 1.0, IN_Y - 0.245, in_x + 1.0, y + side - 2.0, cf["capm"])
+    return cf["column"], y + side
+
+
+def draw_array(drawing, in_x):
+    """Every trim segment is a unit of one row: dummy, 65 units, dummy, all upright. Units join
+    alternately at the top and bottom heads. Returns the tap of each node on the heads."""
+    units = [unit(drawing, ARRAY_X + index * UNIT_PITCH, ARRAY_Y) for index in range(67)]
+    top = units[0]["top_y"]
+    right = ARRAY_X + 66 * UNIT_PITCH + UNIT_W
+    drawing.box("urpm", ARRAY_X - 0.2, ARRAY_Y - 0.2, right + 0.2, top + 0.2)
+    drawing.box("psdm", ARRAY_X - 0.2, ARRAY_Y - 0.2, right + 0.2, top + 0.2)
+
+    def join(first, last, end):
+        y = ARRAY_Y if end == "bottom" else top - HEAD - 0.08
+        drawing.box("li", ARRAY_X + first * UNIT_PITCH, y, ARRAY_X + last * UNIT_PITCH + UNIT_W, y + HEAD + 0.08)
+
+    # series chain u0..u62, then u63 and u64 in parallel from S0 to OUT
+    for index in range(62):
+        join(index + 1, index + 2, "top" if index % 2 == 0 else "bottom")
+    join(63, 65, "top")
+    join(64, 65, "bottom")
+
+    # dummies tied to VSS
+    for index in (0, 66):
+        for end in ("bottom", "top"):
+            head_contacts(drawing, *units[index][end])
+        drawing.vwire("met1", units[index]["bottom"][0], units[index]["bottom"][1], units[index]["top"][1], 0.5)
+    hx, hy = units[0]["bottom"]
+    drawing.hwire("met1", VSS_EAST - 0.145, hx, hy, 0.29)
+    drawing.vwire("met1", VSS_EAST, VSS_RAIL[0], hy + 0.145, 0.29)
+    hx, hy = units[66]["bottom"]
+    drawing.via1(hx, hy)
+    drawing.vwire("met2", hx, VSS_RAIL[0] + 0.2, hy, 0.32)
+    drawing.via1(hx, VSS_RAIL[0] + 0.4)
+
+    # IN at the bottom head of u0
+    hx, hy = units[1]["bottom"]
+    head_contacts(drawing, hx, hy)
+    drawing.via1(hx, hy)
+    drawing.hwire("met2", in_x - 0.16, hx, IN_Y, 0.32)
+    drawing.label("met2", "IN", hx, IN_Y)
+
+    # node taps, strip index is unit index + 1
+    taps = {"S5": ("bottom", 32), "S4": ("bottom", 49), "S3": ("bottom", 56), "S2": ("bottom", 60),
+            "S1": ("bottom", 62), "S0": ("top", 63), "OUT": ("bottom", 65)}
+    points = {}
+    for node, (end, index) in taps.items():
+        hx, hy = units[index][end]
+        head_contacts(drawing, hx, hy)
+        drawing.via1(hx, hy)
+        points[node] = (hx, hy)
+    return points, top, right
+
+
+def draw_slice(drawing, sx, control, left_node, right_node, half):
+    """One segment short: inverter on control, then an nfet and pfet pair between the nodes.
+    For a bit the nfet takes the inverted control; for the half step the pfet does."""
+    ix = sx + 1.0
+    tx = sx + 3.0
+    n_inv = mos(drawing, ix + 0.2, SWITCH_N, 0.42, 0.15, [("C", "top")], "n")
+    p_inv = mos(drawing, ix, SWITCH_P + 1.0, 0.84, 0.35, [("C", "bottom")], "p")
+    n_tg = mos(drawing, tx - 0.1, SWITCH_N, 3, 0.15, [("G", "top")] * 2, "n", lvt=True, strip=0.7)
+    p_tg = mos(drawing, tx, SWITCH_P, 6, 0.35, [("G", "bottom")] * 2, "p", lvt=True)
+    drawing.box("nsdm", ix + 1.3, SWITCH_N - 0.125, tx, SWITCH_N + 0.545)
+
+    # control on li west of the inverter
+    c_x = sx + 0.6
+    n_bar = n_inv["bars"][("C", "top")]
+    p_bar = p_inv["bars"][("C", "bottom")]
+    drawing.box("li", c_x - 0.085, n_bar[2] - 0.085, n_bar[1], n_bar[2] + 0.085)
+    drawing.box("li", c_x - 0.085, p_bar[2] - 0.085, p_bar[1], p_bar[2] + 0.085)
+    drawing.box("li", c_x - 0.085, n_bar[2] - 0.085, c_x + 0.085, p_bar[2] + 0.085)
+    c_y = 4.5
+    drawing.mcon(c_x, c_y)
+    drawing.via1(c_x, c_y)
+    drawing.vwire("met2", c_x, 0.0, c_y, 0.32)
+    drawing.label("met2", control, c_x, 0.2)
+
+    # inverter output column and rails
+    cn_x = n_inv["strips"][1]
+    drawing.vwire("met1", cn_x, SWITCH_N, SWITCH_P + 1.84, 0.23)
+    drawing.vwire("met1", n_inv["strips"][0], VSS_RAIL[0], SWITCH_N + 0.3, 0.23)
+    drawing.vwire("met1", p_inv["strips"][0], SWITCH_P + 1.5, SWITCH_VDD[1], 0.23)
+
+    # gates
+    n_gate = n_tg["bars"][("G", "top")]
+    p_gate = p_tg["bars"][("G", "bottom")]
+    if half:
+        drawing.box("li", c_x - 0.085, n_gate[2] - 0.085, n_gate[0], n_gate[2] + 0.085)
+        drawing.box("li", cn_x - 0.085, p_gate[2] - 0.085, p_gate[0], p_gate[2] + 0.085)
+        drawing.mcon(cn_x, p_gate[2])
+    else:
+        drawing.box("li", cn_x - 0.085, n_gate[2] - 0.085, n_gate[0], n_gate[2] + 0.085)
+        drawing.mcon(cn_x, n_gate[2])
+        drawing.box("li", c_x - 0.085, p_gate[2] - 0.085, p_gate[0], p_gate[2] + 0.085)
+
+    # node columns, the two outer strips on left_node and the middle one on right_node
+    left_x, right_x, outer_x = p_tg["strips"]
+    for x in (left_x, outer_x):
+        drawing.vwire("met1", x, 1.55, SWITCH_P + 6, 0.23)
+    drawing.box("met1", left_x - 0.115, 1.55, outer_x + 0.115, 1.85)
+    drawing.vwire("met1", right_x, SWITCH_N, SWITCH_P + 6, 0.23)
+    top = SWITCH_P + 6.15
+    drawing.via1(left_x, top)
+    drawing.via1(right_x, top)
+    return {left_node: (left_x, top), right_node: (right_x, top)}
+
+
+def draw_switches(drawing, taps, vout_x):
+    controls = [("TRIM4", "S5", "S4"), ("TRIM3", "S4", "S3"), ("TRIM2", "S3", "S2"),
+                ("TRIM1", "S2", "S1"), ("TRIM0", "S1", "S0"), ("SEARCH", "S0", "OUT")]
+    order = ["S5", "S4", "S3", "S2", "S1", "S0", "OUT"]
+    ends = {node: [taps[node]] for node in order}
+    for index, (control, left_node, right_node) in enumerate(controls):
+        points = draw_slice(drawing, SLICE_X + index * SLICE_PITCH, control, left_node, right_node,
+                            control == "SEARCH")
+        for node, point in points.items():
+            ends[node].append(point)
+    ends["OUT"].append((vout_x, None))
+
+    # one met1 track a node, met2 down from the heads and up from the switches
+    for number, node in enumerate(order):
+        y = TRACK_Y + number * TRACK_PITCH
+        xs = [x for x, _ in ends[node]]
+        drawing.hwire("met1", min(xs) - 0.16, max(xs) + 0.16, y, 0.32)
+        for x, end_y in ends[node]:
+            if end_y is None:
+                continue
+            drawing.vwire("met2", x, y, end_y, 0.32)
+            drawing.via1(x, y)
+    last = SLICE_X + 5 * SLICE_PITCH + 5.5
+
+    # wells, taps and rails
+    drawing.box("nwell", SLICE_X - 0.5, 5.75, last + 0.5, SWITCH_VDD[1] + 0.3)
+    tap_y = (SWITCH_VDD[0] + SWITCH_VDD[1]) / 2
+    tap(drawing, SLICE_X, tap_y - 0.205, last, tap_y + 0.205, "n")
+    drawing.cuts("mcon", SLICE_X + 0.3, tap_y - 0.085, last - 0.3, tap_y + 0.085, 0.17, 0.36)
+    drawing.box("met1", VDD_EAST - 0.16, SWITCH_VDD[0], last, SWITCH_VDD[1])
+    drawing.via1(VDD_EAST, tap_y)
+    drawing.vwire("met2", VDD_EAST, TRUNK_Y, tap_y, 0.32)
+    drawing.via2(VDD_EAST, TRUNK_Y)
+    return last
+
+
+def main(path):
+    drawing = Drawing("tia_core")
+
+    # VSS along the bottom, with a substrate tap under it
+    east = ARRAY_X + 66 * UNIT_PITCH + UNIT_W + 2.0
+    tap(drawing, 0.3, 0.495, east - 0.3, 0.905, "p")
+    drawing.cuts("mcon", 0.5, 0.615, east - 0.5, 0.785, 0.17, 0.36)
+    drawing.box("met1", 0.0, VSS_RAIL[0], east, VSS_RAIL[1])
+    drawing.label("met1", "VSS", 1.0, 0.7)
+
+    draw_mirror(drawing)
+    draw_second_stage(drawing)
+    pair = draw_pair(drawing)
+    draw_sources(drawing)
+    draw_compensation(drawing)
+    column, cf_top = draw_feedback_cap(drawing, pair["in_x"])
+    taps, array_top, array_right = draw_array(drawing, pair["in_x"])
+    vout_x = array_right + 1.3
+    draw_switches(drawing, taps, vout_x)
+
+    # VSS east of the pair, from the bottom rail to the ring and the west dummy
+    drawing.vwire("met1", VSS_EAST, VSS_RAIL[0], PAIR_Y + 3, 0.29)
+
+    # VDD, west line down to a met3 trunk along the bottom
+    drawing.vwire("met2", VDD_WEST, TRUNK_Y, SOURCE_Y + 3.0, 0.32)
+    drawing.via2(VDD_WEST, TRUNK_Y)
+    drawing.hwire("met3", VDD_WEST - 0.245, VDD_EAST + 0.245, TRUNK_Y, 0.49)
+
+    # VOUT from Cf's plate over the array and down its east side
+    vout_y = array_top + 0.9
+    drawing.vwire("met2", column, cf_top - 0.5, vout_y + 0.16, 0.32)
+    drawing.hwire("met2", column - 0.16, vout_x + 0.16, vout_y, 0.32)
+    drawing.vwire("met2", vout_x, TRACK_Y + 6 * TRACK_PITCH - 0.16, vout_y, 0.32)
+    drawing.via1(vout_x, TRACK_Y + 6 * TRACK_PITCH)
+    drawing.label("met2", "VOUT", vout_x, vout_y)
+
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    drawing.write(path)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/layout/tia_core.gds")
