@@ -29,7 +29,7 @@ Pins
      - VREF plus 2.00 MOhm times the current drawn out of IN, about 0.2 to 1.2 V, into 2 pF
    * - TRIM4..TRIM0
      - input
-     - trim code, MSB first; a high bit inserts its segment of 16, 8, 4, 2 or 1 units of 43.5 kOhm
+     - trim code, MSB first; a high bit inserts its segment of 16, 8, 4, 2 or 1 units of 43.75 kOhm
    * - SEARCH
      - input
      - high during the search: shorts the half-step segment and enables the comparator
@@ -104,8 +104,108 @@ The figures are from the benches named, in the same ``signoff run signoff/tia.to
 the README's Results. The noise of the feedback resistor is added by the noise bench as
 4kT/R, because the kit's res_xhigh_po is noiseless in ngspice.
 
+Drawn core
+----------
+
+The op-amp and the trim network are drawn as one cell, tia_core, by the klayout.db script
+layout/tia_core.py (``make layout`` writes build/layout/tia_core.gds). The channel joins AOUT to
+VOUT outside the cell, so the loop benches can break the loop there. IN, which is the input
+pair's gate, Cf's top plate and the head of Rbase, lies wholly inside the cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Net
+   * - VDD, VSS
+     - supplies
+   * - VREF
+     - non-inverting input of the op-amp
+   * - IN
+     - inverting input, feedback network and Cf
+   * - AOUT
+     - op-amp output
+   * - VOUT
+     - feedback network output, Cf's bottom plate
+   * - PBIAS
+     - gate of the tail and second-stage sources
+   * - TRIM4..TRIM0, SEARCH
+     - segment shorts
+
+.. image:: plots/tia_core.png
+   :alt: tia_core, drawn
+
+The plot is made from the GDS by ``make plots``. The cell is 216 x 56 um. Cc (27 x 27 um) sits in
+the north-west corner above the tail and load sources, with Rz beside it. The input pair lies in
+the middle with the NMOS mirror and the second stage below it, and Cf (22.2 x 22.2 um) above its
+east end. The resistor array takes the east half, with the segment switches under its east end.
+
+* The lvt input pair is 16 fingers of 6/2.25 um in the order A A B B B B A A A A B B B B A A, with
+  a dummy finger at each end, in an n-well tied to TAIL by an n-tap ring, inside a VSS ring.
+* The NMOS mirror is one row of 2/8 um fingers in the order A B B A, with a dummy at each end.
+* Every segment of the trim network is made of units of a single row of 67 upright res_xhigh_po
+  strips at 1.89 um pitch: a dummy, Rbase (32 units), the binary segments (16, 8, 4, 2 and 1), the
+  half step (two units in parallel) and a dummy. The dummies are tied to VSS.
+* Cf and Cc are contacted by 2 um met4 straps. IN and VOUT are coupled by 6 fF of wiring (0.6% of
+  Cf) in the extraction of ``signoff extract signoff/tia_core.toml tia_core``.
+* IN runs from the pair's gate bar to the head of Rbase and to Cf's strap, and carries 30 fF of
+  wiring. The TRIM and SEARCH lines enter at the south edge under the array's east end, about
+  80 um from it.
+
+The core's own configuration (signoff/tia_core.toml) holds the extracted cell to drc, lvs and one
+row, the loop phase margin at code 0 with the pad alone at IN (0.5 pF) and a 2 pF load, at least
+45 deg. In ``signoff run signoff/tia_core.toml`` the drc took 4 to 6 s and the lvs about 1 s. The
+figures below are from ``signoff sim signoff/tia_core.toml core_loop --corner CORNER``, on the
+extracted cell and with ``--schematic``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core phase margin at code 0, pad alone (deg)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - extracted
+     - 73.1
+     - 75.2
+     - 69.9
+   * - schematic
+     - 75.3
+     - 77.7
+     - 72.0
+
+In the channel, the benches of signoff/tia.toml simulate the extracted core. These figures are at
+tt, from ``signoff sim signoff/tia.toml BENCH --corner tt -j 1``, with ``--schematic`` for the
+second column. Both searches keep code 13.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Extracted core
+     - Schematic
+   * - Post-trim transimpedance, trim bench (MOhm)
+     - 1.9908
+     - 1.9908
+   * - CPU time of the trim bench (s)
+     - 46.5
+     - 53.0
+   * - -3 dB bandwidth (kHz)
+     - 117.9
+     - 116.3
+   * - Phase margin at the kept code (deg)
+     - 68.9
+     - 69.6
+   * - Phase margin, every code, normal and test mode (deg)
+     - 63.2
+     - 63.9
+   * - Input current noise at 1 kHz, with 4kT/R added (fA/rtHz)
+     - 130.0
+     - 130.1
+
 Not yet given
 -------------
 
 Gain error before trim, after trim and across temperature after a 27 C trim come from the model,
-which is not built yet. The figures here are not yet from an extracted layout.
+which is not built yet. Apart from the section Drawn core, the figures here are from the
+schematic, before the trim network became an array of 43.75 kOhm units.

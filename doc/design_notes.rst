@@ -102,4 +102,40 @@ trim bench (1 and 29). At tt it keeps 14 where the trim bench keeps 13. In the t
 code 14 with the half step shorted puts VOUT 0.09 mV above the target at the decision, so the
 comparator clears the bit, while the static search sees it just below the target. The cause of
 the 0.1 mV difference between the two searches has not been traced. The loop bench covers
-every code, but the ac and noise figures at tt are for code 14.
+every code, but the ac and noise figures at tt are for code 14. Since the trim network became an
+array of 43.75 kOhm units, the static search keeps 13 at tt, as the trim bench does, on the
+schematic and on the extracted core alike.
+
+Sub-circuits of the core's schematic
+------------------------------------
+
+The core's schematic instantiates tia_opamp and tia_trim, which are cells of neither
+configuration. A trial cell whose schematic file instantiated a sub-circuit from another file
+stopped lvs with "the schematic of trial has no .subckt sub_nmos, which trial uses". The
+sub-circuit is found when the cell's ``schematic`` is a list of files, when the cell's file
+includes the other one, or when both are in one file. Both configurations give tia_core a list of
+three files (core, op-amp and trim network), which ``signoff sim --schematic`` reads as well.
+
+Mirror dummies kept by lvs
+--------------------------
+
+The first NMOS mirror had its end dummies' gates on VSS, between two MIR strips. lvs found 10
+nfet_01v8 in the layout against 9 in the schematic, because netgen kept that dummy as a device on
+MIR. A dummy with its gate and both sides on one net is dropped, as the input pair's dummies on
+TAIL were, so the mirror's dummy gates are now on MIR.
+
+First drc of the core
+---------------------
+
+Two rules failed on the first full layout. The implants of the inverter nfet and the switch nfet
+of each trim slice were drawn 0.30 um apart, under the 0.38 um of nsdm.1, and one nsdm shape now
+covers both. Each side of a tap ring carried its own li, which left 0.08 um gaps at the inner
+corners (li.3), and the li of the left and right sides now runs through the corners. On a trial
+MIM, via3 were placed over capm where the met4 strap did not reach (m4.3), so via3 now go only
+where the strap and capm overlap.
+
+Plot of the core
+----------------
+
+The kit's KLayout layer properties drew the MIMs and most metal faintly or not at all at the size
+of the datasheet's plot, so the plot script sets its own colours for eleven layers.

@@ -18,7 +18,7 @@ ENDCAP = 0.13
 BAR_GAP = 0.36
 BAR = 0.33
 
-# res_xhigh_po, w=1.41
+# res_xhigh_po unit, 43.75 k at tt with its heads
 UNIT_W = 1.41
 UNIT_L = 29.735
 HEAD = 2.08
@@ -149,13 +149,12 @@ def mos(drawing, x0, y0, w, l, gates, kind, lvt=False, strip=STRIP):
     return {"strips": strips, "bars": bars, "x_end": x_end, "bottom": y0, "top": y0 + w}
 
 
-def tap(drawing, x1, y1, x2, y2, kind, contacts=True):
+def tap(drawing, x1, y1, x2, y2, kind):
     """A tap strip; kind 'n' ties a well, 'p' the substrate."""
     drawing.box("tap", x1, y1, x2, y2)
     drawing.box("nsdm" if kind == "n" else "psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
-    if contacts:
-        drawing.cuts("licon", x1 + 0.12, y1 + 0.12, x2 - 0.12, y2 - 0.12, 0.17, 0.34)
-        drawing.box("li", x1 + 0.04, y1 + 0.04, x2 - 0.04, y2 - 0.04)
+    drawing.cuts("licon", x1 + 0.12, y1 + 0.12, x2 - 0.12, y2 - 0.12, 0.17, 0.34)
+    drawing.box("li", x1 + 0.04, y1 + 0.04, x2 - 0.04, y2 - 0.04)
 
 
 def unit(drawing, x, y0, length=UNIT_L):
@@ -180,7 +179,7 @@ def head_contacts(drawing, x_centre, y_centre):
 
 def mim(drawing, x, y, width, length, via_side="left"):
     """cap_mim_m3_1 with its met3 bottom plate, which reaches 1.66 further on via_side for its via2
-    column. Returns the bottom plate and the top plate's strap centre."""
+    column. Returns the column's x and the capm box."""
     drawing.box("capm", x, y, x + width, y + length)
     left, right = x - 0.2, x + width + 0.2
     if via_side == "left":
@@ -245,7 +244,7 @@ VDD_EAST = 166.5
 
 def draw_mirror(drawing):
     """NMOS mirror, A B B A with a dummy at each end, XM3 diode-connected. The dummies sit between
-    two MIR strips, so their gates are on MIR too."""
+    two MIR strips, so their gates go on MIR too and lvs drops them as shorted devices."""
     gates = [("MIR", "top")] * 6
     row = mos(drawing, MIRROR_X, MIRROR_Y, 2, 8, gates, "n")
     strips = row["strips"]
@@ -264,7 +263,6 @@ def draw_mirror(drawing):
         drawing.via1(strips[index], MIR_RAIL)
     drawing.vwire("met1", strips[3], top - 0.5, X_RAIL, 0.23)
     drawing.via1(strips[3], X_RAIL)
-    return strips
 
 
 def draw_second_stage(drawing):
@@ -283,7 +281,6 @@ def draw_second_stage(drawing):
     drawing.mcon(gate_x, bar_y)
     drawing.via1(gate_x, bar_y)
     drawing.box("met2", gate_x - 0.16, X_RAIL - 0.16, gate_x + 0.16, bar_y)
-    return strap_y
 
 
 def draw_pair(drawing):
@@ -313,7 +310,7 @@ def draw_pair(drawing):
         drawing.box("li", min(x - 0.085, left), bar_y - 0.085, max(x + 0.085, right), bar_y + 0.085)
         drawing.mcon(x, bar_y)
 
-    # sources up to the TAIL rail, tying the n ring on the way
+    # drains down to their rails, sources up to TAIL, tying the n ring on the way
     for index, x in enumerate(strips):
         if index in drains:
             rail = MIR_RAIL if drains[index] == "A" else X_RAIL
@@ -324,8 +321,7 @@ def draw_pair(drawing):
             drawing.mcon(x, n_ring[3] - 0.205)
     drawing.hwire("met1", SOURCE_X, strips[-1] + 0.115, TAIL_RAIL, 0.6)
 
-    # drain rails
-    mir = [x for index, x in enumerate(strips) if drains.get(index) == "A"]
+    # drain rails, shared with the mirror below
     x_side = [x for index, x in enumerate(strips) if drains.get(index) == "B"]
     drawing.hwire("met2", MIRROR_X + 0.1, MIRROR_X + 51.41, MIR_RAIL, 0.32)
     drawing.hwire("met2", STAGE_X + 0.84, max(x_side) + 0.16, X_RAIL, 0.32)
@@ -348,7 +344,7 @@ def draw_pair(drawing):
     # VSS ring to the east VSS line
     drawing.mcon(p_ring[2] - 0.205, PAIR_Y + 3)
     drawing.hwire("met1", p_ring[2] - 0.205, VSS_EAST, PAIR_Y + 3, 0.29)
-    return {"in_x": in_x, "p_ring": p_ring}
+    return in_x
 
 
 def draw_sources(drawing):
@@ -385,7 +381,6 @@ def draw_sources(drawing):
 
     drawing.via1(VDD_WEST, vdd_y)
     drawing.label("met1", "VDD", SOURCE_X + 1.0, vdd_y)
-    return vdd_y
 
 
 def draw_compensation(drawing):
@@ -402,7 +397,7 @@ def draw_compensation(drawing):
     for end in ("bottom", "top"):
         head_contacts(drawing, *rz[end])
 
-    # X from the rail below the mirror up to the bottom head
+    # X from its rail up to the bottom head
     hx, hy = rz["bottom"]
     drawing.vwire("met2", X_WEST, X_RAIL - 0.16, hy + 0.16, 0.32)
     drawing.hwire("met2", X_WEST - 0.16, hx, hy, 0.32)
@@ -424,8 +419,8 @@ def draw_feedback_cap(drawing, in_x):
 
 
 def draw_array(drawing, in_x):
-    """Every trim segment is a unit of one row: dummy, 65 units, dummy, all upright. Units join
-    alternately at the top and bottom heads. Returns the tap of each node on the heads."""
+    """Every trim segment is made of units of one row: dummy, 65 units, dummy, all upright. Units
+    join alternately at the top and bottom heads. Returns the tap of each node on the heads."""
     units = [unit(drawing, ARRAY_X + index * UNIT_PITCH, ARRAY_Y) for index in range(67)]
     top = units[0]["top_y"]
     right = ARRAY_X + 66 * UNIT_PITCH + UNIT_W
@@ -561,7 +556,6 @@ def draw_switches(drawing, taps, vout_x):
     drawing.via1(VDD_EAST, tap_y)
     drawing.vwire("met2", VDD_EAST, TRUNK_Y, tap_y, 0.32)
     drawing.via2(VDD_EAST, TRUNK_Y)
-    return last
 
 
 def main(path):
@@ -576,11 +570,11 @@ def main(path):
 
     draw_mirror(drawing)
     draw_second_stage(drawing)
-    pair = draw_pair(drawing)
+    in_x = draw_pair(drawing)
     draw_sources(drawing)
     draw_compensation(drawing)
-    column, cf_top = draw_feedback_cap(drawing, pair["in_x"])
-    taps, array_top, array_right = draw_array(drawing, pair["in_x"])
+    column, cf_top = draw_feedback_cap(drawing, in_x)
+    taps, array_top, array_right = draw_array(drawing, in_x)
     vout_x = array_right + 1.3
     draw_switches(drawing, taps, vout_x)
 

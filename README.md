@@ -44,8 +44,11 @@ controller in d_cosim, through the tester's sequence at each corner.
 | Post-trim gain yield of 1,000 model draws (%), stretch | ≥ 99.7 | | | | pending, no model yet |
 | Controller slack and violations after the flow | ≥ 0 | | | | pending, no flow yet |
 
-Rows 1 to 3 of the specification bind on the extracted core, which is not drawn yet, so the
-figures above do not sign those rows off. The design's own rows (bias current at the end of the
+Rows 1 to 3 of the specification bind on the extracted core. The op-amp and the trim network are
+now drawn as one cell, tia_core, and every bench of signoff/tia.toml simulates its extraction,
+but the table above is from the schematic, before the trim network became an array of 43.75 kΩ
+units, so it does not sign those rows off. The datasheet's section Drawn core gives the
+extracted figures at tt. The design's own rows (bias current at the end of the
 ramps, the res_xhigh_po sheet override, the comparator's threshold with kickback) are in
 signoff/tia.toml, and doc/datasheet.rst gives the rest. What is not met or not built yet is
 listed in signoff/pending, which CI prints.
@@ -76,10 +79,11 @@ The project needs these tools, which the machine provides:
 
 | Folder | Contents |
 |---|---|
-| circuit/ | one SPICE subcircuit a block: tia_bias, tia_opamp, tia_trim, tia_mux, tia_comp, and the parent tia_channel |
+| circuit/ | one SPICE subcircuit a block: tia_bias, tia_opamp, tia_trim, tia_mux, tia_comp, the drawn cell tia_core (op-amp and trim network) and the parent tia_channel |
+| layout/ | the klayout.db script of tia_core (`make layout`) and its plot (`make plots`) |
 | rtl/, tb/ | the search controller, its d_cosim wrapper and its self-checking testbench |
 | bench/ | ngspice decks and the trim command bench |
 | tia/ | Python: corner parameters, ngspice runs and measurements |
 | tests/ | pytest, own cases in tests/cases, planted faults in tests/faults |
-| signoff/ | the locked limits, the configuration and the pending list |
+| signoff/ | the locked limits, the channel's configuration, the core's own configuration and limits, and the pending list |
 | doc/ | datasheet, design review and design notes |
