@@ -1,6 +1,6 @@
 .subckt tia_trim VDD VSS IN OUT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH
 
-* every segment is made of one unit, res_xhigh_po w=1.41 l=29.735, 43.75 k at tt with its heads
+* every segment is made of units of res_xhigh_po w=1.41 l=29.735, 43.75 k at tt with its heads
 * w=1.41 keeps the poly width corner under 0.8% of R
 
 * rbase, 32 units, 1.40 Meg
