@@ -1,0 +1,86 @@
+"""Writes doc/crossings.rst from the output of the crossings runs (make crossings)."""
+
+import re
+import sys
+from pathlib import Path
+
+CROSSINGS = {
+    "ff_hot_low_supply": "ff, 1.62 V, 85 C, res and cap low",
+    "ff_cold_high_passives": "ff, 1.98 V, -40 C, res and cap high",
+    "ss_hot_low_passives": "ss, 1.62 V, 85 C, res and cap low",
+    "ss_cold_high_supply": "ss, 1.98 V, -40 C, res and cap high",
+}
+FIGURE_LINE = re.compile(r"^(\w+) (\w+)(?: sample (\d+))?: (.*)$")
+ROW_LINE = re.compile(r"^row (\w+), (.*)$")
+
+INTRO = """\
+Crossings
+=========
+
+The channel is signed off at three corners (tt, ss_cold and ff_hot). The specification's ranges
+also allow the crossings below, which CI does not run. Each block's shortest bench is run once at
+each of them by ``make crossings``, which runs ``signoff sim`` on bench/crossings.toml (the
+channel's configuration with these corners added), with the drawn core extracted as in CI, and
+then writes this page with bench/crossings_report.py. The offset bench runs its 30 mismatch
+samples. Everything below this paragraph is generated from that run's output, so the figures are
+exactly those printed, at the crossing named in each column.
+
+"""
+
+
+def parse(lines):
+    figures, rows, errors = {}, [], []
+    for line in lines:
+        line = line.rstrip()
+        row = ROW_LINE.match(line)
+        if row:
+            rows.append((row[1], row[2]))
+            continue
+        match = FIGURE_LINE.match(line)
+        if not match or match[2] not in CROSSINGS:
+            continue
+        bench, corner, sample, text = match[1], match[2], match[3], match[4]
+        if sample is not None:
+            continue
+        for item in text.split(", "):
+            name, _, value = item.partition("=")
+            if not value:
+                errors.append(f"{bench} {corner}: {item}")
+                continue
+            figures.setdefault(bench, {}).setdefault(name, {})[corner] = value
+    return figures, rows, errors
+
+
+def table(bench, names):
+    header = ["Figure", *CROSSINGS]
+    lines = [f"{bench}", "-" * len(bench), "", ".. list-table::", "   :header-rows: 1", ""]
+    lines += ["   * - " + header[0]] + [f"     - {name}" for name in header[1:]]
+    for name, values in names.items():
+        lines.append(f"   * - {name}")
+        lines += [f"     - {values.get(corner, 'no value')}" for corner in CROSSINGS]
+    return "\n".join(lines) + "\n\n"
+
+
+def main():
+    if len(sys.argv) != 2:
+        raise SystemExit("usage: crossings_report.py LOG")
+    log = Path(sys.argv[1]).read_text().splitlines()
+    figures, rows, errors = parse(log)
+    if not figures:
+        raise SystemExit(f"{sys.argv[1]} holds no figures at the crossings")
+    text = INTRO
+    text += "Crossings\n---------\n\n.. list-table::\n   :header-rows: 1\n\n   * - Name\n     - Conditions\n"
+    for name, conditions in CROSSINGS.items():
+        text += f"   * - {name}\n     - {conditions}\n"
+    text += "\n"
+    for bench, names in figures.items():
+        text += table(bench, names)
+    text += "Rows\n----\n\nEach row's verdict over the crossings, as signoff printed it.\n\n"
+    text += "".join(f"- {name}: {verdict}\n" for name, verdict in rows)
+    if errors:
+        text += "\nLines that did not parse as figures:\n\n" + "".join(f"- {line}\n" for line in errors)
+    print(text, end="")
+
+
+if __name__ == "__main__":
+    main()
