@@ -27,7 +27,9 @@ CPAD IN 0 0.5p
 RLEAK IN 0 100g
 
 .nodeset v(in)=0.7 v(vout)=0.7
-.option gminsteps=20
+
+* source stepping in place of gmin stepping, as in the channel's fixture
+.option gminsteps=0
 
 .control
 op

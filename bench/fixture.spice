@@ -36,6 +36,7 @@ CCOMP COMP 0 10f
 * res_xhigh_po can pull the solver into a false operating point with IN below ground, so start it near the reference
 .nodeset v(in)=0.7 v(vout)=0.7
 
-* mismatch samples still found that false state from the nodeset with dynamic gmin stepping,
-* which twenty fixed gmin steps avoid
-.option gminsteps=20
+* gmin stepping drove the resistor chain through voltages where res_xhigh_po's body overflowed
+* (ff, 1.98 V, -40 C, high passives), so the operating point goes from a failed direct iteration
+* straight to source stepping, which follows the supplies up from zero as the chip powers up
+.option gminsteps=0
