@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TOOLS := signoff ngspice iverilog vvp
 
-.PHONY: trim setup cosim layout plots logic pytest signoff test clean
+.PHONY: trim setup cosim layout plots logic pytest signoff test crossings clean
 
 # whole channel trimming itself
 trim: setup cosim layout
@@ -46,6 +46,21 @@ signoff: cosim layout
 	exit $$status
 
 test: setup pytest signoff
+
+# the shortest bench of each block at the crossings outside CI, recorded in doc/crossings.rst;
+# a missed row is recorded, not stopped on
+CROSSINGS := ff_hot_low_supply,ff_cold_high_passives,ss_hot_low_passives,ss_cold_high_supply
+crossings: cosim layout
+	mkdir -p build/crossings
+	-signoff sim bench/crossings.toml trim loop ac noise power startup comp inl --corner $(CROSSINGS) \
+		--samples 0 -j $(JOBS) --out build/crossings/benches > build/crossings/benches.log 2>&1
+	-signoff sim bench/crossings.toml offset --corner $(CROSSINGS) -j $(JOBS) \
+		--out build/crossings/offset > build/crossings/offset.log 2>&1
+	-signoff sim signoff/tia.toml power --corner tt,ss_cold,ff_hot -j $(JOBS) \
+		--out build/crossings/power > build/crossings/power.log 2>&1
+	$(PYTHON) bench/crossings_report.py build/crossings/benches.log build/crossings/offset.log \
+		build/crossings/power.log > build/crossings/crossings.rst
+	cp build/crossings/crossings.rst doc/crossings.rst
 
 clean:
 	rm -rf build

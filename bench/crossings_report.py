@@ -4,13 +4,18 @@ import re
 import sys
 from pathlib import Path
 
+CORNERS = {
+    "tt": "tt, 1.80 V, 27 C, res and cap typical",
+    "ss_cold": "ss, 1.62 V, -40 C, res and cap high",
+    "ff_hot": "ff, 1.98 V, 85 C, res and cap low",
+}
 CROSSINGS = {
     "ff_hot_low_supply": "ff, 1.62 V, 85 C, res and cap low",
     "ff_cold_high_passives": "ff, 1.98 V, -40 C, res and cap high",
     "ss_hot_low_passives": "ss, 1.62 V, 85 C, res and cap low",
     "ss_cold_high_supply": "ss, 1.98 V, -40 C, res and cap high",
 }
-FIGURE_LINE = re.compile(r"^(\w+) (\w+)(?: sample (\d+))?: (.*)$")
+FIGURE_LINE = re.compile(r"^(\w+) (\w+)( mismatch)?: (.*)$")
 ROW_LINE = re.compile(r"^row (\w+), (.*)$")
 
 INTRO = """\
@@ -22,8 +27,10 @@ also allow the crossings below, which CI does not run. Each block's shortest ben
 each of them by ``make crossings``, which runs ``signoff sim`` on bench/crossings.toml (the
 channel's configuration with these corners added), with the drawn core extracted as in CI, and
 then writes this page with bench/crossings_report.py. The offset bench runs its 30 mismatch
-samples. Everything below this paragraph is generated from that run's output, so the figures are
-exactly those printed, at the crossing named in each column.
+samples, and the power bench runs at the three signed corners as well, for the datasheet's power
+over the range. Everything below this paragraph is generated from those runs' output, so the
+figures are exactly those printed, at the corner or crossing named in each column. A row's
+verdict covers only the corners and crossings of its bench's runs here.
 
 """
 
@@ -37,37 +44,38 @@ def parse(lines):
             rows.append((row[1], row[2]))
             continue
         match = FIGURE_LINE.match(line)
-        if not match or match[2] not in CROSSINGS:
+        if not match or match[2] not in CROSSINGS and match[2] not in CORNERS:
             continue
-        bench, corner, sample, text = match[1], match[2], match[3], match[4]
-        if sample is not None:
-            continue
+        bench, corner, samples, text = match[1], match[2], match[3], match[4]
         for item in text.split(", "):
             name, _, value = item.partition("=")
             if not value:
                 errors.append(f"{bench} {corner}: {item}")
                 continue
+            if samples:
+                name += " (samples: range, sigma)"
             figures.setdefault(bench, {}).setdefault(name, {})[corner] = value
     return figures, rows, errors
 
 
 def table(bench, names):
-    header = ["Figure", *CROSSINGS]
+    present = {corner for values in names.values() for corner in values}
+    columns = [corner for corner in [*CORNERS, *CROSSINGS] if corner in present]
     lines = [f"{bench}", "-" * len(bench), "", ".. list-table::", "   :header-rows: 1", ""]
-    lines += ["   * - " + header[0]] + [f"     - {name}" for name in header[1:]]
+    lines += ["   * - Figure"] + [f"     - {corner}" for corner in columns]
     for name, values in names.items():
         lines.append(f"   * - {name}")
-        lines += [f"     - {values.get(corner, 'no value')}" for corner in CROSSINGS]
+        lines += [f"     - {values.get(corner, 'no value')}" for corner in columns]
     return "\n".join(lines) + "\n\n"
 
 
 def main():
-    if len(sys.argv) != 2:
-        raise SystemExit("usage: crossings_report.py LOG")
-    log = Path(sys.argv[1]).read_text().splitlines()
+    if len(sys.argv) < 2:
+        raise SystemExit("usage: crossings_report.py LOG [LOG ...]")
+    log = [line for path in sys.argv[1:] for line in Path(path).read_text().splitlines()]
     figures, rows, errors = parse(log)
     if not figures:
-        raise SystemExit(f"{sys.argv[1]} holds no figures at the crossings")
+        raise SystemExit(f"{' '.join(sys.argv[1:])} hold no figures at the crossings")
     text = INTRO
     text += "Crossings\n---------\n\n.. list-table::\n   :header-rows: 1\n\n   * - Name\n     - Conditions\n"
     for name, conditions in CROSSINGS.items():

@@ -1,0 +1,43 @@
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SCRIPT = ROOT / "bench" / "crossings_report.py"
+
+LOG = """\
+loop ff_cold_high_passives: code=1, pm_deg=65.902, pm_min_deg=64.816
+loop ss_hot_low_passives: code=29, pm_deg=70.1, pm_min_deg=60.2
+offset ss_cold_high_supply mismatch: ios_na=-2.6327..1.0216(sigma 1)
+power tt: p_uw=19.756
+row stability, met on the schematic: 60.2 deg (at least 45) at ss_hot_low_passives
+"""
+
+
+def run(folder, text):
+    log = folder / "run.log"
+    log.write_text(text)
+    return subprocess.run([sys.executable, str(SCRIPT), str(log)], capture_output=True, text=True)
+
+
+def test_figures_land_under_their_corner(tmp_path):
+    done = run(tmp_path, LOG)
+    assert done.returncode == 0, done.stderr
+    page = done.stdout
+    loop = page[page.index("\nloop\n"):page.index("\noffset\n")]
+    # the ff column comes before the ss column, whatever order the log had
+    assert loop.index("ff_cold_high_passives") < loop.index("ss_hot_low_passives")
+    assert loop.index("65.902") < loop.index("70.1")
+    assert "pm_min_deg" in loop and "64.816" in loop
+    assert "-2.6327..1.0216(sigma 1)" in page
+    assert "19.756" in page
+    assert "- stability: met on the schematic: 60.2 deg" in page
+
+
+def test_log_without_figures_fails(tmp_path):
+    assert run(tmp_path, "ngspice crashed\n").returncode != 0
+
+
+def test_missing_log_fails(tmp_path):
+    done = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "none.log")], capture_output=True)
+    assert done.returncode != 0
