@@ -1,98 +1,169 @@
-comparator threshold from both sides, with kickback on matched inputs
-.include ../circuit/tia_comp.spice
-.include ../circuit/tia_mux.spice
+comparator threshold against the channel's own VOUT, with a 10 pF source and with the pad alone
+.include ../circuit/tia_channel.spice
 
-.param vref=1.2
+* reltol=1e-4 gives the thresholds of 1e-5 within 10 uV at half the time; 3e-4 moved them by 0.12 mV
+.option reltol=1e-4 klu
 
-* the decision rests on a few hundred uV under a 10 mV kick, and the default reltol of 1e-3 scattered the thresholds
-* by several mV, so it is tightened. The thresholds moved by under 1 uV from 1e-5 to 1e-6.
-.option reltol=1e-5
+* supply from zero, and reference
+VSUP VDD 0 pwl(0 0 5u {vdd})
+VREFS VREFS 0 0.7
+RREF VREFS VREF 1k
+CREF VREF 0 10p
 
-* supplies, the comparator on its own source
-vddc vddc 0 {vdd}
-vddm vddm 0 {vdd}
+* tester pins behind 1 k and 1 pF, code 16 on the trim pins
+VT4 T4S 0 {vdd}
+VT3 T3S 0 0
+VT2 T2S 0 0
+VT1 T1S 0 0
+VT0 T0S 0 0
+VTEST TESTS 0 {vdd}
+RT4 T4S TRIM4 1k
+RT3 T3S TRIM3 1k
+RT2 T2S TRIM2 1k
+RT1 T1S TRIM1 1k
+RT0 T0S TRIM0 1k
+RTEST TESTS TEST 1k
+CT4 TRIM4 0 1p
+CT3 TRIM3 0 1p
+CT2 TRIM2 0 1p
+CT1 TRIM1 0 1p
+CT0 TRIM0 0 1p
+CTEST TEST 0 1p
 
-* clock and enable from the controller
-* CLK is gated high after the last decision, then EN falls and CLK is held low
-vclkp clkp 0 pulse({vdd} 0 12.5u 2n 2n 12.496u 25u)
-vclkg clkg 0 pwl(0 1 3080u 1 3080.002u 0)
-vclkh clkh 0 pwl(0 0 3080u 0 3080.002u {vdd} 3160u {vdd} 3160.002u 0)
-bclk clks 0 v = v(clkp)*v(clkg) + v(clkh)
-rclk clks clk 100
-ven ens 0 pwl(0 {vdd} 3150u {vdd} 3150.002u 0)
-ren ens en 100
-vtest tests 0 pwl(0 {vdd} 3260u {vdd} 3260.002u 0)
-rtest tests test 1k
+* controller outputs, SEARCH high from 40 us
+* CLK falls at 12.5 us and every 25 us after, and each fall is a decision. The 5 ns fall is written in
+* 1 ns pieces so that each piece restarts the timestep. As one piece, the solver stepped across the
+* latch's regeneration in some mismatch samples and took wrong decisions several mV from the threshold.
+VSEARCH SEARCHS 0 pwl(0 0 40u 0 40.005u {vdd})
+VCLK CLKS 0 pwl(0 {vdd} 12.5u {vdd} 12501n {0.8*vdd} 12502n {0.6*vdd} 12503n {0.4*vdd} 12504n {0.2*vdd} 12505n 0
++ 25u 0 25.005u {vdd} 37.5u {vdd}) r=12.5u
+RSEARCH SEARCHS SEARCH 100
+RCLK CLKS CLK 100
 
-* VOUT stand-in on 3.2 pF
-* +2 mV and -2 mV decisions, then a ramp up from -3 to +3 mV and back at 0.1 mV a decision
-vin ins 0 pwl(0 {vref+2m} 20u {vref+2m} 21u {vref-2m} 45u {vref-2m} 46u {vref-3m}
-+ 62.5u {vref-3m} 1562.5u {vref+3m} 3062.5u {vref-3m} 3400u {vref-3m})
-rin ins inp 100k
-cin inp 0 3.2p
+* tester side of the pads
+CPADV PAD_VOUT 0 20p
+RMETER PAD_VOUT 0 1g
+VTGT TGTS 0 1.2
+RTGT TGTS PAD_TGT 1k
+CPADT PAD_TGT 0 20p
 
-* tester target behind the pad
-vtgt tgts 0 {vref}
-rtgt tgts pad_tgt 1k
-ctgt pad_tgt 0 20p
+* sensor, current drawn out of IN, waveform set in the control section
+IIN IN 0 pwl(0 0 1 0)
+CSRC IN 0 10p
+RLEAK IN 0 100g
 
-* pad voltmeter
-cpad pad_vout 0 20p
-rpad pad_vout 0 1g
-
-xmux vddm 0 test inp pad_vout pad_tgt cmp_ref tia_mux
-xcomp vddc 0 clk en inp cmp_ref out tia_comp
-
-* controller input wire, estimate
-cout out 0 10f
+XCH VDD 0 IN VREF VOUT TEST CLK SEARCH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PAD_VOUT PAD_TGT COMP tia_channel
+CLOAD VOUT 0 2p
+CCOMP COMP 0 10f
 
 .control
-save v(out) v(inp) v(cmp_ref) v(pad_vout) v(pad_tgt) v(vddc) i(vddc) v(xcomp.q) v(xcomp.q_b)
-tran 1u 3300u
-let half = v(vddc)[0]/2
-let diff = v(inp) - v(cmp_ref)
+define worst(first, second) first*(abs(first) ge abs(second)) + second*(abs(first) lt abs(second))
 
-* two fixed decisions near +2 mV and -2 mV
-meas tran diff_first find diff at=12.4u
-meas tran diff_second find diff at=37.4u
-meas tran out_first find v(out) at=24u
-meas tran out_second find v(out) at=49u
-let first_mv = 1000*diff_first
-let second_mv = 1000*diff_second
-let p2mv_ok = out_first gt half
-let m2mv_ok = out_second lt half
+* zero and slope in search mode, from a transient that starts with the supply at zero
+* operating points at ff_hot with mismatch overflowed the body of res_xhigh_po or found false points
+* (IN below ground), with the comparator on and off alike, so no run here starts from one
+compose hold values 0 0 65u 0 66u 250n 67u 250n
+alter @iin[pwl] = hold
+tran 100n 112u 0 1u
+meas tran zero find v(vout) at=61.5u
+meas tran drawn find v(vout) at=111.5u
+if abs(v(in)[length(time) - 1] - 0.7) > 0.05
+  echo Error: IN is not held at the reference after the supply ramp
+end
+let per_mv = 1e-3*250n/(drawn - zero)
+let center = 0.5e3*per_mv
+let target = zero + 0.5
+set target = "$&target"
+alter vtgt dc = $target
+set per_mv = "$&per_mv"
+set center = "$&center"
 
-* threshold up and down, read 1 us before the decision that flipped OUT
-meas tran t_up when v(out)=$&half rise=1 td=62u
-meas tran t_down when v(out)=$&half fall=1 td=1570u
-let t_up_read = t_up - 1u
-let t_down_read = t_down - 1u
-meas tran diff_up find diff at=$&t_up_read
-meas tran diff_down find diff at=$&t_down_read
-let vos_mv = 500*(diff_up + diff_down)
-let hyst_mv = 1000*(diff_up - diff_down)
+* decisions at +2 and -2 mV, then 16 decisions up from -2.4 to +2.4 mV and 16 back down, 0.3 mV apart
+compose times values 25u 76u 77u 90u 91u 100u 500u 900u
+compose levels values 2 2 (-2) (-2) (-2.4) (-2.4) 2.4 (-2.4)
+let wave = 0*vector(18)
+let index = 0
+repeat 8
+  let wave[2*index + 2] = times[index]
+  let wave[2*index + 3] = $center + levels[index]*$per_mv
+  let index = index + 1
+end
+let wave[0] = 0
+let wave[1] = 0
+alter @iin[pwl] = wave
 
-* mux pass in test mode, hold in normal mode
-meas tran pad_at find v(pad_vout) at=3145u
-meas tran inp_at find v(inp) at=3145u
-meas tran ref_at find v(cmp_ref) at=3145u
-meas tran tgt_at find v(pad_tgt) at=3145u
-meas tran ref_held find v(cmp_ref) at=3295u
-let pad_vout_err_mv = 1000*(pad_at - inp_at)
-let cmp_ref_err_mv = 1000*(ref_at - tgt_at)
-let cmp_ref_test_low_mv = 1000*ref_held
+foreach case 1 2
+  if $case = 1
+    set name = source
+    alter csrc = 10p
+  else
+    set name = pad
+    alter csrc = 0.5p
+  end
+  tran 100n 900u 0 1u
+  let half = v(vdd)[length(time) - 1]/2
+  let diff = v(vout) - v(pad_tgt)
+  if abs(v(in)[length(time) - 1] - 0.7) > 0.05
+    echo Error: $name case, IN is not held at the reference
+  end
 
-* idle current, CLK high and then EN low with CLK low
-meas tran i_clk_high avg i(vddc) from=3100u to=3150u
-meas tran i_en_low avg i(vddc) from=3200u to=3250u
-meas tran q_idle find v(xcomp.q) at=3250u
-meas tran q_b_idle find v(xcomp.q_b) at=3250u
-let idle_clk_high_na = -1e9*i_clk_high
-let idle_en_low_na = -1e9*i_en_low
+  * COMP read as the controller stores it, 1 us before the CLK rise, and VOUT 1 us before the fall
+  meas tran diff_read find diff at=61.5u
+  let first_mv = 1e3*diff_read
+  meas tran comp_read find v(comp) at=74u
+  let p2mv_ok = comp_read gt half
+  meas tran diff_read find diff at=86.5u
+  let second_mv = 1e3*diff_read
+  meas tran comp_read find v(comp) at=99u
+  let m2mv_ok = comp_read lt half
 
-print first_mv p2mv_ok second_mv m2mv_ok
-print vos_mv hyst_mv
-print pad_vout_err_mv cmp_ref_err_mv cmp_ref_test_low_mv
-print idle_clk_high_na idle_en_low_na q_idle q_b_idle
+  * ramps, decisions 0 to 15 up and 16 to 31 down
+  let previous = 0
+  let flips = 0
+  let up_at = -1
+  let down_at = -1
+  let index = 0
+  repeat 32
+    let decision = 112.5u + 25u*index
+    let ahead = decision - 1u
+    let stored = decision + 11.5u
+    meas tran comp_read find v(comp) at=$&stored
+    let level = comp_read gt half
+    if level ne previous
+      let flips = flips + 1
+      meas tran diff_read find diff at=$&ahead
+      if index lt 16
+        let up_at = index
+        let up_mv = 1e3*diff_read
+      else
+        let down_at = index
+        let down_mv = 1e3*diff_read
+      end
+    end
+    let previous = level
+    let index = index + 1
+  end
+  if flips ne 2 | up_at < 1 | down_at < 17
+    echo Error: $name case, the threshold is outside a ramp or the decisions are not monotonic
+  end
+  let vos_mv = (up_mv + down_mv)/2
+  let hyst_mv = up_mv - down_mv
+
+  echo first_mv_$name = $&first_mv
+  echo second_mv_$name = $&second_mv
+  echo p2mv_ok_$name = $&p2mv_ok
+  echo m2mv_ok_$name = $&m2mv_ok
+  echo vos_mv_$name = $&vos_mv
+  echo hyst_mv_$name = $&hyst_mv
+  set p2mv_$name = "$&p2mv_ok"
+  set m2mv_$name = "$&m2mv_ok"
+  set vos_$name = "$&vos_mv"
+end
+
+* one figure a row, the worse case
+let p2mv_ok = $p2mv_source*$p2mv_pad
+let m2mv_ok = $m2mv_source*$m2mv_pad
+let vos_mv = worst($vos_source, $vos_pad)
+print p2mv_ok m2mv_ok vos_mv
 .endc
 .end

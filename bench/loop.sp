@@ -8,7 +8,7 @@ VPROBE VOUT AOUT dc 0 ac 0
 IPROBE 0 VOUT dc 0 ac 0
 XTRIM VDD 0 IN VOUT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH tia_trim
 XMUX VDD 0 TEST VOUT PAD_VOUT PAD_TGT CMP_REF tia_mux
-XCOMP VDD 0 CLK SEARCH VOUT CMP_REF COMP tia_comp
+XCOMP VDD 0 CLK SEARCH VOUT CMP_REF COMP PBIAS tia_comp
 CWIN IN 0 30f
 CWOUT VOUT 0 60f
 CWBIAS PBIAS 0 30f

@@ -4,7 +4,7 @@ XBIAS VDD VSS PBIAS tia_bias
 XAMP VDD VSS VREF IN VOUT PBIAS tia_opamp
 XTRIM VDD VSS IN VOUT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH tia_trim
 XMUX VDD VSS TEST VOUT PAD_VOUT PAD_TGT CMP_REF tia_mux
-XCOMP VDD VSS CLK SEARCH VOUT CMP_REF COMP tia_comp
+XCOMP VDD VSS CLK SEARCH VOUT CMP_REF COMP PBIAS tia_comp
 
 * wire between blocks, estimate
 CWIN IN VSS 30f

@@ -1,7 +1,7 @@
-.subckt tia_comp VDD VSS CLK EN INP INN OUT
+.subckt tia_comp VDD VSS CLK EN INP INN OUT PBIAS
 
 * evaluate strobe, high while CLK is low and EN is high
-* every pfet is at l=0.35 because at ff and 85 C the kit's 0.15 um pfet leaks about 57 nA per um when off
+* every pfet is at l=0.35 to avoid the off leakage of the 0.15 um pfet at ff and 85 C
 XM1 EN_B EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
 XM2 EN_B EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM3 STROBE CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -9,12 +9,29 @@ XM4 STROBE EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 
 XM5 NOR_MID CLK VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XM6 STROBE EN_B NOR_MID VDD sky130_fd_pr__pfet_01v8 w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
+* preamplifier bias, two PBIAS units, cut off with EN low so the comparator draws nothing outside the search
+XM42 PRE_SRC PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM43 PRE_SRC PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM44 PRE_BIAS EN_B PRE_SRC VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM45 PRE_BIAS PRE_BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM46 PRE_BIAS EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
+XM47 PRE_TAIL PRE_BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* preamplifier pair, 120 um2 a device, with 400 kohm loads
+* the loads drop a PTAT voltage near 0.4 V, since the bias is constant-gm, so the gain of about 9 holds
+* at every corner and the StrongARM's own offset is divided by it
+* INP's drain is PRE_N, which falls as INP rises
+XM48 PRE_N INP PRE_TAIL VSS sky130_fd_pr__nfet_01v8 w=40 l=3 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XM49 PRE_P INN PRE_TAIL VSS sky130_fd_pr__nfet_01v8 w=40 l=3 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XR1 VDD PRE_N VSS sky130_fd_pr__res_xhigh_po w=1.41 l=272
+XR2 VDD PRE_P VSS sky130_fd_pr__res_xhigh_po w=1.41 l=272
+
 * tail
 XM7 TAIL STROBE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* input pair, 7 um2 a device for sigma(Vos) under 2 mV
-XM8 DIN_P INP TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=1.75 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM9 DIN_N INN TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=1.75 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* input pair
+XM8 DIN_P PRE_P TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=1.75 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM9 DIN_N PRE_N TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=1.75 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * regenerative pair
 * LAT_P falls first when INP is above INN
@@ -32,6 +49,9 @@ XM17 DIN_N STROBE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 nf=1 ad=0.29 as=0.2
 * wire load, estimate
 C1 LAT_P VSS 2f
 C2 LAT_N VSS 2f
+C3 PRE_P VSS 5f
+C4 PRE_N VSS 5f
+C5 PRE_TAIL VSS 5f
 
 * two inverters a side ahead of the latch
 * the latch's input capacitance follows its stored state, and loaded directly on LAT_P and LAT_N it made the

@@ -8,7 +8,7 @@ XM2 TEST_B TEST VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 
 * output to pad
 * R_iso sits at VOUT, so the gate's junctions and the 20 pF pad hang behind 200 kOhm
 XR1 VOUT ISO VSS sky130_fd_pr__res_xhigh_po w=1.41 l=141
-* lvt gates, since a standard pair reaches 2.4 MOhm near 0.9 V at 1.62 V and -40 C and lvt stays under 6.5 kOhm
+* lvt gates, since a standard-Vt pair is nearly off near 0.9 V at 1.62 V and -40 C
 XM3 ISO TEST PAD_VOUT VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM4 ISO TEST_B PAD_VOUT VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -79,15 +79,15 @@ Block figures
      - 0.55
      - 1.66
      - startup bench
-   * - Comparator threshold with kickback (mV)
-     - -0.24
-     - 0.30
-     - -1.04
+   * - Comparator threshold against VOUT, with kickback (mV)
+     - 0.02
+     - -0.11
+     - 0.10
      - comp bench
-   * - Comparator idle current, EN low (nA)
-     - 0.04
-     - 0.03
-     - 0.19
+   * - Comparator threshold, mean and 3 sigma of 30 samples (mV)
+     - -2.09 to 1.91
+     - -2.02 to 1.76
+     - -2.09 to 1.98
      - comp bench
    * - Op-amp noise alone at 1 kHz, before 4kT/R of the feedback resistor (fA/rtHz)
      - 91
@@ -101,8 +101,11 @@ Block figures
      - sheet bench
 
 The figures are from the benches named, in the same ``signoff run signoff/tia.toml -j 8`` as
-the README's Results. The noise of the feedback resistor is added by the noise bench as
-4kT/R, because the kit's res_xhigh_po is noiseless in ngspice.
+the README's Results, except the comparator's, which are from ``signoff sim signoff/tia.toml comp``
+after its preamplifier was added. The comparator's threshold is the worse of a 10 pF source and
+the pad alone at IN, against the crossing of VOUT. With SEARCH low the comparator draws no current,
+and its leakage is inside the power row. The noise of the feedback resistor is added by the noise
+bench as 4kT/R, because the kit's res_xhigh_po is noiseless in ngspice.
 
 Not yet given
 -------------

@@ -43,8 +43,9 @@ Standard-Vt trim switches at ss_cold
 The first trim network used standard-Vt transmission gates (2 and 4 um). At ss_cold the inl bench
 read 4.9 %FS at code 1 because the four closed switches dropped 73 mV at +100 nA, where their
 nodes sit near 1 V and neither device is well on at 1.62 V and -40 C. LVT gates of 6 and 12 um
-(pfet at l = 0.35) bring it to 0.034 %FS. The test mux met the same problem (3.6 MOhm per gate
-at 0.9 V) and uses LVT gates as well.
+(pfet at l = 0.35) bring it to 0.034 %FS. The test mux met the same problem and uses LVT gates as
+well. With 1 mV across it near 0.9 V at ss_cold, a standard-Vt gate of the mux's target switch
+(2 and 4 um) measures 2.41 MOhm, and one of its pad switch (1 and 2 um) 7.15 MOhm (devices bench).
 
 V0 read before the pad had settled
 ----------------------------------
@@ -68,11 +69,12 @@ Comparator
 
 The NAND latch loaded directly on the StrongARM's nodes flipped at every decision, because its
 input capacitance follows its stored state, so two inverters a side now sit between them. The
-default reltol of 1e-3 moved the decision threshold by several mV against a 10 mV kick, so the
-comp and trim benches run at 1e-5. The 0.15 um pfet leaks about 52 nA per um when off at ff and
-85 C, which made the idle comparator draw 414 nA, so every pfet of the comparator and mux, and the
-trim network's inverters, is at l = 0.35. An operating point at ss_cold left the latch at 0.65 V,
-so EN low now forces Q_B high and the latch can never idle between the rails in the product.
+default reltol of 1e-3 moved the decision threshold by several mV against a 10 mV kick, so the comp
+and trim benches ran at 1e-5. The 0.15 um pfet leaks 52.3 nA per um when off at ff_hot, with 1.98 V
+across it (devices bench), which made the idle comparator draw 414 nA, so every pfet of the
+comparator and mux, and the trim network's inverters, is at l = 0.35. An operating point at ss_cold
+left the latch at 0.65 V, so EN low now forces Q_B high and the latch can never idle between the
+rails in the product.
 
 Bias and its start-up bench
 ---------------------------
@@ -103,3 +105,75 @@ code 14 with the half step shorted puts VOUT 0.09 mV above the target at the dec
 comparator clears the bit, while the static search sees it just below the target. The cause of
 the 0.1 mV difference between the two searches has not been traced. The loop bench covers
 every code, but the ac and noise figures at tt are for code 14.
+
+Comparator offset against the trim budget
+-----------------------------------------
+
+The first comparator was a StrongARM with a 7 um2 input pair on VOUT and CMP_REF. Over 30 mismatch
+samples at tt its threshold had a sigma of 3.2 mV (-6.3 to +7.7 mV). One trim step at ss_cold is
+14.7 mV at the comparator, so 3 sigma was 1.9% of gain and a die could end 3.8% from 2.00 MOhm,
+outside the specification's 3%. By hand, six times the pair's area would still leave 3.9 mV at
+3 sigma, and its kickback of 72 to 102 fC into 2.66 to 3.2 pF on VOUT, against 3.1 pF on CMP_REF,
+could differ by 5 mV between the inputs.
+
+A static preamplifier now sits ahead of the StrongARM. Its nfet pair is 40/3 um (120 um2 a device)
+with 400 kOhm res_xhigh_po loads and a tail of two PBIAS units, and it draws current only while EN
+(SEARCH) is high. The bias is constant-gm, so the drop across the loads follows temperature and the
+gain holds at every corner. The StrongARM's offset is divided by that gain, and its kickback lands
+on the preamplifier's outputs instead of VOUT and CMP_REF. The comp bench runs the whole channel
+and gives the threshold against the crossing of VOUT, the worse of the 10 pF source and the pad
+alone. Its figures, from one ``signoff sim signoff/tia.toml comp`` nominal and with the row's 30
+samples at each corner, are in the Datasheet under Block figures, and every 3 sigma range lies
+within 2.1 mV of the crossing. At ss_cold the 3 sigma spread is 0.14 of a trim step, about 0.4% of
+gain. The decisions are 0.3 mV apart on each ramp, so the mean of the upward and downward
+thresholds is within 0.15 mV of the true threshold, and the two cases differ by at most one step in any
+sample. One run takes 40 to 44 s of one CPU at each corner.
+
+Comp bench passed an inverted comparator
+----------------------------------------
+
+With INP and INN swapped, the first comp bench read vos_mv = -1.70 mV, inside its row. The
+downward threshold was the first fall of OUT after the ramp turned, and EN low forced that fall
+at 3150 us. The two fixed decisions were printed but judged by no row. The bench now reads COMP
+at each decision where the controller stores it, takes each threshold from a flip inside its own
+ramp, and fails unless each ramp flips exactly once and not at its first decision. The fixed
+decisions are the rows comparator_decides_above and comparator_decides_below, which must read 1.
+With INP and INN swapped in a copy of the channel, the bench at tt reads 0 for both fixed decisions
+in both cases and stops with an error on each ramp, so every comparator row fails.
+
+Wrong decisions from one step across the latch
+----------------------------------------------
+
+The comp bench runs at reltol=1e-4, since 1e-5 doubled its time and moved no threshold by more
+than 10 uV. In a deck of the comparator and bias alone, a CLK fall written as one piece of 2 or
+5 ns let the solver step from before the strobe to the end of the edge in some mismatch samples,
+across the latch's regeneration, and the comparator took decisions up to 4 mV on the wrong side
+of its threshold. Gear integration and chgtol=1e-17 did not remove them, and reltol=1e-5 did.
+The fall is now written as five pieces of 1 ns, each of which restarts the timestep. Every ramp
+of 30 samples of that deck at each corner then flipped once, as did every ramp of the comp bench's
+90 samples. An edge search on COMP (``meas ... when``)
+also took a pulse of a few ns as a decision, so COMP is read where the controller stores it.
+
+False operating points with the preamplifier on
+-----------------------------------------------
+
+With the preamplifier on, gmin stepping failed and source stepping found false operating points
+(IN at -0.98 and -0.18 V) in 3 of 30 samples at tt. With SEARCH low the tt samples converged, but
+4 of 30 samples at ff_hot then overflowed the body of res_xhigh_po during gmin stepping or found
+a false point. The comp bench therefore starts every transient with the supply at zero, as the
+trim and power benches do, and takes V0 and the slope in search mode from a first transient.
+The static search of the ac, noise, inl and loop benches still takes operating points with
+SEARCH high, which now turns the preamplifier on. Gmin stepping now fails in some of their
+points (4 of the ac bench's at tt, none before), and source stepping reaches the right point at
+every corner, which each bench checks on IN. They take no mismatch samples, and a false point
+there fails the run.
+
+Control language in the comp bench
+----------------------------------
+
+``vector(4)`` counts from 0 to 3, so the first waveform meant to draw no current drew 1 A at time
+zero and the operating point failed. ``compose`` reads ``-2`` after another value as a
+subtraction, so negative levels are in parentheses. A vector made by ``let`` belongs to the plot
+of its analysis and is not found after the next one, so values carried from one analysis to the
+next are kept with ``set``. A ``stop`` set after a transient has run lies in the past for the
+next one and is ignored with a warning.

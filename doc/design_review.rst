@@ -30,7 +30,9 @@ limit. The last column names the bench, row or test that covers the case in this
        (-2.4% to -19%).
      - serious
      - 3 pF of MIM on CMP_REF in tia_mux, and 2 mV budgeted for kickback and systematic offset.
-     - comp bench (threshold from both sides through tia_mux and the pad) and the trim bench.
+     - comp bench on the whole channel, 10 pF source and pad alone (rows comparator_offset,
+       comparator_threshold_3sigma, comparator_decides_above, comparator_decides_below) and the
+       trim bench.
    * - 3
      - The poly width of res_xhigh_po follows the transistor corner. At w = 0.35 um, ff with res
        high at -40 C reaches k = 1.417, above the 1.389 that code 0 covered (+3.7%).

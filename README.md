@@ -5,8 +5,9 @@ onetia is a transimpedance channel for photodiode and amperometric sensors. It c
 0.70 V reference with a transimpedance of 2.00 MΩ, and drives a 2 pF sampling load from 1.62 to
 1.98 V and -40 to 85 °C. A two-stage Miller op-amp with a pfet_01v8_lvt input pair is closed by a
 res_xhigh_po feedback resistor and a MIM capacitor. The resistor's spread of tens of percent is
-removed at production test by a 5-bit binary search, run by an on-chip StrongARM comparator and a
-small SystemVerilog controller, after which the kept code is applied as static pins.
+removed at production test by a 5-bit binary search, run by an on-chip comparator (a static
+preamplifier ahead of a StrongARM latch) and a small SystemVerilog controller, after which the kept
+code is applied as static pins.
 
 ```
                  ┌──── Cf 1.0 pF (MIM) ─────────────────────────────┐
