@@ -3,7 +3,7 @@
 XBIAS VDD VSS PBIAS tia_bias
 XCORE VDD VSS VREF IN VOUT VOUT PBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH tia_core
 XMUX VDD VSS TEST VOUT PAD_VOUT PAD_TGT CMP_REF tia_mux
-XCOMP VDD VSS CLK SEARCH VOUT CMP_REF COMP tia_comp
+XCOMP VDD VSS CLK SEARCH VOUT CMP_REF COMP PBIAS tia_comp
 
 * wire between blocks, estimate
 CWIN IN VSS 30f
