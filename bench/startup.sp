@@ -35,7 +35,7 @@ rclk vdd clk 100
 rsearch search 0 1k
 rcmpref cmpref 0 1k
 ccmpref cmpref 0 3p
-xcomp vdd 0 clk search out cmpref comp tia_comp
+xcomp vdd 0 clk search out cmpref comp pbias tia_comp
 ccomp comp 0 10f
 
 * wire estimate

@@ -34,8 +34,22 @@ and VOUT at 2.10 V, where the loop gain came out near zero. A ``.nodeset`` of IN
 0.7 V removed it. Two of 30 mismatch samples of the offset bench at ss_cold still found another
 one, with IN at 2.54 V and VOUT at 0.04 V. Source stepping failed there and fell back to a
 transient operating point that ran for over ten minutes. Twenty fixed gmin steps
-(``.option gminsteps=20``) reach the right point in every sample. Every static bench also checks
-that IN sits within 50 mV of the reference after each operating point, and fails otherwise.
+(``.option gminsteps=20``) reached the right point in every sample then. Every static bench also
+checks that IN sits within 50 mV of the reference after each operating point, and fails
+otherwise.
+
+At ff, 1.98 V, -40 C with high passives, outside the three corners, the direct iteration failed
+at every operating point of the loop bench, and the fixed gmin steps then drove one segment of the
+trim network to about 1e83 V, where the body of res_xhigh_po squares its voltage and overflows
+("9.40172e+167, 2 out of range for ^"). The run was voided. The same crossing gave the inl sweep
+one false point (VOUT -2.89 V at +100 nA), and ss, 1.98 V, -40 C gave one of 30 offset samples a
+false point. Nodesets of every node removed the failure, but the direct iteration needs all four
+blocks' inner nodes, and the extracted core's are named by Magic, so that is no fix. The static
+benches now skip gmin stepping (``.option gminsteps=0``) and go from a failed direct iteration
+straight to source stepping, which raises every source from zero as the chip powers up. With the
+second comparator and the extracted core, the loop and inl benches at that crossing and 90
+offset samples at tt, ss_cold and ff_hot all reach the true point (runs ``signoff sim`` of those
+benches). The inl post now also fails on any sweep point whose IN is not at the reference.
 
 Standard-Vt trim switches at ss_cold
 ------------------------------------

@@ -38,9 +38,10 @@ limit. The last column names the bench, row or test that covers the case in this
        high at -40 C reaches k = 1.417, above the 1.389 that code 0 covered (+3.7%).
      - serious
      - Every segment at w = 1.41 um, Rbase 1.40 MOhm and Ru 43.5 kOhm, covering k from 0.716 to
-       1.429.
-     - Trim bench at the three corners. The crossing runs (ff with res high at -40 C, ss with
-       res low at 85 C) are listed in signoff/pending until they are recorded.
+       1.429. The drawn network keeps that range with 65 identical units of 43.75 kOhm (Rbase
+       32 units).
+     - Trim bench at the three corners, and at the four crossings by ``make crossings``
+       (doc/crossings.rst).
    * - 4
      - With CLK high from t = 0 the NAND latch of the comparator starts balanced at mid-rail and
        the power deck reads 55 to 110 uW.
@@ -94,4 +95,86 @@ limit. The last column names the bench, row or test that covers the case in this
      - The op-amp and trim network are to be drawn as one cell, tia_core, with one analog
        configuration, and the trim, ac and loop benches run on its extracted netlist inside the
        channel.
-     - Not built yet. Listed in signoff/pending under tia_core.
+     - signoff/tia_core.toml (drc, lvs and the core's loop row), and every bench of
+       signoff/tia.toml, which simulates the core's extraction inside the channel.
+
+Review of the landed channel
+----------------------------
+
+The landed channel was run at four crossings outside CI and with a few cases of its own. The
+changes that followed were read once more by a reviewer who had no part in them, which added
+findings 12 and 14. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - A 200 ns TEST-low pulse inside the CLK-low phase at 202 us of the tt trim run (trial
+       01000) leaves CMP_REF at 1.064 V against VOUT at 1.124 V when SEARCH returns. Bit 3 is
+       cleared, the kept code is 00111 and the post-trim transimpedance is 1.718 MOhm (-14.1%).
+     - serious
+     - TEST low clears the search state at once, like a reset, and DONE stays low. With START
+       still high a new search starts at the next rising edge, so no decision is taken until
+       half a period after CMP_REF is driven again.
+     - Controller testbench: glitches across the falling edge, just before it and in the last
+       decision's cycle (row logic_bench). Glitch bench: three glitches in one tester sequence
+       at every corner (rows trim_glitch and trim_glitch_cuts).
+   * - 12
+     - A SEARCH that is only registered still fails. A glitch that spans the falling edge grounds
+       CMP_REF through the mux while EN is high, the comparator decides 1.135 V against 0 V, and
+       the controller, sampling TEST at rising edges, never sees it.
+     - serious
+     - SEARCH is cleared combinationally by TEST low (finding 11), so EN falls with CMP_REF.
+     - The glitch across the falling edge in the testbench and in the glitch bench.
+   * - 13
+     - Over 30 mismatch seeds at tt the comparator's threshold had a sigma of 3.2 mV. At ss_cold
+       one step is 14.7 mV at the comparator, so 3 sigma is 1.9% of gain and a die can end 3.8%
+       off.
+     - serious
+     - A static preamplifier ahead of the StrongARM: an nfet pair of 40/3 um (120 um2 each)
+       with 400 kOhm res_xhigh_po loads and a gain of about 9, so the StrongARM's own offset is
+       divided by it. Its current, two PBIAS units, flows only while SEARCH is high.
+     - comp bench, rows comparator_threshold_3sigma (30 samples at each corner) and
+       comparator_offset, and row trim_mismatch (30 samples of the whole search at tt).
+   * - 14
+     - Sixfold input area alone leaves 3.9 mV at 3 sigma, and its kickback of 72 to 102 fC meets
+       2.66 to 3.2 pF on VOUT (pad alone to 10 pF at IN) against 3.1 pF on CMP_REF, up to 5 mV of
+       imbalance.
+     - serious
+     - The StrongARM's kickback lands on the preamplifier's resistive outputs, and VOUT and
+       CMP_REF see it only through the drain overlap of the preamplifier's pair.
+     - comp bench with the channel's VOUT, 10 pF source and pad alone.
+   * - 15
+     - The comp bench passed an inverted comparator (vos_mv -1.70 mV) because the downward
+       threshold could be taken from the fall that EN low forces, and its two fixed decisions
+       were printed but judged by no row.
+     - moderate
+     - Each threshold is read only inside its own ramp, the ramps cover the mismatch spread, and
+       the two fixed decisions are rows that must read 1.
+     - comp bench rows.
+   * - 16
+     - At ss_cold, 1 uA pulled from nbias for 200 ns drops the bias to 21 pA, and it returns
+       only after 4.63 ms, from leakage, because hold stays at the supply. 3 uA pushed into PBIAS
+       does the same.
+     - moderate
+     - XMD drains hold with 14 to 43 nA, mirrored from a resistor reference, whenever XMU stops,
+       so XMS restarts the loop.
+     - startup bench at every corner: ramps, knock-off, push and two supply dips, each judged by
+       the bias current window (rows startup and bias_current).
+   * - 17
+     - At ff, 1.98 V, -40 C with high passives the loop bench was voided by an overflow in
+       res_xhigh_po's body during gmin stepping, and the inl sweep read one false point (VOUT
+       -2.89 V at +100 nA) as 447 %FS. At ss, 1.98 V, -40 C one of 30 offset samples ended at a
+       false operating point.
+     - serious for sign-off
+     - The static benches skip gmin stepping and reach their operating point by source
+       stepping, from zero supply as the chip powers up. The comp bench starts every run from a
+       supply ramp. The inl post checks IN at every sweep point.
+     - make crossings (doc/crossings.rst). The inl post fails on any sweep point whose IN is not
+       at the reference (pytest case inl_false_point.dat).
