@@ -1,6 +1,7 @@
 transimpedance bandwidth at the trimmed code
 .include ../circuit/tia_channel.spice
 .include fixture.spice
+.include start.spice
 
 XCH VDD 0 IN VREF VOUT TEST CLK SEARCH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PAD_VOUT PAD_TGT COMP tia_channel
 

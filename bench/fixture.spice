@@ -1,5 +1,5 @@
-* supply and reference
-VSUP VDD 0 {vdd}
+* supply and reference, ramped from zero in a transient as the chip powers up
+VSUP VDD 0 dc {vdd} pwl(0 0 5u {vdd})
 VREFS VREFS 0 0.7
 RREF VREFS VREF 1k
 CREF VREF 0 10p
@@ -36,7 +36,6 @@ CCOMP COMP 0 10f
 * res_xhigh_po can pull the solver into a false operating point with IN below ground, so start it near the reference
 .nodeset v(in)=0.7 v(vout)=0.7
 
-* gmin stepping drove the resistor chain through voltages where res_xhigh_po's body overflowed
-* (ff, 1.98 V, -40 C, high passives), so the operating point goes from a failed direct iteration
-* straight to source stepping, which follows the supplies up from zero as the chip powers up
+* gmin stepping drove the resistor chain to voltages where res_xhigh_po's body overflowed, so a
+* failed direct iteration goes straight to source stepping, and every bench checks IN after it
 .option gminsteps=0

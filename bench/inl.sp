@@ -1,18 +1,58 @@
 transimpedance linearity over +-250 nA at the trimmed code
 .include ../circuit/tia_channel.spice
 .include fixture.spice
+.include start.spice
 
 XCH VDD 0 IN VREF VOUT TEST CLK SEARCH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PAD_VOUT PAD_TGT COMP tia_channel
 
-* sensor
-IIN IN 0 dc 0
+* sensor, its staircase set below
+IIN IN 0 dc 0 pwl(0 0 1 0)
 CSRC IN 0 10p
 RLEAK IN 0 100g
 
 .include search.ctl
 
 .control
-dc iin -250n 250n 10n
-wrdata inl.dat v(vout) v(in)
+* A dc sweep at ss, 1.98 V, -40 C restarted its operating point at every point and landed on a
+* false one at every second point, so the sweep is a staircase in one transient from power-up:
+* 100 us to start, then 51 steps of 10 nA, each 1 us long and settled for 19 us.
+set points = 51
+let steps = vector(4*$points)
+let index = 0
+repeat $points
+  let level = -250n + 10n*index
+  let steps[4*index] = 100u + 20u*index - 1u
+  let steps[4*index + 1] = level - 10n*(index gt 0)
+  let steps[4*index + 2] = 100u + 20u*index
+  let steps[4*index + 3] = level
+  let index = index + 1
+end
+let steps[0] = 0
+alter @iin[pwl] = steps
+
+* power-up, the fixture's supply ramping from zero
+tran 0.5u 1.12m 0 1u
+
+* each plateau read 0.5 us before its end
+let current = vector($points)
+let held_out = vector($points)
+let held_in = vector($points)
+let index = 0
+repeat $points
+  let sample = 119.5u + 20u*index
+  meas tran at_out find v(vout) at=$&sample
+  meas tran at_in find v(in) at=$&sample
+  let current[index] = -250n + 10n*index
+  let held_out[index] = at_out
+  let held_in[index] = at_in
+  let index = index + 1
+end
+set run = $curplot
+setplot new
+let current = {$run}.current
+let held_out = {$run}.held_out
+let held_in = {$run}.held_in
+setscale current
+wrdata inl.dat held_out held_in
 .endc
 .end

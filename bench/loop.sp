@@ -13,6 +13,9 @@ CWOUT VOUT 0 60f
 CWBIAS PBIAS 0 30f
 CWREF CMP_REF 0 20f
 
+* preamplifier outputs start at the supply, as in bench/start.spice for the channel's decks
+.nodeset v(xcomp.pre_n)={vdd} v(xcomp.pre_p)={vdd}
+
 * sensor, 10 pF of source or the pad alone
 IIN IN 0 dc 0
 CSRC IN 0 10p

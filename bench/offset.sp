@@ -1,6 +1,7 @@
 untrimmed input offset current at code 16
 .include ../circuit/tia_channel.spice
 .include fixture.spice
+.include start.spice
 
 XCH VDD 0 IN VREF VOUT TEST CLK SEARCH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PAD_VOUT PAD_TGT COMP tia_channel
 
@@ -10,16 +11,22 @@ CSRC IN 0 10p
 RLEAK IN 0 100g
 
 .control
-op
-let supply = v(vdd)
-set supply = "$&supply"
-alter vt4 dc = $supply
-op
-if abs(v(in) - 0.7) > 0.05
-  echo Error: false operating point
+* An operating point at ff, 1.98 V, -40 C found a false state in one of 30 samples (IN at -1.03 V,
+* VOUT at -0.73 V), so the output is read from a transient from power-up instead.
+let supply = @vsup[dc]
+alter vt4 dc = $&supply
+tran 0.5u 200u 0 1u
+meas tran early avg v(vout) from=170u to=180u
+meas tran late avg v(vout) from=190u to=200u
+meas tran held find v(in) at=200u
+if abs(held - 0.7) > 0.05
+  echo Error: IN at $&held V, not at the reference
 end
-let vos_out_mv = 1e3*(v(vout) - 0.7)
-let ios_na = 1e9*(v(vout) - 0.7)/2e6
+if abs(late - early) > 20u
+  echo Error: VOUT still moving by $&late - $&early V at the end of the run
+end
+let vos_out_mv = 1e3*(late - 0.7)
+let ios_na = 1e9*(late - 0.7)/2e6
 print vos_out_mv ios_na
 .endc
 .end
