@@ -64,7 +64,10 @@ define worst(first, second) first*(abs(first) ge abs(second)) + second*(abs(firs
 * (IN below ground), with the comparator on and off alike, so no run here starts from one
 compose hold values 0 0 65u 0 66u 250n 67u 250n
 alter @iin[pwl] = hold
-tran 100n 112u 0 1u
+* uic: the supply ramps from zero, so the run starts with every node at zero and takes no operating
+* point; at zero supply the solver found the comparator's preamplifier load at 1.5 MV in 4 of 30
+* samples at ss_cold, where res_xhigh_po's body resistance has turned negative
+tran 100n 112u 0 1u uic
 meas tran zero find v(vout) at=61.5u
 meas tran drawn find v(vout) at=111.5u
 if abs(v(in)[length(time) - 1] - 0.7) > 0.05
@@ -100,7 +103,7 @@ foreach case 1 2
     set name = pad
     alter csrc = 0.5p
   end
-  tran 100n 900u 0 1u
+  tran 100n 900u 0 1u uic
   let half = v(vdd)[length(time) - 1]/2
   let diff = v(vout) - v(pad_tgt)
   if abs(v(in)[length(time) - 1] - 0.7) > 0.05

@@ -30,7 +30,10 @@ then writes this page with bench/crossings_report.py. The offset bench runs its 
 samples, and the power bench runs at the three signed corners as well, for the datasheet's power
 over the range. Everything below this paragraph is generated from those runs' output, so the
 figures are exactly those printed, at the corner or crossing named in each column. A row's
-verdict covers only the corners and crossings of its bench's runs here.
+verdict covers only the corners and crossings of its bench's runs here. signoff calls a run "on the
+schematic" when any block in it is a schematic; here the bias, mux and comparator are, and the core
+is extracted. The power row of the specification binds at 1.8 V and 27 C (tt) only, so its verdicts
+at the other corners and crossings, printed because the runs were asked for them, judge nothing.
 
 """
 

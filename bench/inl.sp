@@ -31,7 +31,10 @@ let steps[0] = 0
 alter @iin[pwl] = steps
 
 * power-up, the fixture's supply ramping from zero
-tran 0.5u 1.12m 0 1u
+* uic: the supply ramps from zero, so the run starts with every node at zero and takes no operating
+* point; at zero supply the solver found the comparator's preamplifier load at 1.5 MV in 4 of 30
+* samples at ss_cold, where res_xhigh_po's body resistance has turned negative
+tran 0.5u 1.12m 0 1u uic
 
 * each plateau read 0.5 us before its end
 let current = vector($points)

@@ -15,7 +15,10 @@ RLEAK IN 0 100g
 * VOUT at -0.73 V), so the output is read from a transient from power-up instead.
 let supply = @vsup[dc]
 alter vt4 dc = $&supply
-tran 0.5u 200u 0 1u
+* uic: the supply ramps from zero, so the run starts with every node at zero and takes no operating
+* point; at zero supply the solver found the comparator's preamplifier load at 1.5 MV in 4 of 30
+* samples at ss_cold, where res_xhigh_po's body resistance has turned negative
+tran 0.5u 200u 0 1u uic
 meas tran early avg v(vout) from=170u to=180u
 meas tran late avg v(vout) from=190u to=200u
 meas tran held find v(in) at=200u

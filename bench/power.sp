@@ -44,7 +44,10 @@ CLOAD VOUT 0 2p
 CCOMP COMP 0 10f
 
 .control
-tran 20n 120u 0 200n
+* uic: the supply ramps from zero, so the run starts with every node at zero and takes no operating
+* point; at zero supply the solver found the comparator's preamplifier load at 1.5 MV in 4 of 30
+* samples at ss_cold, where res_xhigh_po's body resistance has turned negative
+tran 20n 120u 0 200n uic
 
 * latch at a rail after power-up, before any decision
 meas tran supply_early find v(vdd) at=9u

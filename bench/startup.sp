@@ -105,7 +105,10 @@ foreach case 1 2 3 4 5 6
 
   reset
   let stop = finish + window
-  tran $&step $&stop 0 $&step
+  * uic: the supply ramps from zero, so the run starts with every node at zero and takes no operating
+  * point; at zero supply the solver found the comparator's preamplifier load at 1.5 MV in 4 of 30
+  * samples at ss_cold, where res_xhigh_po's body resistance has turned negative
+  tran $&step $&stop 0 $&step uic
 
   let ibias = i(vprobe)
   let ifinal = ibias[length(ibias) - 1]

@@ -181,7 +181,7 @@ extracted cell and with ``--schematic``.
      - 72.0
 
 In the channel, the benches of signoff/tia.toml simulate the extracted core. These figures are at
-tt, from ``signoff sim signoff/tia.toml BENCH --corner tt -j 1``, with ``--schematic`` for the
+tt, from ``signoff sim signoff/tia.toml BENCH --corner tt``, with ``--schematic`` for the
 second column. Both searches keep code 13.
 
 .. list-table::
@@ -193,9 +193,6 @@ second column. Both searches keep code 13.
    * - Post-trim transimpedance, trim bench (MOhm)
      - 1.9908
      - 1.9908
-   * - CPU time of the trim bench (s)
-     - 46.5
-     - 53.0
    * - -3 dB bandwidth (kHz)
      - 117.9
      - 116.3

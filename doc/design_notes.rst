@@ -43,13 +43,29 @@ at every operating point of the loop bench, and the fixed gmin steps then drove 
 trim network to about 1e83 V, where the body of res_xhigh_po squares its voltage and overflows
 ("9.40172e+167, 2 out of range for ^"). The run was voided. The same crossing gave the inl sweep
 one false point (VOUT -2.89 V at +100 nA), and ss, 1.98 V, -40 C gave one of 30 offset samples a
-false point. Nodesets of every node removed the failure, but the direct iteration needs all four
-blocks' inner nodes, and the extracted core's are named by Magic, so that is no fix. The static
-benches now skip gmin stepping (``.option gminsteps=0``) and go from a failed direct iteration
-straight to source stepping, which raises every source from zero as the chip powers up. With the
-second comparator and the extracted core, the loop and inl benches at that crossing and 90
-offset samples at tt, ss_cold and ff_hot all reach the true point (runs ``signoff sim`` of those
-benches). The inl post now also fails on any sweep point whose IN is not at the reference.
+false point.
+
+Three things were found. First, the direct iteration failed because every node starts at zero,
+and with the comparator's preamplifier outputs at zero it failed at most operating points with
+SEARCH low, at every corner. The channel's static decks therefore start those two nodes at the
+supply (bench/start.spice), where they sit while SEARCH is low. Nodesets of every node also
+worked, but the extracted core's inner nets are named by Magic, so that is no fix. Second, where
+the direct iteration still fails, gmin stepping is skipped (``.option gminsteps=0``) and source
+stepping is used, because gmin stepping overflowed the resistor body. Source stepping reached the
+true point in every operating point of the ac, loop and noise benches at the three corners and
+four crossings (``make crossings`` and ``signoff sim signoff/tia.toml loop ac noise inl offset``).
+Third, source stepping is not safe everywhere. It found states with VOUT above the supply (2.34 V
+with IN at -1.47 V, ss, 1.98 V, -40 C, during the search) and with the chain below ground (VOUT
+-0.73 V, IN -1.03 V, one offset sample at ff, 1.98 V, -40 C), and a dc sweep that restarted its
+operating point at each point landed on a false one at every second point. ngspice's transient
+operating point (``optran``) avoids those states, but it returns the state at the end of its run
+without a final iteration, and after 40 us at ss_cold VOUT was still 50 mV from its final value,
+too far for the static search. So the inl bench is now a staircase of 51 steps in one transient
+from power-up, and the offset bench reads VOUT at the end of a transient from power-up (the
+fixture's supply ramps from zero in a transient and stays at its value in an operating point).
+The offset bench fails unless VOUT moved by under 20 uV over its last 20 us, and its 30 samples
+at tt agree with the operating points of the same seeds within 2 pA. The inl post fails on any
+point whose IN is not at the reference.
 
 Standard-Vt trim switches at ss_cold
 ------------------------------------
@@ -118,7 +134,9 @@ trim bench (1 and 29). At tt it keeps 14 where the trim bench keeps 13. In the t
 code 14 with the half step shorted puts VOUT 0.09 mV above the target at the decision, so the
 comparator clears the bit, while the static search sees it just below the target. The cause of
 the 0.1 mV difference between the two searches has not been traced. The loop bench covers
-every code, but the ac and noise figures at tt are for code 14.
+every code, but the ac and noise figures at tt were for code 14. Since the trim network became an
+array of 43.75 kOhm units, the static search keeps 13 at tt, as the trim bench does, on the
+schematic and on the extracted core alike.
 
 Bias did not restart after a knock-off
 --------------------------------------
@@ -183,10 +201,6 @@ at ss_cold saw nbias pulled to -0.53 V. The control language of ngspice does not
 The three corners are from ``signoff sim signoff/tia.toml startup --corner CORNER -j 1``, and the
 crossings from the same bench in a configuration that includes signoff/tia.toml and adds them as
 corners.
-
-every code, but the ac and noise figures at tt are for code 14. Since the trim network became an
-array of 43.75 kOhm units, the static search keeps 13 at tt, as the trim bench does, on the
-schematic and on the extracted core alike.
 
 Sub-circuits of the core's schematic
 ------------------------------------
@@ -279,10 +293,24 @@ With the preamplifier on, gmin stepping failed and source stepping found false o
 a false point. The comp bench therefore starts every transient with the supply at zero, as the
 trim and power benches do, and takes V0 and the slope in search mode from a first transient.
 The static search of the ac, noise, inl and loop benches still takes operating points with
-SEARCH high, which now turns the preamplifier on. Gmin stepping now fails in some of their
-points (4 of the ac bench's at tt, none before), and source stepping reaches the right point at
-every corner, which each bench checks on IN. They take no mismatch samples, and a false point
-there fails the run.
+SEARCH high, which turns the preamplifier on. How those operating points are reached is in
+`False operating points with the feedback resistor`_.
+
+False state at zero supply
+--------------------------
+
+The first whole CI run with the comparator's mismatch row left that row without a value: at
+ss_cold, 4 of the comp bench's 30 samples failed (IN not at the reference after the supply ramp,
+or a time step too small at the first CLK fall). The transient's first operating point, taken at
+zero supply, had put the preamplifier's load node at 1.488e6 V with 2.4 mA drawn from the supply
+(seed 16, from the run's own deck and start-up file). Above about 1.9 kV across it, the body
+resistance of res_xhigh_po (its term 1 - bp2 + bp2*sqrt(1 + (bq2*V*Efac)^2), with bp2 = -0.1228)
+turns negative, so the model has a second solution there. Whether the solver fell into it changed
+with the length of the transient. Every bench whose supply ramps from zero (comp, inl, offset,
+power, startup and the trim command bench) now starts its transient with ``uic``, so every node
+starts at zero as on the chip and no operating point is taken at zero supply. The same four seeds
+then gave thresholds of -1.00 to 1.10 mV, and ``signoff sim signoff/tia.toml comp --corner
+ss_cold`` gave all 30 samples (3 sigma -1.78 to 1.88 mV).
 
 Control language in the comp bench
 ----------------------------------
