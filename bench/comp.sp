@@ -56,6 +56,11 @@ XCH VDD 0 IN VREF VOUT TEST CLK SEARCH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PAD_VOUT PA
 CLOAD VOUT 0 2p
 CCOMP COMP 0 10f
 
+* breakpoints every 100 ns up to 40 us, set in the control section, so the solver steps at most
+* 100 ns through power-up, where the op-amp swings from one rail to the other as IN reaches VREF
+VPACE PACE 0 pwl(0 0 1 0)
+RPACE PACE 0 1k
+
 .control
 define worst(first, second) first*(abs(first) ge abs(second)) + second*(abs(first) lt abs(second))
 
@@ -64,9 +69,20 @@ define worst(first, second) first*(abs(first) ge abs(second)) + second*(abs(firs
 * (IN below ground), with the comparator on and off alike, so no run here starts from one
 compose hold values 0 0 65u 0 66u 250n 67u 250n
 alter @iin[pwl] = hold
-* uic: the supply ramps from zero, so the run starts with every node at zero and takes no operating
-* point; at zero supply the solver found the comparator's preamplifier load at 1.5 MV in 4 of 30
-* samples at ss_cold, where res_xhigh_po's body resistance has turned negative
+compose pace_times start=0 stop=40u step=100n
+let pace = 0*vector(2*length(pace_times))
+let count = length(pace_times)
+let index = 0
+repeat $&count
+  let pace[2*index] = pace_times[index]
+  let index = index + 1
+end
+alter @vpace[pwl] = pace
+* uic starts every node at zero, as at power-up, with no operating point at zero supply. There the
+* solver had put the comparator's preamplifier load at 1.5 MV, where res_xhigh_po's body
+* resistance is negative, in 4 of 30 comp samples at ss_cold
+* at most 100 ns a step through power-up (VPACE): a 1 us step across the op-amp's swing from one
+* rail to the other put a node inside the resistor chain at 3 kV in one offset sample
 tran 100n 112u 0 1u uic
 meas tran zero find v(vout) at=61.5u
 meas tran drawn find v(vout) at=111.5u

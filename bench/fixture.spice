@@ -33,9 +33,6 @@ CPADT PAD_TGT 0 20p
 CLOAD VOUT 0 2p
 CCOMP COMP 0 10f
 
-* res_xhigh_po can pull the solver into a false operating point with IN below ground, so start it near the reference
-.nodeset v(in)=0.7 v(vout)=0.7
-
 * gmin stepping drove the resistor chain to voltages where res_xhigh_po's body overflowed, so a
 * failed direct iteration goes straight to source stepping, and every bench checks IN after it
 .option gminsteps=0

@@ -30,11 +30,12 @@ end
 let steps[0] = 0
 alter @iin[pwl] = steps
 
-* power-up, the fixture's supply ramping from zero
-* uic: the supply ramps from zero, so the run starts with every node at zero and takes no operating
-* point; at zero supply the solver found the comparator's preamplifier load at 1.5 MV in 4 of 30
-* samples at ss_cold, where res_xhigh_po's body resistance has turned negative
-tran 0.5u 1.12m 0 1u uic
+* power-up, the fixture's supply ramping from zero. Not with uic: ngspice would start it from the
+* static search's nodesets (IN and VOUT at 0.7 V with the supply at zero), so this run takes its
+* first operating point at zero supply, which the nodesets also start
+* steps of at most 100 ns: a 1 us step across the op-amp's swing from one rail to the other, as
+* IN reaches VREF at power-up, put a node inside the resistor chain at 3 kV in one offset sample
+tran 0.5u 1.12m 0 0.1u
 
 * each plateau read 0.5 us before its end
 let current = vector($points)

@@ -13,8 +13,8 @@ CWOUT VOUT 0 60f
 CWBIAS PBIAS 0 30f
 CWREF CMP_REF 0 20f
 
-* preamplifier outputs start at the supply, as in bench/start.spice for the channel's decks
-.nodeset v(xcomp.pre_n)={vdd} v(xcomp.pre_p)={vdd}
+* starting values as in bench/start.spice for the channel's decks
+.nodeset v(in)=0.7 v(vout)=0.7 v(xcomp.pre_n)={vdd} v(xcomp.pre_p)={vdd}
 
 * sensor, 10 pF of source or the pad alone
 IIN IN 0 dc 0

@@ -1,7 +1,6 @@
 untrimmed input offset current at code 16
 .include ../circuit/tia_channel.spice
 .include fixture.spice
-.include start.spice
 
 XCH VDD 0 IN VREF VOUT TEST CLK SEARCH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PAD_VOUT PAD_TGT COMP tia_channel
 
@@ -15,10 +14,12 @@ RLEAK IN 0 100g
 * VOUT at -0.73 V), so the output is read from a transient from power-up instead.
 let supply = @vsup[dc]
 alter vt4 dc = $&supply
-* uic: the supply ramps from zero, so the run starts with every node at zero and takes no operating
-* point; at zero supply the solver found the comparator's preamplifier load at 1.5 MV in 4 of 30
-* samples at ss_cold, where res_xhigh_po's body resistance has turned negative
-tran 0.5u 200u 0 1u uic
+* uic starts every node at zero, as at power-up, with no operating point at zero supply. There the
+* solver had put the comparator's preamplifier load at 1.5 MV, where res_xhigh_po's body
+* resistance is negative, in 4 of 30 comp samples at ss_cold
+* steps of at most 100 ns: a 1 us step across the op-amp's swing from one rail to the other, as
+* IN reaches VREF at power-up, put a node inside the resistor chain at 3 kV in one offset sample
+tran 0.1u 200u 0 0.1u uic
 meas tran early avg v(vout) from=170u to=180u
 meas tran late avg v(vout) from=190u to=200u
 meas tran held find v(in) at=200u

@@ -44,9 +44,9 @@ CLOAD VOUT 0 2p
 CCOMP COMP 0 10f
 
 .control
-* uic: the supply ramps from zero, so the run starts with every node at zero and takes no operating
-* point; at zero supply the solver found the comparator's preamplifier load at 1.5 MV in 4 of 30
-* samples at ss_cold, where res_xhigh_po's body resistance has turned negative
+* uic starts every node at zero, as at power-up, with no operating point at zero supply. There the
+* solver had put the comparator's preamplifier load at 1.5 MV, where res_xhigh_po's body
+* resistance is negative, in 4 of 30 comp samples at ss_cold
 tran 20n 120u 0 200n uic
 
 * latch at a rail after power-up, before any decision

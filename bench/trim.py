@@ -79,7 +79,6 @@ XCH VDD 0 IN VREF VOUT TEST CLK SEARCH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PAD_VOUT PA
 XCTL VDD 0 CLK RST_N TEST START COMP SET4 SET3 SET2 SET1 SET0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 DONE SEARCH tia_controller
 CLOAD VOUT 0 2p
 CDONE DONE 0 20f
-.nodeset v(in)=0.7 v(vout)=0.7
 
 * the default reltol moves a near-threshold decision of the comparator by millivolts
 .option reltol=1e-5
@@ -88,9 +87,9 @@ CDONE DONE 0 20f
 CONTROL = """
 .control
 stop when time > %(zero_end)g
-* uic: the supply ramps from zero, so the run starts with every node at zero and takes no operating
-* point; at zero supply the solver found the comparator's preamplifier load at 1.5 MV in 4 of 30
-* samples at ss_cold, where res_xhigh_po's body resistance has turned negative
+* uic starts every node at zero, as at power-up, with no operating point at zero supply. There the
+* solver had put the comparator's preamplifier load at 1.5 MV, where res_xhigh_po's body
+* resistance is negative, in 4 of 30 comp samples at ss_cold
 tran 20n %(end)g 0 100n uic
 meas tran zero avg v(pad_vout) from=%(zero_start)g to=%(zero_end)g
 let target = zero + 0.5

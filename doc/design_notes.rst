@@ -306,11 +306,30 @@ zero supply, had put the preamplifier's load node at 1.488e6 V with 2.4 mA drawn
 (seed 16, from the run's own deck and start-up file). Above about 1.9 kV across it, the body
 resistance of res_xhigh_po (its term 1 - bp2 + bp2*sqrt(1 + (bq2*V*Efac)^2), with bp2 = -0.1228)
 turns negative, so the model has a second solution there. Whether the solver fell into it changed
-with the length of the transient. Every bench whose supply ramps from zero (comp, inl, offset,
-power, startup and the trim command bench) now starts its transient with ``uic``, so every node
-starts at zero as on the chip and no operating point is taken at zero supply. The same four seeds
-then gave thresholds of -1.00 to 1.10 mV, and ``signoff sim signoff/tia.toml comp --corner
-ss_cold`` gave all 30 samples (3 sigma -1.78 to 1.88 mV).
+with the length of the transient. The benches whose supply ramps from zero (comp, offset, power,
+startup and the trim command bench) now start their transient with ``uic``, so every node starts
+at zero as on the chip and no operating point is taken at zero supply. The same four seeds then
+gave thresholds of -1.00 to 1.10 mV, and ``signoff sim signoff/tia.toml comp --corner ss_cold``
+gave all 30 samples (3 sigma -1.78 to 1.88 mV).
+
+The next whole CI run then lost one of the offset bench's 30 samples at tt (seed 25): IN ended at
+-7.33 V, with the inner nodes of the resistor chain at up to 2.7e8 V. With ``uic``, ngspice takes
+a ``.nodeset`` as the initial state of the transient, so that run started with IN and VOUT at
+0.7 V and the preamplifier outputs at 1.8 V while the supply was at zero, and at 3.48 us one
+step put a node inside the chain at 8 kV. The same deck without the nodesets ran true. The
+nodesets of the static operating points now live only in bench/start.spice, which the decks that
+power up with ``uic`` leave out. The inl bench needs them for its static search, so its staircase
+transient takes its first operating point at zero supply, without ``uic``, as it did before.
+
+Starting from zero was not enough: one offset sample at tt (seed 2) still ended with IN at
+6.1e4 V. At power-up VOUT sits at the upper rail while the 10 pF at IN charges through the
+feedback resistor, and as IN reaches VREF the op-amp swings to the other rail. The offset bench
+stepped at up to 1 us, and the step from 14.7 to 15.7 us, across that swing, converged with a node
+inside the chain at 3 kV, on the negative branch. With steps of at most 100 ns, as the trim bench
+already used, the same seed reads 3.9 pA. The offset and inl benches now step at most 100 ns. The
+comp bench, whose 90 samples are the longest part of CI, steps at most 100 ns only through its
+first 40 us, by a source whose waveform has a breakpoint every 100 ns there; a maximum step of
+100 ns throughout tripled the time of its 30 samples at tt and moved no threshold by more than 0.12 uV.
 
 Control language in the comp bench
 ----------------------------------
