@@ -54,7 +54,7 @@ trim
      - 1
    * - v0_volts
      - 0.6985
-     - 0.69921
+     - 0.69922
      - 0.6988
      - 0.69921
    * - z_mohm
@@ -63,10 +63,10 @@ trim
      - 2.0011
      - 2.0019
    * - cpu_s
-     - 57.5
-     - 62.7
-     - 53.6
-     - 68.9
+     - 41.3
+     - 46.9
+     - 41.6
+     - 44.9
 
 ac
 --
@@ -341,20 +341,20 @@ inl
      - 29
      - 1
    * - at_out
-     - 0.19898..1.199
-     - 0.1996..1.1997
-     - 0.19917..1.1992
-     - 0.19964..1.2
+     - 0.1988..1.199
+     - 0.19957..1.1997
+     - 0.19909..1.1994
+     - 0.19954..1.2
    * - at_in
-     - 0.69845..0.69858
-     - 0.69921..0.69938
+     - 0.69845..0.69859
+     - 0.69922..0.69938
      - 0.69876..0.69888
-     - 0.69921..0.69936
+     - 0.69922..0.69937
    * - inl_pct
-     - 0.04887
-     - 0.01145
-     - 0.05181
-     - 0.02345
+     - 0.03266
+     - 0.0076
+     - 0.03529
+     - 0.02278
 
 comp
 ----
@@ -379,12 +379,12 @@ comp
      - 1.4161
    * - diff_read
      - -0.0021414..0.0018511
-     - -0.0019795..0.0020381
-     - -0.0022464..0.0017429
+     - -0.0019776..0.0020381
+     - -0.0022469..0.0017429
      - -0.0018163..0.0021952
    * - comp_read
      - -1.5718e-05..1.62
-     - -5.3477e-07..1.98
+     - -5.3438e-07..1.98
      - -1.4144e-05..1.62
      - -2.4642e-06..1.98
    * - first_mv_source
@@ -394,8 +394,8 @@ comp
      - 2.1952
    * - second_mv_source
      - -2.1414
-     - -1.9795
-     - -2.2464
+     - -1.9776
+     - -2.2462
      - -1.8163
    * - p2mv_ok_source
      - 1
@@ -423,10 +423,10 @@ comp
      - 1.7426
      - 2.1925
    * - second_mv_pad
-     - -2.1412
-     - -1.8215
-     - -2.246
-     - -1.6599
+     - -2.1408
+     - -1.8161
+     - -2.2469
+     - -1.6587
    * - p2mv_ok_pad
      - 1
      - 1
@@ -513,7 +513,7 @@ Each row's verdict over the crossings, as signoff printed it.
 - power: met on the schematic: 27.94617 uW (at most 30) at ff_hot_low_supply; 4 values from 13.191 to 27.946
 - stability: met on the schematic: 60.2242 deg (at least 45) at ff_hot_low_supply; 4 values from 60.224 to 64.877
 - startup: met on the schematic: 17.36445 us (at most 100) at ss_cold_high_supply; 4 values from 6.278 to 17.364
-- inl: met on the schematic: 0.05181 %FS (at most 0.1) at ss_hot_low_passives; 4 values from 0.01145 to 0.05181
+- inl: met on the schematic: 0.03529 %FS (at most 0.1) at ss_hot_low_passives; 4 values from 0.0076 to 0.03529
 - bias_current: met on the schematic: 0.580948 uA (at least 0.4, at most 2.5) at ss_cold_high_supply; 4 values from 0.58095 to 1.5977
 - comparator_offset: met on the schematic: 0.15384 mV (at least -2, at most 2) at ff_hot_low_supply; 4 values from -0.11068 to 0.15384
 - comparator_decides_above: met on the schematic: 1 (at least 1) at ff_hot_low_supply; 4 values from 1 to 1

@@ -4,7 +4,8 @@ Datasheet
 The channel holds a constant-gm bias, a two-stage Miller op-amp, a trimmed feedback network, a
 test mux and a StrongARM comparator. The search controller is logic outside the analog blocks and
 is simulated in Icarus through ngspice's d_cosim. The channel's main figures are in the Results of
-the README. Every figure here is from the schematic, in the run named beside it.
+the README. Every figure here names the run that made it, and every bench of the channel
+simulates the drawn core's extraction unless the run says ``--schematic``.
 
 Pins
 ----
@@ -83,18 +84,18 @@ Block figures
      - 1.66
      - startup bench
    * - Comparator threshold against VOUT, with kickback (mV)
-     - 0.02
-     - -0.11
+     - 0.03
+     - -0.10
      - 0.10
      - comp bench
    * - Comparator threshold, mean and 3 sigma of 30 samples (mV)
-     - -2.09 to 1.91
-     - -2.02 to 1.76
-     - -2.09 to 1.98
+     - -1.75 to 1.94
+     - -1.78 to 1.88
+     - -1.78 to 2.02
      - comp bench
    * - Op-amp noise alone at 1 kHz, before 4kT/R of the feedback resistor (fA/rtHz)
-     - 91
-     - 103
+     - 93
+     - 101
      - 86
      - noise bench
    * - res_xhigh_po sheet at the corner (ohm/sq)
@@ -103,12 +104,49 @@ Block figures
      - 1479.9
      - sheet bench
 
-The figures are from the benches named, in the same ``signoff run signoff/tia.toml -j 8`` as
-the README's Results, except the comparator's, which are from ``signoff sim signoff/tia.toml comp``
-after its preamplifier was added. The comparator's threshold is the worse of a 10 pF source and
-the pad alone at IN, against the crossing of VOUT. With SEARCH low the comparator draws no current,
-and its leakage is inside the power row. The noise of the feedback resistor is added by the noise
+The figures are from the benches named, in the ``signoff run signoff/tia.toml -j 8`` of the CI
+run of commit 24278a6 that gives the README's Results, with the core extracted. The comparator's
+threshold is the worse of a 10 pF source and the pad alone at IN, against the crossing of VOUT.
+With SEARCH low the comparator draws no current, and its leakage is inside the power row. The noise of the feedback resistor is added by the noise
 bench as 4kT/R, because the kit's res_xhigh_po is noiseless in ngspice.
+
+Power over the range
+--------------------
+
+The specification's power row binds at 1.8 V and 27 C. Over the rest of the range the idle power
+is below, from the power bench in ``make crossings`` at commit 24278a6 (``signoff sim
+signoff/tia.toml power --corner tt,ss_cold,ff_hot`` and ``signoff sim bench/crossings.toml power``
+at the crossings), with the core extracted. The power follows the bias current, which is highest
+with the resistors low and hot whatever the transistor corner (ff_hot_low_supply and
+ss_hot_low_passives alike), and rises further with the supply at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner or crossing
+     - Conditions
+     - Power (uW)
+   * - tt
+     - tt, 1.80 V, 27 C
+     - 19.8
+   * - ss_cold
+     - ss, 1.62 V, -40 C, res and cap high
+     - 9.9
+   * - ff_hot
+     - ff, 1.98 V, 85 C, res and cap low
+     - 36.3
+   * - ff_hot_low_supply
+     - ff, 1.62 V, 85 C, res and cap low
+     - 27.9
+   * - ff_cold_high_passives
+     - ff, 1.98 V, -40 C, res and cap high
+     - 13.3
+   * - ss_hot_low_passives
+     - ss, 1.62 V, 85 C, res and cap low
+     - 27.8
+   * - ss_cold_high_supply
+     - ss, 1.98 V, -40 C, res and cap high
+     - 13.2
 
 Drawn core
 ----------
@@ -180,35 +218,11 @@ extracted cell and with ``--schematic``.
      - 77.7
      - 72.0
 
-In the channel, the benches of signoff/tia.toml simulate the extracted core. These figures are at
-tt, from ``signoff sim signoff/tia.toml BENCH --corner tt``, with ``--schematic`` for the
-second column. Both searches keep code 13.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure at tt
-     - Extracted core
-     - Schematic
-   * - Post-trim transimpedance, trim bench (MOhm)
-     - 1.9908
-     - 1.9908
-   * - -3 dB bandwidth (kHz)
-     - 117.9
-     - 116.3
-   * - Phase margin at the kept code (deg)
-     - 68.9
-     - 69.6
-   * - Phase margin, every code, normal and test mode (deg)
-     - 63.2
-     - 63.9
-   * - Input current noise at 1 kHz, with 4kT/R added (fA/rtHz)
-     - 130.0
-     - 130.1
+In the channel, every bench of signoff/tia.toml that holds tia_core simulates its extraction. The
+README's Results give each row with the extracted core and with its schematic side by side.
 
 Not yet given
 -------------
 
 Gain error before trim, after trim and across temperature after a 27 C trim come from the model,
-which is not built yet. Apart from the section Drawn core, the figures here are from the
-schematic, before the trim network became an array of 43.75 kOhm units.
+which is not built yet.

@@ -23,36 +23,52 @@ code is applied as static pins.
 
 ## Results
 
-Every figure below is from `signoff run signoff/tia.toml -j 8` on the schematic (SPICE
-netlists with junction areas and estimated wire loads, no layout extracted), at the three corners
-of the specification: tt (1.80 V, 27 °C), ss_cold (ss, res and cap high, 1.62 V, -40 °C) and
-ff_hot (ff, res and cap low, 1.98 V, 85 °C). The trim row runs the whole channel, with the
-controller in d_cosim, through the tester's sequence at each corner.
+Each cell gives the figure with the drawn core extracted, then with its schematic. The extracted
+figures are from `make test` on a clean clone of commit 24278a6 (the whole of `.ci/run`, which
+includes `signoff run signoff/tia.toml -j 8`). The schematic figures are from `signoff sim
+signoff/tia.toml trim glitch ac loop noise offset power startup inl comp --schematic --samples 0
+-j 8` at the same commit. In both, the bias, mux and comparator are schematics, so signoff prints
+"met on the schematic" for every row of the channel. The corners are those of the specification:
+tt (1.80 V, 27 °C), ss_cold (ss, res and cap high, 1.62 V, -40 °C) and ff_hot (ff, res and cap
+low, 1.98 V, 85 °C). The trim rows run the whole channel, with the controller in d_cosim, through
+the tester's sequence.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Post-trim transimpedance (MΩ), kept code | 1.94 to 2.06 | 1.978, code 13 | 1.992, code 1 | 1.985, code 29 | met, schematic |
-| -3 dB bandwidth (kHz) | ≥ 50 | 114.5 | 101.5 | 125.9 | met, schematic |
-| Phase margin at the kept code (deg) | ≥ 50 | 69.8 | 65.5 | 72.4 | met, schematic |
-| Phase margin, every code, normal and test mode (deg) | ≥ 45 | 63.8 | 64.3 | 61.9 | met, schematic |
-| Input current noise at 1 kHz (fA/√Hz) | ≤ 200 | 128.6 | 130.3 | 131.6 | met, schematic, with 4kT/R added |
-| Untrimmed offset current, mean ± 3σ of 30 samples (nA) | ±5 | -2.81 to 2.15 | | | met, schematic |
-| Power at 1.8 V, 27 °C, comparator idle (µW) | ≤ 30 | 19.8 | | | met, schematic |
-| Bias start-up and recovery after ramps, dips, a knock-off and a push (µs) | ≤ 100 | 10.9 | 22.9 | 4.8 | met, schematic |
-| Integral nonlinearity over ±250 nA (%FS), stretch | ≤ 0.1 | 0.004 | 0.034 | 0.002 | met, schematic |
+| Post-trim transimpedance (MΩ), kept code | 1.94 to 2.06 | 1.991 / 1.991, code 13 | 2.002 / 2.002, code 1 | 2.001 / 2.001, code 29 | met |
+| -3 dB bandwidth (kHz) | ≥ 50 | 118.1 / 116.5 | 101.7 / 101.2 | 126.9 / 124.9 | met |
+| Phase margin at the kept code (deg) | ≥ 50 | 68.7 / 69.4 | 64.8 / 65.5 | 71.7 / 72.4 | met |
+| Phase margin, every code, normal and test mode (deg) | ≥ 45 | 62.9 / 63.7 | 63.6 / 64.3 | 60.9 / 61.8 | met |
+| Input current noise at 1 kHz, with 4kT/R added (fA/√Hz) | ≤ 200 | 130.0 / 130.1 | 128.9 / 129.8 | 131.3 / 130.9 | met |
+| Untrimmed offset current, mean ± 3σ of 30 samples (nA) | ±5 | -3.57 to 2.15 / not run | | | met, extracted |
+| Power at 1.8 V, 27 °C, comparator idle (µW) | ≤ 30 | 19.76 / 19.76 | | | met |
+| Bias start-up and recovery after ramps, dips, a knock-off and a push (µs) | ≤ 100 | 11.0 / 11.0 | 23.1 / 23.1 | 4.9 / 4.9 | met |
+| Integral nonlinearity over ±250 nA (%FS), stretch | ≤ 0.1 | 0.015 / 0.016 | 0.039 / 0.034 | 0.033 / 0.034 | met |
 | Controller testbench and reset test, failed checks | 0 | 0 | | | met, Icarus |
 | Model against extracted transistors (%) | ±1 | | | | pending, no model yet |
 | Post-trim gain yield of 1,000 model draws (%), stretch | ≥ 99.7 | | | | pending, no model yet |
 | Controller slack and violations after the flow | ≥ 0 | | | | pending, no flow yet |
 
-Rows 1 to 3 of the specification bind on the extracted core. The op-amp and the trim network are
-now drawn as one cell, tia_core, and every bench of signoff/tia.toml simulates its extraction,
-but the table above is from the schematic, before the trim network became an array of 43.75 kΩ
-units, so it does not sign those rows off. The datasheet's section Drawn core gives the
-extracted figures at tt. The design's own rows (bias current at the end of the
-ramps, the res_xhigh_po sheet override, the comparator's threshold with kickback) are in
-signoff/tia.toml, and doc/datasheet.rst gives the rest. What is not met or not built yet is
-listed in signoff/pending, which CI prints.
+The project's own rows, from the same two runs:
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Post-trim transimpedance, 30 mismatch samples at tt, extracted (MΩ) | 1.94 to 2.06 | 1.986 to 1.994 | | |
+| Post-trim transimpedance after three TEST glitches (MΩ) | 1.94 to 2.06 | 1.991 / 1.991 | 2.002 / 2.002 | 2.001 / 2.001 |
+| Comparator threshold against VOUT's crossing, with kickback (mV) | ±2 | 0.03 / 0.03 | -0.10 / -0.10 | 0.10 / 0.10 |
+| Comparator threshold, mean ± 3σ of 30 samples, extracted (mV) | ±3 | -1.75 to 1.94 | -1.78 to 1.88 | -1.78 to 2.02 |
+
+The untrimmed offset and the two rows with mismatch samples were run with the extracted core
+only. The channel also holds at four crossings of process, supply, temperature and passives
+outside CI (doc/crossings.rst, from `make crossings`). doc/datasheet.rst gives the block figures
+and the power over the range. What is not met or not built yet is listed in signoff/pending,
+which CI prints.
+
+![tia_core, drawn](doc/plots/tia_core.png)
+
+The drawn core, tia_core (216 x 56 µm), is written by layout/tia_core.py. The plot above is
+generated from its GDS by `make plots` (layout/plot_core.py). `signoff run signoff/tia_core.toml`
+ends SIGNOFF PASS. In the CI run above its drc took 3 s, its lvs 1 s and its extraction 1 s.
 
 ## Set-up
 
