@@ -30,9 +30,9 @@ end
 let steps[0] = 0
 alter @iin[pwl] = steps
 
-* power-up, the fixture's supply ramping from zero. Not with uic: ngspice would start it from the
-* static search's nodesets (IN and VOUT at 0.7 V with the supply at zero), so this run takes its
-* first operating point at zero supply, which the nodesets also start
+* power-up, the fixture's supply ramping from zero, from an operating point at zero supply. Not
+* with uic, because ngspice would then start the run from the static search's nodesets (IN and
+* VOUT at 0.7 V with the supply at zero).
 * steps of at most 100 ns: a 1 us step across the op-amp's swing from one rail to the other, as
 * IN reaches VREF at power-up, put a node inside the resistor chain at 3 kV in one offset sample
 tran 0.5u 1.12m 0 0.1u
