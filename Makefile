@@ -19,7 +19,7 @@ setup:
 	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "$$tool is not on PATH" >&2; exit 1; }; done
 
 cosim:
-	sh flow/build_cosim.sh
+	sh rtl/build_cosim.sh
 
 # the drawn core, rebuilt every time because the script takes under a second
 layout:

@@ -152,7 +152,7 @@ def glitch_checks(glitches):
 def deck(folder, glitches=()):
     design = ROOT / "build/cosim/tia_search_cosim.vvp"
     if not design.exists():
-        raise RuntimeError(f"{design} is missing; build it with flow/build_cosim.sh")
+        raise RuntimeError(f"{design} is missing; build it with rtl/build_cosim.sh")
     root = str(ROOT)
     if root != root.lower():
         raise RuntimeError(f"the project's path {root} has capitals, which ngspice's d_cosim loses")
