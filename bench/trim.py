@@ -178,25 +178,32 @@ def deck(folder, glitches=()):
     ])
 
 
+def search(folder, glitches=()):
+    """The tester's sequence on the whole channel: kept code, DONE, V0 and post-trim transimpedance."""
+    found = spice.figures(spice.run(deck(folder, glitches), folder, "trim"))
+    supply = found["supply"]
+    result = {"code": measure.code_from_levels([found[f"trim_level{bit}"] for bit in range(4, -1, -1)], supply),
+              "done": int(found["done_level"] > supply / 2), "v0": found["zero_volts"],
+              "z": measure.transimpedance(found["drawn"], found["released"], DRAWN)}
+    if glitches:
+        before = [found[f"search_before{index}"] for index in range(len(glitches))]
+        after = [found[f"search_after{index}"] for index in range(len(glitches))]
+        result["cuts"] = measure.cut_searches(before, after, supply)
+    return result
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     glitches = GLITCHES if sys.argv[1:] == ["--glitches"] else ()
     if sys.argv[1:] not in ([], ["--glitches"]):
         raise ValueError(f"unknown arguments {sys.argv[1:]}")
-    log = spice.run(deck(folder, glitches), folder, "trim")
-    found = spice.figures(log)
-    supply = found["supply"]
-    code = measure.code_from_levels([found[f"trim_level{bit}"] for bit in range(4, -1, -1)], supply)
-    done = int(found["done_level"] > supply / 2)
-    z = measure.transimpedance(found["drawn"], found["released"], DRAWN)
-    print(f"code = {code}")
-    print(f"done = {done}")
-    print(f"v0_volts = {found['zero_volts']:.6f}")
-    print(f"z_mohm = {z / 1e6:.5f}")
+    result = search(folder, glitches)
+    print(f"code = {result['code']}")
+    print(f"done = {result['done']}")
+    print(f"v0_volts = {result['v0']:.6f}")
+    print(f"z_mohm = {result['z'] / 1e6:.5f}")
     if glitches:
-        before = [found[f"search_before{index}"] for index in range(len(glitches))]
-        after = [found[f"search_after{index}"] for index in range(len(glitches))]
-        print(f"cuts = {measure.cut_searches(before, after, supply)}")
+        print(f"cuts = {result['cuts']}")
     usage = os.times()
     print(f"cpu_s = {usage.children_user + usage.children_system:.1f}")
 

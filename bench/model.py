@@ -1,0 +1,481 @@
+"""Model bench: the channel's blocks simulated at the corner, the model built from them, and the
+search on transistors that the model is held to."""
+
+import collections
+import dataclasses
+import json
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import trim  # noqa: E402
+
+from tia import model, spice  # noqa: E402
+
+ROOT = spice.ROOT
+
+# the comparator's spread, from a few fixed-seed samples of it alone
+COMPARATOR_SEEDS = tuple(range(1, 9))
+YIELD_DRAWS = 1000
+YIELD_SEED = 20261223
+
+# the kit's resistor corners, 1700 and 2300 ohm/sq about 2000, taken as 3 sigma of the body sheet
+SHEET_SIGMA = 0.05
+
+NETWORK_LEVELS = (0.7, 1.2)
+SPOT_FREQUENCIES = (100e3, 1e6)
+DRIFT_TEMPS = tuple(range(-40, 90, 5))
+NOISE_SPOT = 1e3
+
+RESISTOR = re.compile(r"^x\S*\s.*\bsky130_fd_pr__res_xhigh_po(?:_(\d+)p(\d+))?\b(.*)$", re.I | re.M)
+SWITCH_NODE = re.compile(r"\bxtrim[._]s([0-5])\b", re.I)
+
+
+def corner():
+    """The run's corner from signoff's environment."""
+    name = os.environ["SIGNOFF_CORNER"]
+    process = os.environ["SIGNOFF_PROCESS"]
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    sheet = float(os.environ["SIGNOFF_XHIGH_RS"])
+    res = min(spice.XHIGH_SHEET, key=lambda key: abs(spice.xhigh_rs(key, temp) - sheet))
+    if abs(spice.xhigh_rs(res, temp) - sheet) > 0.5:
+        raise ValueError(f"xhigh_rs {sheet} matches no resistor corner at {temp} C")
+    return {"corner": name, "process": process, "temp": temp, "vdd": vdd, "res": res}
+
+
+def includes():
+    return f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
+
+
+def core_text():
+    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    match = re.search(r"(?ims)^\.subckt\s+tia_core\b.*?^\.ends", text)
+    if not match:
+        raise ValueError("tia_core is not in the netlist")
+    return match[0]
+
+
+def switch_nodes():
+    """Probe names of S5..S0 inside the core, as the netlist spells them (extracted or schematic)."""
+    found = {}
+    for match in SWITCH_NODE.finditer(core_text()):
+        found.setdefault(int(match[1]), match[0].lower())
+    if sorted(found) != list(range(6)):
+        raise ValueError(f"switch nodes S0..S5 not all found in tia_core: {sorted(found)}")
+    return [f"xcore.{found[index]}" for index in range(5, -1, -1)]
+
+
+def unit_area():
+    """w l of the trim unit, the most common res_xhigh_po in the core, um^2."""
+    sizes = []
+    for match in RESISTOR.finditer(core_text()):
+        tail = match[3]
+        width = float(f"{match[1]}.{match[2]}") if match[1] else float(re.search(r"\bw=([\d.]+)", tail)[1])
+        length = float(re.search(r"\bl=([\d.]+)", tail)[1])
+        sizes.append((width, length))
+    if not sizes:
+        raise ValueError("no res_xhigh_po in tia_core")
+    (width, length), _ = collections.Counter(sizes).most_common(1)[0]
+    return width * length
+
+
+def unit_mismatch():
+    """One unit's relative sigma from the kit's mismatch coefficient, A / sqrt(w l)."""
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    path = re.search(r"^\.include\s+\"?(\S*models_global\.spice)\"?", header, re.M)
+    if not path:
+        raise ValueError("the header includes no models_global.spice")
+    text = Path(path[1]).read_text()
+    value = re.search(r"sw_mm_sky130_fd_pr__res_xhigh_po\s*=\s*([-+\d.eE]+)", text)
+    if not value:
+        raise ValueError(f"no res_xhigh_po mismatch coefficient in {path[1]}")
+    return float(value[1]) / np.sqrt(unit_area())
+
+
+# network
+
+PINS = """
+* trim pins and SEARCH, driven through 1 k
+VT4 T4S 0 0
+VT3 T3S 0 0
+VT2 T2S 0 0
+VT1 T1S 0 0
+VT0 T0S 0 0
+VSEARCH SEARCHS 0 0
+RT4 T4S TRIM4 1k
+RT3 T3S TRIM3 1k
+RT2 T2S TRIM2 1k
+RT1 T1S TRIM1 1k
+RT0 T0S TRIM0 1k
+RSEARCH SEARCHS SEARCH 1k
+"""
+
+
+def network_deck(nodes):
+    low, high = NETWORK_LEVELS
+    lines = ["feedback network of the core at every code, op-amp off", includes(), f"""
+VSUP VDD 0 {{vdd}}
+VREFS VREF 0 {low}
+VPB PBIAS 0 {{vdd}}
+VIN IN 0 dc {low} ac 1
+VOUTF VOUT 0 dc {high} ac 0
+RAOUT AOUT 0 10meg
+XCORE VDD 0 VREF IN AOUT VOUT PBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH tia_core
+{PINS}
+.control
+op
+let supply = v(vdd)
+set supply = "$&supply"
+"""]
+    for search in (0, 1):
+        lines.append(f"alter vsearch dc = {'$supply' if search else 0}")
+        for code in range(32):
+            for bit in model.BITS:
+                lines.append(f"alter vt{bit} dc = {'$supply' if code >> bit & 1 else 0}")
+            lines.append("op")
+            lines.append(f"let current = i(vin)\necho i_{search}_{code} = $&current")
+            for index, node in enumerate(nodes):
+                lines.append(f"let level = v({node})\necho v_{search}_{code}_{index} = $&level")
+    lines.append(f"""
+* feedback admittance at code 16
+alter vsearch dc = 0
+alter vt4 dc = $supply
+alter vt3 dc = 0
+alter vt2 dc = 0
+alter vt1 dc = 0
+alter vt0 dc = 0
+""")
+    for index, frequency in enumerate(SPOT_FREQUENCIES):
+        lines.append(f"ac lin 1 {frequency:g} {frequency:g}\nlet yre = real(i(voutf))\nlet yim = imag(i(voutf))\n"
+                     f"echo yf_re{index} = $&yre\necho yf_im{index} = $&yim")
+    lines.append(".endc\n.end\n")
+    return "\n".join(lines)
+
+
+def measure_network(folder, where):
+    """Each element from the node voltages at every code: a segment where its bit is high, the
+    segment with its gate across where the bit is low."""
+    nodes = switch_nodes()
+    found = spice.figures(spice.run(network_deck(nodes), folder, "network"))
+    low, high = NETWORK_LEVELS
+    totals, elements = {}, {"base": [], "segment": [[] for _ in range(5)], "shorted": [[] for _ in range(5)],
+                            "half": [], "half_shorted": []}
+    for search in (0, 1):
+        for code in range(32):
+            current = found[f"i_{search}_{code}"]
+            if not current > 0:
+                raise ValueError(f"no current through the network at code {code}: {current}")
+            levels = [low] + [found[f"v_{search}_{code}_{index}"] for index in range(6)] + [high]
+            if not all(a < b for a, b in zip(levels, levels[1:])):
+                raise ValueError(f"node voltages along the network are not ordered at code {code}: {levels}")
+            drops = np.diff(levels) / current
+            totals[(code, bool(search))] = (high - low) / current
+            elements["base"].append(drops[0])
+            for position, bit in enumerate(model.BITS):
+                key = "segment" if code >> bit & 1 else "shorted"
+                elements[key][position].append(drops[1 + position])
+            elements["half_shorted" if search else "half"].append(drops[6])
+    segments = [float(np.mean(values)) for values in elements["segment"]]
+    shorted = [float(np.mean(values)) for values in elements["shorted"]]
+    half, half_shorted = float(np.mean(elements["half"])), float(np.mean(elements["half_shorted"]))
+    network = model.Network(
+        rbase=float(np.mean(elements["base"])), segments=tuple(segments), half=half,
+        ron=tuple(1 / (1 / short - 1 / segment) for short, segment in zip(shorted, segments)),
+        ron_half=1 / (1 / half_shorted - 1 / half), res=where["res"], temp=where["temp"])
+    admittance = [complex(found[f"yf_re{index}"], found[f"yf_im{index}"]) for index in range(len(SPOT_FREQUENCIES))]
+    return network, totals, admittance
+
+
+# channel
+
+def channel_deck():
+    return "\n".join([
+        "op-amp, mux and leakage in the channel at code 16", includes(),
+        f".include {ROOT / 'circuit/tia_channel.spice'}",
+        f".include {ROOT / 'bench/fixture.spice'}",
+        f".include {ROOT / 'bench/start.spice'}",
+        """
+XCH VDD 0 IN VREF VOUT TEST CLK SEARCH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PAD_VOUT PAD_TGT COMP tia_channel
+
+* sensor, 10 pF of source and routing
+IIN IN 0 dc 0 ac 0
+CSRC IN 0 10p
+RLEAK IN 0 100g
+
+* KLU gives wrong noise results, so the Sparse solver is used
+.option sparse reltol=1e-5
+
+.control
+op
+let supply = v(vdd)
+set supply = "$&supply"
+alter vt4 dc = $supply
+alter vtest dc = $supply
+op
+let level = v(in)
+echo vin_zero = $&level
+let level = v(vref)
+echo vref_zero = $&level
+let level = v(vout)
+echo vout_zero = $&level
+let level = v(pad_vout)
+echo pad_zero = $&level
+alter iin dc = 250n
+op
+let level = v(in)
+echo vin_drawn = $&level
+let level = v(vout)
+echo vout_drawn = $&level
+alter iin dc = 0
+
+* the op-amp's voltage noise, referred to VREF's source
+alter @vrefs[acmag] = 1
+noise v(vout) vrefs dec 5 10 100k
+setplot previous
+wrdata en.txt inoise_spectrum
+alter @vrefs[acmag] = 0
+
+* open-loop gain from the loop itself, A = VOUT / (VREF - IN)
+alter @iin[acmag] = 1
+ac dec 20 1 100meg
+let gain = mag(v(vout)/(v(vref) - v(in)))
+let a_low = gain[0]
+echo a_ac = $&a_low
+meas ac gbw when gain=1 fall=1
+echo gbw_hz = $&gbw
+ac lin 1 1meg 1meg
+let level = real(v(in))
+echo in_re = $&level
+let level = imag(v(in))
+echo in_im = $&level
+let level = real(v(vout))
+echo out_re = $&level
+let level = imag(v(vout))
+echo out_im = $&level
+.endc
+.end
+"""])
+
+
+def read_wrdata(path):
+    rows = np.loadtxt(path, ndmin=2)
+    if rows.shape[1] < 2 or not len(rows):
+        raise ValueError(f"{path} holds no data")
+    return rows[:, 0], rows[:, 1]
+
+
+def measure_channel(folder, network, admittance):
+    found = spice.figures(spice.run(channel_deck(), folder, "channel"))
+    for name in ("vin_zero", "vin_drawn"):
+        if abs(found[name] - 0.7) > 0.05:
+            raise ValueError(f"IN at {found[name]:.4f} V, not held at the reference ({name})")
+    resistance = network.resistance(model.RESET_CODE)
+    shift = found["vin_zero"] - found["vin_drawn"]
+    if not shift > 0:
+        raise ValueError(f"IN does not fall as VOUT rises: {shift:g} V")
+    a0 = (found["vout_drawn"] - found["vout_zero"]) / shift
+    frequency, density = read_wrdata(folder / "en.txt")
+    white, flicker_corner, slope = model.fit_white_and_corner(frequency, density)
+    amplifier = model.Amplifier(a0=a0, gbw=found["gbw_hz"], vos=found["vin_zero"] - found["vref_zero"],
+                                en_white=white, flicker_corner=flicker_corner, flicker_slope=slope)
+
+    # Cf from the network alone; IN's capacitance from KCL at IN, 1 A drawn out of it at 1 MHz
+    cf = admittance[0].imag / (2 * np.pi * SPOT_FREQUENCIES[0])
+    vin = complex(found["in_re"], found["in_im"])
+    vout = complex(found["out_re"], found["out_im"])
+    shunt = -(1 + (vin - vout) * admittance[1]) / vin
+    cin = shunt.imag / (2 * np.pi * SPOT_FREQUENCIES[1])
+    read_ratio = found["pad_zero"] / found["vout_zero"]
+    return {
+        "amplifier": amplifier, "cf": cf, "cin": cin,
+        "leakage": (found["vout_zero"] - found["vin_zero"]) / resistance,
+        "read_path": model.METER * (1 / read_ratio - 1),
+        "en_spot": float(np.interp(np.log(NOISE_SPOT), np.log(frequency), density)),
+        "noise_curve": (frequency, density), "a_ac": found["a_ac"],
+    }
+
+
+# comparator
+
+PERIOD = 4e-6
+RAMP_START = 30e-6
+RAMP_STEP = 0.2e-3
+RAMP_DECISIONS = 32
+TARGET = 1.2
+
+
+def comparator_deck(header):
+    rise = RAMP_START + RAMP_DECISIONS * PERIOD
+    end = rise + RAMP_DECISIONS * PERIOD
+    span = RAMP_STEP * RAMP_DECISIONS / 2
+    decisions = "\n".join(
+        f"meas tran comp{index} find v(comp) at={RAMP_START + index * PERIOD + 0.45 * PERIOD:g}\n"
+        f"meas tran diff{index} find diff at={RAMP_START + index * PERIOD - 0.1 * PERIOD:g}\n"
+        f"echo comp_{index} = $&comp{index}\necho diff_{index} = $&diff{index}"
+        for index in range(2 * RAMP_DECISIONS + 1))
+    return "\n".join([
+        "comparator alone, threshold against a ramp on the channel's output load",
+        f".include {header}\n.include {os.environ['SIGNOFF_NETLIST']}", f"""
+.option reltol=1e-4
+
+VSUP VDD 0 pwl(0 0 5u {{vdd}})
+XBIAS VDD 0 PBIAS tia_bias
+XMUX VDD 0 TEST VOUT PAD_VOUT PAD_TGT CMP_REF tia_mux
+XCOMP VDD 0 CLK SEARCH VOUT CMP_REF COMP PBIAS tia_comp
+CCOMP COMP 0 10f
+
+* VOUT as the comparator sees it: the 2 pF load and the core's output, about 3.2 pF, behind the
+* closed loop's output resistance, taken as 10 k
+VRAMP RAMPS 0 pwl(0 {TARGET - span} {RAMP_START:g} {TARGET - span} {rise:g} {TARGET + span} {end:g} {TARGET - span})
+RVOUT RAMPS VOUT 10k
+CVOUT VOUT 0 3.2p
+
+* tester side, TEST high and the target on PAD_TGT
+VTEST TESTS 0 {{vdd}}
+RTEST TESTS TEST 1k
+CTEST TEST 0 1p
+CPADV PAD_VOUT 0 20p
+RMETER PAD_VOUT 0 1g
+VTGT TGTS 0 {TARGET}
+RTGT TGTS PAD_TGT 1k
+CPADT PAD_TGT 0 20p
+
+* SEARCH from 10 us; CLK falls at 2 us and every 4 us after, in 1 ns pieces as in the comp bench
+VSEARCH SEARCHS 0 pwl(0 0 10u 0 10.005u {{vdd}})
+RSEARCH SEARCHS SEARCH 100
+VCLK CLKS 0 pwl(0 {{vdd}} 2u {{vdd}} 2001n {{0.8*vdd}} 2002n {{0.6*vdd}} 2003n {{0.4*vdd}} 2004n {{0.2*vdd}} 2005n 0
++ 4u 0 4.005u {{vdd}} 6u {{vdd}}) r=2u
+RCLK CLKS CLK 100
+
+.control
+* uic starts every node at zero, as at power-up, with no operating point at zero supply
+tran 20n {end + PERIOD:g} 0 100n uic
+let diff = v(vout) - v(pad_tgt)
+let half = v(vdd)[length(time) - 1]/2
+echo half = $&half
+{decisions}
+.endc
+.end
+"""])
+
+
+def threshold(found):
+    """Mean of the crossing on the rising ramp and on the falling one; each ramp must flip once."""
+    half = found["half"]
+    levels = [found[f"comp_{index}"] > half for index in range(2 * RAMP_DECISIONS + 1)]
+    diffs = [found[f"diff_{index}"] for index in range(2 * RAMP_DECISIONS + 1)]
+    flips = [index for index in range(1, len(levels)) if levels[index] != levels[index - 1]]
+    if levels[0] or len(flips) != 2 or not (flips[0] <= RAMP_DECISIONS < flips[1]):
+        raise ValueError(f"the comparator does not flip once on each ramp: decisions {levels}")
+    return (diffs[flips[0]] + diffs[flips[1]]) / 2
+
+
+def sample_header(seed):
+    text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    text, switched = re.subn(r"(?m)^\.param MC_MM_SWITCH=0\s*$", ".param MC_MM_SWITCH=1", text)
+    text, seeded = re.subn(r"(?m)^\.option seed=\d+\s*$", f".option seed={seed}", text)
+    if switched != 1 or seeded != 1:
+        raise ValueError("the header's mismatch switch or seed line is not where it is expected")
+    return text
+
+
+def measure_comparator(folder):
+    nominal = threshold(spice.figures(spice.run(comparator_deck(os.environ["SIGNOFF_HEADER"]), folder, "comp")))
+    samples = []
+    for seed in COMPARATOR_SEEDS:
+        header = folder / f"header_seed{seed}.spice"
+        header.write_text(sample_header(seed))
+        log = spice.run(comparator_deck(header), folder, f"comp_seed{seed}")
+        samples.append(threshold(spice.figures(log)))
+    return nominal, samples
+
+
+# model and report
+
+def build(folder, where):
+    network, totals, admittance = measure_network(folder, where)
+    fit = max(abs(network.resistance(code, search) / total - 1) for (code, search), total in totals.items())
+    parts = measure_channel(folder, network, admittance)
+    nominal, samples = measure_comparator(folder)
+    channel = model.Channel(network=network, amplifier=parts["amplifier"], cin=parts["cin"], cf=parts["cf"],
+                            leakage=parts["leakage"], read_path=parts["read_path"], threshold=nominal)
+    return channel, parts, fit, samples
+
+
+def units_of(network):
+    """Units in each element, from its resistance over one unit's (R1)."""
+    unit = network.segments[-1]
+    counts = [network.rbase / unit, *(segment / unit for segment in network.segments), 4 * network.half / unit]
+    return tuple(int(round(count)) for count in counts)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    where = corner()
+    channel, parts, fit, samples = build(folder, where)
+
+    code_model, z_model = channel.trimmed()
+    result = trim.search(folder)
+    if not result["done"]:
+        raise RuntimeError("the search on transistors did not raise DONE")
+    z_err = 100 * (z_model / result["z"] - 1)
+
+    temp = where["temp"]
+    report = {
+        "corner": where["corner"], "process": where["process"], "temp_c": temp, "vdd": where["vdd"],
+        "code": result["code"], "code_model": code_model, "z_mohm": result["z"] / 1e6,
+        "z_model_mohm": z_model / 1e6, "z_err_pct": z_err,
+        "margin_mv": 1e3 * channel.decision_margin(),
+        "pretrim_error_pct": 100 * (channel.transimpedance(model.RESET_CODE) / model.NOMINAL - 1),
+        "posttrim_error_pct": 100 * (z_model / model.NOMINAL - 1),
+        "bw_khz": channel.bandwidth(code_model) / 1e3,
+        "noise_fa": 1e15 * float(channel.input_noise(code_model, NOISE_SPOT, temp)),
+        "offset_na": 1e9 * channel.output_offset() / model.NOMINAL,
+        "a0_db": 20 * np.log10(channel.amplifier.a0), "a_ac_db": 20 * np.log10(parts["a_ac"]),
+        "gbw_mhz": channel.amplifier.gbw / 1e6, "cf_pf": channel.cf * 1e12, "cin_pf": channel.cin * 1e12,
+        "vos_mv": 1e3 * channel.amplifier.vos, "leakage_pa": 1e12 * channel.leakage,
+        "read_path_kohm": channel.read_path / 1e3, "en_nv": 1e9 * parts["en_spot"],
+        "en_white_nv": 1e9 * channel.amplifier.en_white, "flicker_corner_hz": channel.amplifier.flicker_corner,
+        "flicker_slope": channel.amplifier.flicker_slope,
+        "threshold_mv": 1e3 * channel.threshold, "network_fit_pct": 100 * fit,
+        "rbase_kohm": channel.network.rbase / 1e3, "unit_kohm": channel.network.segments[-1] / 1e3,
+        "ron_max_kohm": max(channel.network.ron) / 1e3, "ron_half_kohm": channel.network.ron_half / 1e3,
+    }
+
+    drift_code, drift = model.drift_after_trim(channel, DRIFT_TEMPS)
+    report["drift_code"] = drift_code
+    report["drift"] = [[t, error] for t, error in drift]
+    frequency = np.logspace(1, 5, 41)
+    report["noise_density"] = [[float(f), 1e15 * float(n)] for f, n in
+                               zip(frequency, channel.input_noise(code_model, frequency, temp))]
+
+    # yield around the corner, the comparator centred on its nominal threshold with the samples' sigma.
+    # The resistor corners are the sheet's own 3 sigma, so only tt draws the sheet.
+    if len(samples) < 2:
+        raise ValueError("the comparator's spread needs two or more samples")
+    sheet_sigma = SHEET_SIGMA if where["res"] == "typ" else 0.0
+    spread = model.Spread(sheet_sigma=sheet_sigma, unit_sigma=unit_mismatch(), units=units_of(channel.network),
+                          threshold_sigma=float(np.std(samples, ddof=1)))
+    share, errors = model.trim_yield(channel, spread, YIELD_DRAWS, YIELD_SEED)
+    report.update({"yield_pct": share, "draws": len(errors), "threshold_sigma_mv": 1e3 * spread.threshold_sigma,
+                   "threshold_samples_mean_mv": 1e3 * float(np.mean(samples)), "sheet_sigma_pct": 100 * sheet_sigma,
+                   "unit_sigma_pct": 100 * spread.unit_sigma, "error_min_pct": 100 * float(errors.min()),
+                   "error_max_pct": 100 * float(errors.max()), "units": list(spread.units)})
+
+    (folder / "model.json").write_text(json.dumps(report, indent=1))
+    for name, value in report.items():
+        if isinstance(value, (int, float)) and not isinstance(value, bool):
+            print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, KeyError, ValueError, OSError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,240 @@
+import dataclasses
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from tia import model, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "bench/model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def network(unit=43.5e3, ron=1.0, rbase=1.4e6, res="typ", temp=27.0):
+    return model.Network(rbase=rbase, segments=tuple(n * unit for n in (16, 8, 4, 2, 1)), half=unit / 2,
+                         ron=(ron,) * 5, ron_half=ron, res=res, temp=temp)
+
+
+def channel(**changes):
+    amplifier = model.Amplifier(a0=1e9, gbw=1e9, vos=0.0, en_white=50e-9, flicker_corner=1e3)
+    base = model.Channel(network=network(), amplifier=amplifier, cin=10e-12, cf=1e-12, leakage=0.0,
+                         read_path=1.0, threshold=0.0)
+    return dataclasses.replace(base, **changes)
+
+
+# network
+
+def test_code_resistance_by_hand():
+    known = model.Network(rbase=1e6, segments=(16e3, 8e3, 4e3, 2e3, 1e3), half=500, ron=(1e3,) * 5, ron_half=500)
+    # 10110: R16, R4 and R2 in; R8 and R1 each with 1 k across
+    assert known.resistance(0b10110) == pytest.approx(1e6 + 16e3 + 4e3 + 2e3 + 8e3 / 9 + 500 + 500)
+    assert known.resistance(0b10110, search=True) == pytest.approx(1e6 + 16e3 + 4e3 + 2e3 + 8e3 / 9 + 500 + 250)
+    assert known.resistance(31) - known.resistance(30) == pytest.approx(1e3 - 500)
+
+
+def test_code_out_of_range():
+    with pytest.raises(ValueError):
+        network().resistance(32)
+
+
+@pytest.mark.parametrize("bad", [-1.0, 0.0, float("nan")])
+def test_garbled_network_fails(bad):
+    with pytest.raises(ValueError):
+        network(rbase=bad)
+    with pytest.raises(ValueError):
+        network(ron=bad)
+
+
+def test_temperature_law_follows_the_sheet():
+    cold = network(ron=1e-3).at_temperature(-40)
+    ratio = spice.xhigh_rs("typ", -40) / spice.xhigh_rs("typ", 27)
+    assert cold.resistance(16) == pytest.approx(network(ron=1e-3).resistance(16) * ratio, rel=1e-6)
+    assert ratio > 1.15
+
+
+# search
+
+def test_search_hand_count():
+    # 250 nA x (1.4 M + code x 43.5 k) <= 0.5 V keeps code 13 (13.79 steps)
+    assert channel().search() == 13
+
+
+@pytest.mark.parametrize("vos", [-5e-3, 5e-3])
+def test_search_cancels_the_op_amp_offset(vos):
+    amplifier = dataclasses.replace(channel().amplifier, vos=vos)
+    assert channel(amplifier=amplifier).search() == 13
+
+
+@pytest.mark.parametrize("threshold, code", [(3e-3, 14), (-12e-3, 12)])
+def test_search_follows_the_threshold_both_ways(threshold, code):
+    # +3 mV: 2.012 M allows 14.07 steps; -12 mV: 1.952 M allows 12.69
+    assert channel(threshold=threshold).search() == code
+
+
+def test_meter_reads_zero_low():
+    # 200 k into 1 G reads V0 0.14 mV low; into 10 M, 14 mV low, and the search keeps one code less
+    zero_read, zero = channel(read_path=200e3).read_zero()
+    assert zero - zero_read == pytest.approx(0.14e-3, rel=0.01)
+    ten_meg = channel(read_path=200e3, meter=10e6)
+    zero_read, zero = ten_meg.read_zero()
+    assert zero - zero_read == pytest.approx(13.7e-3, rel=0.01)
+    assert ten_meg.search() == 12
+
+
+def test_finite_gain_lowers_the_transimpedance():
+    amplifier = dataclasses.replace(channel().amplifier, a0=1e4)
+    assert channel(amplifier=amplifier).transimpedance(13) / channel().transimpedance(13) == pytest.approx(1 / 1.0001)
+
+
+# bandwidth and noise
+
+def test_one_pole_bandwidth():
+    # an ideal op-amp leaves 1/(2 pi Rf Cf) of Rf = 1.4 M + 16.5 x 43.5 k at code 16
+    known = channel()
+    rf = known.network.resistance(16)
+    assert known.bandwidth(16) == pytest.approx(1 / (2 * math.pi * rf * 1e-12), rel=1e-3)
+
+
+def test_two_pole_butterworth_bandwidth():
+    # Cf negligible: D = 1 + s/wT + s^2 Rf Cin / wT, Butterworth when wT = w0 / sqrt(2), w0 = 1/(sqrt(2) Rf Cin)
+    known = channel(network=network(unit=1.0, rbase=1e6), cf=1e-20, cin=1e-12)
+    rf = known.network.resistance(0)
+    w0 = 1 / (math.sqrt(2) * rf * 1e-12)
+    amplifier = dataclasses.replace(known.amplifier, gbw=w0 / math.sqrt(2) / (2 * math.pi))
+    assert dataclasses.replace(known, amplifier=amplifier).bandwidth(0) == pytest.approx(w0 / (2 * math.pi), rel=2e-3)
+
+
+def test_noise_of_the_resistor_alone():
+    quiet = dataclasses.replace(channel().amplifier, en_white=1e-15, flicker_corner=0.0)
+    known = channel(amplifier=quiet)
+    rf = known.network.resistance(13)
+    assert known.input_noise(13, 1e3, 27.0) == pytest.approx(math.sqrt(4 * model.BOLTZMANN * 300.15 / rf), rel=1e-4)
+
+
+def test_noise_fit_known_answer():
+    frequency = np.logspace(1, 5, 21)
+    density = 60e-9 * np.sqrt(1 + (2e3 / frequency) ** 0.8)
+    white, corner, slope = model.fit_white_and_corner(frequency, density)
+    assert (white, corner, slope) == pytest.approx((60e-9, 2e3, 0.8), rel=0.01)
+
+
+def test_noise_fit_garbled_fails():
+    frequency = np.logspace(1, 5, 21)
+    with pytest.raises(ValueError):
+        model.fit_white_and_corner(frequency, np.full(21, np.nan))
+    with pytest.raises(ValueError):
+        model.fit_white_and_corner(frequency[:3], np.ones(3))
+
+
+def test_amplifier_garbled_fails():
+    with pytest.raises(ValueError):
+        model.Amplifier(a0=0.5, gbw=1e6, vos=0.0, en_white=1e-8, flicker_corner=1e3)
+
+
+# yield
+
+def flat_channel():
+    # segments of 1 ohm: the code moves nothing, so the post-trim error is the sheet's draw
+    return channel(network=network(unit=1.0, rbase=2e6))
+
+
+def test_yield_of_the_sheet_alone():
+    # |N| <= 1.5 for a 2% sheet sigma in a 3% window: 86.6%
+    spread = model.Spread(sheet_sigma=0.02, unit_sigma=0.0, units=(1,) * 7, threshold_sigma=0.0)
+    share, errors = model.trim_yield(flat_channel(), spread, 1000, seed=1)
+    assert len(errors) == 1000
+    assert share == pytest.approx(86.6, abs=4)
+
+
+@pytest.mark.parametrize("sigma, share", [(0.01, 99.7), (0.04, 54.7)])
+def test_yield_catches_a_sigma_off_by_two(sigma, share):
+    spread = model.Spread(sheet_sigma=sigma, unit_sigma=0.0, units=(1,) * 7, threshold_sigma=0.0)
+    assert model.trim_yield(flat_channel(), spread, 1000, seed=1)[0] == pytest.approx(share, abs=4)
+
+
+def test_unit_mismatch_spreads_as_root_n():
+    spread = model.Spread(sheet_sigma=0.0, unit_sigma=0.01, units=(4, 1, 1, 1, 1, 1, 1), threshold_sigma=0.0)
+    drawn = [item.network.rbase / 1.4e6 - 1 for item in model.draw_channels(channel(), spread, 2000, seed=3)]
+    assert np.std(drawn) == pytest.approx(0.005, rel=0.1)
+
+
+def test_threshold_draws_follow_their_sigma():
+    spread = model.Spread(sheet_sigma=0.0, unit_sigma=0.0, units=(1,) * 7, threshold_sigma=0.6e-3)
+    drawn = [item.threshold for item in model.draw_channels(channel(), spread, 2000, seed=5)]
+    assert np.std(drawn) == pytest.approx(0.6e-3, rel=0.1)
+
+
+def test_draws_are_fixed_by_the_seed():
+    spread = model.Spread(sheet_sigma=0.05, unit_sigma=0.007, units=(32, 16, 8, 4, 2, 1, 2), threshold_sigma=6e-4)
+    first = model.trim_yield(channel(), spread, 50, seed=9)[1]
+    assert np.array_equal(first, model.trim_yield(channel(), spread, 50, seed=9)[1])
+    assert not np.array_equal(first, model.trim_yield(channel(), spread, 50, seed=10)[1])
+
+
+def test_bench_draws_the_specified_count():
+    assert load_bench().YIELD_DRAWS == 1000
+
+
+def test_zero_draws_fail():
+    spread = model.Spread(sheet_sigma=0.02, unit_sigma=0.0, units=(1,) * 7, threshold_sigma=0.0)
+    with pytest.raises(ValueError):
+        model.trim_yield(flat_channel(), spread, 0, seed=1)
+
+
+# drift after a 27 C trim
+
+def test_drift_follows_the_sheet():
+    known = channel(network=network(ron=1e-3))
+    code, drift = model.drift_after_trim(known, [27, 85])
+    assert code == 13
+    at_27 = known.transimpedance(13) / model.NOMINAL
+    ratio = spice.xhigh_rs("typ", 85) / spice.xhigh_rs("typ", 27)
+    assert drift[0][1] == pytest.approx(100 * (at_27 - 1), abs=1e-6)
+    assert drift[1][1] == pytest.approx(100 * (at_27 * ratio - 1), abs=1e-3)
+
+
+# the bench's comparator threshold
+
+def figures(levels, diffs):
+    found = {"half": 0.9}
+    for index, (level, diff) in enumerate(zip(levels, diffs)):
+        found[f"comp_{index}"] = 1.8 * level
+        found[f"diff_{index}"] = diff
+    return found
+
+
+def ramp():
+    up = [-3.2e-3 + 0.2e-3 * index for index in range(33)]
+    return up + up[-2::-1]
+
+
+def test_threshold_known_answer():
+    bench = load_bench()
+    diffs = ramp()
+    levels = [int(diff > 0.25e-3) for diff in diffs[:33]] + [int(diff > -0.05e-3) for diff in diffs[33:]]
+    # up at +0.4 mV, down at -0.2 mV
+    assert bench.threshold(figures(levels, diffs)) == pytest.approx(0.1e-3, abs=1e-9)
+
+
+def test_threshold_refuses_an_inverted_comparator():
+    bench = load_bench()
+    diffs = ramp()
+    levels = [int(diff < 0) for diff in diffs]
+    with pytest.raises(ValueError):
+        bench.threshold(figures(levels, diffs))
+
+
+def test_threshold_missing_decision_fails():
+    bench = load_bench()
+    found = figures([0] * 65, ramp())
+    del found["comp_40"]
+    with pytest.raises(KeyError):
+        bench.threshold(found)
