@@ -21,5 +21,10 @@ let bw_khz = bw/1e3
 let zdc_mohm = zdc/1e6
 let peak_db = db(vecmax(z)/zdc)
 print bw_khz zdc_mohm peak_db
+
+* curve for the datasheet's plots, in the run's own folder
+set wr_singlescale
+set wr_vecnames
+wrdata ac.dat z
 .endc
 .end

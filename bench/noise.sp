@@ -50,5 +50,16 @@ let in_fa = 1e15*sqrt(inoise_spectrum^2 + missing)
 let rf_mohm = $rfeedback/1e6
 echo rnoise_ratio = $rnoise_ratio
 print in_sim_fa in_fa rf_mohm
+
+* spectrum for the datasheet's plots, with 4kT/R added as at 1 kHz
+set missing = "$&missing"
+noise v(vout) iin dec 10 10 1meg
+* a sweep ends on its integrated noise, so the spectrum is the plot before it
+setplot previous
+let in_sim = 1e15*inoise_spectrum
+let in_total = 1e15*sqrt(inoise_spectrum^2 + $missing)
+set wr_singlescale
+set wr_vecnames
+wrdata noise.dat in_total in_sim
 .endc
 .end
