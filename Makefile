@@ -5,7 +5,15 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TOOLS := signoff ngspice iverilog vvp
 
-.PHONY: trim setup cosim layout plots logic pytest signoff test crossings clean
+# the runs that the tables and plots are written from, and the names they are cited by
+EXTRACTED ?= build/signoff/tia
+EXTRACTED_NAME ?=
+SCHEMATIC ?= build/schematic
+SCHEMATIC_NAME ?=
+RUNS = --extracted $(EXTRACTED) --extracted-name "$(EXTRACTED_NAME)" \
+	--schematic $(SCHEMATIC) --schematic-name "$(SCHEMATIC_NAME)"
+
+.PHONY: trim setup cosim layout plots logic pytest signoff test crossings schematic tables clean
 
 # whole channel trimming itself
 trim: setup cosim layout
@@ -27,6 +35,15 @@ layout:
 
 plots: layout
 	$(LAYOUT_PYTHON) layout/plot_core.py build/layout/tia_core.gds doc/plots/tia_core.png
+	$(PYTHON) -m tia.plots $(RUNS) doc/plots
+
+# the README's results and the datasheet's tables, rewritten between their markers
+tables:
+	$(PYTHON) -m tia.tables $(RUNS)
+
+schematic: cosim
+	signoff sim signoff/tia.toml trim glitch ac loop noise offset power startup inl comp --schematic \
+		--samples 0 -j $(JOBS) --out $(SCHEMATIC)
 
 logic:
 	sh tb/run_bench.sh

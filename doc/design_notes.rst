@@ -340,3 +340,14 @@ subtraction, so negative levels are in parentheses. A vector made by ``let`` bel
 of its analysis and is not found after the next one, so values carried from one analysis to the
 next are kept with ``set``. A ``stop`` set after a transient has run lies in the past for the
 next one and is ignored with a warning.
+
+Noise spectrum for the datasheet's plot
+---------------------------------------
+
+The noise bench's figures come from a .noise at 1 kHz alone, so a second .noise from 10 Hz to
+1 MHz was added after them to write the spectrum with ``wrdata``. The first try stopped with "no
+such vector in_total" and voided the run. A .noise over a sweep leaves its integrated-noise plot
+current, while one at a single frequency makes no such plot, so inoise_spectrum was not found.
+The deck now selects the spectrum with ``setplot previous`` before it builds the curve. ``signoff
+sim signoff/tia.toml noise --corner tt`` then printed in_fa = 129.96 fA/rtHz, as before, and the
+spectrum's 1 kHz point reads the same.
