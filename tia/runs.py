@@ -16,7 +16,7 @@ NOMINAL_MOHM = 2.00
 SAMPLE = re.compile(r"^(\w+?)[ _]sample[ _](\d+)$")
 SIGMA = re.compile(r"^(\w+), 3sigma of (\d+) samples$")
 
-# model.json keys and their types; None is allowed only where the key says so
+# model.json keys that the tables and plots read
 MODEL_NUMBERS = ("z_mohm", "z_model_mohm", "z_err_pct", "pretrim_error_pct", "posttrim_error_pct",
                  "bw_khz", "noise_fa", "offset_na")
 MODEL_CODES = ("code", "code_model")
