@@ -62,8 +62,8 @@ def make_run(folder, netlist, samples=True):
             write_log(spec / "offset" / f"tt_sample_{index}", {})
             write_log(spec / "trim" / f"tt_sample_{index}", {"code": 13})
     spec.mkdir(exist_ok=True)
-    text = "row,where,value,unit,netlist\n" + "".join(f'{row},"{where}",{value},,schematic\n' for row, where, value in rows)
-    (spec / "values.csv").write_text(text)
+    lines = [f'{row},"{where}",{value},,schematic\n' for row, where, value in rows]
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\n" + "".join(lines))
     specs, _ = tables.read_specs()
     items = [{"name": name, "status": "pass", "text": ""} for name, spec in specs.items() if not spec.get("stretch")]
     notes = [f"stretch row {name}, met on the schematic: 1" for name, spec in specs.items() if spec.get("stretch")]
@@ -164,7 +164,9 @@ def test_made_up_model(tmp_path):
         path.write_text(json.dumps(json.loads(MODEL.read_text()) | change))
         with pytest.raises(RunError):
             read_model(path, "tt")
-    path.write_text(json.dumps({key: value for key, value in json.loads(MODEL.read_text()).items() if key != "z_err_pct"}))
+    model = json.loads(MODEL.read_text())
+    del model["z_err_pct"]
+    path.write_text(json.dumps(model))
     with pytest.raises(RunError):
         read_model(path, "tt")
 

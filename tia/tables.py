@@ -48,7 +48,8 @@ class Line:
 
 
 RESULTS = [
-    Line("function_tt", "Whole channel at tt, post-trim transimpedance", 3, code="bench", sources=("extracted", "schematic")),
+    Line("function_tt", "Whole channel at tt, post-trim transimpedance", 3, code="bench",
+         sources=("extracted", "schematic")),
     Line("transimpedance", "Post-trim transimpedance", 3, code="bench", model="z_model_mohm", model_code="code_model"),
     Line("bandwidth", "-3 dB bandwidth, 10 pF source, 2 pF load", 1, code="bench", model="bw_khz", model_code="code"),
     Line("phase_margin", "Phase margin at the kept code", 1, code="bench", sources=("extracted", "schematic")),
@@ -102,7 +103,8 @@ CHARACTERISTICS = [
 
 BLOCK_FIGURES = [
     Line("bias_current", "Bias current, one unit", 2, sources=("extracted", "schematic")),
-    Line("comparator_offset", "Comparator threshold against VOUT, with kickback", 2, sources=("extracted", "schematic")),
+    Line("comparator_offset", "Comparator threshold against VOUT, with kickback", 2,
+         sources=("extracted", "schematic")),
     Line("comparator_threshold_3sigma", "Comparator threshold, mean and 3 sigma of 30 samples", 2,
          sources=("extracted", "schematic")),
     Line(None, "Op-amp noise alone at 1 kHz, before 4kT/R of the feedback resistor", 0, code="bench",
@@ -428,7 +430,8 @@ class Tables:
             return paragraph(f"The trim yield comes from the model bench of {name}, {self.model_state()}.")
         rows = [["Post-trim gain within 3% of 2.00 MOhm", "model, tt", str(model["draws"]),
                  fixed(model["yield_pct"], 1)]]
-        intro = f"The share of the model's draws at tt whose gain after the search is within 3%, from the model bench of {name}."
+        intro = (f"The share of the model's draws at tt whose gain after the search is within 3%, from the "
+                 f"model bench of {name}.")
         return paragraph(intro) + "\n\n" + list_table(["Figure", "Source", "Draws", "Yield (%)"], rows)
 
     def datasheet(self):
