@@ -379,3 +379,14 @@ The first yield at ss_cold drew the body sheet with 5% sigma around the resistor
 gave 88.4%, because draws of k above 1.43 fall beyond code 0. The kit's resistor corners are
 already the sheet's 3 sigma, so drawing around them counts that spread twice. Only tt draws the
 sheet; the other corners draw the units' mismatch and the comparator's threshold alone.
+
+Noise spectrum for the datasheet's plot
+---------------------------------------
+
+The noise bench's figures come from a .noise at 1 kHz alone, so a second .noise from 10 Hz to
+1 MHz was added after them to write the spectrum with ``wrdata``. The first try stopped with "no
+such vector in_total" and voided the run. A .noise over a sweep leaves its integrated-noise plot
+current, while one at a single frequency makes no such plot, so inoise_spectrum was not found.
+The deck now selects the spectrum with ``setplot previous`` before it builds the curve. ``signoff
+sim signoff/tia.toml noise --corner tt`` then printed in_fa = 129.96 fA/rtHz, as before, and the
+spectrum's 1 kHz point reads the same.
