@@ -76,7 +76,7 @@ def add_models(folder):
     for corner in CORNERS:
         model = base | {"corner": corner}
         if corner != "tt":
-            model |= {"yield_pct": None, "draws": 0}
+            model |= {"sheet_sigma_pct": 0.0}
         path = folder / "spec/model" / corner / "model.json"
         path.parent.mkdir(parents=True)
         path.write_text(json.dumps(model))
@@ -159,7 +159,8 @@ def test_made_up_model(tmp_path):
     assert read_model(tmp_path / "none.json", "tt") is None
     with pytest.raises(RunError):
         read_model(MODEL, "ss_cold")
-    for change in ({"bw_khz": "fast"}, {"code": 32}, {"drift": [[27, 0.0, 1.0]]}, {"noise_fa": None}):
+    for change in ({"bw_khz": "fast"}, {"code": 32}, {"drift": [[27, 0.0, 1.0]]}, {"noise_fa": None},
+                   {"draws": 0}, {"yield_pct": None}):
         path = tmp_path / "model.json"
         path.write_text(json.dumps(json.loads(MODEL.read_text()) | change))
         with pytest.raises(RunError):

@@ -18,7 +18,7 @@ SIGMA = re.compile(r"^(\w+), 3sigma of (\d+) samples$")
 
 # model.json keys that the tables and plots read
 MODEL_NUMBERS = ("z_mohm", "z_model_mohm", "z_err_pct", "pretrim_error_pct", "posttrim_error_pct",
-                 "bw_khz", "noise_fa", "offset_na")
+                 "bw_khz", "noise_fa", "offset_na", "yield_pct", "threshold_sigma_mv", "sheet_sigma_pct")
 MODEL_CODES = ("code", "code_model")
 MODEL_CURVES = ("drift", "noise_density")
 
@@ -125,7 +125,7 @@ def read_model(path, corner):
         raise RunError(f"{path}: {error}") from None
     if not isinstance(data, dict):
         raise RunError(f"{path}: not an object")
-    missing = [key for key in ("corner", "yield_pct", "draws", *MODEL_NUMBERS, *MODEL_CODES, *MODEL_CURVES)
+    missing = [key for key in ("corner", "draws", *MODEL_NUMBERS, *MODEL_CODES, *MODEL_CURVES)
                if key not in data]
     if missing:
         raise RunError(f"{path}: no {', '.join(missing)}")
@@ -142,17 +142,9 @@ def read_model(path, corner):
     for key in MODEL_CURVES:
         model[key] = pairs(data[key], f"{path}: {key}")
     draws = data["draws"]
-    if isinstance(draws, bool) or not isinstance(draws, int) or draws < 0:
-        raise RunError(f"{path}: draws {draws!r} is not a count")
+    if isinstance(draws, bool) or not isinstance(draws, int) or draws < 1:
+        raise RunError(f"{path}: draws {draws!r} is not a count of one or more")
     model["draws"] = draws
-    if corner == "tt":
-        if not draws:
-            raise RunError(f"{path}: no model draws at tt")
-        model["yield_pct"] = number(data["yield_pct"], f"{path}: yield_pct")
-    elif data["yield_pct"] is not None or draws:
-        raise RunError(f"{path}: yield is drawn at tt only")
-    else:
-        model["yield_pct"] = None
     return model
 
 

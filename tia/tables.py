@@ -425,14 +425,19 @@ class Tables:
 
     def trim_yield(self):
         name = self.runs["extracted"].name
-        model = self.models["tt"]
-        if model is None:
+        if self.model_corners() != list(CORNERS):
             return paragraph(f"The trim yield comes from the model bench of {name}, {self.model_state()}.")
-        rows = [["Post-trim gain within 3% of 2.00 MOhm", "model, tt", str(model["draws"]),
-                 fixed(model["yield_pct"], 1)]]
-        intro = (f"The share of the model's draws at tt whose gain after the search is within 3%, from the "
-                 f"model bench of {name}.")
-        return paragraph(intro) + "\n\n" + list_table(["Figure", "Source", "Draws", "Yield (%)"], rows)
+        rows = [[corner, "yes" if self.models[corner]["sheet_sigma_pct"] > 0 else "no, held at the corner",
+                 fixed(self.models[corner]["threshold_sigma_mv"], 2), str(self.models[corner]["draws"]),
+                 fixed(self.models[corner]["yield_pct"], 1)] for corner in CORNERS]
+        intro = (f"The share of the model's draws whose gain after the search is within 3% of 2.00 MOhm, from the "
+                 f"model bench of {name}. Each draw takes every unit of the network with the kit's mismatch and "
+                 f"the comparator's threshold with the sigma of eight samples of the comparator alone at that "
+                 f"corner. At tt the body sheet is drawn too, with a sigma of a third of the kit's resistor "
+                 f"corners. The other corners hold the sheet at the corner, which is already its 3 sigma. The "
+                 f"specification's stretch row binds at tt.")
+        return paragraph(intro) + "\n\n" + list_table(
+            ["Corner", "Sheet drawn", "Comparator sigma (mV)", "Draws", "Yield (%)"], rows)
 
     def datasheet(self):
         return {
