@@ -375,6 +375,57 @@ def threshold(found):
     return (diffs[flips[0]] + diffs[flips[1]]) / 2
 
 
+def comparator_noise_deck():
+    """The preamplifier's noise at its outputs with the latch in reset (CLK high) and EN high. ngspice
+    has no periodic noise analysis and its devices are silent in transient, so this .noise stands
+    in for the noise of a decision, and the latch's own noise, divided by the preamplifier's gain, is
+    left out."""
+    return "\n".join([
+        "comparator preamplifier noise, latch in reset", includes(), f"""
+VSUP VDD 0 {{vdd}}
+XBIAS VDD 0 PBIAS tia_bias
+XMUX VDD 0 TEST VOUT PAD_VOUT PAD_TGT CMP_REF tia_mux
+XCOMP VDD 0 CLK SEARCH VOUT CMP_REF COMP PBIAS tia_comp
+CCOMP COMP 0 10f
+
+* VOUT's own noise is the model's, so its stand-in resistance makes none here
+VINP INPS 0 dc {TARGET} ac 0
+RVOUT INPS VOUT 10k noisy=0
+CVOUT VOUT 0 3.2p
+VTEST TEST 0 {{vdd}}
+CPADV PAD_VOUT 0 20p
+RMETER PAD_VOUT 0 1g
+VTGT TGTS 0 {TARGET}
+RTGT TGTS PAD_TGT 1k
+CPADT PAD_TGT 0 20p
+VSEARCH SEARCH 0 {{vdd}}
+VCLK CLK 0 {{vdd}}
+
+.option sparse
+.control
+op
+let level = v(xcomp.pre_n) - v(xcomp.pre_p)
+echo pre_split = $&level
+alter @vinp[acmag] = 1
+ac lin 1 1k 1k
+let level = mag(v(xcomp.pre_n) - v(xcomp.pre_p))
+echo pre_gain = $&level
+noise v(xcomp.pre_n, xcomp.pre_p) vinp dec 10 1k 1g
+let level = onoise_total
+echo pre_noise = $&level
+.endc
+.end
+"""])
+
+
+def measure_comparator_noise(folder):
+    """rms noise of the preamplifier referred to its input, V."""
+    found = spice.figures(spice.run(comparator_noise_deck(), folder, "comp_noise"))
+    if not found["pre_gain"] > 1:
+        raise ValueError(f"the preamplifier's gain is {found['pre_gain']:g}")
+    return found["pre_noise"] / found["pre_gain"], found["pre_gain"]
+
+
 def sample_header(seed):
     text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     text, switched = re.subn(r"(?m)^\.param MC_MM_SWITCH=0\s*$", ".param MC_MM_SWITCH=1", text)
@@ -402,8 +453,14 @@ def build(folder, where):
     fit = max(abs(network.resistance(code, search) / total - 1) for (code, search), total in totals.items())
     parts = measure_channel(folder, network, admittance)
     nominal, samples = measure_comparator(folder)
+    parts["comparator_noise"], parts["preamplifier_gain"] = measure_comparator_noise(folder)
     channel = model.Channel(network=network, amplifier=parts["amplifier"], cin=parts["cin"], cf=parts["cf"],
                             leakage=parts["leakage"], read_path=parts["read_path"], threshold=nominal)
+
+    # one decision sees the preamplifier's noise and VOUT's, with the half step shorted at the reset code
+    vout_noise = channel.output_noise(model.RESET_CODE, where["temp"])
+    parts["vout_noise"] = vout_noise
+    channel = dataclasses.replace(channel, decision_noise=float(np.hypot(parts["comparator_noise"], vout_noise)))
     return channel, parts, fit, samples
 
 
@@ -442,7 +499,9 @@ def main():
         "read_path_kohm": channel.read_path / 1e3, "en_nv": 1e9 * parts["en_spot"],
         "en_white_nv": 1e9 * channel.amplifier.en_white, "flicker_corner_hz": channel.amplifier.flicker_corner,
         "flicker_slope": channel.amplifier.flicker_slope,
-        "threshold_mv": 1e3 * channel.threshold, "network_fit_pct": 100 * fit,
+        "threshold_mv": 1e3 * channel.threshold, "decision_noise_uv": 1e6 * channel.decision_noise,
+        "comparator_noise_uv": 1e6 * parts["comparator_noise"], "vout_noise_uv": 1e6 * parts["vout_noise"],
+        "preamplifier_gain": parts["preamplifier_gain"], "network_fit_pct": 100 * fit,
         "rbase_kohm": channel.network.rbase / 1e3, "unit_kohm": channel.network.segments[-1] / 1e3,
         "ron_max_kohm": max(channel.network.ron) / 1e3, "ron_half_kohm": channel.network.ron_half / 1e3,
     }

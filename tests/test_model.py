@@ -238,3 +238,27 @@ def test_threshold_missing_decision_fails():
     del found["comp_40"]
     with pytest.raises(KeyError):
         bench.threshold(found)
+
+
+# decision noise
+
+def test_output_noise_of_the_resistor_is_kt_over_cf():
+    quiet = dataclasses.replace(channel().amplifier, en_white=1e-15, flicker_corner=0.0)
+    known = channel(amplifier=quiet)
+    assert known.output_noise(13, 27.0) == pytest.approx(math.sqrt(model.BOLTZMANN * 300.15 / 1e-12), rel=0.02)
+
+
+def test_decision_noise_moves_codes_only_when_drawn():
+    # trial 14 lies 2.3 mV above the target, so a 20 mV noise keeps other codes in some searches
+    noisy = channel(decision_noise=20e-3)
+    assert noisy.search() == 13
+    rng = np.random.default_rng(4)
+    codes = {noisy.search(rng=rng) for _ in range(200)}
+    assert 13 in codes and len(codes) > 1
+    quiet = channel(decision_noise=0.0)
+    assert {quiet.search(rng=rng) for _ in range(20)} == {13}
+
+
+def test_negative_decision_noise_fails():
+    with pytest.raises(ValueError):
+        channel(decision_noise=-1e-3)

@@ -100,13 +100,14 @@ class Channel:
     leakage: float           # current drawn out of IN with no input, A
     read_path: float         # R_iso and the mux gate between VOUT and PAD_VOUT, ohm
     threshold: float         # comparator threshold referred to VOUT's crossing, V
+    decision_noise: float = 0.0   # rms noise of one decision referred to VOUT, V
     vref: float = 0.70
     meter: float = METER
 
     def __post_init__(self):
         if not (self.cin > 0 and self.cf > 0 and self.read_path > 0 and self.meter > 0):
             raise ValueError("capacitances and resistances must be positive")
-        if not (np.isfinite(self.leakage) and np.isfinite(self.threshold)):
+        if not (np.isfinite(self.leakage) and np.isfinite(self.threshold) and self.decision_noise >= 0):
             raise ValueError("leakage and threshold must be finite")
 
     # closed loop
@@ -169,10 +170,11 @@ class Channel:
         zero = self.output(RESET_CODE, 0.0)
         return zero * self.meter / (self.meter + self.read_path), zero
 
-    def search(self, current=DRAWN, trace=None):
+    def search(self, current=DRAWN, trace=None, rng=None):
         """MSB first, with the half step shorted: a trial is kept unless VOUT is above the target
         V0 + 0.500 V (as read) by more than the comparator's threshold. Each trial settles for half a
-        period from the one before. Returns the kept code."""
+        period from the one before. With rng, each decision also draws its own noise. Returns the
+        kept code."""
         zero_read, _ = self.read_zero()
         target = zero_read + STEP + self.threshold
         tau = self.settling_time_constant(RESET_CODE)
@@ -181,10 +183,10 @@ class Channel:
             trial = code | 1 << bit
             final = self.output(trial, current, search=True)
             settled = final + (previous - final) * np.exp(-HALF_PERIOD / tau)
-            kept = settled <= target
+            noise = self.decision_noise * rng.standard_normal() if rng is not None else 0.0
             if trace is not None:
                 trace.append((trial, settled - target))
-            if kept:
+            if settled + noise <= target:
                 code = trial
             previous = settled
         return code
@@ -195,9 +197,14 @@ class Channel:
         self.search(current, trace)
         return min(abs(distance) for _, distance in trace)
 
-    def trimmed(self):
-        code = self.search()
+    def trimmed(self, rng=None):
+        code = self.search(rng=rng)
         return code, self.transimpedance(code)
+
+    def output_noise(self, code, temp, frequency=np.logspace(0, 8, 801)):
+        """rms noise at VOUT: the input-referred current noise through Z, integrated over frequency."""
+        density = self.input_noise(code, frequency, temp) * np.abs(self.response(code, frequency))
+        return float(np.sqrt(np.trapezoid(density**2, frequency)))
 
 
 @dataclass(frozen=True)
@@ -233,7 +240,9 @@ def draw_channels(channel, spread, draws, seed):
 def trim_yield(channel, spread, draws, seed, window=0.03):
     """Share of draws, in percent, whose post-trim transimpedance is within the window of 2.00 MOhm,
     with the errors of every draw."""
-    errors = np.array([drawn.trimmed()[1] / NOMINAL - 1 for drawn in draw_channels(channel, spread, draws, seed)])
+    decisions = np.random.default_rng([seed, 1])
+    errors = np.array([drawn.trimmed(decisions)[1] / NOMINAL - 1
+                       for drawn in draw_channels(channel, spread, draws, seed)])
     return 100.0 * np.mean(np.abs(errors) <= window), errors
 
 
