@@ -506,6 +506,8 @@ def main():
         "ron_max_kohm": max(channel.network.ron) / 1e3, "ron_half_kohm": channel.network.ron_half / 1e3,
     }
 
+    report["pretrim_drift"] = [[t, 100 * (dataclasses.replace(channel, network=channel.network.at_temperature(t))
+                                         .transimpedance(model.RESET_CODE) / model.NOMINAL - 1)] for t in DRIFT_TEMPS]
     drift_code, drift = model.drift_after_trim(channel, DRIFT_TEMPS)
     report["drift_code"] = drift_code
     report["drift"] = [[t, error] for t, error in drift]

@@ -18,9 +18,12 @@ SIGMA = re.compile(r"^(\w+), 3sigma of (\d+) samples$")
 
 # model.json keys that the tables and plots read
 MODEL_NUMBERS = ("z_mohm", "z_model_mohm", "z_err_pct", "pretrim_error_pct", "posttrim_error_pct",
-                 "bw_khz", "noise_fa", "offset_na", "yield_pct", "threshold_sigma_mv", "sheet_sigma_pct")
+                 "bw_khz", "noise_fa", "offset_na", "yield_pct", "threshold_sigma_mv", "sheet_sigma_pct",
+                 "margin_mv", "a0_db", "gbw_mhz", "cf_pf", "cin_pf", "vos_mv", "leakage_pa", "read_path_kohm",
+                 "en_nv", "flicker_corner_hz", "threshold_mv", "decision_noise_uv", "rbase_kohm", "unit_kohm",
+                 "ron_max_kohm", "network_fit_pct")
 MODEL_CODES = ("code", "code_model")
-MODEL_CURVES = ("drift", "noise_density")
+MODEL_CURVES = ("drift", "noise_density", "pretrim_drift")
 
 
 class RunError(Exception):

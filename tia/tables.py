@@ -389,11 +389,46 @@ class Tables:
         rows = []
         for corner in CORNERS:
             model = self.models[corner]
-            text = NOT_RUN if model is None else fixed(model["pretrim_error_pct"], 1)
-            rows.append([corner, CONDITIONS[corner], RESET_CODE, text])
-        intro = (f"The model's gain error at the reset code {RESET_CODE}, from the model bench of "
-                 f"{self.runs['extracted'].name}, {self.model_state()}.")
-        return paragraph(intro) + "\n\n" + list_table(["Corner", "Conditions", "Code", "Gain error, model (%)"], rows)
+            if model is None:
+                rows.append([corner, CONDITIONS[corner], RESET_CODE, NOT_RUN, NOT_RUN])
+                continue
+            low, high = extremes(error for _, error in model["pretrim_drift"])
+            rows.append([corner, CONDITIONS[corner], RESET_CODE, fixed(model["pretrim_error_pct"], 1),
+                         f"{fixed(low, 1)} to {fixed(high, 1)}"])
+        intro = (f"The model's gain error at the reset code {RESET_CODE}, at each corner and from -40 to 85 C at "
+                 f"that corner's process and resistor corner, from the model bench of "
+                 f"{self.runs['extracted'].name}, {self.model_state()}. The supply moves only the switches' "
+                 f"resistance, which is under 0.2% of the gain.")
+        return paragraph(intro) + "\n\n" + list_table(
+            ["Corner", "Conditions", "Code", "Gain error, model (%)", "-40 to 85 C, model (%)"], rows)
+
+    def model_parameters(self):
+        name = self.runs["extracted"].name
+        if self.model_corners() != list(CORNERS):
+            return paragraph(f"The model's parameters come from the model bench of {name}, {self.model_state()}.")
+        lines = [("Rbase (kOhm)", "rbase_kohm", 1), ("Unit, R1 (kOhm)", "unit_kohm", 2),
+                 ("Largest switch resistance (kOhm)", "ron_max_kohm", 2),
+                 ("Network model against every code, worst (%)", "network_fit_pct", 3),
+                 ("Feedback capacitance at 100 kHz (pF)", "cf_pf", 3), ("Capacitance at IN, source included (pF)",
+                                                                        "cin_pf", 2),
+                 ("Op-amp gain at dc (dB)", "a0_db", 1), ("Op-amp unity-gain frequency (MHz)", "gbw_mhz", 2),
+                 ("Op-amp voltage noise at 1 kHz (nV/rtHz)", "en_nv", 0),
+                 ("Op-amp flicker corner (kHz)", "flicker_corner_hz", -3),
+                 ("Op-amp offset, IN less VREF (mV)", "vos_mv", 3), ("Leakage at IN (pA)", "leakage_pa", 2),
+                 ("R_iso and mux gate (kOhm)", "read_path_kohm", 1),
+                 ("Comparator threshold, alone (mV)", "threshold_mv", 3),
+                 ("Comparator sigma, 8 samples alone (mV)", "threshold_sigma_mv", 2),
+                 ("Noise of one decision, estimate (uV rms)", "decision_noise_uv", 0),
+                 ("Nearest decision to the target (mV)", "margin_mv", 2)]
+        rows = []
+        for label, key, digits in lines:
+            values = [self.models[corner][key] for corner in CORNERS]
+            if digits < 0:
+                values, digits = [value / 10 ** -digits for value in values], 1
+            rows.append([label, *(fixed(value, digits) for value in values)])
+        intro = (f"The model's parameters at each corner, from the block simulations of the model bench of {name}, "
+                 f"with the drawn core extracted.")
+        return paragraph(intro) + "\n\n" + list_table(["Parameter", *CORNERS], rows)
 
     def gain_after_trim(self):
         line = CHARACTERISTICS[1]
@@ -447,6 +482,7 @@ class Tables:
             "gain after trim": self.gain_after_trim(),
             "gain over temperature": self.gain_over_temperature(),
             "trim yield": self.trim_yield(),
+            "model parameters": self.model_parameters(),
         }
 
 
