@@ -340,3 +340,26 @@ subtraction, so negative levels are in parentheses. A vector made by ``let`` bel
 of its analysis and is not found after the next one, so values carried from one analysis to the
 next are kept with ``set``. A ``stop`` set after a transient has run lies in the past for the
 next one and is ignored with a warning.
+
+Tester pins timed against the wrong edge
+----------------------------------------
+
+The first constraints of the controller gave the tester's pins their window after a rising edge
+of CLK and the analog pins their budget before a falling edge. The flow then ended with a setup
+slack of -17501 ns on the paths from TRIM_SET and TEST through the output mux to TRIM, because
+the timer launched them at a rising edge and captured them at the falling edge that follows it,
+ahead of the input delay. The tester's window is now given against the falling edge (2.5 us
+before it to 7.5 us after it), so the same paths are captured one period later, and their hold
+check to the analog pins is removed, because TRIM_SET reaches TRIM only with TEST low and TEST
+or RST_N low ends a search at once. ``signoff sim signoff/tia.toml flow`` then reads a setup
+slack of 2498.4 ns and a hold slack of 0.288 ns over the slow and fast corners.
+
+Clock edge at the controller's pin
+----------------------------------
+
+The flow's final report lists one max-slew violation, at the input of the clock tree's root
+buffer (clkbuf_0_clk/A), where the tester's 5 ns ramps on CLK give 3.0 ns from 20 to 80 percent
+against the library's 1.5 ns. The flow cannot repair a slew that a pin brings in, and the
+buffer's delay there is extrapolated from its tables. Timed again on the routed design with
+CLK's edge at the limit of 1.5 ns, the worst setup slack moved by 0.06 ns and the hold slack by
+0.1 ps, so the violation is left in place. A tester edge of under 2.5 ns would remove it.
