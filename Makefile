@@ -3,7 +3,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TOOLS := signoff ngspice iverilog vvp
+TOOLS := signoff ngspice iverilog vvp openroad yosys
 
 # the runs that the tables and plots are written from, and the names they are cited by
 EXTRACTED ?= build/signoff/tia

@@ -97,6 +97,16 @@ The channel also holds at four crossings of process, supply, temperature and pas
 gain error before and after trim and the power over the range. What is not met or not built yet
 is listed in the pending list, signoff/pending, which CI prints.
 
+Four planted faults, each a patch in tests/faults whose first lines say that it is a deliberate test
+bug, are applied by signoff to a copy of the project and must each fail a check:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| startup_branch | the bias's start-up device with its drain on PBIAS in place of nbias, so the bias never starts | the startup row |
+| r16_half | the R16 segment sized with 8 units in the schematic and the drawn core alike; the search keeps code 31 at ff_hot and the model predicts 1.805 MΩ there | the transimpedance row |
+| segment_tap | the S2 tap drawn one strip early, so the TRIM2 and TRIM1 switches short two and four units | lvs of tia_core |
+| test_clear | the search's asynchronous clear taken from RST_N alone, so TEST low no longer ends a search | the logic_bench row |
+
 ![tia_core, drawn](doc/plots/tia_core.png)
 
 The drawn core, tia_core (216 x 56 µm), is written by layout/tia_core.py. The plot above is
@@ -151,7 +161,8 @@ The project needs these tools, which the machine provides:
 | ngspice 45 with XSPICE and d_cosim | every bench; the controller runs in Icarus through `simulation="ivlng"` |
 | Icarus Verilog 13 | the controller's testbench and its d_cosim image |
 | SKY130 (sky130A under `$PDK_ROOT`) | device models and the sky130_fd_sc_hd buffers at transistor level |
-| Python 3 with numpy, pytest and matplotlib | command benches, measurement code, tests, tables and plots |
+| Python 3 with numpy, pytest and matplotlib | command benches, the model, measurement code, tests, tables and plots |
+| OpenROAD-flow-scripts (`$FLOW_HOME`) with OpenROAD and Yosys (read_slang built in) | the controller's flow on sky130hd, at the slow and fast corners with a 5% derate. The flow's `make lvs` fails as installed, so flow/run.sh stops at `finish` and does not use it |
 
 ## Files
 
@@ -159,9 +170,10 @@ The project needs these tools, which the machine provides:
 |---|---|
 | circuit/ | one SPICE subcircuit a block: tia_bias, tia_opamp, tia_trim, tia_mux, tia_comp, the drawn cell tia_core (op-amp and trim network) and the parent tia_channel |
 | layout/ | the klayout.db script of tia_core (`make layout`) and its plot |
-| rtl/, tb/ | the search controller, its d_cosim wrapper and its self-checking testbench |
-| bench/ | ngspice decks and the trim command bench |
-| tia/ | Python: corner parameters, ngspice runs, measurements, and the tables and plots written from signoff's runs |
+| rtl/, tb/ | the search controller, its d_cosim wrapper and build script, and its self-checking testbench |
+| bench/ | ngspice decks, the trim command bench and the model bench |
+| flow/ | the controller's flow: run.sh, config.mk, its SDC and the timing repair after the clock tree |
+| tia/ | Python: the model of the channel, corner parameters, ngspice runs, measurements, and the tables and plots written from signoff's runs |
 | tests/ | pytest, own cases in tests/cases, planted faults in tests/faults |
 | signoff/ | the locked limits, the channel's configuration, the core's own configuration and limits, and the pending list |
 | doc/ | datasheet, crossings, design review, design notes, and the plots of `make plots` |
