@@ -30,7 +30,7 @@ CODE_BENCHES = ("trim", "glitch", "ac", "loop", "noise", "inl")
 
 def write_log(folder, lines):
     folder.mkdir(parents=True, exist_ok=True)
-    name = "command.log" if folder.parent.name in ("trim", "glitch", "logic") else "run.log"
+    name = "command.log" if folder.parent.name in ("trim", "glitch", "logic", "flow", "model") else "run.log"
     (folder / name).write_text("".join(f"{key} = {value}\n" for key, value in lines.items()))
 
 
@@ -52,6 +52,8 @@ def make_run(folder, netlist, samples=True):
         write_log(spec / "sheet" / corner, {"rs_set": 1990.1})
     write_log(spec / "logic/tt", {"failures": 0})
     rows.append(("logic_bench", "tt", 0.0))
+    write_log(spec / "flow/tt", {"setup_slack_ns": 2498.4, "hold_slack_ns": 0.288, "violations": 0})
+    rows += [("flow_setup_slack", "tt", 2498.4), ("flow_hold_slack", "tt", 0.288), ("flow_violations", "tt", 0.0)]
     if samples:
         rows += [("offset", "tt, 3sigma of 30 samples", -3.57), ("offset", "tt, 3sigma of 30 samples", 2.15)]
         rows += [("trim_mismatch", f"tt sample {index}", 1.99 - index / 1000) for index in (1, 2)]
