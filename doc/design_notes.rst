@@ -340,3 +340,14 @@ subtraction, so negative levels are in parentheses. A vector made by ``let`` bel
 of its analysis and is not found after the next one, so values carried from one analysis to the
 next are kept with ``set``. A ``stop`` set after a transient has run lies in the past for the
 next one and is ignored with a warning.
+
+Fault check timed out on two cores
+----------------------------------
+
+``signoff run signoff/tia.toml --only faults -j 2`` ended in an error after 3623 s for both
+faults, startup_branch and r16_half, although each patched copy had failed its own row (startup
+at 300 us, and transimpedance at 1.805 MOhm at ff_hot with the extracted core). Without the spec
+check in the same run, the faults check first runs the whole spec on a clean copy to show that
+the rows pass there. At ``-j 2`` that clean run gets one core and needs about 2.5 hours, far past
+its 60-minute time-out. The same command on a copy whose configuration begins with
+``patience = 3`` passed both faults in 8816 s, so a faults check on two cores needs that setting.
