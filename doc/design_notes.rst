@@ -413,3 +413,14 @@ against the library's 1.5 ns. The flow cannot repair a slew that a pin brings in
 buffer's delay there is extrapolated from its tables. Timed again on the routed design with
 CLK's edge at the limit of 1.5 ns, the worst setup slack moved by 0.06 ns and the hold slack by
 0.1 ps, so the violation is left in place. A tester edge of under 2.5 ns would remove it.
+
+Fault check timed out on two cores
+----------------------------------
+
+``signoff run signoff/tia.toml --only faults -j 2`` ended in an error after 3623 s for both
+faults, startup_branch and r16_half, although each patched copy had failed its own row (startup
+at 300 us, and transimpedance at 1.805 MOhm at ff_hot with the extracted core). Without the spec
+check in the same run, the faults check first runs the whole spec on a clean copy to show that
+the rows pass there. At ``-j 2`` that clean run gets one core and needs about 2.5 hours, far past
+its 60-minute time-out. The same command on a copy whose configuration begins with
+``patience = 3`` passed both faults in 8816 s, so a faults check on two cores needs that setting.

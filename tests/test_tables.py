@@ -193,7 +193,7 @@ def test_tables_with_model_and_disagreeing_codes(runs):
     write_log(extracted / "spec/ac/tt", {"code": 14})
     assert tables.main(arguments) == 0
     text = readme.read_text()
-    assert "| tt | extracted ac 14, trim 13; schematic and model 13 | 118.1 | 118.1 | 111.0 |" in text
+    assert "| tt | extracted ac 14, trim 13; schematic 13; model 12 | 118.1 | 118.1 | 111.0 |" in text
     assert "| extracted and schematic 13; model 12 | 1.990 | 1.990 | 2.010 |" in text
     sheet = datasheet.read_text()
     assert "plots/gain_drift.png" in sheet
