@@ -363,3 +363,14 @@ against the library's 1.5 ns. The flow cannot repair a slew that a pin brings in
 buffer's delay there is extrapolated from its tables. Timed again on the routed design with
 CLK's edge at the limit of 1.5 ns, the worst setup slack moved by 0.06 ns and the hold slack by
 0.1 ps, so the violation is left in place. A tester edge of under 2.5 ns would remove it.
+
+Fault run alone timed out
+-------------------------
+
+``signoff run signoff/tia.toml --only faults -j 2`` first runs every row on a clean copy, on one
+core, and stopped after its 60 minutes with neither fault judged, when 47 of the comp bench's 93
+runs were done. In ``signoff run signoff/tia.toml --only spec,faults -j 2`` the faults are judged
+against the same run's rows and took 22 s. Both faults were caught there (test_clear: logic_bench
+read 23 failed checks against 0 on the clean copy). That run left the trim and glitch rows
+without a value because the controller's d_cosim image had not been built first
+(``sh rtl/build_cosim.sh``), which no fault needs.
