@@ -424,3 +424,14 @@ check in the same run, the faults check first runs the whole spec on a clean cop
 the rows pass there. At ``-j 2`` that clean run gets one core and needs about 2.5 hours, far past
 its 60-minute time-out. The same command on a copy whose configuration begins with
 ``patience = 3`` passed both faults in 8816 s, so a faults check on two cores needs that setting.
+
+Fault run alone timed out
+-------------------------
+
+``signoff run signoff/tia.toml --only faults -j 2`` first runs every row on a clean copy, on one
+core, and stopped after its 60 minutes with neither fault judged, when 47 of the comp bench's 93
+runs were done. In ``signoff run signoff/tia.toml --only spec,faults -j 2`` the faults are judged
+against the same run's rows and took 22 s. Both faults were caught there (test_clear: logic_bench
+read 23 failed checks against 0 on the clean copy). That run left the trim and glitch rows
+without a value because the controller's d_cosim image had not been built first
+(``sh rtl/build_cosim.sh``), which no fault needs.
