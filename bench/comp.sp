@@ -23,6 +23,7 @@ RT2 T2S TRIM2 1k
 RT1 T1S TRIM1 1k
 RT0 T0S TRIM0 1k
 RTEST TESTS TEST 1k
+VRANGE RANGE 0 0
 CT4 TRIM4 0 1p
 CT3 TRIM3 0 1p
 CT2 TRIM2 0 1p
@@ -52,7 +53,7 @@ IIN IN 0 pwl(0 0 1 0)
 CSRC IN 0 10p
 RLEAK IN 0 100g
 
-XCH VDD 0 IN VREF VOUT TEST CLK SEARCH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PAD_VOUT PAD_TGT COMP tia_channel
+XCH VDD 0 IN VREF VOUT TEST CLK SEARCH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RANGE PAD_VOUT PAD_TGT COMP tia_channel
 CLOAD VOUT 0 2p
 CCOMP COMP 0 10f
 

@@ -12,6 +12,7 @@ VT1 T1S 0 0
 VT0 T0S 0 0
 VSEARCH SEARCHS 0 0
 VTEST TESTS 0 0
+VRANGE RANGES 0 0
 VCLK CLKS 0 {vdd}
 RT4 T4S TRIM4 1k
 RT3 T3S TRIM3 1k
@@ -20,6 +21,7 @@ RT1 T1S TRIM1 1k
 RT0 T0S TRIM0 1k
 RSEARCH SEARCHS SEARCH 1k
 RTEST TESTS TEST 1k
+RRANGE RANGES RANGE 1k
 RCLK CLKS CLK 1k
 
 * tester side of the pads

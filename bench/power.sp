@@ -25,6 +25,8 @@ VTEST TESTS 0 pwl(0 0 5u {vdd} 60u {vdd} 60.005u 0)
 VCLK CLKS 0 pwl(0 0 5u {vdd} 20u {vdd} 20.005u 0 32.5u 0 32.505u {vdd} 45u {vdd} 45.005u 0 57.5u 0 57.505u {vdd})
 RSEARCH SEARCHS SEARCH 1k
 RTEST TESTS TEST 1k
+VRANGE RANGES 0 0
+RRANGE RANGES RANGE 1k
 RCLK CLKS CLK 100
 CSEARCH SEARCH 0 1p
 CTEST TEST 0 1p
@@ -39,7 +41,7 @@ IIN IN 0 dc 0
 CSRC IN 0 10p
 RLEAK IN 0 100g
 
-XCH VDD 0 IN VREF VOUT TEST CLK SEARCH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PAD_VOUT PAD_TGT COMP tia_channel
+XCH VDD 0 IN VREF VOUT TEST CLK SEARCH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RANGE PAD_VOUT PAD_TGT COMP tia_channel
 CLOAD VOUT 0 2p
 CCOMP COMP 0 10f
 

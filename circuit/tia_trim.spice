@@ -1,4 +1,4 @@
-.subckt tia_trim VDD VSS IN OUT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH
+.subckt tia_trim VDD VSS IN OUT VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH RANGE
 
 * every segment is made of units of res_xhigh_po w=1.41 l=29.735, 43.75 k at tt with its heads
 * w=1.41 keeps the poly width corner under 0.8% of R
@@ -110,5 +110,122 @@ XMIPH SEARCH_N SEARCH VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 nf=1 ad=0.24
 
 * cf, 1.0 pF with its top plate on IN so the bottom plate's substrate load sits on the driven side
 XCF IN OUT sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
+* range 2, 200 k: a copy of the network at a ninth, in parallel through the RANGE switch
+* every element is made of the range-1 unit in series and parallel, so heads and width track exactly
+* base, 5 || 13 units, 65/18 of a unit: rbase and the half step over nine
+XRQBA_0 IN RQBA_1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+XRQBA_1 RQBA_1 RQBA_2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+XRQBA_2 RQBA_2 RQBA_3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+XRQBA_3 RQBA_3 RQBA_4 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+XRQBA_4 RQBA_4 Q5 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+XRQBB_0 IN RQBB_1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+XRQBB_1 RQBB_1 RQBB_2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+XRQBB_2 RQBB_2 RQBB_3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+XRQBB_3 RQBB_3 RQBB_4 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+XRQBB_4 RQBB_4 RQBB_5 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+XRQBB_5 RQBB_5 RQBB_6 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+XRQBB_6 RQBB_6 RQBB_7 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+XRQBB_7 RQBB_7 RQBB_8 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+XRQBB_8 RQBB_8 RQBB_9 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+XRQBB_9 RQBB_9 RQBB_10 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+XRQBB_10 RQBB_10 RQBB_11 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+XRQBB_11 RQBB_11 RQBB_12 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+XRQBB_12 RQBB_12 Q5 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+
+* 16/9 of a unit, 2 || 16
+XRQ4A_0 Q5 RQ4A_1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+XRQ4A_1 RQ4A_1 Q4 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+XRQ4B_0 Q5 RQ4B_1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+XRQ4B_1 RQ4B_1 RQ4B_2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+XRQ4B_2 RQ4B_2 RQ4B_3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+XRQ4B_3 RQ4B_3 RQ4B_4 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+XRQ4B_4 RQ4B_4 RQ4B_5 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+XRQ4B_5 RQ4B_5 RQ4B_6 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+XRQ4B_6 RQ4B_6 RQ4B_7 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+XRQ4B_7 RQ4B_7 RQ4B_8 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+XRQ4B_8 RQ4B_8 RQ4B_9 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+XRQ4B_9 RQ4B_9 RQ4B_10 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+XRQ4B_10 RQ4B_10 RQ4B_11 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+XRQ4B_11 RQ4B_11 RQ4B_12 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+XRQ4B_12 RQ4B_12 RQ4B_13 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+XRQ4B_13 RQ4B_13 RQ4B_14 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+XRQ4B_14 RQ4B_14 RQ4B_15 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+XRQ4B_15 RQ4B_15 Q4 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+
+* 8/9, 1 || 8
+XRQ3A_0 Q4 Q3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+XRQ3B_0 Q4 RQ3B_1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+XRQ3B_1 RQ3B_1 RQ3B_2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+XRQ3B_2 RQ3B_2 RQ3B_3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+XRQ3B_3 RQ3B_3 RQ3B_4 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+XRQ3B_4 RQ3B_4 RQ3B_5 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+XRQ3B_5 RQ3B_5 RQ3B_6 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+XRQ3B_6 RQ3B_6 RQ3B_7 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+XRQ3B_7 RQ3B_7 Q3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+
+* 4/9, 1 || 1 || 4
+XRQ2A_0 Q3 Q2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+XRQ2B_0 Q3 Q2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+XRQ2C_0 Q3 RQ2C_1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+XRQ2C_1 RQ2C_1 RQ2C_2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+XRQ2C_2 RQ2C_2 RQ2C_3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+XRQ2C_3 RQ2C_3 Q2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+
+* 2/9, four single units || 2
+XRQ1A_0 Q2 Q1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+XRQ1B_0 Q2 Q1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+XRQ1C_0 Q2 Q1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+XRQ1D_0 Q2 Q1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+XRQ1E_0 Q2 RQ1E_1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+XRQ1E_1 RQ1E_1 Q1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+
+* 1/9, nine single units
+XRQ0A_0 Q1 Q0 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+XRQ0B_0 Q1 Q0 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+XRQ0C_0 Q1 Q0 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+XRQ0D_0 Q1 Q0 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+XRQ0E_0 Q1 Q0 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+XRQ0F_0 Q1 Q0 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+XRQ0G_0 Q1 Q0 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+XRQ0H_0 Q1 Q0 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+XRQ0I_0 Q1 Q0 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
+
+* segment shorts of range 2, nine of range 1's gates in parallel for a ninth of the resistance
+XMQN4 Q5 TRIM4_N Q4 VSS sky130_fd_pr__nfet_01v8_lvt w=54 l=0.15 nf=1 ad=15.66 as=15.66 pd=108.58 ps=108.58
+XMQP4 Q5 TRIM4 Q4 VDD sky130_fd_pr__pfet_01v8_lvt w=108 l=0.35 nf=1 ad=31.32 as=31.32 pd=216.58 ps=216.58
+
+XMQN3 Q4 TRIM3_N Q3 VSS sky130_fd_pr__nfet_01v8_lvt w=54 l=0.15 nf=1 ad=15.66 as=15.66 pd=108.58 ps=108.58
+XMQP3 Q4 TRIM3 Q3 VDD sky130_fd_pr__pfet_01v8_lvt w=108 l=0.35 nf=1 ad=31.32 as=31.32 pd=216.58 ps=216.58
+
+XMQN2 Q3 TRIM2_N Q2 VSS sky130_fd_pr__nfet_01v8_lvt w=54 l=0.15 nf=1 ad=15.66 as=15.66 pd=108.58 ps=108.58
+XMQP2 Q3 TRIM2 Q2 VDD sky130_fd_pr__pfet_01v8_lvt w=108 l=0.35 nf=1 ad=31.32 as=31.32 pd=216.58 ps=216.58
+
+XMQN1 Q2 TRIM1_N Q1 VSS sky130_fd_pr__nfet_01v8_lvt w=54 l=0.15 nf=1 ad=15.66 as=15.66 pd=108.58 ps=108.58
+XMQP1 Q2 TRIM1 Q1 VDD sky130_fd_pr__pfet_01v8_lvt w=108 l=0.35 nf=1 ad=31.32 as=31.32 pd=216.58 ps=216.58
+
+XMQN0 Q1 TRIM0_N Q0 VSS sky130_fd_pr__nfet_01v8_lvt w=54 l=0.15 nf=1 ad=15.66 as=15.66 pd=108.58 ps=108.58
+XMQP0 Q1 TRIM0 Q0 VDD sky130_fd_pr__pfet_01v8_lvt w=108 l=0.35 nf=1 ad=31.32 as=31.32 pd=216.58 ps=216.58
+
+* RANGE switch, a tee: in range 1 RMID is held at VREF, so the off gate next to Q0 has no voltage
+* across it and the network leaks nothing into IN
+XMSN1 OUT RANGE_ON RMID VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=1 ad=17.40 as=17.40 pd=120.58 ps=120.58
+XMSP1 OUT RANGE_OFF RMID VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=1 ad=34.80 as=34.80 pd=240.58 ps=240.58
+XMSN2 RMID RANGE_ON Q0 VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=1 ad=17.40 as=17.40 pd=120.58 ps=120.58
+XMSP2 RMID RANGE_OFF Q0 VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=1 ad=34.80 as=34.80 pd=240.58 ps=240.58
+XMSH RMID RANGE_OFF VREF VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* range 2 enabled only while SEARCH is low, so the search always trims range 1
+XMRA RANGE_OFF RANGE RANGE_X VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRB RANGE_X SEARCH_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRC RANGE_OFF RANGE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRD RANGE_OFF SEARCH_N VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRE RANGE_ON RANGE_OFF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRF RANGE_ON RANGE_OFF VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* cf of range 2, 5.4 pF more across the range-2 network, top plates on IN
+XCF2A IN Q0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF2B IN Q0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF2C IN Q0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 .ends
