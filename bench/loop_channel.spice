@@ -1,0 +1,24 @@
+* the channel's blocks and wire loads as in tia_channel, with the probe between the core's AOUT and VOUT
+XBIAS VDD 0 PBIAS tia_bias
+XCORE VDD 0 VREF IN AOUT VOUT PBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH RANGE tia_core
+VPROBE VOUT AOUT dc 0 ac 0
+IPROBE 0 VOUT dc 0 ac 0
+XMUX VDD 0 TEST VOUT PAD_VOUT PAD_TGT CMP_REF tia_mux
+XCOMP VDD 0 CLK SEARCH VOUT CMP_REF COMP PBIAS tia_comp
+CWIN IN 0 30f
+CWOUT VOUT 0 60f
+CWBIAS PBIAS 0 30f
+CWREF CMP_REF 0 20f
+
+* starting values as in bench/start.spice, with VOUT in the middle of its swing, since the loop
+* is run with full scale drawn and pushed; from 0.7 V one operating point at ff_hot went to IN at 1e9 V
+.nodeset v(in)=0.7 v(vout)=0.95 v(xcomp.pre_n)={vdd} v(xcomp.pre_p)={vdd}
+
+* sensor, 10 pF of source or the pad alone
+IIN IN 0 dc 0
+CSRC IN 0 10p
+RLEAK IN 0 100g
+
+* KLU, because Sparse left the range-2 network's linearisation at ff_hot and code 29 nearly
+* singular after source stepping (loop gain 0.003 at 1 kHz at a true operating point)
+.option klu
