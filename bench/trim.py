@@ -18,6 +18,11 @@ READ_DRAWN = (325e-6, 335e-6)
 READ_RELEASED = (370e-6, 380e-6)
 DRAWN = 250e-9
 
+# range 2 on the kept code, RANGE raised as range 1's last read ends
+READ_ZERO2 = (400e-6, 410e-6)
+READ_DRAWN2 = (430e-6, 440e-6)
+DRAWN2 = 2.5e-6
+
 # TEST glitches of 200 ns at the pin, each cutting a search that restarts at the next edge:
 # across the falling edge of the second decision, just before the third decision of the
 # restarted search, and after the last decision of the next one. The fourth search runs to
@@ -122,8 +127,19 @@ resume
 meas tran drawn avg v(vout) from=%(drawn_start)g to=%(drawn_end)g
 alter iin dc = 0
 delete all
+stop when time > %(released_end)g
 resume
 meas tran released avg v(vout) from=%(released_start)g to=%(released_end)g
+alter vrange dc = $supply
+delete all
+
+stop when time > %(zero2_end)g
+resume
+meas tran zero2 avg v(vout) from=%(zero2_start)g to=%(zero2_end)g
+alter iin dc = %(drawn2)g
+delete all
+resume
+meas tran drawn2 avg v(vout) from=%(drawn2_start)g to=%(drawn2_end)g
 echo zero_volts = $&zero
 %(checks)s
 .endc
@@ -166,7 +182,9 @@ def deck(folder, glitches=()):
              "zero_end": READ_ZERO[1], "search_over": SEARCH_OVER + delay,
              "drawn_start": READ_DRAWN[0] + delay, "drawn_end": READ_DRAWN[1] + delay,
              "released_start": READ_RELEASED[0] + delay, "released_end": READ_RELEASED[1] + delay,
-             "end": READ_RELEASED[1] + delay, "drawn": DRAWN, "test": test_source(glitches),
+             "zero2_start": READ_ZERO2[0] + delay, "zero2_end": READ_ZERO2[1] + delay,
+             "drawn2_start": READ_DRAWN2[0] + delay, "drawn2_end": READ_DRAWN2[1] + delay,
+             "end": READ_DRAWN2[1] + delay, "drawn": DRAWN, "drawn2": DRAWN2, "test": test_source(glitches),
              "checks": glitch_checks(glitches)}
     return "\n".join([
         "trim search of the whole channel",
@@ -181,12 +199,14 @@ def deck(folder, glitches=()):
 
 
 def search(folder, glitches=()):
-    """The tester's sequence on the whole channel: kept code, DONE, V0 and post-trim transimpedance."""
+    """The tester's sequence on the whole channel: kept code, DONE, V0 and post-trim transimpedance in
+    range 1, then in range 2 on the same code."""
     found = spice.figures(spice.run(deck(folder, glitches), folder, "trim"))
     supply = found["supply"]
     result = {"code": measure.code_from_levels([found[f"trim_level{bit}"] for bit in range(4, -1, -1)], supply),
               "done": int(found["done_level"] > supply / 2), "v0": found["zero_volts"],
-              "z": measure.transimpedance(found["drawn"], found["released"], DRAWN)}
+              "z": measure.transimpedance(found["drawn"], found["released"], DRAWN),
+              "z2": measure.transimpedance(found["drawn2"], found["zero2"], DRAWN2)}
     if glitches:
         before = [found[f"search_before{index}"] for index in range(len(glitches))]
         after = [found[f"search_after{index}"] for index in range(len(glitches))]
@@ -204,6 +224,7 @@ def main():
     print(f"done = {result['done']}")
     print(f"v0_volts = {result['v0']:.6f}")
     print(f"z_mohm = {result['z'] / 1e6:.5f}")
+    print(f"z2_mohm = {result['z2'] / 1e6:.6f}")
     if glitches:
         print(f"cuts = {result['cuts']}")
     usage = os.times()
