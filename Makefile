@@ -15,9 +15,9 @@ RUNS = --extracted $(EXTRACTED) --extracted-name "$(EXTRACTED_NAME)" \
 
 .PHONY: trim setup cosim layout plots logic pytest signoff test crossings schematic tables clean
 
-# whole channel trimming itself
+# whole channel trimming itself, the nominal search alone; the mismatch samples run in make test
 trim: setup cosim layout
-	signoff sim signoff/tia.toml trim --corner $(CORNER)
+	signoff sim signoff/tia.toml trim --corner $(CORNER) --samples 0
 
 # apt and pip packages; the EDA tools come with the machine and are only checked
 setup:
@@ -41,9 +41,11 @@ plots: layout
 tables:
 	$(PYTHON) -m tia.tables $(RUNS)
 
+# the offset row's 30 samples run as well, since the specification takes that row on the schematic
 schematic: cosim
-	signoff sim signoff/tia.toml trim glitch ac loop noise offset power startup inl comp --schematic \
-		--samples 0 -j $(JOBS) --out $(SCHEMATIC)
+	signoff sim signoff/tia.toml trim glitch ac loop loop2 noise power startup inl inl2 comp range_change \
+		--schematic --samples 0 -j $(JOBS) --out $(SCHEMATIC)
+	signoff sim signoff/tia.toml offset --schematic -j $(JOBS) --out $(SCHEMATIC)/offset
 
 logic:
 	sh tb/run_bench.sh

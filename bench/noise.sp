@@ -16,8 +16,9 @@ XRTEST RTEST 0 0 sky130_fd_pr__res_xhigh_po w=1.41 l=141
 BTEMP TKELVIN 0 v=temper+273.15
 RTEMP TKELVIN 0 1meg
 
-* KLU gives wrong noise results, so the Sparse solver is used
-.option sparse
+* KLU gives wrong noise results, so the Sparse solver is used, with a pivot threshold of 0.1:
+* at the default the search's operating points with range 2 drawn in fell on false points
+.option sparse pivrel=0.1
 
 .include search.ctl
 

@@ -27,7 +27,8 @@ rpush vdd pbias 100g
 vrefs refs 0 0.7
 rref refs ref 1k
 cref ref 0 10p
-xamp vdd 0 ref ref out pbias tia_opamp
+xamp vdd 0 ref ref out pbias range tia_opamp
+rrange range 0 1k
 cout out 0 2p
 
 * comparator idle, SEARCH low and CLK high
