@@ -235,11 +235,27 @@ CF_BOX = (56.6, 24.5, 22.2)
 RZ_X, RZ_Y, RZ_L = 32.0, 27.0, 14.5
 
 ARRAY_X, ARRAY_Y = 88.0, 21.3
+STRIPS = 133
 SLICE_X, SLICE_PITCH = 168.5, 6.5
 TRACK_Y, TRACK_PITCH = 15.2, 0.7
 SWITCH_N, SWITCH_P = 2.3, 7.3
 SWITCH_VDD = (13.8, 14.6)
 VDD_EAST = 166.5
+DUMMY_VSS_X = 341.3
+
+# range 2
+BOOST_X, XMB_X, RANGE_B_X = 28.5, 42.4, 47.0
+WIDE_X, WIDE_PITCH = 208.0, 18.0
+GATE_X, TEE_X = 298.6, 303.2
+CAP_X, CAP_Y, CAP_SIDE, CAP_GAP = 223.0, 57.0, 30.0, 0.84
+VREF_Y = PAIR_Y - BAR_GAP - BAR / 2
+VREF_TAP_X, RANGE_TAP_X = 28.6, 48.8
+UP_Y = SWITCH_P + 6.15
+
+# met3 control tracks under the switches
+VREF_TRACK, RANGE_TRACK, SEARCH_N_TRACK = 2.8, 3.6, 4.4
+TRIM_TRACK, TRIM_TRACK_PITCH = 5.2, 1.6
+NODE_TRACKS = {"Q5": 0, "Q4": 1, "Q3": 2, "Q2": 3, "Q1": 4, "Q0": 5, "OUT": 6}
 
 
 def draw_mirror(drawing):
@@ -419,11 +435,12 @@ def draw_feedback_cap(drawing, in_x):
 
 
 def draw_array(drawing, in_x):
-    """Every trim segment is made of units of one row: dummy, 65 units, dummy, all upright. Units
-    join alternately at the top and bottom heads. Returns the tap of each node on the heads."""
-    units = [unit(drawing, ARRAY_X + index * UNIT_PITCH, ARRAY_Y) for index in range(67)]
+    """Every trim segment of both ranges is made of units of one row: dummy, 65 units of range 1,
+    66 of range 2, dummy, all upright. Units join alternately at the top and bottom heads. Returns
+    the tap of each range-1 node on the heads."""
+    units = [unit(drawing, ARRAY_X + index * UNIT_PITCH, ARRAY_Y) for index in range(STRIPS)]
     top = units[0]["top_y"]
-    right = ARRAY_X + 66 * UNIT_PITCH + UNIT_W
+    right = ARRAY_X + (STRIPS - 1) * UNIT_PITCH + UNIT_W
     drawing.box("urpm", ARRAY_X - 0.2, ARRAY_Y - 0.2, right + 0.2, top + 0.2)
     drawing.box("psdm", ARRAY_X - 0.2, ARRAY_Y - 0.2, right + 0.2, top + 0.2)
 
@@ -438,17 +455,16 @@ def draw_array(drawing, in_x):
     join(64, 65, "bottom")
 
     # dummies tied to VSS
-    for index in (0, 66):
+    for index in (0, STRIPS - 1):
         for end in ("bottom", "top"):
             head_contacts(drawing, *units[index][end])
         drawing.vwire("met1", units[index]["bottom"][0], units[index]["bottom"][1], units[index]["top"][1], 0.5)
     hx, hy = units[0]["bottom"]
     drawing.hwire("met1", VSS_EAST - 0.145, hx, hy, 0.29)
     drawing.vwire("met1", VSS_EAST, VSS_RAIL[0], hy + 0.145, 0.29)
-    hx, hy = units[66]["bottom"]
-    drawing.via1(hx, hy)
-    drawing.vwire("met2", hx, VSS_RAIL[0] + 0.2, hy, 0.32)
-    drawing.via1(hx, VSS_RAIL[0] + 0.4)
+    hx, hy = units[-1]["bottom"]
+    drawing.hwire("met1", hx, DUMMY_VSS_X + 0.145, hy, 0.29)
+    drawing.vwire("met1", DUMMY_VSS_X, VSS_RAIL[0], hy + 0.145, 0.29)
 
     # IN at the bottom head of u0
     hx, hy = units[1]["bottom"]
@@ -466,7 +482,7 @@ def draw_array(drawing, in_x):
         head_contacts(drawing, hx, hy)
         drawing.via1(hx, hy)
         points[node] = (hx, hy)
-    return points, top, right
+    return points, top, units
 
 
 def draw_slice(drawing, sx, control, left_node, right_node, half):
@@ -558,11 +574,361 @@ def draw_switches(drawing, taps, vout_x):
     drawing.via2(VDD_EAST, TRUNK_Y)
 
 
+def draw_boost(drawing):
+    """Range-2 output units XML6 to XML10 in the source row east of the X line, XMB onto AOUT and
+    the RANGE_B inverter, with the pfets in one VDD well."""
+    units = mos(drawing, BOOST_X, SOURCE_Y, 2, 2, [("PBIAS", "bottom")] * 5, "p")
+    switch = mos(drawing, XMB_X, SOURCE_Y, 2, 0.35, [("RANGE_B", "bottom")] * 4, "p")
+    p_inv = mos(drawing, RANGE_B_X, SOURCE_Y, 0.84, 0.35, [("RANGE", "top")], "p")
+    n_inv = mos(drawing, RANGE_B_X + 2.2, SOURCE_Y, 0.42, 0.15, [("RANGE", "top")], "n")
+
+    # well, tap and VDD, continuing the source row's
+    tap_y = SOURCE_Y + 2 + 0.6
+    vdd_y = tap_y + 0.205
+    well_east = p_inv["x_end"] + 0.25
+    drawing.box("nwell", BOOST_X - 4.0, SOURCE_Y - 0.5, well_east, tap_y + 0.41 + 0.3)
+    seam = SOURCE_X + 8 * 2.5 + 0.5
+    tap(drawing, seam, tap_y, p_inv["strips"][1], tap_y + 0.41, "n")
+    drawing.box("li", seam - 0.1, tap_y + 0.04, seam + 0.1, tap_y + 0.37)
+    drawing.cuts("mcon", BOOST_X - 3.6, vdd_y - 0.085, p_inv["strips"][0], vdd_y + 0.085, 0.17, 0.36)
+    drawing.hwire("met1", BOOST_X - 4.0, p_inv["strips"][0] + 0.3, vdd_y, 0.6)
+
+    # PBIAS bar joined to the source row's
+    left, right, bias_y = units["bars"][("PBIAS", "bottom")]
+    drawing.box("li", SOURCE_X + 8 * 2.5, bias_y - 0.085, left, bias_y + 0.085)
+
+    # sources up to VDD, BOOST on a met2 bar over both devices
+    boost = units["strips"][1::2] + switch["strips"][0::2]
+    for x in units["strips"][0::2] + p_inv["strips"][:1]:
+        drawing.vwire("met1", x, SOURCE_Y + 0.5, vdd_y, 0.23)
+    for x in boost:
+        drawing.via1(x, SOURCE_Y + 1.0)
+    drawing.hwire("met2", boost[0] - 0.16, boost[-1] + 0.16, SOURCE_Y + 1.0, 0.32)
+
+    # XMB drains down to an AOUT line from the last output unit
+    for x in switch["strips"][1::2]:
+        drawing.vwire("met1", x, AOUT_RAIL - 0.15, SOURCE_Y + 0.5, 0.23)
+    drawing.hwire("met1", SOURCE_X + 8 * 2.5 + 0.25 - 0.115, switch["strips"][3] + 0.115, AOUT_RAIL, 0.3)
+
+    # RANGE_B from the inverter drains to XMB's gate bar
+    out_x = p_inv["strips"][1]
+    left, right, gate_y = switch["bars"][("RANGE_B", "bottom")]
+    drawing.box("li", right, gate_y - 0.085, out_x + 0.085, gate_y + 0.085)
+    drawing.mcon(out_x, gate_y)
+    drawing.vwire("met1", out_x, gate_y - 0.145, SOURCE_Y + 0.6, 0.23)
+    drawing.hwire("met1", out_x - 0.115, n_inv["strips"][0] + 0.115, SOURCE_Y + 0.225, 0.25)
+
+    # inverter gates joined on li, RANGE from its met3 line
+    p_left, p_right, p_y = p_inv["bars"][("RANGE", "top")]
+    n_left, n_right, n_y = n_inv["bars"][("RANGE", "top")]
+    drawing.box("li", p_left, p_y - 0.085, n_right, p_y + 0.085)
+    drawing.box("li", n_left, n_y - 0.085, n_right, p_y + 0.085)
+    drawing.mcon(RANGE_TAP_X, p_y)
+    drawing.stack(RANGE_TAP_X, p_y, 1, 3)
+
+    # nfet source to the pair's VSS ring below, on li under the TAIL rail
+    vss_x = n_inv["strips"][1]
+    drawing.box("li", vss_x - 0.085, PAIR_Y + 6 + 1.81 + 0.89 - 0.37, vss_x + 0.085, SOURCE_Y + 0.1)
+    return RANGE_TAP_X, p_y
+
+
+def string_of(join, first, count, start):
+    """Joins count units in series from strip first, the string entering at its start head."""
+    side = start
+    for index in range(first, first + count - 1):
+        side = "top" if side == "bottom" else "bottom"
+        join(index, index + 1, side)
+
+
+def draw_range2_array(drawing, units):
+    """Range 2 on strips 66 to 131. The parallel strings of a segment sit side by side with one
+    node between them, and single units share head bars with the next segment's, so every node
+    but IN is reached from its track below or by a met2 drop over a unit of its own segment.
+    Returns the node taps, IN's point and the caps' Q0 point, all on the heads."""
+    top = units[0]["top_y"]
+
+    def join(first, last, end):
+        y = ARRAY_Y if end == "bottom" else top - HEAD - 0.08
+        drawing.box("li", ARRAY_X + first * UNIT_PITCH, y, ARRAY_X + last * UNIT_PITCH + UNIT_W, y + HEAD + 0.08)
+
+    # base, 5 || 13 with IN between them on top
+    string_of(join, 66, 5, "bottom")
+    string_of(join, 71, 13, "top")
+    join(70, 71, "top")
+
+    # 2 || 16, Q5 between them
+    string_of(join, 84, 2, "bottom")
+    string_of(join, 86, 16, "bottom")
+    join(85, 86, "bottom")
+
+    # 8 of Q4 to Q3, 4 of Q3 to Q2, 2 of Q2 to Q1
+    join(101, 102, "bottom")
+    string_of(join, 102, 8, "bottom")
+    join(109, 110, "bottom")
+    string_of(join, 110, 4, "bottom")
+    join(113, 114, "bottom")
+    string_of(join, 114, 2, "bottom")
+
+    # single units: Q4 to Q3, two of Q3 to Q2, four of Q2 to Q1, nine of Q1 to Q0
+    join(116, 118, "bottom")
+    join(117, 122, "top")
+    join(119, 131, "bottom")
+    join(123, 131, "top")
+
+    # node taps, (end, strip)
+    taps = {"Q5": [("bottom", 66), ("bottom", 83), ("bottom", 85)],
+            "Q4": [("bottom", 84), ("bottom", 101), ("top", 116)],
+            "Q3": [("bottom", 109), ("bottom", 117)],
+            "Q2": [("bottom", 113), ("top", 120)],
+            "Q1": [("bottom", 115), ("bottom", 124)],
+            "Q0": [("top", 127)]}
+    points = {}
+    for node, ends in taps.items():
+        for end, index in ends:
+            hx, hy = units[index][end]
+            head_contacts(drawing, hx, hy)
+            drawing.via1(hx, hy)
+            points.setdefault(node, []).append((hx, hy))
+
+    # IN and the caps' Q0 on top
+    hx, hy = units[70]["top"]
+    head_contacts(drawing, hx, hy)
+    drawing.stack(hx, hy, 1, 4)
+    in_point = (hx, hy)
+    hx, hy = units[123]["top"]
+    head_contacts(drawing, hx, hy)
+    drawing.stack(hx, hy, 1, 3)
+    return points, in_point, (hx, hy)
+
+
+def draw_range2_caps(drawing, in_point, q0_point, in_x):
+    """Three 30 um MIMs on one met3 plate (Q0) above range 2, top plates on IN by a met4 strap that
+    runs on west to Cf's."""
+    boxes = []
+    for index in range(3):
+        x = CAP_X + index * (CAP_SIDE + CAP_GAP)
+        drawing.box("capm", x, CAP_Y, x + CAP_SIDE, CAP_Y + CAP_SIDE)
+        boxes.append((x, CAP_Y, x + CAP_SIDE, CAP_Y + CAP_SIDE))
+    east = boxes[-1][2]
+    drawing.box("met3", CAP_X - 0.2, CAP_Y - 0.2, east + 0.2, CAP_Y + CAP_SIDE + 0.2)
+
+    # Q0, a tab from the plate down to the head
+    qx, qy = q0_point
+    drawing.box("met3", east, CAP_Y - 0.2, qx + 0.245, CAP_Y + 1.0)
+    drawing.box("met3", qx - 0.245, qy - 0.245, qx + 0.245, CAP_Y + 1.0)
+
+    # IN strap across the plates, up from the array and west to Cf
+    strap_y = CAP_Y + 1.6
+    ix, iy = in_point
+    for capm in boxes:
+        strap(drawing, capm[0] - 0.42, strap_y - 1.0, capm[2] + 0.42, strap_y + 1.0, capm)
+    drawing.box("met4", ix - 0.5, iy - 0.245, ix + 0.5, strap_y + 0.5)
+    drawing.box("met4", in_x - 0.5, strap_y - 0.5, CAP_X, strap_y + 0.5)
+    drawing.box("met4", in_x - 0.5, CF_BOX[1] + CF_BOX[2] - 2.5, in_x + 0.5, strap_y + 0.5)
+
+
+def draw_wide_slice(drawing, sx, left_up, right_up):
+    """A range-2 segment short, nine times a range-1 one: 18 fingers of each, the nfet gated by the
+    inverted bit and the pfet by the bit, both gates taken west to their contacts. Even strips are
+    on the left node, joined below; odd ones on the right node, joined by met2 on top."""
+    count = 18
+    n_tg = mos(drawing, sx + 1.7, SWITCH_N, 3, 0.15, [("G", "top")] * count, "n", lvt=True, strip=0.7)
+    p_tg = mos(drawing, sx + 1.8, SWITCH_P, 6, 0.35, [("G", "bottom")] * count, "p", lvt=True)
+    strips = p_tg["strips"]
+
+    # gates
+    n_point = (sx + 0.4, n_tg["bars"][("G", "top")][2])
+    p_point = (sx + 1.1, p_tg["bars"][("G", "bottom")][2])
+    for (x, y), bar in ((n_point, n_tg["bars"][("G", "top")]), (p_point, p_tg["bars"][("G", "bottom")])):
+        drawing.box("li", x - 0.085, y - 0.085, bar[0], y + 0.085)
+        drawing.mcon(x, y)
+        drawing.via1(x, y)
+
+    # node columns
+    for x in strips[0::2]:
+        drawing.vwire("met1", x, 1.55, SWITCH_P + 6, 0.23)
+    drawing.box("met1", strips[0] - 0.115, 1.55, strips[-1] + 0.115, 1.85)
+    for x in strips[1::2]:
+        drawing.vwire("met1", x, SWITCH_N, SWITCH_P + 6, 0.23)
+        drawing.via1(x, UP_Y)
+    drawing.hwire("met2", strips[1] - 0.16, strips[-2] + 0.16, UP_Y, 0.32)
+    drawing.via1(strips[left_up], UP_Y)
+    return n_point, p_point, (strips[left_up], UP_Y), (strips[right_up], UP_Y)
+
+
+def landings(drawing, row):
+    """met1 over each strip of a 1 um row, since the row's own stops 0.045 past its mcons."""
+    for x in row["strips"]:
+        drawing.box("met1", x - 0.115, row["bottom"] - 0.02, x + 0.115, row["top"] + 0.02)
+
+
+def draw_range_gate(drawing, gx):
+    """NAND of RANGE and SEARCH_N giving RANGE_OFF, and the inverter giving RANGE_ON, as one nfet
+    row and one pfet row with their gates aligned."""
+    n_row = mos(drawing, gx - 0.1, SWITCH_N, 1, 0.15, [("RANGE", "top"), ("SEARCH_N", "top"), ("RANGE_OFF", "top")],
+                "n", strip=0.7)
+    p_row = mos(drawing, gx, SWITCH_P, 1, 0.35, [("RANGE", "bottom"), ("SEARCH_N", "bottom"),
+                                                 ("RANGE_OFF", "bottom"), ("RANGE_OFF", "bottom")], "p")
+    landings(drawing, n_row)
+    landings(drawing, p_row)
+    strips = p_row["strips"]
+    gates = [gx + 0.675 + index * 0.85 for index in range(3)]
+    for x in gates:
+        drawing.box("li", x - 0.085, n_row["bars"][("RANGE", "top")][2] - 0.085, x + 0.085,
+                    p_row["bars"][("RANGE", "bottom")][2] + 0.085)
+
+    # rails
+    drawing.vwire("met1", strips[2], VSS_RAIL[0], SWITCH_N + 0.3, 0.23)
+    for x in strips[0::2]:
+        drawing.vwire("met1", x, SWITCH_P + 0.5, SWITCH_VDD[1], 0.23)
+
+    # RANGE_OFF and RANGE_ON
+    off_y = 5.3
+    drawing.vwire("met1", strips[0], SWITCH_N + 0.5, off_y + 0.15, 0.23)
+    drawing.vwire("met1", strips[1], off_y - 0.15, SWITCH_P + 0.5, 0.23)
+    drawing.hwire("met1", strips[0] - 0.115, gates[2] + 0.145, off_y, 0.3)
+    drawing.mcon(gates[2], off_y)
+    drawing.vwire("met1", strips[3], SWITCH_N + 0.5, SWITCH_P + 0.5, 0.23)
+
+    # inputs, RANGE from its pin below
+    input_y = 4.4
+    for x in gates[:2]:
+        drawing.mcon(x, input_y)
+        drawing.via1(x, input_y)
+    drawing.vwire("met2", gates[0], 0.0, input_y, 0.32)
+    drawing.label("met2", "RANGE", gates[0], 0.2)
+    return {"RANGE": gates[0], "SEARCH": gates[1], "ON": strips[3], "OFF": p_row["bars"][("RANGE_OFF", "bottom")][1]}
+
+
+def draw_tee(drawing, tx, gate, q0_up, out_up):
+    """The RANGE switch: XMSN2 and XMSN1 as one 40-finger nfet row, XMSP2 and XMSP1 as one pfet
+    row, RMID on the even strips joined below, Q0 and OUT on the odd strips of each half, and
+    the shunt XMSH from RMID to VREF at the east end."""
+    count = 40
+    n_row = mos(drawing, tx - 0.1, SWITCH_N, 3, 0.15, [("ON", "top")] * count, "n", lvt=True, strip=0.7)
+    p_row = mos(drawing, tx, SWITCH_P, 6, 0.35, [("OFF", "bottom")] * count, "p", lvt=True)
+    strips = p_row["strips"]
+    shunt_x = n_row["x_end"] + 0.7
+    shunt = mos(drawing, shunt_x, SWITCH_N, 1, 0.15, [("OFF", "top")], "n", lvt=True, strip=0.7)
+    landings(drawing, shunt)
+
+    # gates: RANGE_ON from the gate's inverter, RANGE_OFF on to the shunt
+    n_bar = n_row["bars"][("ON", "top")]
+    p_bar = p_row["bars"][("OFF", "bottom")]
+    s_bar = shunt["bars"][("OFF", "top")]
+    s_x = (s_bar[0] + s_bar[1]) / 2
+    drawing.box("li", gate["ON"] - 0.085, n_bar[2] - 0.085, n_bar[0], n_bar[2] + 0.085)
+    drawing.mcon(gate["ON"], n_bar[2])
+    drawing.box("li", gate["OFF"], p_bar[2] - 0.085, s_x + 0.085, p_bar[2] + 0.085)
+    drawing.box("li", s_x - 0.085, s_bar[2] - 0.085, s_x + 0.085, p_bar[2] + 0.085)
+
+    # RMID
+    rmid = strips[0::2] + shunt["strips"][:1]
+    for x in rmid:
+        drawing.vwire("met1", x, 1.55, SWITCH_P + 6 if x in strips else SWITCH_N + 0.5, 0.23)
+    drawing.box("met1", rmid[0] - 0.115, 1.55, rmid[-1] + 0.115, 1.85)
+
+    # Q0 half and OUT half
+    half = count // 2
+    ups = {}
+    for name, members, up in (("Q0", strips[1:half:2], q0_up), ("OUT", strips[half + 1::2], out_up)):
+        for x in members:
+            drawing.vwire("met1", x, SWITCH_N, SWITCH_P + 6, 0.23)
+            drawing.via1(x, UP_Y)
+        drawing.hwire("met2", members[0] - 0.16, members[-1] + 0.16, UP_Y, 0.32)
+        ups[name] = (strips[up], UP_Y)
+
+    # VREF onto the shunt's far strip
+    vref_x = shunt["strips"][1]
+    drawing.stack(vref_x, VREF_TRACK, 1, 3)
+    return ups, vref_x, shunt["x_end"]
+
+
+def control(drawing, y, ends):
+    """A met3 control track at y. ends holds (x, from_y, layer), the layer that the end starts on:
+    met1 gets a via1 at from_y and met2 a riser from from_y (none where from_y is None), both
+    then a via2, and met3 joins as it is."""
+    xs = [x for x, _, _ in ends]
+    drawing.hwire("met3", min(xs) - 0.15, max(xs) + 0.15, y, 0.3)
+    for x, from_y, layer in ends:
+        if layer == "met3":
+            continue
+        if layer == "met1":
+            drawing.via1(x, from_y)
+        if from_y is not None:
+            drawing.vwire("met2", x, from_y, y, 0.32)
+        drawing.via2(x, y)
+
+
+def draw_range2_switches(drawing, taps):
+    """Range-2 segment shorts beside range 1's, then the RANGE gate, the tee and the shunt; node
+    tracks as for range 1 and met3 control tracks below them."""
+    ends = {node: list(points) for node, points in taps.items()}
+    gates = []
+    ups = [(0, 17), (0, 17), (18, 17), (0, 17), (0, 1)]
+    order = ["Q5", "Q4", "Q3", "Q2", "Q1", "Q0"]
+    for index, (left_up, right_up) in enumerate(ups):
+        n_point, p_point, left, right = draw_wide_slice(drawing, WIDE_X + index * WIDE_PITCH, left_up, right_up)
+        ends[order[index]].append(left)
+        ends[order[index + 1]].append(right)
+        gates.append((n_point, p_point))
+    gate = draw_range_gate(drawing, GATE_X)
+    tee_ups, vref_x, east = draw_tee(drawing, TEE_X, gate, 1, 21)
+    ends["Q0"].append(tee_ups["Q0"])
+
+    # node tracks
+    for node, points in ends.items():
+        y = TRACK_Y + NODE_TRACKS[node] * TRACK_PITCH
+        xs = [x for x, _ in points]
+        drawing.hwire("met1", min(xs) - 0.16, max(xs) + 0.16, y, 0.32)
+        for x, end_y in points:
+            drawing.vwire("met2", x, y, end_y, 0.32)
+            drawing.via1(x, y)
+    out_x = tee_ups["OUT"][0]
+    out_y = TRACK_Y + NODE_TRACKS["OUT"] * TRACK_PITCH
+    drawing.vwire("met2", out_x, UP_Y, out_y, 0.32)
+    drawing.via1(out_x, out_y)
+
+    # wells, taps and rails
+    west = WIDE_X - 1.5
+    drawing.box("nwell", west, 5.75, east + 0.5, SWITCH_VDD[1] + 0.3)
+    tap_y = (SWITCH_VDD[0] + SWITCH_VDD[1]) / 2
+    tap(drawing, west, tap_y - 0.205, east, tap_y + 0.205, "n")
+    drawing.box("li", west - 0.1, tap_y - 0.165, west + 0.1, tap_y + 0.165)
+    drawing.cuts("mcon", west + 0.8, tap_y - 0.085, east - 0.3, tap_y + 0.085, 0.17, 0.36)
+    drawing.box("met1", west, SWITCH_VDD[0], east, SWITCH_VDD[1])
+    return gates, gate, vref_x, out_x
+
+
+def draw_controls(drawing, gates, gate, vref_x, range_point):
+    """TRIM, TRIM_N and SEARCH_N from range 1's slices, RANGE from its pin and VREF from the pair,
+    all on met3 to the switches of range 2."""
+    for index in range(5):
+        sx = SLICE_X + index * SLICE_PITCH
+        (n_x, n_y), (p_x, p_y) = gates[index]
+        control(drawing, TRIM_TRACK + index * TRIM_TRACK_PITCH, [(sx + 0.6, 4.5, "met2"), (p_x, p_y, "met2")])
+        control(drawing, TRIM_TRACK + index * TRIM_TRACK_PITCH + 0.8, [(sx + 2.1, 3.5, "met1"), (n_x, n_y, "met2")])
+
+    # SEARCH_N from the half-step slice's inverter
+    sx = SLICE_X + 5 * SLICE_PITCH
+    control(drawing, SEARCH_N_TRACK, [(sx + 2.1, 3.5, "met1"), (gate["SEARCH"], None, "met2")])
+
+    # RANGE from the op-amp's inverter, down the west side of the pair's well
+    x, y = range_point
+    drawing.vwire("met3", x, RANGE_TRACK, y, 0.3)
+    control(drawing, RANGE_TRACK, [(x, None, "met3"), (gate["RANGE"], None, "met2")])
+
+    # VREF from the pair's gate line
+    drawing.stack(VREF_TAP_X, VREF_Y, 1, 3)
+    drawing.vwire("met3", VREF_TAP_X, VREF_TRACK, VREF_Y, 0.3)
+    control(drawing, VREF_TRACK, [(VREF_TAP_X, None, "met3"), (vref_x, None, "met3")])
+
+
 def main(path):
     drawing = Drawing("tia_core")
 
     # VSS along the bottom, with a substrate tap under it
-    east = ARRAY_X + 66 * UNIT_PITCH + UNIT_W + 2.0
+    east = DUMMY_VSS_X + 0.7
     tap(drawing, 0.3, 0.495, east - 0.3, 0.905, "p")
     drawing.cuts("mcon", 0.5, 0.615, east - 0.5, 0.785, 0.17, 0.36)
     drawing.box("met1", 0.0, VSS_RAIL[0], east, VSS_RAIL[1])
@@ -572,11 +938,15 @@ def main(path):
     draw_second_stage(drawing)
     in_x = draw_pair(drawing)
     draw_sources(drawing)
+    range_point = draw_boost(drawing)
     draw_compensation(drawing)
     column, cf_top = draw_feedback_cap(drawing, in_x)
-    taps, array_top, array_right = draw_array(drawing, in_x)
-    vout_x = array_right + 1.3
-    draw_switches(drawing, taps, vout_x)
+    taps, array_top, units = draw_array(drawing, in_x)
+    range2_taps, in_point, q0_point = draw_range2_array(drawing, units)
+    draw_range2_caps(drawing, in_point, q0_point, in_x)
+    gates, gate, vref_x, out_x = draw_range2_switches(drawing, range2_taps)
+    draw_switches(drawing, taps, out_x)
+    draw_controls(drawing, gates, gate, vref_x, range_point)
 
     # VSS east of the pair, from the bottom rail to the ring and the west dummy
     drawing.vwire("met1", VSS_EAST, VSS_RAIL[0], PAIR_Y + 3, 0.29)
@@ -586,12 +956,12 @@ def main(path):
     drawing.via2(VDD_WEST, TRUNK_Y)
     drawing.hwire("met3", VDD_WEST - 0.245, VDD_EAST + 0.245, TRUNK_Y, 0.49)
 
-    # VOUT from Cf's plate over the array and down its east side
+    # VOUT from Cf's plate over range 1, down over its last unit onto the OUT tap
+    vout_x, out_y = taps["OUT"]
     vout_y = array_top + 0.9
     drawing.vwire("met2", column, cf_top - 0.5, vout_y + 0.16, 0.32)
     drawing.hwire("met2", column - 0.16, vout_x + 0.16, vout_y, 0.32)
-    drawing.vwire("met2", vout_x, TRACK_Y + 6 * TRACK_PITCH - 0.16, vout_y, 0.32)
-    drawing.via1(vout_x, TRACK_Y + 6 * TRACK_PITCH)
+    drawing.vwire("met2", vout_x, out_y, vout_y, 0.32)
     drawing.label("met2", "VOUT", vout_x, vout_y)
 
     Path(path).parent.mkdir(parents=True, exist_ok=True)
