@@ -33,6 +33,7 @@ NOISE_SPOT = 1e3
 
 RESISTOR = re.compile(r"^x\S*\s.*\bsky130_fd_pr__res_xhigh_po(?:_(\d+)p(\d+))?\b(.*)$", re.I | re.M)
 SWITCH_NODE = re.compile(r"\bxtrim[._]s([0-5])\b", re.I)
+TRIM_INSTANCE = re.compile(r"^(x\S+)\s.*\btia_trim\s*$", re.I | re.M)
 
 
 def corner():
@@ -52,19 +53,36 @@ def includes():
     return f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
 
 
-def core_text():
-    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    match = re.search(r"(?ims)^\.subckt\s+tia_core\b.*?^\.ends", text)
+def subcircuit(text, name):
+    match = re.search(rf"(?ims)^\.subckt\s+{name}\b.*?^\.ends", text)
     if not match:
-        raise ValueError("tia_core is not in the netlist")
+        raise ValueError(f"{name} is not in the netlist")
     return match[0]
+
+
+def core_text():
+    return subcircuit(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), "tia_core")
+
+
+def core_devices():
+    """The core with the op-amp and trim network that its schematic instantiates; the extraction is flat."""
+    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    core = subcircuit(text, "tia_core")
+    parts = [subcircuit(text, name) for name in ("tia_opamp", "tia_trim") if re.search(rf"(?im)\b{name}\s*$", core)]
+    return "\n".join([core, *parts])
 
 
 def switch_nodes():
     """Probe names of S5..S0 inside the core, as the netlist spells them (extracted or schematic)."""
+    text = core_text()
     found = {}
-    for match in SWITCH_NODE.finditer(core_text()):
+    for match in SWITCH_NODE.finditer(text):
         found.setdefault(int(match[1]), match[0].lower())
+
+    # the schematic keeps the trim network as its own instance, whose nodes are named through it
+    instance = TRIM_INSTANCE.search(text)
+    if not found and instance:
+        found = {index: f"{instance[1].lower()}.s{index}" for index in range(6)}
     if sorted(found) != list(range(6)):
         raise ValueError(f"switch nodes S0..S5 not all found in tia_core: {sorted(found)}")
     return [f"xcore.{found[index]}" for index in range(5, -1, -1)]
@@ -73,7 +91,7 @@ def switch_nodes():
 def unit_area():
     """w l of the trim unit, the most common res_xhigh_po in the core, um^2."""
     sizes = []
-    for match in RESISTOR.finditer(core_text()):
+    for match in RESISTOR.finditer(core_devices()):
         tail = match[3]
         width = float(f"{match[1]}.{match[2]}") if match[1] else float(re.search(r"\bw=([\d.]+)", tail)[1])
         length = float(re.search(r"\bl=([\d.]+)", tail)[1])
