@@ -508,8 +508,8 @@ def main():
         "code": result["code"], "code_model": code_model, "z_mohm": result["z"] / 1e6,
         "z_model_mohm": z_model / 1e6, "z_err_pct": z_err,
         "margin_mv": 1e3 * channel.decision_margin(),
-        "pretrim_error_pct": 100 * (channel.transimpedance(model.RESET_CODE) / model.NOMINAL - 1),
-        "posttrim_error_pct": 100 * (z_model / model.NOMINAL - 1),
+        "pretrim_error_pct": model.gain_error(channel, model.RESET_CODE, temp),
+        "posttrim_error_pct": model.gain_error(channel, code_model, temp),
         "bw_khz": channel.bandwidth(code_model) / 1e3,
         "noise_fa": 1e15 * float(channel.input_noise(code_model, NOISE_SPOT, temp)),
         "offset_na": 1e9 * channel.output_offset() / model.NOMINAL,
@@ -526,8 +526,7 @@ def main():
         "ron_max_kohm": max(channel.network.ron) / 1e3, "ron_half_kohm": channel.network.ron_half / 1e3,
     }
 
-    report["pretrim_drift"] = [[t, 100 * (dataclasses.replace(channel, network=channel.network.at_temperature(t))
-                                         .transimpedance(model.RESET_CODE) / model.NOMINAL - 1)] for t in DRIFT_TEMPS]
+    report["pretrim_drift"] = [[t, model.gain_error(channel, model.RESET_CODE, t)] for t in DRIFT_TEMPS]
     drift_code, drift = model.drift_after_trim(channel, DRIFT_TEMPS)
     report["drift_code"] = drift_code
     report["drift"] = [[t, error] for t, error in drift]

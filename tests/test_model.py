@@ -201,6 +201,15 @@ def test_drift_follows_the_sheet():
     assert drift[1][1] == pytest.approx(100 * (at_27 * ratio - 1), abs=1e-3)
 
 
+def test_gain_error_by_hand():
+    # 2.1 M of poly at 27 C is 5% high; at 85 C the typical sheet's law, tc1 = -2.47e-3 and tc2 = 2.7e-6 about
+    # 25 C, scales it by 0.86152 / 0.9950708
+    known = channel(network=network(unit=1.0, rbase=2.1e6 - 0.5, ron=1e-6))
+    assert model.gain_error(known, 0, 27.0) == pytest.approx(5.0, abs=1e-5)
+    assert model.gain_error(known, 0, 85.0) == pytest.approx(100 * (1.05 * 0.86152 / 0.9950708 - 1), abs=1e-4)
+    assert model.gain_error(known, 0, 85.0) == pytest.approx(-9.0923, abs=1e-3)
+
+
 # the bench's comparator threshold
 
 def figures(levels, diffs):

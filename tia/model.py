@@ -246,12 +246,17 @@ def trim_yield(channel, spread, draws, seed, window=0.03):
     return 100.0 * np.mean(np.abs(errors) <= window), errors
 
 
+def gain_error(channel, code, temp):
+    """Transimpedance at a code over 2.00 MOhm, less one, in percent, with the network at temp."""
+    moved = replace(channel, network=channel.network.at_temperature(temp))
+    return 100 * (moved.transimpedance(code) / NOMINAL - 1)
+
+
 def drift_after_trim(channel, temps, trim_temp=27.0):
     """Gain error across temperature of the code that a trim at trim_temp keeps, percent."""
     trimmed = replace(channel, network=channel.network.at_temperature(trim_temp))
     code = trimmed.search()
-    return code, [(temp, 100 * (replace(channel, network=channel.network.at_temperature(temp))
-                               .transimpedance(code) / NOMINAL - 1)) for temp in temps]
+    return code, [(temp, gain_error(channel, code, temp)) for temp in temps]
 
 
 def fit_white_and_corner(frequency, density, slopes=np.linspace(0.5, 1.5, 101)):
