@@ -116,7 +116,8 @@ def test_noise_of_the_resistor_alone():
     quiet = dataclasses.replace(channel().amplifier, en_white=1e-15, flicker_corner=0.0)
     known = channel(amplifier=quiet)
     rf = known.network.resistance(13)
-    assert known.input_noise(13, 1e3, 27.0) == pytest.approx(math.sqrt(4 * model.BOLTZMANN * 300.15 / rf), rel=1e-4)
+    expected = math.sqrt(4 * model.BOLTZMANN * 300.15 / rf)
+    assert known.input_noise(13, 1e3, 27.0) == pytest.approx(expected, rel=1e-4, abs=0)
 
 
 def test_noise_fit_known_answer():
