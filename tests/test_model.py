@@ -30,6 +30,17 @@ def channel(**changes):
     return dataclasses.replace(base, **changes)
 
 
+def ninth(known, tee=0.0, cf=9e-12):
+    """Range 2 as range 1 at a ninth, the half step folded into the base."""
+    return model.SecondPath(base=(known.rbase + known.half) / 9, segments=tuple(r / 9 for r in known.segments),
+                            ron=tuple(r / 9 for r in known.ron), tee=tee, cf=cf, res=known.res, temp=known.temp)
+
+
+def with_range2(known, **changes):
+    second = changes.pop("second", ninth(known.network))
+    return dataclasses.replace(known, second=second, amplifier2=known.amplifier, cin2=known.cin, **changes)
+
+
 # network
 
 def test_code_resistance_by_hand():
@@ -209,6 +220,176 @@ def test_gain_error_by_hand():
     assert model.gain_error(known, 0, 27.0) == pytest.approx(5.0, abs=1e-5)
     assert model.gain_error(known, 0, 85.0) == pytest.approx(100 * (1.05 * 0.86152 / 0.9950708 - 1), abs=1e-4)
     assert model.gain_error(known, 0, 85.0) == pytest.approx(-9.0923, abs=1e-3)
+
+
+def test_gain_error_of_range2_by_hand():
+    # 210 k in range 2 is 5% high against 200 k, and the sheet moves it as in range 1
+    known = with_range2(channel(network=network(unit=1.0, rbase=2.1e6 - 0.5, ron=1e-6)))
+    assert model.gain_error(known, 0, 27.0, range2=True) == pytest.approx(5.0, abs=1e-5)
+    assert model.gain_error(known, 0, 85.0, range2=True) == pytest.approx(-9.0923, abs=1e-3)
+
+
+# range 2
+
+HAND = model.Network(rbase=1e6, segments=(16e3, 8e3, 4e3, 2e3, 1e3), half=500, ron=(1e3,) * 5, ron_half=500)
+
+
+def test_range2_at_a_ninth_is_a_tenth():
+    known = with_range2(channel(network=HAND), second=ninth(HAND))
+    # 10110 as in range 1's hand count, 1,023,888.9 ohm, over ten
+    assert known.feedback_resistance(0b10110, range2=True) == pytest.approx(102388.89, abs=0.01)
+    for code in range(32):
+        assert known.feedback_resistance(code, range2=True) == pytest.approx(HAND.resistance(code) / 10, rel=1e-12)
+
+
+def test_tee_tilts_range2_by_hand():
+    # with a tee of Z1/72 the path is Z1/9 + Z1/72 = Z1/8, and Z1 || Z1/8 = Z1/9 in place of Z1/10
+    code = 0b10110
+    z1 = HAND.resistance(code)
+    known = with_range2(channel(network=HAND), second=ninth(HAND, tee=z1 / 72))
+    assert known.feedback_resistance(code, range2=True) / z1 == pytest.approx(1 / 9, rel=1e-12)
+
+    # a tee of 0.1% of the path, (1.001 / 9) / (1 + 1.001 / 9), lifts Z2/Z1 by 0.09%
+    known = with_range2(channel(network=HAND), second=ninth(HAND, tee=1e-3 * z1 / 9))
+    ratio = known.feedback_resistance(code, range2=True) / z1
+    assert ratio == pytest.approx(1.001 / 10.001, rel=1e-12)
+    assert ratio / 0.1 - 1 == pytest.approx(9.0e-4, abs=1e-6)
+
+
+def test_range2_leaves_range1_alone():
+    plain = channel()
+    known = with_range2(plain)
+    assert known.transimpedance(13) == plain.transimpedance(13)
+    assert known.bandwidth(13) == plain.bandwidth(13)
+    assert known.input_noise(13, 1e3, 27.0) == plain.input_noise(13, 1e3, 27.0)
+    assert known.search() == plain.search() == 13
+
+
+def test_range2_is_off_during_the_search():
+    with pytest.raises(ValueError):
+        with_range2(channel()).transimpedance(13, search=True, range2=True)
+
+
+def test_channel_without_range2_refuses_it():
+    with pytest.raises(ValueError):
+        channel().transimpedance(13, range2=True)
+    with pytest.raises(ValueError):
+        channel(second=ninth(network()))
+
+
+def test_range2_bandwidth_by_hand():
+    # an ideal op-amp: Cf2 = 9 Cf keeps range 1's time constant, and a negligible Cf2 leaves Rf/10 with Cf
+    known = with_range2(channel())
+    rf = known.network.resistance(16)
+    assert known.bandwidth(16, range2=True) == pytest.approx(1 / (2 * math.pi * rf * 1e-12), rel=1e-3)
+    fast = dataclasses.replace(channel().amplifier, gbw=1e12)
+    bare = with_range2(channel(amplifier=fast), second=ninth(network(), cf=1e-20))
+    assert bare.bandwidth(16, range2=True) == pytest.approx(10 / (2 * math.pi * rf * 1e-12), rel=1e-3)
+
+
+def test_range2_two_pole_butterworth_bandwidth():
+    # as range 1's, with Rf/10, the op-amp of range 2 and its own Cin of 1 pF (range 1's is 5 pF)
+    known = channel(network=network(unit=1.0, rbase=1e6), cf=1e-20, cin=5e-12)
+    rf = known.network.resistance(0) / 10
+    w0 = 1 / (math.sqrt(2) * rf * 1e-12)
+    amplifier = dataclasses.replace(known.amplifier, gbw=w0 / math.sqrt(2) / (2 * math.pi))
+    known = with_range2(known, second=ninth(known.network, cf=1e-20))
+    known = dataclasses.replace(known, amplifier2=amplifier, cin2=1e-12)
+    assert known.bandwidth(0, range2=True) == pytest.approx(w0 / (2 * math.pi), rel=2e-3)
+
+
+def test_range2_noise_of_the_resistors_alone():
+    # Rf and Rf/9 in parallel make 4kT 10/Rf
+    quiet = dataclasses.replace(channel().amplifier, en_white=1e-15, flicker_corner=0.0)
+    known = with_range2(channel(amplifier=quiet))
+    rf = known.network.resistance(13)
+    expected = math.sqrt(4 * model.BOLTZMANN * 300.15 * 10 / rf)
+    assert known.input_noise(13, 1e3, 27.0, range2=True) == pytest.approx(expected, rel=1e-4, abs=0)
+
+
+def test_range2_voltage_noise_by_hand():
+    # at 0 K the resistors are silent, and at 1 Hz en sees 1/Rf + 9/Rf
+    white = dataclasses.replace(channel().amplifier, flicker_corner=0.0)
+    known = with_range2(channel(amplifier=white))
+    rf = known.network.resistance(13)
+    assert known.input_noise(13, 1.0, -273.15, range2=True) == pytest.approx(50e-9 * 10 / rf, rel=1e-6, abs=0)
+    assert known.input_noise(13, 1.0, -273.15) == pytest.approx(50e-9 / rf, rel=1e-6, abs=0)
+
+
+def test_range2_uses_its_own_op_amp():
+    # A0 of 1000 under range 2's load lowers Z2 by 1/1.001 and leaves range 1 at A0 = 1e9
+    plain = channel(network=HAND)
+    known = with_range2(plain, second=ninth(HAND))
+    known = dataclasses.replace(known, amplifier2=dataclasses.replace(plain.amplifier, a0=1e3))
+    assert known.transimpedance(9, range2=True) == pytest.approx(HAND.resistance(9) / 10 / 1.001, rel=1e-9)
+    assert known.transimpedance(9) == pytest.approx(HAND.resistance(9), rel=1e-8)
+
+
+@pytest.mark.parametrize("changes", [{"base": float("nan")}, {"base": -1.0}, {"tee": -1.0}, {"cf": 0.0},
+                                     {"segments": (1e3,) * 4}, {"ron": (1.0, 1.0, 1.0, 1.0, float("inf"))}])
+def test_garbled_range2_fails(changes):
+    with pytest.raises(ValueError):
+        dataclasses.replace(ninth(network()), **changes)
+
+
+def test_range2_temperature_follows_range1():
+    known = with_range2(channel(network=network(ron=1e-3)), second=ninth(network(ron=1e-3)))
+    warm = known.at_temperature(85.0)
+    assert warm.transimpedance(13, range2=True) == pytest.approx(warm.transimpedance(13) / 10, rel=1e-6)
+
+    # the tee is a pair of gates, so it follows mobility, T^1.5, and not the sheet
+    warm = ninth(network(), tee=50.0).at_temperature(85.0)
+    assert warm.tee == pytest.approx(50 * (358.15 / 300.15) ** 1.5, rel=1e-12)
+
+
+@pytest.mark.parametrize("strings, units", [((5, 13), 390 / 43), ((2, 16), 48 / 19), ((1,) * 9, 9.0),
+                                            ((1, 1), 2.0), ((7,), 7.0)])
+def test_effective_units_by_hand(strings, units):
+    # 5 || 13: shares 13/18 and 5/18, (13/18)^2/5 + (5/18)^2/13 = 43/390
+    assert model.effective_units(strings) == pytest.approx(units, rel=1e-12)
+
+
+@pytest.mark.parametrize("strings", [(), (0.5, 2), (float("nan"),)])
+def test_effective_units_garbled_fail(strings):
+    with pytest.raises(ValueError):
+        model.effective_units(strings)
+
+
+def flat_range2():
+    flat = flat_channel()
+    return with_range2(flat, second=ninth(flat.network))
+
+
+def test_range2_yield_takes_range1_draws():
+    # a flat network at a ninth with no mismatch: range 2's error is range 1's, draw for draw
+    spread = model.Spread(sheet_sigma=0.02, unit_sigma=0.0, units=(1,) * 7, threshold_sigma=0.0, units2=(1,) * 6)
+    share, errors = model.trim_yield(flat_range2(), spread, 300, seed=1)
+    share2, errors2 = model.trim_yield(flat_range2(), spread, 300, seed=1, range2=True)
+    assert np.allclose(errors2, errors, rtol=0, atol=1e-12)
+    assert share2 == share
+
+
+def test_range2_draws_leave_range1_draws_alone():
+    spread = model.Spread(sheet_sigma=0.05, unit_sigma=0.007, units=(32, 16, 8, 4, 2, 1, 2), threshold_sigma=6e-4,
+                          units2=(9.07, 2.53, 1.26, 2.51, 4.91, 9.0))
+    alone = model.trim_yield(channel(), spread, 50, seed=9)[1]
+    assert np.array_equal(alone, model.trim_yield(with_range2(channel()), spread, 50, seed=9)[1])
+
+
+def test_range2_units_spread_as_root_n():
+    spread = model.Spread(sheet_sigma=0.0, unit_sigma=0.01, units=(1,) * 7, threshold_sigma=0.0,
+                          units2=(4.0, 1, 1, 1, 1, 1))
+    known = with_range2(channel())
+    drawn = [item.second.base / known.second.base - 1 for item in model.draw_channels(known, spread, 2000, seed=3)]
+    assert np.std(drawn) == pytest.approx(0.005, rel=0.1)
+
+
+def test_range2_draws_need_its_units():
+    spread = model.Spread(sheet_sigma=0.02, unit_sigma=0.0, units=(1,) * 7, threshold_sigma=0.0)
+    with pytest.raises(ValueError):
+        model.trim_yield(flat_range2(), spread, 10, seed=1, range2=True)
+    with pytest.raises(ValueError):
+        model.Spread(sheet_sigma=0.02, unit_sigma=0.0, units=(1,) * 7, threshold_sigma=0.0, units2=(1,) * 5)
 
 
 # the bench's comparator threshold

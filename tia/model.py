@@ -10,6 +10,7 @@ BOLTZMANN = 1.380649e-23
 ZERO_CELSIUS = 273.15
 
 NOMINAL = 2.00e6
+NOMINAL2 = 200e3
 DRAWN = 250e-9
 STEP = 0.500
 RESET_CODE = 0b10000
@@ -75,6 +76,59 @@ class Network:
 
 
 @dataclass(frozen=True)
+class SecondPath:
+    """Range 2: the base and R16..R1 at a ninth, each segment shorted by its own switch on the shared
+    code, Cf2 across them, and the tee RANGE switch in series from Q0 to VOUT. The half step is part
+    of the base, since the search never runs in range 2."""
+
+    base: float
+    segments: tuple          # R16, R8, R4, R2, R1 over nine, ohm
+    ron: tuple               # gate across each segment, R16 first, ohm
+    tee: float               # both gates of the tee in series, ohm
+    cf: float                # Cf2, F
+    res: str = "typ"
+    temp: float = 27.0
+
+    def __post_init__(self):
+        values = [self.base, self.cf, *self.segments, *self.ron]
+        if len(self.segments) != 5 or len(self.ron) != 5:
+            raise ValueError("five segments and five gates expected")
+        if not all(np.isfinite(value) and value > 0 for value in values):
+            raise ValueError(f"every element of range 2 must be finite and positive: {values}")
+        if not (np.isfinite(self.tee) and self.tee >= 0):
+            raise ValueError(f"the tee's resistance must be finite and not negative: {self.tee}")
+
+    def network_resistance(self, code):
+        """IN to Q0, with the segments shorted as in range 1."""
+        if not 0 <= code <= 31:
+            raise ValueError(f"code {code} is outside 0 to 31")
+        total = self.base
+        for bit, segment, gate in zip(BITS, self.segments, self.ron):
+            total += segment if code >> bit & 1 else parallel(segment, gate)
+        return total
+
+    def resistance(self, code):
+        return self.network_resistance(code) + self.tee
+
+    def impedance(self, code, frequency):
+        s = 2j * np.pi * np.asarray(frequency, float)
+        network = self.network_resistance(code)
+        return network / (1 + s * network * self.cf) + self.tee
+
+    def at_temperature(self, temp):
+        """The laws of range 1: poly follows the sheet, the gates and the tee follow mobility."""
+        sheet = spice.xhigh_rs(self.res, temp) / spice.xhigh_rs(self.res, self.temp)
+        mobility = (kelvin(temp) / kelvin(self.temp)) ** 1.5
+        return replace(self, base=self.base * sheet, segments=tuple(r * sheet for r in self.segments),
+                       ron=tuple(r * mobility for r in self.ron), tee=self.tee * mobility, temp=temp)
+
+    def scaled(self, sheet=1.0, units=None):
+        factors = np.ones(6) if units is None else np.asarray(units, float)
+        return replace(self, base=self.base * sheet * factors[0],
+                       segments=tuple(r * sheet * f for r, f in zip(self.segments, factors[1:6])))
+
+
+@dataclass(frozen=True)
 class Amplifier:
     a0: float                # open-loop gain at dc
     gbw: float               # unity-gain frequency, Hz
@@ -103,41 +157,77 @@ class Channel:
     decision_noise: float = 0.0   # rms noise of one decision referred to VOUT, V
     vref: float = 0.70
     meter: float = METER
+    second: SecondPath | None = None      # range 2's path, beside the network while RANGE is high
+    amplifier2: Amplifier | None = None   # the op-amp under range 2's load
+    cin2: float | None = None             # capacitance at IN with RANGE high, F
 
     def __post_init__(self):
         if not (self.cin > 0 and self.cf > 0 and self.read_path > 0 and self.meter > 0):
             raise ValueError("capacitances and resistances must be positive")
         if not (np.isfinite(self.leakage) and np.isfinite(self.threshold) and self.decision_noise >= 0):
             raise ValueError("leakage and threshold must be finite")
+        parts = (self.second, self.amplifier2, self.cin2)
+        if any(part is None for part in parts) and any(part is not None for part in parts):
+            raise ValueError("range 2 needs its path, its op-amp and its capacitance at IN together")
+        if self.cin2 is not None and not self.cin2 > 0:
+            raise ValueError(f"capacitance at IN in range 2 must be positive: {self.cin2}")
+
+    def range_parts(self, range2):
+        """The op-amp and the capacitance at IN of the selected range."""
+        if not range2:
+            return self.amplifier, self.cin
+        if self.second is None:
+            raise ValueError("the channel has no range 2")
+        return self.amplifier2, self.cin2
+
+    def at_temperature(self, temp):
+        second = None if self.second is None else self.second.at_temperature(temp)
+        return replace(self, network=self.network.at_temperature(temp), second=second)
 
     # closed loop
 
-    def loop_gain_factor(self):
-        return 1 / (1 + 1 / self.amplifier.a0)
+    def loop_gain_factor(self, range2=False):
+        return 1 / (1 + 1 / self.range_parts(range2)[0].a0)
 
-    def transimpedance(self, code, search=False):
-        """Low-frequency VOUT step over the current drawn out of IN."""
-        return self.network.resistance(code, search) * self.loop_gain_factor()
-
-    def output(self, code, current, search=False):
-        """VOUT with the op-amp's offset and the leakage at IN carried by the network."""
+    def feedback_resistance(self, code, search=False, range2=False):
+        """The network, and in range 2 the second path beside it: Rf1 || (R2 + Rtee)."""
         resistance = self.network.resistance(code, search)
-        return self.vref + self.amplifier.vos + (current + self.leakage) * resistance * self.loop_gain_factor()
+        if not range2:
+            return resistance
+        if search:
+            raise ValueError("range 2 is off while SEARCH is high")
+        if self.second is None:
+            raise ValueError("the channel has no range 2")
+        return parallel(resistance, self.second.resistance(code))
 
-    def response(self, code, frequency):
+    def transimpedance(self, code, search=False, range2=False):
+        """Low-frequency VOUT step over the current drawn out of IN."""
+        return self.feedback_resistance(code, search, range2) * self.loop_gain_factor(range2)
+
+    def output(self, code, current, search=False, range2=False):
+        """VOUT with the op-amp's offset and the leakage at IN carried by the network."""
+        resistance = self.feedback_resistance(code, search, range2)
+        vos = self.range_parts(range2)[0].vos
+        return self.vref + vos + (current + self.leakage) * resistance * self.loop_gain_factor(range2)
+
+    def response(self, code, frequency, range2=False):
         """Transimpedance against frequency with a one-pole op-amp of gain A0 and unity gain at GBW:
         Z = Zf / (1 + (1 + Zf Yin) / A), Zf = Rf || Cf, Yin = s Cin. Its two poles set the bandwidth.
-        The output pole and the 2 pF load are left out."""
+        In range 2, Zf also has the second path beside it, (R2 || Cf2) + Rtee. The output pole and
+        the 2 pF load are left out."""
         s = 2j * np.pi * np.asarray(frequency, float)
+        amplifier, cin = self.range_parts(range2)
         rf = self.network.resistance(code)
         zf = rf / (1 + s * rf * self.cf)
-        amplifier = self.amplifier.a0 / (1 + s * self.amplifier.a0 / (2 * np.pi * self.amplifier.gbw))
-        return zf / (1 + (1 + zf * s * self.cin) / amplifier)
+        if range2:
+            zf = parallel(zf, self.second.impedance(code, frequency))
+        gain = amplifier.a0 / (1 + s * amplifier.a0 / (2 * np.pi * amplifier.gbw))
+        return zf / (1 + (1 + zf * s * cin) / gain)
 
-    def bandwidth(self, code):
+    def bandwidth(self, code, range2=False):
         """First frequency where |Z| falls to its low-frequency value over sqrt(2)."""
         frequency = np.logspace(2, 8, 6001)
-        magnitude = np.abs(self.response(code, frequency))
+        magnitude = np.abs(self.response(code, frequency, range2))
         below = np.nonzero(magnitude < magnitude[0] / np.sqrt(2))[0]
         if not below.size:
             raise ValueError("the response does not fall by 3 dB below 100 MHz")
@@ -155,13 +245,19 @@ class Channel:
     def output_offset(self, code=RESET_CODE):
         return self.output(code, 0.0) - self.vref
 
-    def input_noise(self, code, frequency, temp):
-        """Input-referred current noise: 4kT/Rf and en times the admittance at IN, en (1/Zf + s Cin)."""
+    def input_noise(self, code, frequency, temp, range2=False):
+        """Input-referred current noise: 4kT/Rf and en times the admittance at IN, en (1/Zf + s Cin).
+        In range 2 the second path adds 4kT Re(Y2) and its admittance Y2 = 1 / ((R2 || Cf2) + Rtee)."""
         s = 2j * np.pi * np.asarray(frequency, float)
+        amplifier, cin = self.range_parts(range2)
         rf = self.network.resistance(code)
-        admittance = 1 / rf + s * (self.cf + self.cin)
+        admittance = 1 / rf + s * (self.cf + cin)
         thermal = 4 * BOLTZMANN * kelvin(temp) / rf
-        return np.sqrt(thermal + (self.amplifier.noise_density(frequency) * np.abs(admittance)) ** 2)
+        if range2:
+            second = 1 / self.second.impedance(code, frequency)
+            admittance = admittance + second
+            thermal = thermal + 4 * BOLTZMANN * kelvin(temp) * second.real
+        return np.sqrt(thermal + (amplifier.noise_density(frequency) * np.abs(admittance)) ** 2)
 
     # trim
 
@@ -215,41 +311,64 @@ class Spread:
     unit_sigma: float        # relative, one sigma of one unit
     units: tuple             # units in Rbase, R16..R1 and the half step (in parallel)
     threshold_sigma: float   # V
+    units2: tuple = ()       # units that range 2's base and R16..R1 each spread as, see effective_units
 
     def __post_init__(self):
         if len(self.units) != 7 or min(self.units) < 1:
             raise ValueError("unit counts for Rbase, five segments and the half step expected")
         if min(self.sheet_sigma, self.unit_sigma, self.threshold_sigma) < 0:
             raise ValueError("a sigma can't be negative")
+        if self.units2 and (len(self.units2) != 6 or not all(np.isfinite(self.units2)) or min(self.units2) <= 0):
+            raise ValueError(f"range 2 needs a positive unit count for its base and five segments: {self.units2}")
+
+
+def effective_units(strings):
+    """Units that an element of parallel strings of n_k units in series spreads as, one over
+    sum (G_k / G)^2 / n_k, so a single string of n units gives n."""
+    counts = np.asarray(strings, float)
+    if counts.ndim != 1 or not len(counts) or not np.all(counts >= 1):
+        raise ValueError(f"strings of one or more units expected: {strings}")
+    shares = (1 / counts) / np.sum(1 / counts)
+    return float(1 / np.sum(shares**2 / counts))
 
 
 def draw_channels(channel, spread, draws, seed):
     """Fixed-seed draws of the channel. A series element of n units spreads as 1/sqrt(n) of a unit,
-    and the half step, two units in parallel, as 1/sqrt(2)."""
+    and the half step, two units in parallel, as 1/sqrt(2). Range 2's units come from a stream of
+    their own, so range 1's draws are the same with or without range 2."""
     if draws < 1:
         raise ValueError("at least one draw")
+    if channel.second is not None and not spread.units2:
+        raise ValueError("a channel with range 2 needs the units of range 2 to be drawn")
     rng = np.random.default_rng(seed)
+    second_rng = np.random.default_rng([seed, 2])
     units = np.asarray(spread.units, float)
     for _ in range(draws):
         sheet = 1 + spread.sheet_sigma * rng.standard_normal()
         factors = 1 + spread.unit_sigma / np.sqrt(units) * rng.standard_normal(7)
         threshold = channel.threshold + spread.threshold_sigma * rng.standard_normal()
-        yield replace(channel, network=channel.network.scaled(sheet, factors), threshold=threshold)
+        drawn = replace(channel, network=channel.network.scaled(sheet, factors), threshold=threshold)
+        if channel.second is not None:
+            factors2 = 1 + spread.unit_sigma / np.sqrt(spread.units2) * second_rng.standard_normal(6)
+            drawn = replace(drawn, second=channel.second.scaled(sheet, factors2))
+        yield drawn
 
 
-def trim_yield(channel, spread, draws, seed, window=0.03):
-    """Share of draws, in percent, whose post-trim transimpedance is within the window of 2.00 MOhm,
-    with the errors of every draw."""
+def trim_yield(channel, spread, draws, seed, window=0.03, range2=False):
+    """Share of draws, in percent, whose post-trim transimpedance is within the window of 2.00 MOhm
+    (200 kOhm in range 2, on the code that range 1's search keeps), with the errors of every draw."""
     decisions = np.random.default_rng([seed, 1])
-    errors = np.array([drawn.trimmed(decisions)[1] / NOMINAL - 1
+    nominal = NOMINAL2 if range2 else NOMINAL
+    errors = np.array([drawn.transimpedance(drawn.search(rng=decisions), range2=range2) / nominal - 1
                        for drawn in draw_channels(channel, spread, draws, seed)])
     return 100.0 * np.mean(np.abs(errors) <= window), errors
 
 
-def gain_error(channel, code, temp):
-    """Transimpedance at a code over 2.00 MOhm, less one, in percent, with the network at temp."""
-    moved = replace(channel, network=channel.network.at_temperature(temp))
-    return 100 * (moved.transimpedance(code) / NOMINAL - 1)
+def gain_error(channel, code, temp, range2=False):
+    """Transimpedance at a code over 2.00 MOhm (200 kOhm in range 2), less one, in percent, with the
+    network at temp."""
+    nominal = NOMINAL2 if range2 else NOMINAL
+    return 100 * (channel.at_temperature(temp).transimpedance(code, range2=range2) / nominal - 1)
 
 
 def drift_after_trim(channel, temps, trim_temp=27.0):
