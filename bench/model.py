@@ -31,6 +31,12 @@ SPOT_FREQUENCIES = (100e3, 1e6)
 DRIFT_TEMPS = tuple(range(-40, 90, 5))
 NOISE_SPOT = 1e3
 
+# range 2's switches against range 1's by width, and the strings of units in its base and R16..R1
+SEGMENT_SWITCHES = 9
+TEE_SHARE = 2 / 10
+RANGE2_STRINGS = ((5, 13), (2, 16), (1, 8), (1, 1, 4), (1, 1, 1, 1, 2), (1,) * 9)
+STRINGS_TOLERANCE = 0.02
+
 RESISTOR = re.compile(r"^x\S*\s.*\bsky130_fd_pr__res_xhigh_po(?:_(\d+)p(\d+))?\b(.*)$", re.I | re.M)
 SWITCH_NODE = re.compile(r"\bxtrim[._]s([0-5])\b", re.I)
 TRIM_INSTANCE = re.compile(r"^(x\S+)\s.*\btia_trim\s*$", re.I | re.M)
@@ -155,8 +161,7 @@ set supply = "$&supply"
     for search in (0, 1):
         lines.append(f"alter vsearch dc = {'$supply' if search else 0}")
         for code in range(32):
-            for bit in model.BITS:
-                lines.append(f"alter vt{bit} dc = {'$supply' if code >> bit & 1 else 0}")
+            lines.append(code_pins(code))
             lines.append("op")
             lines.append(f"let current = i(vin)\necho i_{search}_{code} = $&current")
             for index, node in enumerate(nodes):
@@ -164,24 +169,32 @@ set supply = "$&supply"
     lines.append(f"""
 * feedback admittance at code 16
 alter vsearch dc = 0
-alter vt4 dc = $supply
-alter vt3 dc = 0
-alter vt2 dc = 0
-alter vt1 dc = 0
-alter vt0 dc = 0
+{code_pins(16)}
 """)
     for index, frequency in enumerate(SPOT_FREQUENCIES):
         lines.append(f"ac lin 1 {frequency:g} {frequency:g}\nlet yre = real(i(voutf))\nlet yim = imag(i(voutf))\n"
                      f"echo yf_re{index} = $&yre\necho yf_im{index} = $&yim")
+
+    # range 2 at the terminals alone, because Magic names the extracted core's inner nets
+    lines.append("\n* range 2, SEARCH low\nalter vrange dc = $supply")
+    for code in range(32):
+        lines.append(code_pins(code))
+        lines.append(f"op\nlet current = i(vin)\necho i2_{code} = $&current")
+    lines.append(code_pins(16))
+    for index, frequency in enumerate(SPOT_FREQUENCIES):
+        lines.append(f"ac lin 1 {frequency:g} {frequency:g}\nlet yre = real(i(voutf))\nlet yim = imag(i(voutf))\n"
+                     f"echo y2_re{index} = $&yre\necho y2_im{index} = $&yim")
     lines.append(".endc\n.end\n")
     return "\n".join(lines)
 
 
-def measure_network(folder, where):
+def code_pins(code):
+    return "\n".join(f"alter vt{bit} dc = {'$supply' if code >> bit & 1 else 0}" for bit in model.BITS)
+
+
+def measure_network(found, where):
     """Each element from the node voltages at every code: a segment where its bit is high, the
     segment with its gate across where the bit is low."""
-    nodes = switch_nodes()
-    found = spice.figures(spice.run(network_deck(nodes), folder, "network"))
     low, high = NETWORK_LEVELS
     totals, elements = {}, {"base": [], "segment": [[] for _ in range(5)], "shorted": [[] for _ in range(5)],
                             "half": [], "half_shorted": []}
@@ -209,6 +222,48 @@ def measure_network(folder, where):
         ron_half=1 / (1 / half_shorted - 1 / half), res=where["res"], temp=where["temp"])
     admittance = [complex(found[f"yf_re{index}"], found[f"yf_im{index}"]) for index in range(len(SPOT_FREQUENCIES))]
     return network, totals, admittance
+
+
+def measure_second(found, network, where):
+    """Range 2 from the conductance that RANGE adds at every code with IN and VOUT held, fitted as
+    R(code) = R(0) plus a step for each high bit. A step is s^2 / (s + g) of its segment s and switch g.
+
+    The terminals can't tell a segment from its own switch, nor the base from the tee. The switches are
+    therefore taken from range 1's by width: a segment's switch at a ninth of range 1's, and the tee, two
+    gates in series each ten times the half step's beside VOUT, at a fifth of ron_half."""
+    low, high = NETWORK_LEVELS
+    added = np.array([found[f"i2_{code}"] - found[f"i_0_{code}"] for code in range(32)])
+    if not np.all(np.isfinite(added) & (added > 0)):
+        raise ValueError(f"RANGE adds no conductance at some code: {added}")
+    resistance = (high - low) / added
+    bits = np.array([[code >> bit & 1 for bit in model.BITS] for code in range(32)], float)
+    (start, *steps), *_ = np.linalg.lstsq(np.column_stack([np.ones(32), bits]), resistance, rcond=None)
+    if min(steps) <= 0:
+        raise ValueError(f"range 2 does not rise with every bit: steps {steps}")
+
+    ron = [gate / SEGMENT_SWITCHES for gate in network.ron]
+    segments = [(step + np.sqrt(step**2 + 4 * step * gate)) / 2 for step, gate in zip(steps, ron)]
+    tee = TEE_SHARE * network.ron_half
+    base = start - sum(model.parallel(segment, gate) for segment, gate in zip(segments, ron)) - tee
+
+    # Cf2 from the admittance that RANGE adds at code 16, with the tee taken out
+    added_ac = complex(found["y2_re0"], found["y2_im0"]) - complex(found["yf_re0"], found["yf_im0"])
+    cf = (1 / (1 / added_ac - tee)).imag / (2 * np.pi * SPOT_FREQUENCIES[0])
+
+    second = model.SecondPath(base=float(base), segments=tuple(float(value) for value in segments), ron=tuple(ron),
+                              tee=tee, cf=float(cf), res=where["res"], temp=where["temp"])
+    fit = max(abs(second.resistance(code) / value - 1) for code, value in enumerate(resistance))
+    return second, fit
+
+
+def check_strings(second, network):
+    """Range 2's base and segments against the strings of units that the yield draws, with R1 as the unit."""
+    unit = network.segments[-1]
+    for name, value, strings in zip(["base", "R16", "R8", "R4", "R2", "R1"], [second.base, *second.segments],
+                                    RANGE2_STRINGS):
+        expected = unit / np.sum(1 / np.asarray(strings, float))
+        if not abs(value / expected - 1) <= STRINGS_TOLERANCE:
+            raise ValueError(f"range 2's {name} is {value:.1f} ohm, not the {expected:.1f} of strings {strings}")
 
 
 # channel
@@ -277,9 +332,41 @@ let level = real(v(vout))
 echo out_re = $&level
 let level = imag(v(vout))
 echo out_im = $&level
+
+* range 2 on the same code, 2.5 uA drawn
+alter @iin[acmag] = 0
+alter vrange dc = $supply
+op
+let level = v(in)
+echo vin_zero2 = $&level
+let level = v(vref)
+echo vref_zero2 = $&level
+let level = v(vout)
+echo vout_zero2 = $&level
+alter iin dc = %(drawn2)g
+op
+let level = v(in)
+echo vin_drawn2 = $&level
+let level = v(vout)
+echo vout_drawn2 = $&level
+alter iin dc = 0
+alter @iin[acmag] = 1
+ac dec 20 1 100meg
+let gain = mag(v(vout)/(v(vref) - v(in)))
+meas ac gbw2 when gain=1 fall=1
+echo gbw2_hz = $&gbw2
+ac lin 1 1meg 1meg
+let level = real(v(in))
+echo in_re2 = $&level
+let level = imag(v(in))
+echo in_im2 = $&level
+let level = real(v(vout))
+echo out_re2 = $&level
+let level = imag(v(vout))
+echo out_im2 = $&level
 .endc
 .end
-"""])
+""" % {"drawn2": trim.DRAWN2}])
 
 
 def read_wrdata(path):
@@ -289,30 +376,44 @@ def read_wrdata(path):
     return rows[:, 0], rows[:, 1]
 
 
-def measure_channel(folder, network, admittance):
-    found = spice.figures(spice.run(channel_deck(), folder, "channel"))
-    for name in ("vin_zero", "vin_drawn"):
+def open_loop_gain(found, suffix=""):
+    """VOUT's step over IN's, from zero to the drawn current, with IN checked at the reference."""
+    for name in (f"vin_zero{suffix}", f"vin_drawn{suffix}"):
         if abs(found[name] - 0.7) > 0.05:
             raise ValueError(f"IN at {found[name]:.4f} V, not held at the reference ({name})")
-    resistance = network.resistance(model.RESET_CODE)
-    shift = found["vin_zero"] - found["vin_drawn"]
+    shift = found[f"vin_zero{suffix}"] - found[f"vin_drawn{suffix}"]
     if not shift > 0:
         raise ValueError(f"IN does not fall as VOUT rises: {shift:g} V")
-    a0 = (found["vout_drawn"] - found["vout_zero"]) / shift
+    return (found[f"vout_drawn{suffix}"] - found[f"vout_zero{suffix}"]) / shift
+
+
+def capacitance_at_in(found, admittance, suffix=""):
+    """KCL at IN with 1 A drawn out of it at 1 MHz and the feedback admittance between IN and VOUT."""
+    vin = complex(found[f"in_re{suffix}"], found[f"in_im{suffix}"])
+    vout = complex(found[f"out_re{suffix}"], found[f"out_im{suffix}"])
+    shunt = -(1 + (vin - vout) * admittance) / vin
+    return shunt.imag / (2 * np.pi * SPOT_FREQUENCIES[1])
+
+
+def measure_channel(folder, network, admittance, admittance2):
+    found = spice.figures(spice.run(channel_deck(), folder, "channel"))
+    resistance = network.resistance(model.RESET_CODE)
     frequency, density = read_wrdata(folder / "en.txt")
     white, flicker_corner, slope = model.fit_white_and_corner(frequency, density)
-    amplifier = model.Amplifier(a0=a0, gbw=found["gbw_hz"], vos=found["vin_zero"] - found["vref_zero"],
-                                en_white=white, flicker_corner=flicker_corner, flicker_slope=slope)
+    noise = {"en_white": white, "flicker_corner": flicker_corner, "flicker_slope": slope}
+    amplifier = model.Amplifier(a0=open_loop_gain(found), gbw=found["gbw_hz"],
+                                vos=found["vin_zero"] - found["vref_zero"], **noise)
 
-    # Cf from the network alone; IN's capacitance from KCL at IN, 1 A drawn out of it at 1 MHz
+    # the op-amp's noise is its input pair's, which RANGE leaves alone
+    amplifier2 = model.Amplifier(a0=open_loop_gain(found, "2"), gbw=found["gbw2_hz"],
+                                 vos=found["vin_zero2"] - found["vref_zero2"], **noise)
+
+    # Cf from the network alone
     cf = admittance[0].imag / (2 * np.pi * SPOT_FREQUENCIES[0])
-    vin = complex(found["in_re"], found["in_im"])
-    vout = complex(found["out_re"], found["out_im"])
-    shunt = -(1 + (vin - vout) * admittance[1]) / vin
-    cin = shunt.imag / (2 * np.pi * SPOT_FREQUENCIES[1])
     read_ratio = found["pad_zero"] / found["vout_zero"]
     return {
-        "amplifier": amplifier, "cf": cf, "cin": cin,
+        "amplifier": amplifier, "cf": cf, "cin": capacitance_at_in(found, admittance[1]),
+        "amplifier2": amplifier2, "cin2": capacitance_at_in(found, admittance2, "2"),
         "leakage": (found["vout_zero"] - found["vin_zero"]) / resistance,
         "read_path": model.METER * (1 / read_ratio - 1),
         "en_spot": float(np.interp(np.log(NOISE_SPOT), np.log(frequency), density)),
@@ -469,13 +570,19 @@ def measure_comparator(folder):
 # model and report
 
 def build(folder, where):
-    network, totals, admittance = measure_network(folder, where)
+    found = spice.figures(spice.run(network_deck(switch_nodes()), folder, "network"))
+    network, totals, admittance = measure_network(found, where)
     fit = max(abs(network.resistance(code, search) / total - 1) for (code, search), total in totals.items())
-    parts = measure_channel(folder, network, admittance)
+    second, fit2 = measure_second(found, network, where)
+    check_strings(second, network)
+    admittance2 = complex(found["y2_re1"], found["y2_im1"])
+    parts = measure_channel(folder, network, admittance, admittance2)
+    parts["network2_fit"] = fit2
     nominal, samples = measure_comparator(folder)
     parts["comparator_noise"], parts["preamplifier_gain"] = measure_comparator_noise(folder)
     channel = model.Channel(network=network, amplifier=parts["amplifier"], cin=parts["cin"], cf=parts["cf"],
-                            leakage=parts["leakage"], read_path=parts["read_path"], threshold=nominal)
+                            leakage=parts["leakage"], read_path=parts["read_path"], threshold=nominal,
+                            second=second, amplifier2=parts["amplifier2"], cin2=parts["cin2"])
 
     # one decision sees the preamplifier's noise and VOUT's, with the half step shorted at the reset code
     vout_noise = channel.output_noise(model.RESET_CODE, where["temp"])
@@ -501,6 +608,8 @@ def main():
     if not result["done"]:
         raise RuntimeError("the search on transistors did not raise DONE")
     z_err = 100 * (z_model / result["z"] - 1)
+    z2_model = channel.transimpedance(code_model, range2=True)
+    z2_err = 100 * (z2_model / result["z2"] - 1)
 
     temp = where["temp"]
     report = {
@@ -526,6 +635,19 @@ def main():
         "ron_max_kohm": max(channel.network.ron) / 1e3, "ron_half_kohm": channel.network.ron_half / 1e3,
     }
 
+    second = channel.second
+    report.update({
+        "z2_mohm": result["z2"] / 1e6, "z2_model_mohm": z2_model / 1e6, "z2_err_pct": z2_err,
+        "posttrim2_error_pct": model.gain_error(channel, code_model, temp, range2=True),
+        "bw2_khz": channel.bandwidth(code_model, range2=True) / 1e3,
+        "noise2_fa": 1e15 * float(channel.input_noise(code_model, NOISE_SPOT, temp, range2=True)),
+        "a0_2_db": 20 * np.log10(channel.amplifier2.a0), "gbw2_mhz": channel.amplifier2.gbw / 1e6,
+        "vos2_mv": 1e3 * channel.amplifier2.vos, "cin2_pf": channel.cin2 * 1e12, "cf2_pf": second.cf * 1e12,
+        "base2_kohm": second.base / 1e3, "unit2_kohm": second.segments[-1] / 1e3,
+        "ron2_max_ohm": max(second.ron), "tee_ohm": second.tee, "network2_fit_pct": 100 * parts["network2_fit"],
+        "segments2_kohm": [segment / 1e3 for segment in second.segments], "ron2_ohm": list(second.ron),
+    })
+
     report["pretrim_drift"] = [[t, model.gain_error(channel, model.RESET_CODE, t)] for t in DRIFT_TEMPS]
     drift_code, drift = model.drift_after_trim(channel, DRIFT_TEMPS)
     report["drift_code"] = drift_code
@@ -540,12 +662,18 @@ def main():
         raise ValueError("the comparator's spread needs two or more samples")
     sheet_sigma = SHEET_SIGMA if where["res"] == "typ" else 0.0
     spread = model.Spread(sheet_sigma=sheet_sigma, unit_sigma=unit_mismatch(), units=units_of(channel.network),
-                          threshold_sigma=float(np.std(samples, ddof=1)))
+                          threshold_sigma=float(np.std(samples, ddof=1)),
+                          units2=tuple(model.effective_units(strings) for strings in RANGE2_STRINGS))
     share, errors = model.trim_yield(channel, spread, YIELD_DRAWS, YIELD_SEED)
     report.update({"yield_pct": share, "draws": len(errors), "threshold_sigma_mv": 1e3 * spread.threshold_sigma,
                    "threshold_samples_mean_mv": 1e3 * float(np.mean(samples)), "sheet_sigma_pct": 100 * sheet_sigma,
                    "unit_sigma_pct": 100 * spread.unit_sigma, "error_min_pct": 100 * float(errors.min()),
                    "error_max_pct": 100 * float(errors.max()), "units": list(spread.units)})
+
+    # range 2 on the same draws, each on the code that its range-1 search keeps
+    share2, errors2 = model.trim_yield(channel, spread, YIELD_DRAWS, YIELD_SEED, range2=True)
+    report.update({"yield2_pct": share2, "error2_min_pct": 100 * float(errors2.min()),
+                   "error2_max_pct": 100 * float(errors2.max()), "units2": list(spread.units2)})
 
     (folder / "model.json").write_text(json.dumps(report, indent=1))
     for name, value in report.items():

@@ -392,6 +392,90 @@ def test_range2_draws_need_its_units():
         model.Spread(sheet_sigma=0.02, unit_sigma=0.0, units=(1,) * 7, threshold_sigma=0.0, units2=(1,) * 5)
 
 
+# the bench's range 2, read at the core's terminals
+
+def terminal_figures(known, second, high_first=True):
+    """What the network deck prints for a network and a second path, IN at 0.7 V and VOUT at 1.2 V."""
+    found = {}
+    for code in range(32):
+        found[f"i_0_{code}"] = 0.5 / known.resistance(code)
+        found[f"i2_{code}"] = found[f"i_0_{code}"] + 0.5 / second.resistance(code)
+    frequency = 100e3
+    first = 1 / known.resistance(16) + 2j * math.pi * frequency * 1e-12
+    both = first + 1 / second.impedance(16, frequency)
+    found.update({"yf_re0": first.real, "yf_im0": first.imag, "y2_re0": both.real, "y2_im0": both.imag})
+    return found
+
+
+def bench_second(known):
+    """Range 2 with the switches that the bench assumes: a ninth of range 1's, and the tee a fifth of ron_half."""
+    bench = load_bench()
+    second = dataclasses.replace(ninth(known, tee=known.ron_half / 5, cf=5.4e-12),
+                                 base=(known.rbase + known.half) / 9 - known.ron_half / 5 + 10.0)
+    return bench, second
+
+
+WHERE = {"res": "typ", "temp": 27.0}
+MEASURED = model.Network(rbase=1.4e6, segments=tuple(n * 43.7e3 for n in (16, 8, 4, 2, 1)), half=21.85e3,
+                         ron=(610.0, 614.0, 606.0, 590.0, 588.0), ron_half=589.0)
+
+
+def test_bench_reads_range2_from_the_terminals():
+    bench, second = bench_second(MEASURED)
+    measured, fit = bench.measure_second(terminal_figures(MEASURED, second), MEASURED, WHERE)
+    assert measured.base == pytest.approx(second.base, rel=1e-9)
+    assert measured.segments == pytest.approx(second.segments, rel=1e-9)
+    assert measured.ron == pytest.approx(second.ron, rel=1e-12)
+    assert measured.tee == pytest.approx(117.8, rel=1e-12)
+    assert measured.cf == pytest.approx(5.4e-12, rel=1e-6, abs=0)
+    assert fit < 1e-12
+    bench.check_strings(measured, MEASURED)
+
+
+@pytest.mark.parametrize("first, second", [(2000.0, -500.0), (-500.0, 2000.0)])
+def test_bench_range2_fit_is_the_worst_code(first, second):
+    # codes 3 and 28 are complements: leverage 6/32 each and -4/32 between them, so a code moved by d
+    # and its complement by e leave residuals of 26 d / 32 + 4 e / 32 and 26 e / 32 + 4 d / 32
+    bench, path = bench_second(MEASURED)
+    found = terminal_figures(MEASURED, path)
+    moved = {3: path.resistance(3) + first, 28: path.resistance(28) + second}
+    for code, value in moved.items():
+        found[f"i2_{code}"] = found[f"i_0_{code}"] + 0.5 / value
+    residuals = {3: (26 * first + 4 * second) / 32, 28: (26 * second + 4 * first) / 32}
+    expected = max(abs(residuals[code]) / moved[code] for code in (3, 28))
+    assert bench.measure_second(found, MEASURED, WHERE)[1] == pytest.approx(expected, rel=1e-6)
+
+
+def test_bench_range2_missing_code_fails():
+    bench, second = bench_second(MEASURED)
+    found = terminal_figures(MEASURED, second)
+    del found["i2_7"]
+    with pytest.raises(KeyError):
+        bench.measure_second(found, MEASURED, WHERE)
+    found = terminal_figures(MEASURED, second)
+    del found["y2_im0"]
+    with pytest.raises(KeyError):
+        bench.measure_second(found, MEASURED, WHERE)
+
+
+@pytest.mark.parametrize("garble", ["equal", "below", "nan"])
+def test_bench_range2_garbled_current_fails(garble):
+    bench, second = bench_second(MEASURED)
+    found = terminal_figures(MEASURED, second)
+    found["i2_20"] = {"equal": found["i_0_20"], "below": 0.5 * found["i_0_20"], "nan": float("nan")}[garble]
+    with pytest.raises(ValueError):
+        bench.measure_second(found, MEASURED, WHERE)
+
+
+def test_bench_range2_strings_catch_a_short_element():
+    # R4 of 1 || 1 || 3 units is 3/7 of a unit, 3.6% under the 4/9 of 1 || 1 || 4
+    bench, second = bench_second(MEASURED)
+    segments = list(second.segments)
+    segments[2] = MEASURED.segments[-1] * 3 / 7
+    with pytest.raises(ValueError):
+        bench.check_strings(dataclasses.replace(second, segments=tuple(segments)), MEASURED)
+
+
 # the bench's comparator threshold
 
 def figures(levels, diffs):
