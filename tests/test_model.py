@@ -476,6 +476,32 @@ def test_bench_range2_strings_catch_a_short_element():
         bench.check_strings(dataclasses.replace(second, segments=tuple(segments)), MEASURED)
 
 
+# the bench's probes of the core
+
+CASES = ROOT / "tests" / "cases"
+
+
+def test_bench_finds_the_trim_nodes_through_the_schematic(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "core_schematic.spice"))
+    bench = load_bench()
+    assert bench.switch_nodes() == [f"xcore.xtrim.s{index}" for index in range(5, -1, -1)]
+    # the unit is the trim network's, not the bias's more numerous resistor, which is outside the core
+    assert bench.unit_area() == pytest.approx(1.41 * 29.735, rel=1e-12)
+
+
+def test_bench_finds_the_trim_nodes_of_a_flat_core(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "core_flat.spice"))
+    bench = load_bench()
+    assert bench.switch_nodes() == [f"xcore.xtrim.s{index}" for index in range(5, -1, -1)]
+    assert bench.unit_area() == pytest.approx(1.41 * 29.735, rel=1e-12)
+
+
+def test_bench_refuses_a_core_without_its_trim_nodes(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "core_without_trim.spice"))
+    with pytest.raises(ValueError):
+        load_bench().switch_nodes()
+
+
 # the bench's comparator threshold
 
 def figures(levels, diffs):
