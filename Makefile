@@ -13,7 +13,7 @@ SCHEMATIC_NAME ?=
 RUNS = --extracted $(EXTRACTED) --extracted-name "$(EXTRACTED_NAME)" \
 	--schematic $(SCHEMATIC) --schematic-name "$(SCHEMATIC_NAME)"
 
-.PHONY: trim setup cosim layout plots logic pytest signoff test crossings schematic tables clean
+.PHONY: trim setup cosim layout plots logic pytest signoff test crossings schematic comparator tables clean
 
 # whole channel trimming itself, the nominal search alone; the mismatch samples run in make test
 trim: setup cosim layout
@@ -46,6 +46,10 @@ schematic: cosim
 	signoff sim signoff/tia.toml trim glitch ac loop loop2 noise power startup inl inl2 comp range_change \
 		--schematic --samples 0 -j $(JOBS) --out $(SCHEMATIC)
 	signoff sim signoff/tia.toml offset --schematic -j $(JOBS) --out $(SCHEMATIC)/offset
+
+# the comparator's threshold over 90 mismatch samples, outside CI for its CPU time
+comparator: cosim layout
+	signoff sim bench/comparator.toml comp -j $(JOBS) --out build/comparator
 
 logic:
 	sh tb/run_bench.sh
