@@ -435,3 +435,68 @@ against the same run's rows and took 22 s. Both faults were caught there (test_c
 read 23 failed checks against 0 on the clean copy). That run left the trim and glitch rows
 without a value because the controller's d_cosim image had not been built first
 (``sh rtl/build_cosim.sh``), which no fault needs.
+
+Range 2's construction
+----------------------
+
+A network of units shortened to a ninth would put about 2.8% of each unit's resistance in its
+heads, against 0.3% in range 1's unit, and the heads follow neither the sheet's corner nor its
+temperature law. Range 2 is therefore built of range 1's own unit (w=1.41, l=29.735) in series
+and parallel strings, each element exactly a ninth of its range-1 twin: 5 || 13 units for Rbase
+and the half step together (65/18 of a unit), 2 || 16, 1 || 8, 1 || 1 || 4, four single units
+|| 2, and nine single units. The half step is folded into the base because range 2 is never
+connected during the search. Its segment switches are nine of range 1's in parallel. A static
+deck that measured both ranges at 9 codes (``signoff sim`` of a scratch bench, schematic, tt,
+ss_cold and ff_hot) read ten times Z2 over Z1 between 0.99983 and 1.00030, and at the kept codes
+1.00019, 0.99997 and 1.00008.
+
+RANGE switch leakage into IN
+----------------------------
+
+A single RANGE gate between VOUT and the network's end would be a low-threshold gate with up
+to 0.5 V across it in range 1, in series with 222 kOhm from VOUT to IN, so its off current
+is a feedback path that ends at IN. Tying the network's end to VREF in range 1 instead would
+carry the op-amp's offset, times ten, to VOUT. The switch is a tee: two transmission gates in
+series, their middle (RMID) held at VREF by a small nfet while range 2 is off, so the gate next
+to the network has only the op-amp's offset across it and the gate next to VOUT leaks into VREF.
+
+False operating points in the loop benches
+------------------------------------------
+
+Run at full scale drawn and pushed, the loop benches met three failures that zero current had
+not shown. At ff_hot in range 2, codes 21 and 29 with 2.5 uA, the direct iteration converged
+to IN at 4387 V, where a unit of res_xhigh_po sees over 186 V and its body's voltage
+coefficient makes the resistance negative. Source stepping that followed reached the right node
+voltages, but its linearisation gave a loop gain of 0.003 at 1 kHz, with Sparse's default pivot
+threshold and with KLU alike. From a true neighbouring point source stepping gave the right
+loop gain. A bench-side clamp of IN only moved the false point to the clamp. The loop benches
+now try the default iteration, then source stepping from the zero-current point, then the same
+with 1 pA more, and count a try only with IN at the reference and a loop gain above 10 at
+1 kHz. Each ac analysis finds its own operating point, so the method is held through the two ac
+runs of a try. On the extracted core in range 2 most points at tt first failed, and the bench
+took over 20 minutes at one corner. Starting values for range 2's own nets (Q0, Q5, RMID, AOUT)
+in bench/loop2.sp removed every retry at the three corners. The same starting values made range
+1 worse, so range 1 has none. ngspice's ``reset`` could not serve as a clean restart, because it
+also clears the control section's variables.
+
+Static search and noise deck with range 2
+-----------------------------------------
+
+With range 2 drawn in, the noise deck's static search (Sparse, for .noise) fell on false points
+(IN at -0.88 V at tt and at -1605 V at ss_cold), and a plain second try did not leave them. The
+search now retries a false point by source stepping from zero current, and the noise deck sets
+Sparse's pivot threshold to 0.1, after which the three corners read 130.3, 130.0 and 131.0
+fA/rtHz on the schematic.
+
+Simulation time with range 2
+----------------------------
+
+Range 2 adds 66 units of res_xhigh_po to the core, and each unit's body is an expression of its
+own voltage that ngspice evaluates at every iteration. The comp bench at tt took the same 20093
+timepoints before and after, but its matrix load time rose from 63 s to 148 s (schematic), and
+on the extracted core one comp run takes about 228 s and one trim run 155 s of CPU, against
+about 80 s and 56 s before. The comparator's 90 mismatch runs alone would then take about 340
+CPU-minutes, twice what CI has on eight cores in 30 minutes. That row moved to its own
+configuration, bench/comparator.toml, run by ``make comparator``; CI keeps the comp bench's
+nominal rows at every corner and trim_mismatch, which runs the whole search over 30 samples with
+the comparator's mismatch in it.
