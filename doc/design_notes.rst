@@ -493,9 +493,10 @@ Simulation time with range 2
 
 Range 2 adds 66 units of res_xhigh_po to the core, and each unit's body is an expression of its
 own voltage that ngspice evaluates at every iteration. The comp bench at tt took the same 20093
-timepoints before and after, but its matrix load time rose from 63 s to 148 s (schematic), and
-on the extracted core one comp run takes about 228 s and one trim run 155 s of CPU, against
-about 80 s and 56 s before. The comparator's 90 mismatch runs alone would then take about 340
+timepoints before and after, but its matrix load time rose from 63 s to 148 s (schematic). On
+the schematic at tt one comp run took 168 s and one trim run 91 s, against 79 s and 56 s at the
+commit before range 2, and on the extracted core 228 s and 155 s. The comparator's 90 mismatch
+runs alone would then take about 340
 CPU-minutes, twice what CI has on eight cores in 30 minutes. That row moved to its own
 configuration, bench/comparator.toml, run by ``make comparator``; CI keeps the comp bench's
 nominal rows at every corner and trim_mismatch, which runs the whole search over 30 samples with
