@@ -178,3 +178,105 @@ findings 12 and 14. No requirement was eased.
        supply ramp. The inl post checks IN at every sweep point.
      - make crossings (doc/crossings.rst). The inl post fails on any sweep point whose IN is not
        at the reference (pytest case inl_false_point.dat).
+
+Review of the drawn core, the model and the flow, and of the plan's extension
+-----------------------------------------------------------------------------
+
+The drawn core, the model, the flow and the datasheet were run on a clean clone and at the four
+crossings, and the extension of the plan (a second range, an offset trim, the gain over
+temperature, every block drawn) was worked by hand from the kit's model cards. Findings 18 to 28
+below are that review's. Those that belong to the offset trim (23, 24, 26 and 28) are not built
+yet and say so. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - A part trimmed at 27 C reads +17.2% at -40 C and -13.8% at 85 C (tt process), from
+       res_xhigh_po's tc1 of about -2.47e-3. Row 1 trims at each corner, so the README's ±3%
+       read as if it held over temperature.
+     - serious (product)
+     - The README and the datasheet state the drift beside row 1, from the model bench. The
+       temperature-corrected code, applied through the static pins and computed from the
+       measured 27 C transimpedance, comes with the offset trim and is not built yet.
+     - Model bench (gain after a 27 C trim at -40 and 85 C), README and datasheet. The drift
+       bench comes with the offset trim.
+   * - 19
+     - The loop was shown at zero input only, with VOUT at 0.70 V, while the search decides near
+       1.2 V (1.42 V at ss_cold's reset code in test mode) and normal use reaches 0.2 V.
+     - moderate
+     - The loop benches run every point at full scale drawn, zero and full scale pushed (±250 nA
+       in range 1, ±2.5 uA in range 2), in normal and test mode, with 10 pF and with the pad
+       alone. Where full scale would take VOUT within 0.2 V of a rail the current is cut to what
+       leaves it there.
+     - Rows phase_margin and stability (range 1), range2_phase_margin and range2_stability.
+   * - 20
+     - Rows 4 and 5 were reported on the extracted core only, and the schematic run left the
+       offset samples out.
+     - minor
+     - make schematic runs the offset's 30 samples, and the README and datasheet give both
+       columns for noise and offset.
+     - make schematic, README and datasheet tables.
+   * - 21
+     - make took 306 s on a fresh clone, because it ran trim_mismatch's 30 samples as well.
+     - minor
+     - make runs the nominal search alone; the samples stay in make test.
+     - README set-up.
+   * - 22
+     - One bias unit is 0.55 uA at ss_cold, so five output units give 2.75 uA, and sourcing
+       2.5 uA in range 2 would leave 0.25 uA in XM6 (p2 near 0.5 MHz, phase margin 4 to 20 deg
+       by hand).
+     - serious
+     - RANGE switches five more bias units onto the op-amp's output through one pfet (XML6 to
+       XML10 and XMB), so the second stage keeps at least 3 uA while sourcing full scale.
+     - range2_phase_margin, range2_stability and range2_inl at ±2.5 uA at every corner.
+   * - 23
+     - A corrected code computed from the integer 27 C code misses ±3% between the corners
+       (2203 ohm/sq, ss poly, comparator +1.94 mV gives +3.26% at -40 C by hand).
+     - serious
+     - With the offset trim: the rule starts from the measured 27 C transimpedance and the
+       sheet it implies. Not built yet.
+     - Drift bench and model draws, with the offset trim.
+   * - 24
+     - An offset step derived from the bias tracks UT, 1.54 times from ss_cold to ff_hot, so five
+       bits cannot hold both a step of 0.75 mV and a range of ±10 mV.
+     - serious
+     - With the offset trim: a step from VREF through a poly divider, or six bits. Not built yet.
+     - Trimmed-offset row, with the offset trim.
+   * - 25
+     - A range-2 unit shortened to a ninth has 2.8% of its resistance in its heads and tilts
+       Z2/Z1 by -0.63% at ss_cold and +0.55% at ff_hot; four switches and RANGE at 400 ohm add
+       0.66%.
+     - minor
+     - Range 2 is made of range 1's own unit in series and parallel strings, every element
+       exactly a ninth of its twin; its segment switches are nine of range 1's in parallel and the
+       RANGE tee ten. Ten times Z2 over Z1 read 0.99983 to 1.00030 at 9 codes at the three
+       corners (schematic).
+     - range2_transimpedance and range2_trim_mismatch at every corner, and the crossings.
+   * - 26
+     - The offset search keeps the largest code not above the threshold, so its residual reaches
+       a whole step (-2.50 to +1.94 mV with the comparator's spread).
+     - minor
+     - With the offset trim: half a step of offset held during the offset search. Not built yet.
+     - Trimmed-offset row, with the offset trim.
+   * - 27
+     - The offset search, a drift bench, three input currents in every loop sweep and a macro
+       trim would take CI past its 30 minutes.
+     - minor
+     - Each new bench was timed at one corner before it joined CI. With range 2 drawn in, every
+       channel bench takes about twice the CPU, so the comparator's 90 mismatch runs moved to
+       make comparator, whose results are recorded in the datasheet.
+     - CI time in the README.
+   * - 28
+     - The offset search decides at VOUT near 0.70 V, where the preamplifier's NMOS pair and tail
+       have 0.1 to 0.17 V of headroom at ss_cold (hand estimate).
+     - to be shown
+     - With the offset trim: the comp bench and its 3 sigma row at both common modes. Not built
+       yet.
+     - Comp bench, with the offset trim.
