@@ -10,8 +10,16 @@ EXTRACTED ?= build/signoff/tia
 EXTRACTED_NAME ?=
 SCHEMATIC ?= build/schematic
 SCHEMATIC_NAME ?=
+SCHEMATIC_OFFSET = $(SCHEMATIC)/offset
+COMPARATOR ?= build/comparator
+COMPARATOR_NAME ?=
+POWER ?= build/crossings/power
+POWER_NAME ?=
 RUNS = --extracted $(EXTRACTED) --extracted-name "$(EXTRACTED_NAME)" \
 	--schematic $(SCHEMATIC) --schematic-name "$(SCHEMATIC_NAME)"
+TABLE_RUNS = $(RUNS) --schematic-offset $(SCHEMATIC_OFFSET) \
+	--comparator $(COMPARATOR) --comparator-name "$(COMPARATOR_NAME)" \
+	--power $(POWER) --power-name "$(POWER_NAME)"
 
 .PHONY: trim setup cosim layout plots logic pytest signoff test crossings schematic comparator tables clean
 
@@ -39,17 +47,17 @@ plots: layout
 
 # the README's results and the datasheet's tables, rewritten between their markers
 tables:
-	$(PYTHON) -m tia.tables $(RUNS)
+	$(PYTHON) -m tia.tables $(TABLE_RUNS)
 
 # the offset row's 30 samples run as well, since the specification takes that row on the schematic
 schematic: cosim
 	signoff sim signoff/tia.toml trim glitch ac loop loop2 noise power startup inl inl2 comp range_change \
 		--schematic --samples 0 -j $(JOBS) --out $(SCHEMATIC)
-	signoff sim signoff/tia.toml offset --schematic -j $(JOBS) --out $(SCHEMATIC)/offset
+	signoff sim signoff/tia.toml offset --schematic -j $(JOBS) --out $(SCHEMATIC_OFFSET)
 
 # the comparator's threshold over 90 mismatch samples, outside CI for its CPU time
 comparator: cosim layout
-	signoff sim bench/comparator.toml comp -j $(JOBS) --out build/comparator
+	signoff sim bench/comparator.toml comp -j $(JOBS) --out $(COMPARATOR)
 
 logic:
 	sh tb/run_bench.sh

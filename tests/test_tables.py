@@ -6,10 +6,11 @@ from pathlib import Path
 import pytest
 
 from tia import plots, tables
-from tia.runs import CORNERS, Run, RunError, band_span, extremes, read_model, read_values, span
+from tia.runs import CONFIGS, CORNERS, Run, RunError, band_span, extremes, read_model, read_specs, read_values, span
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "tests" / "cases" / "model_made_up.json"
+RANGE2_ROWS = "tests/cases/range2_rows.toml"
 CODES = {"tt": 13, "ss_cold": 1, "ff_hot": 29}
 
 # row, bench, value at tt, ss_cold, ff_hot
@@ -24,8 +25,16 @@ POINTS = [
     ("inl", "inl", (0.015, 0.039, 0.033)),
     ("trim_glitch", "glitch", (1.99, 2.002, 2.001)),
     ("comparator_offset", "comp", (0.03, -0.10, 0.10)),
+    ("range2_transimpedance", "trim", (0.1995, 0.2003, 0.2001)),
+    ("range2_bandwidth", "ac", (95.0, 80.2, 104.4)),
+    ("range2_phase_margin", "loop2", (61.0, 58.3, 64.2)),
+    ("range2_stability", "loop2", (55.1, 52.0, 50.9)),
+    ("range2_noise", "noise", (1.003, 0.998, 1.010)),
+    ("range2_inl", "inl2", (0.02, 0.05, 0.04)),
+    ("range_change", "range_change", (12.5, 20.1, 8.7)),
 ]
-CODE_BENCHES = ("trim", "glitch", "ac", "loop", "noise", "inl")
+CODE_BENCHES = ("trim", "glitch", "ac", "loop", "loop2", "noise", "inl", "inl2", "range_change")
+BENCHES = ("ac", "loop", "loop2", "noise", "inl", "inl2", "range_change", "power", "startup", "comp", "trim", "glitch")
 
 
 def write_log(folder, lines):
@@ -34,17 +43,27 @@ def write_log(folder, lines):
     (folder / name).write_text("".join(f"{key} = {value}\n" for key, value in lines.items()))
 
 
-def make_run(folder, netlist, samples=True):
-    """A run folder with every row and log that the tables read, in signoff's layout."""
-    spec = folder / "spec"
+def start_run(folder, netlist):
     (folder / "netlists").mkdir(parents=True)
     if netlist == "extracted":
         (folder / "netlists/tia_core.spice").write_text("* tia_core, extracted by Magic\n")
+    return folder / "spec"
+
+
+def write_values(spec, rows):
+    spec.mkdir(exist_ok=True)
+    lines = [f'{row},"{where}",{value},,schematic\n' for row, where, value in rows]
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\n" + "".join(lines))
+
+
+def make_run(folder, netlist, samples=True):
+    """A run folder with every row and log that the tables read, in signoff's layout."""
+    spec = start_run(folder, netlist)
     rows = [("function_tt", "tt", 1.99), ("power", "tt", 19.76)]
     for row, bench, values in POINTS:
         rows += [(row, corner, value) for corner, value in zip(CORNERS, values)]
     for corner in CORNERS:
-        for bench in ("ac", "loop", "noise", "inl", "power", "startup", "comp", "trim", "glitch"):
+        for bench in BENCHES:
             figures = {"code": CODES[corner]} if bench in CODE_BENCHES else {}
             if bench == "noise":
                 figures["in_sim_fa"] = 93.0
@@ -57,19 +76,44 @@ def make_run(folder, netlist, samples=True):
     if samples:
         rows += [("offset", "tt, 3sigma of 30 samples", -3.57), ("offset", "tt, 3sigma of 30 samples", 2.15)]
         rows += [("trim_mismatch", f"tt sample {index}", 1.99 - index / 1000) for index in (1, 2)]
-        for corner in CORNERS:
-            rows += [("comparator_threshold_3sigma", f"{corner}, 3sigma of 30 samples", value) for value in (-1.8, 1.9)]
-            write_log(spec / "comp" / f"{corner}_sample_1", {})
+        rows += [("range2_trim_mismatch", f"tt sample {index}", 0.2 - index / 1000) for index in (1, 2)]
         for index in (1, 2):
             write_log(spec / "offset" / f"tt_sample_{index}", {})
             write_log(spec / "trim" / f"tt_sample_{index}", {"code": 13})
-    spec.mkdir(exist_ok=True)
-    lines = [f'{row},"{where}",{value},,schematic\n' for row, where, value in rows]
-    (spec / "values.csv").write_text("row,where,value,unit,netlist\n" + "".join(lines))
+    write_values(spec, rows)
     specs, _ = tables.read_specs()
     items = [{"name": name, "status": "pass", "text": ""} for name, spec in specs.items() if not spec.get("stretch")]
     notes = [f"stretch row {name}, met on the schematic: 1" for name, spec in specs.items() if spec.get("stretch")]
     (folder / "report.json").write_text(json.dumps({"checks": {"spec": {"items": items, "notes": notes}}}))
+    return folder
+
+
+def make_offset_run(folder):
+    """The schematic offset run of make schematic: the offset's samples alone."""
+    spec = start_run(folder, "schematic")
+    for index in (1, 2):
+        write_log(spec / "offset" / f"tt_sample_{index}", {})
+    write_values(spec, [("offset", "tt, 3sigma of 30 samples", value) for value in (-3.1, 1.95)])
+    return folder
+
+
+def make_comparator_run(folder):
+    """The run of make comparator: the threshold's samples at every corner."""
+    spec = start_run(folder, "extracted")
+    rows = []
+    for corner, (low, high) in zip(CORNERS, ((-1.8, 1.9), (-1.7, 1.85), (-1.75, 2.0))):
+        rows += [("comparator_threshold_3sigma", f"{corner}, 3sigma of 30 samples", value) for value in (low, high)]
+        write_log(spec / "comp" / f"{corner}_sample_1", {})
+    write_values(spec, rows)
+    return folder
+
+
+def make_power_run(folder):
+    """The power run of make crossings at the three corners."""
+    spec = start_run(folder, "extracted")
+    for corner, (power, power2) in zip(CORNERS, ((19.76, 22.4), (9.9, 11.3), (36.3, 40.15))):
+        write_log(spec / "power" / corner, {"p_uw": power, "p2_uw": power2})
+    write_values(spec, [("power", "tt", 19.76)])
     return folder
 
 
@@ -84,10 +128,19 @@ def add_models(folder):
         path.write_text(json.dumps(model))
 
 
+@pytest.fixture(autouse=True)
+def range2_rows(monkeypatch):
+    """The range-2 rows that signoff/tia.toml may not hold yet, under the configuration's own."""
+    monkeypatch.setattr(tables, "read_specs", lambda: read_specs((RANGE2_ROWS, *CONFIGS)))
+
+
 @pytest.fixture
 def runs(tmp_path):
     extracted = make_run(tmp_path / "extracted", "extracted")
     schematic = make_run(tmp_path / "schematic", "schematic", samples=False)
+    make_offset_run(schematic / "offset")
+    make_comparator_run(tmp_path / "comparator")
+    make_power_run(tmp_path / "power")
     readme = tmp_path / "README.md"
     readme.write_text("# head\n\n<!-- begin results: generated by make tables -->\n<!-- end results -->\n\ntail\n")
     datasheet = tmp_path / "datasheet.rst"
@@ -96,7 +149,9 @@ def runs(tmp_path):
         ("characteristics", "block figures", "gain before trim", "gain after trim", "gain over temperature",
          "trim yield", "model parameters")))
     arguments = ["--extracted", str(extracted), "--extracted-name", "run E", "--schematic", str(schematic),
-                 "--schematic-name", "run S", "--readme", str(readme), "--datasheet", str(datasheet)]
+                 "--schematic-name", "run S", "--readme", str(readme), "--datasheet", str(datasheet),
+                 "--schematic-offset", str(schematic / "offset"), "--comparator", str(tmp_path / "comparator"),
+                 "--comparator-name", "run C", "--power", str(tmp_path / "power"), "--power-name", "run P"]
     return extracted, schematic, readme, datasheet, arguments
 
 
@@ -180,7 +235,7 @@ def test_tables_without_model(runs):
     text = readme.read_text()
     assert text.startswith("# head\n") and text.endswith("tail\n")
     assert "| Post-trim transimpedance (MΩ) | 1.94 to 2.06 | tt | 13 | 1.990 | 1.990 | not run | met |" in text
-    assert "| -3.57 to 2.15 | not run | not run |" in text
+    assert "| -3.57 to 2.15 | -3.10 to 1.95 | not run |" in text
     sheet = datasheet.read_text()
     # bandwidth least at ss_cold and greatest at ff_hot
     assert "     - 101.7\n     - 118.1\n     - 126.9\n" in sheet
@@ -238,3 +293,114 @@ def test_plots(runs, tmp_path):
     assert (folder / "gain_drift.png").stat().st_size < 100_000
     (extracted / "spec/ac/ss_cold/ac.dat").unlink()
     assert plots.main(options) == 1
+
+
+def test_range2_rows_and_drift(runs):
+    extracted, _, readme, datasheet, arguments = runs
+    add_models(extracted)
+    assert tables.main(arguments) == 0
+    text = readme.read_text()
+    assert ("| Transimpedance on range 1's kept code (MΩ) | 0.194 to 0.206 | tt | extracted and schematic 13; model 12 "
+            "| 0.1995 | 0.1995 | 0.2010 | met |") in text
+    assert "| 0.1980 to 0.1990 | not run |  | met |" in text
+    # the model's range-2 noise is in fA/rtHz, the row's in pA/rtHz
+    assert "| ≤ 2 | tt | extracted and schematic 13; model 12 | 1.003 | 1.003 | 1.005 | met |" in text
+    assert "| Settling to 0.5 mV after RANGE is toggled, worst of three changes (µs) | ≤ 50 | tt | 13 | 12.5 |" in text
+    assert "worst of -250, 0 and +250 nA (deg) | ≥ 45 | tt | 0 to 31 | 62.9 |" in text
+    drift = "is 1.5% below\n2.00 MΩ at -40 °C and 2.5% above it at 85 °C in the model at tt, from the model bench of run E."
+    assert drift in text and text.index(drift) < text.index("The project's own rows")
+    assert "with the offset trim." in text
+    sheet = datasheet.read_text()
+    characteristics = sheet[sheet.index(".. begin characteristics"):]
+    assert characteristics.index("1.5% below") < characteristics.index(".. list-table::")
+    # range 2's gain error against 200 kOhm, least at tt and greatest at ss_cold
+    assert "   * - Gain error on range 1's kept code\n     - extracted\n     - 13 / 1 / 29\n     - -0.25\n" in sheet
+    assert ("   * - Power in range 2, comparator idle\n     - extracted\n     - none\n     - 11.30\n     - 22.40\n"
+            "     - 40.15\n") in sheet
+    assert "Its power is\nfrom run P" in sheet
+
+
+def test_drift_needs_both_ends(runs):
+    extracted, _, _, _, arguments = runs
+    add_models(extracted)
+    path = extracted / "spec/model/tt/model.json"
+    model = json.loads(path.read_text())
+    model["drift"] = [pair for pair in model["drift"] if pair[0] != 85]
+    path.write_text(json.dumps(model))
+    assert tables.main(arguments) == 1
+
+
+def test_schematic_offset_and_comparator_runs(runs, capsys):
+    extracted, schematic, readme, datasheet, arguments = runs
+    assert tables.main(arguments) == 0
+    text = readme.read_text()
+    assert "| Untrimmed offset current, mean ± 3σ of 30 samples (nA) | -5 to 5 | tt | 16 | -3.57 to 2.15 | -3.10 to 1.95 |" in text
+    assert "| Comparator threshold, mean ± 3σ of 30 samples, make comparator (mV) | -3 to 3 | tt |  | -1.80 to 1.90 |  |" in text
+    assert "|  |  | ff_hot |  | -1.75 to 2.00 |  |" in text
+    assert "threshold over mismatch is from run C" in text
+    assert "     - schematic, 30 samples at tt\n     - 16\n     - -3.10\n     - -0.58\n     - 1.95\n" in datasheet.read_text()
+    before = readme.read_text()
+    shutil.rmtree(schematic / "offset/spec/offset")
+    assert tables.main(arguments) == 1
+    assert "offset bench did not run" in capsys.readouterr().err
+    shutil.rmtree(schematic / "offset")
+    assert tables.main(arguments) == 1
+    assert readme.read_text() == before
+
+
+def test_comparator_run_missing_or_short(runs, tmp_path, capsys):
+    arguments = runs[4]
+    values = tmp_path / "comparator/spec/values.csv"
+    values.write_text("".join(line for line in values.read_text().splitlines(True) if "ss_cold" not in line))
+    assert tables.main(arguments) == 1
+    assert "no samples of comparator_threshold_3sigma at ss_cold" in capsys.readouterr().err
+    unnamed = list(arguments)
+    unnamed[unnamed.index("--comparator-name") + 1] = ""
+    assert tables.main(unnamed) == 1
+    assert "has no name to cite it by" in capsys.readouterr().err
+    shutil.rmtree(tmp_path / "comparator")
+    assert tables.main(arguments) == 1
+
+
+def test_power_run_needs_range2_at_every_corner(runs, tmp_path, capsys):
+    arguments = runs[4]
+    write_log(tmp_path / "power/spec/power/ff_hot", {"p_uw": 36.3})
+    assert tables.main(arguments) == 1
+    assert "no line 'p2_uw = number'" in capsys.readouterr().err
+    shutil.rmtree(tmp_path / "power/spec/power/ff_hot")
+    assert tables.main(arguments) == 1
+    assert "power bench did not run at ff_hot" in capsys.readouterr().err
+
+
+def test_row_missing_from_run_or_configuration(runs, monkeypatch, capsys):
+    extracted, schematic, _, _, arguments = runs
+    values = schematic / "spec/values.csv"
+    values.write_text("".join(line for line in values.read_text().splitlines(True)
+                              if not line.startswith("range_change,")))
+    assert tables.main(arguments) == 1
+    assert "no row range_change at tt" in capsys.readouterr().err
+    shutil.rmtree(schematic / "spec/loop2/ss_cold")
+    assert tables.main(arguments) == 1
+    assert "loop2 bench did not run at ss_cold" in capsys.readouterr().err
+
+    specs, benches = read_specs((RANGE2_ROWS, *CONFIGS))
+    del specs["range2_bandwidth"]
+    monkeypatch.setattr(tables, "read_specs", lambda: (specs, benches))
+    assert tables.main(arguments) == 1
+    assert "no row range2_bandwidth in signoff/tia.toml" in capsys.readouterr().err
+
+
+def test_model_needs_range2_keys(tmp_path):
+    model = json.loads(MODEL.read_text())
+    del model["z2_model_mohm"]
+    path = tmp_path / "model.json"
+    path.write_text(json.dumps(model))
+    with pytest.raises(RunError, match="z2_model_mohm"):
+        read_model(path, "tt")
+
+
+def test_schematic_benches_match_the_makefile():
+    recipe = (ROOT / "Makefile").read_text().split("\nschematic:", 1)[1].split("\n\n", 1)[0].replace("\\\n", " ")
+    first, second = [" ".join(line.split()) for line in recipe.splitlines()[1:]]
+    assert first.startswith(tables.SCHEMATIC_COMMAND + " ")
+    assert second.startswith(tables.SCHEMATIC_OFFSET_COMMAND + " ")

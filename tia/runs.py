@@ -12,6 +12,10 @@ from tia import spice
 ROOT = spice.ROOT
 CORNERS = ("tt", "ss_cold", "ff_hot")
 NOMINAL_MOHM = 2.00
+NOMINAL2_MOHM = 0.200
+
+# every configuration whose rows the tables cite
+CONFIGS = ("signoff/tia.toml", "signoff/tia.limits.toml", "bench/comparator.toml")
 
 SAMPLE = re.compile(r"^(\w+?)[ _]sample[ _](\d+)$")
 SIGMA = re.compile(r"^(\w+), 3sigma of (\d+) samples$")
@@ -21,7 +25,8 @@ MODEL_NUMBERS = ("z_mohm", "z_model_mohm", "z_err_pct", "pretrim_error_pct", "po
                  "bw_khz", "noise_fa", "offset_na", "yield_pct", "threshold_sigma_mv", "sheet_sigma_pct",
                  "margin_mv", "a0_db", "gbw_mhz", "cf_pf", "cin_pf", "vos_mv", "leakage_pa", "read_path_kohm",
                  "en_nv", "flicker_corner_hz", "threshold_mv", "decision_noise_uv", "rbase_kohm", "unit_kohm",
-                 "ron_max_kohm", "network_fit_pct")
+                 "ron_max_kohm", "network_fit_pct", "z2_model_mohm", "z2_err_pct", "posttrim2_error_pct",
+                 "bw2_khz", "noise2_fa", "yield2_pct")
 MODEL_CODES = ("code", "code_model")
 MODEL_CURVES = ("drift", "noise_density", "pretrim_drift")
 
@@ -151,11 +156,11 @@ def read_model(path, corner):
     return model
 
 
-def read_specs():
-    """Every row of the channel's configuration and its locked limits, by name."""
+def read_specs(paths=CONFIGS):
+    """Every row of the channel's configurations and its locked limits, by name."""
     specs, benches = {}, set()
-    for path in (ROOT / "signoff/tia.toml", ROOT / "signoff/tia.limits.toml"):
-        config = tomllib.loads(path.read_text())
+    for path in paths:
+        config = tomllib.loads((ROOT / path).read_text())
         benches |= {bench["name"] for bench in config.get("bench", [])}
         for spec in config.get("spec", []):
             specs[spec["name"]] = spec | {"bench": spec["figure"].split(".")[0]}

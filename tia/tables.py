@@ -8,21 +8,30 @@ import textwrap
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from tia.runs import CORNERS, NOMINAL_MOHM, Run, RunError, band_span, extremes, read_specs, span
+from tia.runs import (CONFIGS, CORNERS, NOMINAL2_MOHM, NOMINAL_MOHM, Run, RunError, band_span, extremes, read_specs,
+                      span)
 
 SOURCES = ("extracted", "schematic", "model")
 NOT_RUN = "not run"
 RESET_CODE = "10000"
 EVERY_CODE = "0 to 31"
+TRIM_TEMP = 27
+DRIFT_ENDS = (-40, 85)
 CONDITIONS = {
     "tt": "tt, 1.80 V, 27 C",
     "ss_cold": "ss, 1.62 V, -40 C, res and cap high",
     "ff_hot": "ff, 1.98 V, 85 C, res and cap low",
 }
-MARKDOWN_UNITS = {"MOhm": "MΩ", "uW": "µW", "us": "µs", "uA": "µA", "fA/rtHz": "fA/√Hz"}
+MARKDOWN_UNITS = {"MOhm": "MΩ", "uW": "µW", "us": "µs", "uA": "µA", "fA/rtHz": "fA/√Hz", "pA/rtHz": "pA/√Hz"}
 MODEL_CODE_NAMES = {"code": "transistors", "code_model": "model"}
-SCHEMATIC_COMMAND = ("signoff sim signoff/tia.toml trim glitch ac loop noise offset power startup inl comp "
-                     "--schematic --samples 0")
+
+# the benches of make schematic; any other reads "not run" in the schematic run
+SCHEMATIC_BENCHES = ("trim", "glitch", "ac", "loop", "loop2", "noise", "power", "startup", "inl", "inl2", "comp",
+                     "range_change")
+SCHEMATIC_COMMAND = f"signoff sim signoff/tia.toml {' '.join(SCHEMATIC_BENCHES)} --schematic --samples 0"
+SCHEMATIC_OFFSET_COMMAND = "signoff sim signoff/tia.toml offset --schematic"
+COMPARATOR_COMMAND = "signoff sim bench/comparator.toml comp"
+POWER_COMMAND = "signoff sim signoff/tia.toml power --corner tt,ss_cold,ff_hot"
 
 
 @dataclass
@@ -40,11 +49,15 @@ class Line:
     code: object = None
     model: str | None = None
     model_code: str | None = None
+    model_scale: float = 1.0
     sources: tuple = SOURCES
     bench: str | None = None
     log: str | None = None
     unit: str | None = None
     error: bool = False
+    nominal: float = NOMINAL_MOHM
+    # run folders other than the source's own, as (source, run) pairs
+    runs: tuple = ()
 
 
 RESULTS = [
@@ -52,13 +65,15 @@ RESULTS = [
          sources=("extracted", "schematic")),
     Line("transimpedance", "Post-trim transimpedance", 3, code="bench", model="z_model_mohm", model_code="code_model"),
     Line("bandwidth", "-3 dB bandwidth, 10 pF source, 2 pF load", 1, code="bench", model="bw_khz", model_code="code_model"),
-    Line("phase_margin", "Phase margin at the kept code", 1, code="bench", sources=("extracted", "schematic")),
+    Line("phase_margin", "Phase margin at the kept code, worst of -250, 0 and +250 nA", 1, code="bench",
+         sources=("extracted", "schematic")),
     Line("noise", "Input current noise at 1 kHz, 4kT/R of the feedback resistor added", 1, code="bench",
          model="noise_fa", model_code="code_model"),
-    Line("offset", "Untrimmed offset current, mean ± 3σ of 30 samples", 2, code=16, model="offset_na"),
+    Line("offset", "Untrimmed offset current, mean ± 3σ of 30 samples", 2, code=16, model="offset_na",
+         runs=(("schematic", "schematic offset"),)),
     Line("power", "Power at 1.8 V, 27 °C, comparator idle", 2, sources=("extracted", "schematic")),
-    Line("stability", "Phase margin at every code, normal and test mode", 1, code=EVERY_CODE,
-         sources=("extracted", "schematic")),
+    Line("stability", "Phase margin at every code, normal and test mode, worst of -250, 0 and +250 nA", 1,
+         code=EVERY_CODE, sources=("extracted", "schematic")),
     Line("startup", "Bias start-up and recovery after ramps, dips, a knock-off and a push", 1,
          sources=("extracted", "schematic")),
     Line("model_agreement", "Model against the extracted transistors, post-trim transimpedance", 2,
@@ -79,8 +94,30 @@ PROJECT_ROWS = [
          sources=("extracted", "schematic")),
     Line("comparator_offset", "Comparator threshold against VOUT's crossing, with kickback", 2,
          sources=("extracted", "schematic")),
-    Line("comparator_threshold_3sigma", "Comparator threshold, mean ± 3σ of 30 samples", 2,
+    Line("comparator_threshold_3sigma", "Comparator threshold, mean ± 3σ of 30 samples, make comparator", 2,
+         sources=("extracted",), runs=(("extracted", "comparator"),)),
+]
+
+RANGE2_ROWS = [
+    Line("range2_transimpedance", "Transimpedance on range 1's kept code", 4, code="bench", model="z2_model_mohm",
+         model_code="code_model"),
+    Line("range2_trim_mismatch", "Transimpedance on range 1's kept code, 30 mismatch samples", 4, code="bench",
          sources=("extracted", "schematic")),
+    Line("range2_bandwidth", "-3 dB bandwidth, 10 pF source, 2 pF load", 1, code="bench", model="bw2_khz",
+         model_code="code_model"),
+    Line("range2_phase_margin", "Phase margin at the kept code, worst of -2.5, 0 and +2.5 µA", 1, code="bench",
+         sources=("extracted", "schematic")),
+    Line("range2_stability", "Phase margin at every code, normal and test mode, worst of -2.5, 0 and +2.5 µA", 1,
+         code=EVERY_CODE, sources=("extracted", "schematic")),
+    Line("range2_noise", "Input current noise at 1 kHz, 4kT/R of the measured transimpedance added", 3,
+         code="bench", model="noise2_fa", model_code="code_model", model_scale=1e-3),
+    Line("range2_inl", "Integral nonlinearity over ±2.5 µA", 3, code="bench", sources=("extracted", "schematic")),
+    Line("range_change", "Settling to 0.5 mV after RANGE is toggled, worst of three changes", 1, code="bench",
+         sources=("extracted", "schematic")),
+    Line("range2_model_agreement", "Model against the extracted transistors, transimpedance", 2,
+         model="z2_err_pct", model_code=("code", "code_model"), sources=("model",)),
+    Line("range2_trim_yield", "Gain within ±3% of 1,000 model draws, stretch", 1, model="yield2_pct",
+         sources=("model",)),
 ]
 
 CHARACTERISTICS = [
@@ -88,23 +125,45 @@ CHARACTERISTICS = [
     Line("transimpedance", "Post-trim gain error", 2, code="bench", model="posttrim_error_pct",
          model_code="code_model", unit="%", error=True),
     Line("bandwidth", "-3 dB bandwidth, 10 pF source, 2 pF load", 1, code="bench", model="bw_khz", model_code="code_model"),
-    Line("phase_margin", "Phase margin at the kept code", 1, code="bench", sources=("extracted", "schematic")),
-    Line("stability", "Phase margin at every code, normal and test mode, 10 pF source or pad alone", 1,
-         code=EVERY_CODE, sources=("extracted", "schematic")),
+    Line("phase_margin", "Phase margin at the kept code, worst of -250, 0 and +250 nA", 1, code="bench",
+         sources=("extracted", "schematic")),
+    Line("stability", "Phase margin at every code, normal and test mode, 10 pF source or pad alone, worst of -250, "
+         "0 and +250 nA", 1, code=EVERY_CODE, sources=("extracted", "schematic")),
     Line("noise", "Input current noise at 1 kHz", 1, code="bench", model="noise_fa", model_code="code_model"),
-    Line("offset", "Untrimmed offset current, output offset over 2.00 MOhm", 2, code=16, model="offset_na"),
+    Line("offset", "Untrimmed offset current, output offset over 2.00 MOhm", 2, code=16, model="offset_na",
+         runs=(("schematic", "schematic offset"),)),
     Line("power", "Power at 1.8 V, 27 C, comparator idle", 2, sources=("extracted", "schematic")),
     Line("startup", "Bias start-up time after the supply ramps, dip, knock-off and push", 1,
          sources=("extracted", "schematic")),
     Line("inl", "Integral nonlinearity over +-250 nA", 3, code="bench", sources=("extracted", "schematic")),
 ]
 
+CHARACTERISTICS2 = [
+    Line("range2_transimpedance", "Transimpedance on range 1's kept code", 4, code="bench", model="z2_model_mohm",
+         model_code="code_model"),
+    Line("range2_transimpedance", "Gain error on range 1's kept code", 2, code="bench", model="posttrim2_error_pct",
+         model_code="code_model", unit="%", error=True, nominal=NOMINAL2_MOHM),
+    Line("range2_bandwidth", "-3 dB bandwidth, 10 pF source, 2 pF load", 1, code="bench", model="bw2_khz",
+         model_code="code_model"),
+    Line("range2_phase_margin", "Phase margin at the kept code, worst of -2.5, 0 and +2.5 uA", 1, code="bench",
+         sources=("extracted", "schematic")),
+    Line("range2_stability", "Phase margin at every code, normal and test mode, 10 pF source or pad alone, worst of "
+         "-2.5, 0 and +2.5 uA", 1, code=EVERY_CODE, sources=("extracted", "schematic")),
+    Line("range2_noise", "Input current noise at 1 kHz", 3, code="bench", model="noise2_fa", model_code="code_model",
+         model_scale=1e-3),
+    Line("range2_inl", "Integral nonlinearity over +-2.5 uA", 3, code="bench", sources=("extracted", "schematic")),
+    Line("range_change", "Settling to 0.5 mV after a RANGE toggle, worst of 1 to 2, 2 to 1 and out of overload", 1,
+         code="bench", sources=("extracted", "schematic")),
+    Line(None, "Power in range 2, comparator idle", 2, sources=("extracted",), bench="power", log="p2_uw", unit="uW",
+         runs=(("extracted", "power"),)),
+]
+
 BLOCK_FIGURES = [
     Line("bias_current", "Bias current, one unit", 2, sources=("extracted", "schematic")),
     Line("comparator_offset", "Comparator threshold against VOUT, with kickback", 2,
          sources=("extracted", "schematic")),
-    Line("comparator_threshold_3sigma", "Comparator threshold, mean and 3 sigma of 30 samples", 2,
-         sources=("extracted", "schematic")),
+    Line("comparator_threshold_3sigma", "Comparator threshold, mean and 3 sigma of 30 samples, make comparator", 2,
+         sources=("extracted",), runs=(("extracted", "comparator"),)),
     Line(None, "Op-amp noise alone at 1 kHz, before 4kT/R of the feedback resistor", 0, code="bench",
          sources=("extracted", "schematic"), bench="noise", log="in_sim_fa", unit="fA/rtHz"),
     Line(None, "res_xhigh_po sheet at the corner", 1, sources=("extracted", "schematic"), bench="sheet",
@@ -178,11 +237,24 @@ def read_report(path):
 
 
 class Tables:
-    def __init__(self, extracted, schematic):
-        self.runs = {"extracted": extracted, "schematic": schematic}
+    def __init__(self, extracted, schematic, schematic_offset, comparator, power):
+        self.runs = {"extracted": extracted, "schematic": schematic, "schematic offset": schematic_offset,
+                     "comparator": comparator, "power": power}
         self.specs, self.benches = read_specs()
+        self.check_rows()
         self.models = {corner: extracted.model(corner) for corner in CORNERS}
         self.items, self.notes = read_report(extracted.folder / "report.json")
+
+    def check_rows(self):
+        lines = RESULTS + PROJECT_ROWS + RANGE2_ROWS + CHARACTERISTICS + CHARACTERISTICS2 + BLOCK_FIGURES
+        missing = sorted({line.row for line in lines if line.row is not None and line.row not in self.specs})
+        if missing:
+            raise RunError(f"no row {', '.join(missing)} in {', '.join(CONFIGS)}")
+        benches = {line.bench or self.specs[line.row]["bench"] for line in lines
+                   if set(line.sources) - {"model"}}
+        unknown = sorted(benches - self.benches)
+        if unknown:
+            raise RunError(f"no bench {', '.join(unknown)} in {', '.join(CONFIGS)}")
 
     # model state
 
@@ -224,19 +296,21 @@ class Tables:
     def unit(self, line):
         return line.unit or self.specs[line.row].get("unit", "")
 
+    def run_of(self, line, source):
+        return self.runs[dict(line.runs).get(source, source)]
+
     def cell(self, line, source, corner):
         if source not in line.sources:
             return Cell("")
         if source == "model":
             return self.model_cell(line, corner)
-        run = self.runs[source]
+        run = self.run_of(line, source)
         bench = line.bench or self.specs[line.row]["bench"]
-        if bench not in self.benches:
-            return Cell("no bench yet")
         if not run.ran(bench, corner, samples=self.banded(line)):
-            if source == "extracted":
-                raise RunError(f"{run.folder}: the {bench} bench did not run at {corner}")
-            return Cell(NOT_RUN)
+            # make schematic leaves out the mismatch samples and a few benches on purpose
+            if run is self.runs["schematic"] and (self.banded(line) or bench not in SCHEMATIC_BENCHES):
+                return Cell(NOT_RUN)
+            raise RunError(f"{run.folder}: the {bench} bench did not run at {corner}")
         if line.log:
             value = run.figure(bench, corner, line.log)
         elif self.banded(line):
@@ -244,7 +318,7 @@ class Tables:
         else:
             value = run.point(line.row, corner)
         if line.error:
-            value = 100 * (value / NOMINAL_MOHM - 1)
+            value = 100 * (value / line.nominal - 1)
         return Cell(value_text(value, line.digits), self.codes(run, line, bench, corner), value)
 
     def codes(self, run, line, bench, corner):
@@ -263,9 +337,7 @@ class Tables:
         model = self.models[corner]
         if model is None:
             return Cell(NOT_RUN)
-        value = model[line.model]
-        if value is None:
-            raise RunError(f"model.json at {corner} holds no {line.model}")
+        value = model[line.model] * line.model_scale
         if isinstance(line.model_code, tuple):
             codes = {MODEL_CODE_NAMES[key]: model[key] for key in line.model_code}
         else:
@@ -295,8 +367,9 @@ class Tables:
         extracted, schematic = self.runs["extracted"].name, self.runs["schematic"].name
         return (
             f"Extracted is {extracted} (`signoff run signoff/tia.toml`), with the drawn core extracted. "
-            f"Schematic is {schematic} (`{SCHEMATIC_COMMAND}`), with every block a schematic and no "
-            f"mismatch samples. Model is the model bench of {extracted}, {self.model_state()}. In both runs "
+            f"Schematic is {schematic} (`{SCHEMATIC_COMMAND}`, then `{SCHEMATIC_OFFSET_COMMAND}` for the "
+            "offset's 30 samples), with every block a schematic and no other mismatch samples. Model is the "
+            f"model bench of {extracted}, {self.model_state()}. In both runs "
             "the bias, mux and comparator are schematics, so signoff calls every row of the channel met "
             "\"on the schematic\". The last column is signoff's verdict in the extracted run. Code is the "
             "trim code that a figure is taken at, the kept code of the bench's own search unless the row "
@@ -321,12 +394,35 @@ class Tables:
                 rows.append("| " + " | ".join(fields) + " |")
         return "\n".join(rows)
 
+    def drift(self, markdown):
+        """The drift of a part trimmed once at 27 C, from the model at tt."""
+        name = self.runs["extracted"].name
+        degrees, ohms = (" °C", "MΩ") if markdown else (" C", "MOhm")
+        if self.models["tt"] is None:
+            return (f"The drift of a part trimmed once at {TRIM_TEMP}{degrees} comes from the model bench of "
+                    f"{name}, which has not run at tt.")
+        drift = dict(self.models["tt"]["drift"])
+        missing = [temp for temp in DRIFT_ENDS if temp not in drift]
+        if missing:
+            raise RunError(f"model.json at tt holds no drift at {', '.join(f'{temp} C' for temp in missing)}")
+        low, high = (drift[temp] for temp in DRIFT_ENDS)
+        return (f"The trimmed gain holds only near the trim temperature. A part trimmed once at "
+                f"{TRIM_TEMP}{degrees} is {deviation(low)} 2.00 {ohms} at {DRIFT_ENDS[0]}{degrees} and "
+                f"{deviation(high)} it at {DRIFT_ENDS[1]}{degrees} in the model at tt, from the model bench of "
+                f"{name}. A temperature-corrected code comes with the offset trim.")
+
     def readme_results(self):
+        comparator = self.runs["comparator"].name
         return "\n\n".join([
             paragraph(self.intro()),
             self.markdown_table(RESULTS, True),
-            "The project's own rows, from the same runs:",
+            paragraph(self.drift(True)),
+            paragraph("The project's own rows, from the same runs. The comparator's threshold over mismatch is "
+                      f"from {comparator} (`{COMPARATOR_COMMAND}`), with the drawn core extracted."),
             self.markdown_table(PROJECT_ROWS, False),
+            paragraph("Range 2's rows, with RANGE high on the code that range 1's search keeps, from the same "
+                      "runs:"),
+            self.markdown_table(RANGE2_ROWS, True),
         ])
 
     # datasheet
@@ -357,20 +453,28 @@ class Tables:
         least, typical, greatest = span({corner: cell.value for corner, cell in cells.items()})
         return [fixed(least, line.digits), fixed(typical, line.digits), fixed(greatest, line.digits)], cells
 
-    def characteristics(self):
+    def characteristic_rows(self, lines):
         rows = []
-        for line in CHARACTERISTICS:
+        for line in lines:
             for index, source in enumerate(line.sources):
                 values, cells = self.range_cells(line, source)
-                if source == "extracted" and self.banded(line):
-                    source = "extracted, 30 samples at tt"
+                if source != "model" and self.banded(line):
+                    source = f"{source}, 30 samples at tt"
                 rows.append([line.label if index == 0 else "", source, corner_codes(cells.values()), *values,
                              self.unit(line)])
         header = ["Characteristic", "Source", "Code (tt / ss_cold / ff_hot)", "Minimum", "Typical", "Maximum", "Unit"]
-        intro = (f"{self.sources_text()} Minimum and maximum are over tt, ss_cold and ff_hot, and "
-                 "typical is tt. A figure with mismatch samples gives the mean as typical and the mean and "
-                 "3 sigma as its ends. Code is the trim code at each corner.")
-        return paragraph(intro) + "\n\n" + list_table(header, rows)
+        return list_table(header, rows)
+
+    def characteristics(self):
+        intro = (f"{self.sources_text()} The schematic offset is from the offset run of the same make schematic. "
+                 "Minimum and maximum are over tt, ss_cold and ff_hot, and typical is tt. A figure with mismatch "
+                 "samples gives the mean as typical and the mean and 3 sigma as its ends. Code is the trim code at "
+                 "each corner.")
+        range2 = (f"Range 2, with RANGE high on the code that range 1's search keeps, from the same runs. Its "
+                  f"power is from {self.runs['power'].name} (`{POWER_COMMAND}`), with the drawn core extracted, "
+                  "at each corner's supply and temperature.")
+        return "\n\n".join([paragraph(self.drift(False)), paragraph(intro), self.characteristic_rows(CHARACTERISTICS),
+                            paragraph(range2), self.characteristic_rows(CHARACTERISTICS2)])
 
     def block_figures(self):
         rows = []
@@ -381,7 +485,9 @@ class Tables:
                 label = f"{line.label} ({self.unit(line)})" if index == 0 else ""
                 rows.append([label, source, corner_codes(cells), *(cell.text for cell in cells)])
         header = ["Figure", "Source", "Code (tt / ss_cold / ff_hot)", *CORNERS]
-        return paragraph(self.sources_text(model=False)) + "\n\n" + list_table(header, rows)
+        intro = (f"{self.sources_text(model=False)} The comparator's threshold over mismatch is from "
+                 f"{self.runs['comparator'].name} (`{COMPARATOR_COMMAND}`), with the drawn core extracted.")
+        return paragraph(intro) + "\n\n" + list_table(header, rows)
 
     def gain_before_trim(self):
         rows = []
@@ -484,6 +590,10 @@ class Tables:
         }
 
 
+def deviation(percent):
+    return f"{fixed(abs(percent), 1)}% {'below' if percent < 0 else 'above'}"
+
+
 def list_table(header, rows):
     lines = [".. list-table::", "   :header-rows: 1", ""]
     for row in [header, *rows]:
@@ -525,13 +635,21 @@ def main(arguments=None):
     parser.add_argument("--extracted-name", required=True, help="how the tables cite the extracted run")
     parser.add_argument("--schematic", required=True, help="folder of the schematic signoff sim")
     parser.add_argument("--schematic-name", required=True, help="how the tables cite the schematic run")
+    parser.add_argument("--schematic-offset", required=True, help="folder of the schematic offset run")
+    parser.add_argument("--comparator", required=True, help="folder of the run of make comparator")
+    parser.add_argument("--comparator-name", required=True, help="how the tables cite the comparator run")
+    parser.add_argument("--power", required=True, help="folder of the power run at the three corners")
+    parser.add_argument("--power-name", required=True, help="how the tables cite the power run")
     parser.add_argument("--readme", default="README.md")
     parser.add_argument("--datasheet", default="doc/datasheet.rst")
     options = parser.parse_args(arguments)
     try:
         extracted = Run(options.extracted, options.extracted_name, "extracted")
         schematic = Run(options.schematic, options.schematic_name, "schematic")
-        tables = Tables(extracted, schematic)
+        schematic_offset = Run(options.schematic_offset, options.schematic_name, "schematic")
+        comparator = Run(options.comparator, options.comparator_name, "extracted")
+        power = Run(options.power, options.power_name, "extracted")
+        tables = Tables(extracted, schematic, schematic_offset, comparator, power)
         readme, datasheet = Path(options.readme), Path(options.datasheet)
         new_readme = replace_parts(readme.read_text(), {"results": tables.readme_results()}, "markdown")
         new_datasheet = replace_parts(datasheet.read_text(), tables.datasheet(), "rst")
