@@ -281,6 +281,8 @@ def test_plots(runs, tmp_path):
     for corner in CORNERS:
         (extracted / "spec/ac" / corner / "ac.dat").write_text(
             " frequency z\n 1e2 2e6\n 1e5 1.4e6\n 1e7 1e3\n")
+        (extracted / "spec/ac" / corner / "ac2.dat").write_text(
+            " frequency z2\n 1e2 2e5\n 1e5 1.5e5\n 1e7 1e3\n")
         (extracted / "spec/noise" / corner / "noise.dat").write_text(
             " frequency in_total in_sim\n 1e1 600 590\n 1e3 130 93\n 1e6 4000 3990\n")
     folder = tmp_path / "plots"
@@ -291,7 +293,9 @@ def test_plots(runs, tmp_path):
     add_models(extracted)
     assert plots.main(options) == 0
     assert (folder / "gain_drift.png").stat().st_size < 100_000
-    (extracted / "spec/ac/ss_cold/ac.dat").unlink()
+    (extracted / "spec/ac/ss_cold/ac2.dat").unlink()
+    assert plots.main(options) == 1
+    (extracted / "spec/ac/ss_cold/ac2.dat").write_text(" frequency z\n 1e2 2e5\n 1e5 1.5e5\n")
     assert plots.main(options) == 1
 
 

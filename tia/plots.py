@@ -30,15 +30,16 @@ def save(figure, path):
 def transimpedance(run, path):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
-        curve = run.curve("ac", corner, "ac.dat", ["frequency", "z"])
         code = run.code("ac", corner)
-        axes.semilogx(curve["frequency"], [z / 1e6 for z in curve["z"]], color=COLOURS[corner],
-                      label=f"{corner}, code {code}")
+        for name, column, style, label in (("ac.dat", "z", "-", "range 1"), ("ac2.dat", "z2", "--", "range 2")):
+            curve = run.curve("ac", corner, name, ["frequency", column])
+            axes.loglog(curve["frequency"], [z / 1e6 for z in curve[column]], color=COLOURS[corner],
+                        linestyle=style, label=f"{corner}, code {code}, {label}")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("transimpedance (MOhm)")
-    axes.set_ylim(bottom=0)
+    axes.set_ylim(bottom=1e-2)
     axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=8)
+    axes.legend(fontsize=7)
     titled(axes, "Transimpedance at the kept code, 10 pF source, 2 pF load", f"extracted: {run.name}")
     save(figure, path)
 
