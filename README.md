@@ -3,23 +3,34 @@
 onetia is a transimpedance channel for photodiode and amperometric sensors. It converts up to
 ±250 nA, arriving through about 10 pF of sensor and routing capacitance, into a voltage about a
 0.70 V reference with a transimpedance of 2.00 MΩ, and drives a 2 pF sampling load from 1.62 to
-1.98 V and -40 to 85 °C. A two-stage Miller op-amp with a pfet_01v8_lvt input pair is closed by a
-res_xhigh_po feedback resistor and a MIM capacitor. The resistor's spread of tens of percent is
-removed at production test by a 5-bit binary search, run by an on-chip comparator (a static
-preamplifier ahead of a StrongARM latch) and a small SystemVerilog controller, after which the kept
-code is applied as static pins.
+1.98 V and -40 to 85 °C. With the RANGE pin high it takes ±2.5 µA at 200 kΩ (range 2). A two-stage
+Miller op-amp with a pfet_01v8_lvt input pair is closed by a res_xhigh_po feedback resistor and a
+MIM capacitor. The resistor's spread of tens of percent is removed at production test by a 5-bit
+binary search, run by an on-chip comparator (a static preamplifier ahead of a StrongARM latch) and
+a small SystemVerilog controller, after which the kept code is applied as static pins. Range 2 is
+trimmed by the same code, because its network is a copy of range 1's at a ninth, built of the same
+unit. The search always runs in range 1 whatever RANGE says, since the network holds range 2 off
+while SEARCH is high.
 
 ```
-                 ┌──── Cf 1.0 pF (MIM) ─────────────────────────────┐
-                 ├──── Rbase ── R16 ─ R8 ─ R4 ─ R2 ─ R1 ─ Rhalf ────┤   tia_trim
-                 │            (each of R16..Rhalf shorted by a TG)  │
- IN ──┬──────────┴──── INN ┐                                        │
-   10 pF source            tia_opamp ── OUT ────────────────────────┴──┬── VOUT ── 2 pF sampling load
- VREF 0.70 V ───────── INP ┘   ▲ PBIAS                                 ├── tia_comp INP ── COMP ──► controller
-                               tia_bias                                └── tia_mux ── R_iso ── PAD_VOUT
+                 ┌──── Cf2 5.4 pF (MIM) ────────────┐
+                 ├──── R2p, the network at a ninth ─┴── tee (RANGE) ─┐   range 2
+                 ├──── Cf 1.0 pF (MIM) ──────────────────────────────┤
+                 ├──── Rbase ── R16 ─ R8 ─ R4 ─ R2 ─ R1 ─ Rhalf ─────┤   tia_trim
+                 │            (each of R16..Rhalf shorted by a TG)   │
+ IN ──┬──────────┴──── INN ┐                                         │
+   10 pF source            tia_opamp ── OUT ─────────────────────────┴──┬── VOUT ── 2 pF sampling load
+ VREF 0.70 V ───────── INP ┘   ▲ PBIAS   ▲ RANGE (five output units)    ├── tia_comp INP ── COMP ──► controller
+                               tia_bias                                 └── tia_mux ── R_iso ── PAD_VOUT
  PAD_TGT ── tia_mux ── CMP_REF (3 pF MIM) ── tia_comp INN
  controller (rtl/tia_search.sv): CLK RST_N TEST START COMP TRIM_SET[4:0] ──► TRIM[4:0] DONE SEARCH
 ```
+
+In range 2, R2p and its 5.4 pF Cf2 are joined to VOUT by a tee switch at the network's output end,
+which is closed while RANGE is high and SEARCH is low. In range 1 the tee's middle node is held at
+VREF, so the open switch leaks nothing into IN. R2p is built of range 1's unit in series and
+parallel, so its heads and width track range 1's. RANGE also switches five more output units onto
+the op-amp's OUT, so the second stage keeps its current while sourcing 2.5 µA at ss_cold.
 
 ## Results
 
