@@ -102,13 +102,19 @@ The project's own rows, from the same runs:
 
 <!-- end results -->
 
-The channel also holds at four crossings of process, supply, temperature and passives outside CI
-(Crossings, from `make crossings`). The datasheet gives the characteristics over the corners, the
-gain error before and after trim and the power over the range. What is not met or not built yet
-is listed in the pending list, signoff/pending, which CI prints. It is empty at commit 369273e, whose CI
-run ended SIGNOFF PASS for both configurations in 28 min 37 s.
+The comparator's threshold over mismatch (comparator_threshold_3sigma, 30 samples at each corner)
+runs outside CI, by `make comparator` from bench/comparator.toml. With range 2 drawn in, one comp
+run takes about 230 s of CPU on the extracted core, so its 90 runs alone would take twice CI's
+budget. CI keeps the comp bench's nominal rows at every corner and trim_mismatch, the whole search
+over 30 samples with the comparator's mismatch in it.
 
-Four planted faults, each a patch in tests/faults whose first lines say that it is a deliberate test
+The channel also holds at four crossings of process, supply, temperature and passives outside CI
+(Crossings, from `make crossings`). The datasheet gives the characteristics of both ranges over the
+corners, the gain error before and after trim and the power over the range. What is not met or not
+built yet is listed in the pending list, signoff/pending, which CI prints. It is empty at commit
+369273e, whose CI run ended SIGNOFF PASS for both configurations in 28 min 37 s.
+
+Five planted faults, each a patch in tests/faults whose first lines say that it is a deliberate test
 bug, are applied by signoff to a copy of the project and must each fail a check:
 
 | Fault | Slip | Caught by |
@@ -117,6 +123,7 @@ bug, are applied by signoff to a copy of the project and must each fail a check:
 | r16_half | the R16 segment sized with 8 units in the schematic and the drawn core alike; the search keeps code 31 at ff_hot and the model predicts 1.805 MΩ there | the transimpedance row |
 | segment_tap | the S2 tap drawn one strip early, so the TRIM2 and TRIM1 switches short two and four units | lvs of tia_core |
 | test_clear | the search's asynchronous clear taken from RST_N alone, so TEST low no longer ends a search | the logic_bench row |
+| range_phase | the RANGE gate's NAND on SEARCH in place of SEARCH_N, in the schematic and the drawn core alike, so range 2 is joined only while the search runs and RANGE high leaves 2 MΩ in place | the range2_transimpedance row |
 
 ![tia_core, drawn](doc/plots/tia_core.png)
 
@@ -134,10 +141,11 @@ make          # the whole channel trims itself at the typical corner and prints 
 make test     # builds everything, runs pytest and signoff run on each configuration, prints every row and signoff/pending
 ```
 
-Both install what they use (`patch` from Debian, numpy, pytest and matplotlib from PyPI), so they
-must run as root for apt-get, and both check that the machine's tools are on PATH. `PDK_ROOT` must
-point at the folder that holds sky130A. The project's path must be in lower case, because ngspice
-lowers the case of the path that d_cosim hands to Icarus. CI runs `make test` through `.ci/run`.
+`make` runs the nominal search alone, and the mismatch samples run in `make test`. Both install what
+they use (`patch` from Debian, numpy, pytest and matplotlib from PyPI), so they must run as root for
+apt-get, and both check that the machine's tools are on PATH. `PDK_ROOT` must point at the folder
+that holds sky130A. The project's path must be in lower case, because ngspice lowers the case of the
+path that d_cosim hands to Icarus. CI runs `make test` through `.ci/run`.
 
 One bench at one corner, while designing:
 
@@ -149,17 +157,32 @@ signoff sim signoff/tia.toml loop --corner ss_cold
 `--schematic` runs the schematics in place of the drawn core's extraction, and `--samples 0` leaves
 out the rows with mismatch samples.
 
-The Results above and the datasheet's tables and plots are written from two runs, an extracted
-`signoff run signoff/tia.toml` (build/signoff/tia, as `make test` leaves it) and a schematic run
-(build/schematic, made by `make schematic`). Each run is cited by the name given for it:
+The longer targets run outside CI:
+
+| Target | Runs | Writes |
+|---|---|---|
+| `make schematic` | `signoff sim signoff/tia.toml trim glitch ac loop loop2 noise power startup inl inl2 comp range_change --schematic --samples 0`, then `signoff sim signoff/tia.toml offset --schematic` | build/schematic, with the offset's 30 samples in build/schematic/offset |
+| `make comparator` | `signoff sim bench/comparator.toml comp`, 30 samples at each corner | build/comparator |
+| `make crossings` | the shortest bench of each block at four crossings, and `signoff sim signoff/tia.toml power --corner tt,ss_cold,ff_hot` | build/crossings and doc/crossings.rst |
+
+The Results above and the datasheet's tables and plots are written from four runs, each cited by
+the name given for it:
+
+| Run | Folder (variable) | Made by | Name |
+|---|---|---|---|
+| extracted | build/signoff/tia (`EXTRACTED`) | `make test`, `signoff run signoff/tia.toml` | `EXTRACTED_NAME` |
+| schematic | build/schematic (`SCHEMATIC`) and its offset folder | `make schematic` | `SCHEMATIC_NAME` |
+| comparator | build/comparator (`COMPARATOR`) | `make comparator` | `COMPARATOR_NAME` |
+| power | build/crossings/power (`POWER`) | `make crossings` | `POWER_NAME` |
 
 ```
-make schematic
-make tables EXTRACTED_NAME="the CI run of commit abc1234" SCHEMATIC_NAME="a schematic run at commit abc1234"
+make schematic comparator crossings
+make tables EXTRACTED_NAME="the CI run of commit abc1234" SCHEMATIC_NAME="a schematic run at commit abc1234" \
+    COMPARATOR_NAME="a comparator run at commit abc1234" POWER_NAME="a crossings run at commit abc1234"
 make plots EXTRACTED_NAME="the CI run of commit abc1234" SCHEMATIC_NAME="a schematic run at commit abc1234"
 ```
 
-`EXTRACTED=` and `SCHEMATIC=` point at other run folders. The model's figures are read from the
+`make plots` reads the extracted and schematic runs alone. The model's figures are read from the
 model bench's model.json in each corner's run folder of the extracted run, and read "not run" where
 it is missing. A missing run folder, row or log line stops either target with an error, and the
 tables are then left as they were.
