@@ -2,12 +2,34 @@ Datasheet
 =========
 
 onetia converts a sensor current into a voltage about the 0.70 V reference with a transimpedance
-of 2.00 MOhm. A two-stage Miller op-amp is closed by a res_xhigh_po feedback resistor and a 1.0 pF
-MIM capacitor, and five binary segments of the resistor are shorted by transmission gates. At
-production test an on-chip comparator and a small controller search the code that brings the gain
-to 2.00 MOhm, and the kept code is then applied as static pins. The channel holds a constant-gm
-bias, the op-amp, the trimmed feedback network, a test mux and the comparator. The controller is
-logic outside the analog blocks and is simulated in Icarus through ngspice's d_cosim.
+of 2.00 MOhm for +-250 nA (range 1), or 200 kOhm for +-2.5 uA with RANGE high (range 2). A
+two-stage Miller op-amp is closed by a res_xhigh_po feedback resistor and a 1.0 pF MIM capacitor,
+and five binary segments of the resistor are shorted by transmission gates. At production test an
+on-chip comparator and a small controller search the code that brings the gain to 2.00 MOhm, and
+the kept code is then applied as static pins. The channel holds a constant-gm bias, the op-amp,
+the trimmed feedback network, a test mux and the comparator. The controller is logic outside the
+analog blocks and is simulated in Icarus through ngspice's d_cosim.
+
+Range 2 is a second network, R2p, in parallel with range 1's. It is a copy of range 1's network at
+a ninth, built of the same unit in series and parallel, so the code that trims range 1 trims it as
+well. R2p and its 5.4 pF Cf2 are joined to VOUT by a tee switch at the output end, closed while
+RANGE is high and SEARCH is low. In range 1 the tee's middle node is held at VREF, so the open
+switch leaks nothing into IN. RANGE also switches five more output units onto the op-amp's output,
+so the second stage keeps its current while sourcing 2.5 uA at ss_cold.
+
+::
+
+                    ┌──── Cf2 5.4 pF (MIM) ────────────┐
+                    ├──── R2p, the network at a ninth ─┴── tee (RANGE) ─┐   range 2
+                    ├──── Cf 1.0 pF (MIM) ──────────────────────────────┤
+                    ├──── Rbase ── R16 ─ R8 ─ R4 ─ R2 ─ R1 ─ Rhalf ─────┤   tia_trim
+                    │            (each of R16..Rhalf shorted by a TG)   │
+    IN ──┬──────────┴──── INN ┐                                         │
+      10 pF source            tia_opamp ── OUT ─────────────────────────┴──┬── VOUT ── 2 pF sampling load
+    VREF 0.70 V ───────── INP ┘   ▲ PBIAS   ▲ RANGE (five output units)    ├── tia_comp INP ── COMP ──► controller
+                                  tia_bias                                 └── tia_mux ── R_iso ── PAD_VOUT
+    PAD_TGT ── tia_mux ── CMP_REF (3 pF MIM) ── tia_comp INN
+    controller (rtl/tia_search.sv): CLK RST_N TEST START COMP TRIM_SET[4:0] ──► TRIM[4:0] DONE SEARCH
 
 Every figure names the run that made it and whether it comes from the model, the schematic or the
 extracted core. In an extracted run the drawn core (op-amp and trim network) is simulated from its
@@ -34,13 +56,18 @@ Pins
      - 0.70 V input common-mode reference from the bench
    * - VOUT
      - output
-     - VREF plus 2.00 MOhm times the current drawn out of IN, about 0.2 to 1.2 V, into 2 pF
+     - VREF plus the transimpedance times the current drawn out of IN, about 0.2 to 1.2 V, into 2 pF
+   * - RANGE
+     - input
+     - low selects range 1 (2.00 MOhm) and high selects range 2 (200 kOhm). The search always runs in
+       range 1, because the network holds range 2 off while SEARCH is high
    * - TRIM4..TRIM0
      - input
      - trim code, MSB first; a high bit inserts its segment of 16, 8, 4, 2 or 1 units of 43.75 kOhm
    * - SEARCH
      - input
-     - high during the search: shorts the half-step segment and enables the comparator
+     - high during the search, which shorts the half-step segment, enables the comparator and holds
+       range 2 off
    * - TEST
      - input
      - high in production test: VOUT reaches PAD_VOUT through R_iso, and PAD_TGT reaches CMP_REF
@@ -79,11 +106,16 @@ Operating conditions
      - 27
      - 85
      - C
-   * - Input current, drawn out of IN or into it
+   * - Input current, drawn out of IN or into it, range 1
      - -250
      - 0
      - 250
      - nA
+   * - Input current, drawn out of IN or into it, range 2
+     - -2.5
+     - 0
+     - 2.5
+     - uA
    * - Source capacitance at IN, sensor and routing
      - 0
      - 10
