@@ -240,6 +240,7 @@ def test_tables_without_model(runs):
     # bandwidth least at ss_cold and greatest at ff_hot
     assert "     - 101.7\n     - 118.1\n     - 126.9\n" in sheet
     assert "which has not run there" in sheet and "gain_drift.png" not in sheet
+    assert "comes from the model bench of run E, which has not run at tt." in " ".join(text.split())
 
 
 def test_tables_with_model_and_disagreeing_codes(runs):
@@ -321,7 +322,7 @@ def test_range2_rows_and_drift(runs):
     assert "   * - Gain error on range 1's kept code\n     - extracted\n     - 13 / 1 / 29\n     - -0.25\n" in sheet
     assert ("   * - Power in range 2, comparator idle\n     - extracted\n     - none\n     - 11.30\n     - 22.40\n"
             "     - 40.15\n") in sheet
-    assert "Its power is\nfrom run P" in sheet
+    assert "Its power is from run P" in sheet
 
 
 def test_drift_needs_both_ends(runs):

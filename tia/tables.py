@@ -466,12 +466,12 @@ class Tables:
         return list_table(header, rows)
 
     def characteristics(self):
-        intro = (f"{self.sources_text()} The schematic offset is from the offset run of the same make schematic. "
+        intro = (f"{self.sources_text()} The schematic offset comes from the offset samples of the same make schematic. "
                  "Minimum and maximum are over tt, ss_cold and ff_hot, and typical is tt. A figure with mismatch "
                  "samples gives the mean as typical and the mean and 3 sigma as its ends. Code is the trim code at "
                  "each corner.")
-        range2 = (f"Range 2, with RANGE high on the code that range 1's search keeps, from the same runs. Its "
-                  f"power is from {self.runs['power'].name} (`{POWER_COMMAND}`), with the drawn core extracted, "
+        range2 = (f"Range 2's figures are taken with RANGE high on the code that range 1's search keeps, from "
+                  f"the same runs. Its power is from {self.runs['power'].name} (`{POWER_COMMAND}`), with the drawn core extracted, "
                   "at each corner's supply and temperature.")
         return "\n\n".join([paragraph(self.drift(False)), paragraph(intro), self.characteristic_rows(CHARACTERISTICS),
                             paragraph(range2), self.characteristic_rows(CHARACTERISTICS2)])
