@@ -2,12 +2,34 @@ Datasheet
 =========
 
 onetia converts a sensor current into a voltage about the 0.70 V reference with a transimpedance
-of 2.00 MOhm. A two-stage Miller op-amp is closed by a res_xhigh_po feedback resistor and a 1.0 pF
-MIM capacitor, and five binary segments of the resistor are shorted by transmission gates. At
-production test an on-chip comparator and a small controller search the code that brings the gain
-to 2.00 MOhm, and the kept code is then applied as static pins. The channel holds a constant-gm
-bias, the op-amp, the trimmed feedback network, a test mux and the comparator. The controller is
-logic outside the analog blocks and is simulated in Icarus through ngspice's d_cosim.
+of 2.00 MOhm for +-250 nA (range 1), or 200 kOhm for +-2.5 uA with RANGE high (range 2). A
+two-stage Miller op-amp is closed by a res_xhigh_po feedback resistor and a 1.0 pF MIM capacitor,
+and five binary segments of the resistor are shorted by transmission gates. At production test an
+on-chip comparator and a small controller search the code that brings the gain to 2.00 MOhm, and
+the kept code is then applied as static pins. The channel holds a constant-gm bias, the op-amp,
+the trimmed feedback network, a test mux and the comparator. The controller is logic outside the
+analog blocks and is simulated in Icarus through ngspice's d_cosim.
+
+Range 2 is a second network, R2p, in parallel with range 1's. It is a copy of range 1's network at
+a ninth, built of the same unit in series and parallel, so the code that trims range 1 trims it as
+well. R2p and its 5.4 pF Cf2 are joined to VOUT by a tee switch at the output end, closed while
+RANGE is high and SEARCH is low. In range 1 the tee's middle node is held at VREF, so the open
+switch leaks nothing into IN. RANGE also switches five more output units onto the op-amp's output,
+so the second stage keeps its current while sourcing 2.5 uA at ss_cold.
+
+::
+
+                    ┌──── Cf2 5.4 pF (MIM) ────────────┐
+                    ├──── R2p, the network at a ninth ─┴── tee (RANGE) ─┐   range 2
+                    ├──── Cf 1.0 pF (MIM) ──────────────────────────────┤
+                    ├──── Rbase ── R16 ─ R8 ─ R4 ─ R2 ─ R1 ─ Rhalf ─────┤   tia_trim
+                    │            (each of R16..Rhalf shorted by a TG)   │
+    IN ──┬──────────┴──── INN ┐                                         │
+      10 pF source            tia_opamp ── OUT ─────────────────────────┴──┬── VOUT ── 2 pF sampling load
+    VREF 0.70 V ───────── INP ┘   ▲ PBIAS   ▲ RANGE (five output units)    ├── tia_comp INP ── COMP ──► controller
+                                  tia_bias                                 └── tia_mux ── R_iso ── PAD_VOUT
+    PAD_TGT ── tia_mux ── CMP_REF (3 pF MIM) ── tia_comp INN
+    controller (rtl/tia_search.sv): CLK RST_N TEST START COMP TRIM_SET[4:0] ──► TRIM[4:0] DONE SEARCH
 
 Every figure names the run that made it and whether it comes from the model, the schematic or the
 extracted core. In an extracted run the drawn core (op-amp and trim network) is simulated from its
@@ -34,13 +56,18 @@ Pins
      - 0.70 V input common-mode reference from the bench
    * - VOUT
      - output
-     - VREF plus 2.00 MOhm times the current drawn out of IN, about 0.2 to 1.2 V, into 2 pF
+     - VREF plus the transimpedance times the current drawn out of IN, about 0.2 to 1.2 V, into 2 pF
+   * - RANGE
+     - input
+     - low selects range 1 (2.00 MOhm) and high selects range 2 (200 kOhm). The search always runs in
+       range 1, because the network holds range 2 off while SEARCH is high
    * - TRIM4..TRIM0
      - input
      - trim code, MSB first; a high bit inserts its segment of 16, 8, 4, 2 or 1 units of 43.75 kOhm
    * - SEARCH
      - input
-     - high during the search: shorts the half-step segment and enables the comparator
+     - high during the search, which shorts the half-step segment, enables the comparator and holds
+       range 2 off
    * - TEST
      - input
      - high in production test: VOUT reaches PAD_VOUT through R_iso, and PAD_TGT reaches CMP_REF
@@ -79,11 +106,16 @@ Operating conditions
      - 27
      - 85
      - C
-   * - Input current, drawn out of IN or into it
+   * - Input current, drawn out of IN or into it, range 1
      - -250
      - 0
      - 250
      - nA
+   * - Input current, drawn out of IN or into it, range 2
+     - -2.5
+     - 0
+     - 2.5
+     - uA
    * - Source capacitance at IN, sensor and routing
      - 0
      - 10
@@ -315,7 +347,7 @@ the mean as typical and the mean and 3 sigma as its ends. Code is the trim code 
 .. end characteristics
 
 .. image:: plots/transimpedance.png
-   :alt: transimpedance against frequency at the three corners
+   :alt: transimpedance against frequency at the three corners in both ranges
 
 .. image:: plots/noise.png
    :alt: input current noise density against frequency
@@ -610,6 +642,12 @@ the tester's sequence, and prints z_err_pct, the model's post-trim transimpedanc
 transistors'. The specification holds it within 1% at every corner. The yield draws the channel
 1,000 times with a fixed seed.
 
+Range 2 is modelled beside range 1 on the shared code. The bench reads R2p's elements, its
+switches and the tee at the core's terminals at every code, with range 2's own op-amp figures and
+capacitance at IN. z2_err_pct, the model's range-2 transimpedance on the code that range 1's search
+keeps against the transistors', is held within 1% at every corner, and range 2's yield is counted
+on range 1's draws.
+
 .. begin model parameters: generated by make tables
 
 The model's parameters at each corner, from the block simulations of the model bench of the CI run
@@ -723,6 +761,9 @@ afterwards rounds to the nearest step.
      - reads TRIM[4:0], applies it on TRIM_SET and deasserts TEST
      - the kept code reaches the network through TRIM_SET, and the pads are released
 
+RANGE may be at either level during the search. Once the code is applied in step 5, both ranges
+use it.
+
 V0 is read through R_iso (200 kOhm) into the tester's voltmeter, so the meter's resistance divides
 it. A 1 GOhm meter reads V0 0.14 mV low, which lowers the target by as much and the trimmed gain by
 0.03%. A 10 MOhm meter would read V0 14 mV low, about -2.8% of gain, which takes nearly the whole
@@ -745,7 +786,8 @@ is below, from the power bench in ``make crossings`` at commit 24278a6 (``signof
 signoff/tia.toml power --corner tt,ss_cold,ff_hot`` and ``signoff sim bench/crossings.toml power``
 at the crossings), with the core extracted. The power follows the bias current, which is highest
 with the resistors low and hot whatever the transistor corner (ff_hot_low_supply and
-ss_hot_low_passives alike), and rises further with the supply at ff_hot.
+ss_hot_low_passives alike), and rises further with the supply at ff_hot. The power in range 2 at
+the three corners is given under Characteristics.
 
 .. list-table::
    :header-rows: 1
@@ -905,6 +947,8 @@ pair's gate, Cf's top plate and the head of Rbase, lies wholly inside the cell.
      - gate of the tail and second-stage sources
    * - TRIM4..TRIM0, SEARCH
      - segment shorts
+   * - RANGE
+     - range 2's tee switch and the op-amp's five output units
 
 .. image:: plots/tia_core.png
    :alt: tia_core, drawn
