@@ -1,4 +1,4 @@
-transimpedance bandwidth at the trimmed code
+transimpedance bandwidth at the trimmed code, range 1 then range 2
 .include ../circuit/tia_channel.spice
 .include fixture.spice
 .include start.spice
@@ -26,5 +26,21 @@ print bw_khz zdc_mohm peak_db
 set wr_singlescale
 set wr_vecnames
 wrdata ac.dat z
+
+* range 2 on the same code
+alter vrange dc = $supply
+op
+if abs(v(in) - 0.7) > 0.05
+  echo Error: false operating point in range 2
+end
+ac dec 40 100 10meg
+let z2 = mag(v(vout))
+let zdc2 = z2[0]
+meas ac bw2 when z2=zdc2/sqrt(2)
+let bw2_khz = bw2/1e3
+let zdc2_mohm = zdc2/1e6
+let peak2_db = db(vecmax(z2)/zdc2)
+print bw2_khz zdc2_mohm peak2_db
+wrdata ac2.dat z2
 .endc
 .end
