@@ -1,4 +1,4 @@
-input-referred current noise at the trimmed code
+input-referred current noise at the trimmed code, range 1 then range 2
 .include ../circuit/tia_channel.spice
 .include fixture.spice
 .include start.spice
@@ -29,10 +29,16 @@ let rtest = v(rtest)/1u
 set rtest = "$&rtest"
 alter iin dc = 250n
 op
+if abs(v(in) - 0.7) > 0.05
+  echo Error: false operating point at 250 nA
+end
 let drawn = v(vout)
 set drawn = "$&drawn"
 alter iin dc = 0
 op
+if abs(v(in) - 0.7) > 0.05
+  echo Error: false operating point at zero current
+end
 let rfeedback = ($drawn - v(vout))/250n
 set rfeedback = "$&rfeedback"
 
@@ -40,6 +46,13 @@ noise v(rtest) itest dec 1 1k 1k
 let rnoise_ratio = onoise_spectrum/sqrt(4*1.380649e-23*$kelvin*$rtest)
 set rnoise_ratio = "$&rnoise_ratio"
 
+* The bias resistors in tia_bias, the op-amp's nulling resistor, R_iso in tia_mux and the
+* comparator's preamplifier loads are res_xhigh_po as well, and their noise is left out. In normal
+* mode R_iso ends at an open pad switch and the preamplifier is off, the bias resistors move the
+* input pair's tail in common mode, and the nulling resistor reaches IN only through 1.5 pF. A
+* schematic trial that injected each one's 4kT/R through a current-controlled source, at the kept
+* code at tt, ss_cold and ff_hot, added at most 0.2 fA/rtHz at 1 kHz in range 1 and 1.7 fA/rtHz in
+* range 2 in quadrature, under 0.001% of either figure.
 noise v(vout) iin dec 1 1k 1k
 let in_sim_fa = 1e15*inoise_spectrum
 let missing = 0
@@ -61,5 +74,31 @@ let in_total = 1e15*sqrt(inoise_spectrum^2 + $missing)
 set wr_singlescale
 set wr_vecnames
 wrdata noise.dat in_total in_sim
+
+* range 2 on the same code
+alter vrange dc = $supply
+alter iin dc = 2.5u
+op
+if abs(v(in) - 0.7) > 0.05
+  echo Error: false operating point in range 2 at 2.5 uA
+end
+let drawn2 = v(vout)
+set drawn2 = "$&drawn2"
+alter iin dc = 0
+op
+if abs(v(in) - 0.7) > 0.05
+  echo Error: false operating point in range 2 at zero current
+end
+let rfeedback2 = ($drawn2 - v(vout))/2.5u
+set rfeedback2 = "$&rfeedback2"
+noise v(vout) iin dec 1 1k 1k
+let in2_sim_pa = 1e12*inoise_spectrum
+let missing2 = 0
+if $rnoise_ratio < 0.5
+  let missing2 = 4*1.380649e-23*$kelvin/$rfeedback2
+end
+let in2_pa = 1e12*sqrt(inoise_spectrum^2 + missing2)
+let rf2_mohm = $rfeedback2/1e6
+print in2_sim_pa in2_pa rf2_mohm
 .endc
 .end
