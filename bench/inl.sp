@@ -37,13 +37,13 @@ alter @iin[pwl] = steps
 * IN reaches VREF at power-up, put a node inside the resistor chain at 3 kV in one offset sample
 tran 0.5u 1.12m 0 0.1u
 
-* each plateau read 0.5 us before its end
+* each plateau read 0.5 us before the next ramp starts
 let current = vector($points)
 let held_out = vector($points)
 let held_in = vector($points)
 let index = 0
 repeat $points
-  let sample = 119.5u + 20u*index
+  let sample = 118.5u + 20u*index
   meas tran at_out find v(vout) at=$&sample
   meas tran at_in find v(in) at=$&sample
   let current[index] = -250n + 10n*index
