@@ -52,3 +52,63 @@ def cut_searches(before, after, supply):
         if 0.1 * supply < level < 0.9 * supply:
             raise ValueError(f"SEARCH at {level:.3f} V is not at a rail")
     return sum(high > supply / 2 and low < supply / 2 for high, low in zip(before, after))
+
+
+def _waveform(time, value):
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.ndim != 1 or time.shape != value.shape or len(time) < 3:
+        raise ValueError("a waveform needs three or more points of time and value")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise ValueError("the waveform holds a value that is not a number")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("the waveform's time does not rise")
+    return time, value
+
+
+def edge_time(time, level, rising, swing):
+    """Time at which a pin crosses the middle of its swing, which it must do once, in the given direction."""
+    time, level = _waveform(time, level)
+    low, high = level.min(), level.max()
+    if high - low < swing:
+        raise ValueError(f"the pin moves by {high - low:.3g} V, under {swing} V")
+    middle = (low + high) / 2
+    above = level > middle
+    crossings = np.flatnonzero(above[1:] != above[:-1])
+    if len(crossings) != 1:
+        raise ValueError(f"the pin crosses the middle of its swing {len(crossings)} times, not once")
+    index = crossings[0]
+    if above[index + 1] != rising:
+        raise ValueError("the pin " + ("falls" if rising else "rises") + " where it should " +
+                         ("rise" if rising else "fall"))
+    share = (middle - level[index]) / (level[index + 1] - level[index])
+    return float(time[index] + share * (time[index + 1] - time[index]))
+
+
+def settled_level(time, value, start, end, drift):
+    """Mean of a waveform over a window in which it moves by no more than drift."""
+    time, value = _waveform(time, value)
+    inside = (time >= start) & (time <= end)
+    if start < time[0] or end > time[-1] or inside.sum() < 2:
+        raise ValueError(f"the window {start:.4g} to {end:.4g} s is not inside the waveform")
+    if np.ptp(value[inside]) > drift:
+        raise ValueError(f"the waveform moves by {np.ptp(value[inside]):.3g} over {start:.4g} to {end:.4g} s, "
+                         f"more than {drift:.3g}")
+    return float(value[inside].mean())
+
+
+def settling_time(time, value, start, band, window, drift):
+    """Time from start until a waveform last leaves the band about its final value, the mean of its last
+    window; fails unless that window moves by no more than drift."""
+    time, value = _waveform(time, value)
+    if drift >= band:
+        raise ValueError("the final window must be held tighter than the band")
+    if not time[0] <= start < time[-1] - window:
+        raise ValueError("the start and the final window do not both fit in the waveform")
+    final = settled_level(time, value, time[-1] - window, time[-1], drift)
+    error = np.abs(value - final) - band
+    outside = np.flatnonzero((error > 0) & (time >= start))
+    if len(outside) == 0:
+        return 0.0
+    index = outside[-1]
+    share = error[index] / (error[index] - error[index + 1])
+    return float(time[index] + share * (time[index + 1] - time[index]) - start)
