@@ -19,13 +19,13 @@ RT2 T2S TRIM2 1k
 RT1 T1S TRIM1 1k
 RT0 T0S TRIM0 1k
 
-* two decisions with CMP_REF 100 mV above VOUT, then CLK high and TEST low
+* two decisions with CMP_REF 100 mV above VOUT, then CLK high and TEST low, and RANGE raised at 120 us
 VSEARCH SEARCHS 0 pwl(0 0 10u 0 10.005u {vdd} 60u {vdd} 60.005u 0)
 VTEST TESTS 0 pwl(0 0 5u {vdd} 60u {vdd} 60.005u 0)
 VCLK CLKS 0 pwl(0 0 5u {vdd} 20u {vdd} 20.005u 0 32.5u 0 32.505u {vdd} 45u {vdd} 45.005u 0 57.5u 0 57.505u {vdd})
 RSEARCH SEARCHS SEARCH 1k
 RTEST TESTS TEST 1k
-VRANGE RANGES 0 0
+VRANGE RANGES 0 pwl(0 0 120u 0 120.005u {vdd})
 RRANGE RANGES RANGE 1k
 RCLK CLKS CLK 100
 CSEARCH SEARCH 0 1p
@@ -49,7 +49,7 @@ CCOMP COMP 0 10f
 * uic starts every node at zero, as at power-up, with no operating point at zero supply. There the
 * solver had put the comparator's preamplifier load at 1.5 MV, where res_xhigh_po's body
 * resistance is negative, in 4 of 30 comp samples at ss_cold
-tran 20n 120u 0 200n uic
+tran 20n 160u 0 200n uic
 
 * latch at a rail after power-up, before any decision
 meas tran supply_early find v(vdd) at=9u
@@ -64,6 +64,13 @@ meas tran supply find v(vdd) at=119u
 meas tran current avg i(vsup) from=100u to=120u
 let p_uw = -1e6*supply*current
 print p_uw
+
+* range 2, after 20 us to settle
+meas tran supply2 find v(vdd) at=159u
+meas tran current2 avg i(vsup) from=140u to=160u
+let p2_uw = -1e6*supply2*current2
+print p2_uw
+
 let rail = 0.1*supply
 foreach node xch.xcomp.lat_p xch.xcomp.lat_n xch.xcomp.q xch.xcomp.q_b xch.xcomp.din_p xch.xcomp.din_n
   let level = v($node)[length(time) - 1]
