@@ -18,22 +18,40 @@ set code = 0
 foreach bit 4 3 2 1 0
   alter vt$bit dc = $supply
   op
-
-  * With the range-2 network in place, the noise deck at tt converged to IN at -0.88 V at code 13,
-  * and the same point with 1 pA more drawn converged to the true one, so that is tried once
-  * before the run fails. 1 pA moves VOUT by 2 uV.
-  if abs(v(in) - 0.7) > 0.05
-    echo retry of bit $bit with 1 pA more drawn
-    alter iin dc = 250.001n
-    op
-    alter iin dc = 250n
+  let level = v(vout)
+  set held = 0
+  if abs(v(in) - 0.7) < 0.05
+    set held = 1
   end
-  if abs(v(in) - 0.7) > 0.05
+
+  * A false point (IN at -0.88 V in the noise deck at tt, 4.6 kV in the ac deck at ff_hot) is read
+  * again as the mean of two points 1, 3 or 10 nA either side. Which points are false changes with
+  * picoamps of current, and VOUT is linear to far under a microvolt over 10 nA.
+  foreach step 1n 3n 10n
+    if $held = 0
+      echo retry of bit $bit with 250 nA +- $step
+      let above = 250n + $step
+      alter iin dc = $&above
+      op
+      if abs(v(in) - 0.7) < 0.05
+        set above_plot = $curplot
+        let below = 250n - $step
+        alter iin dc = $&below
+        op
+        if abs(v(in) - 0.7) < 0.05
+          let level = ({$above_plot}.v(vout) + v(vout))/2
+          set held = 1
+        end
+      end
+      alter iin dc = 250n
+    end
+  end
+  if $held = 0
     echo Error: false operating point during the search
   end
 
   let weight = 2^$bit
-  if v(vout) > $target
+  if level > $target
     alter vt$bit dc = 0
   else
     let sum = $code + weight
