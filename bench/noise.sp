@@ -51,7 +51,7 @@ set rnoise_ratio = "$&rnoise_ratio"
 * mode R_iso ends at an open pad switch and the preamplifier is off, the bias resistors move the
 * input pair's tail in common mode, and the nulling resistor reaches IN only through 1.5 pF. A
 * schematic trial that injected each one's 4kT/R through a current-controlled source, at the kept
-* code at tt, ss_cold and ff_hot, added at most 0.2 fA/rtHz at 1 kHz in range 1 and 1.7 fA/rtHz in
+* code at tt, ss_cold and ff_hot, added at most 0.21 fA/rtHz at 1 kHz in range 1 and 1.7 fA/rtHz in
 * range 2 in quadrature, under 0.001% of either figure.
 noise v(vout) iin dec 1 1k 1k
 let in_sim_fa = 1e15*inoise_spectrum
