@@ -6,6 +6,9 @@ set supply = "$&supply"
 alter vsearch dc = $supply
 alter iin dc = 0
 op
+if abs(v(in) - 0.7) > 0.05
+  echo Error: false operating point at zero current
+end
 let zero = v(vout)
 set zero = "$&zero"
 let target = v(vout) + 0.5
@@ -15,25 +18,40 @@ set code = 0
 foreach bit 4 3 2 1 0
   alter vt$bit dc = $supply
   op
-
-
-  * A false point is tried once more by source stepping alone, first at zero current and then at
-  * 250 nA, as in bench/loop.ctl. With range 2 drawn in, the noise deck's search met false points
-  * (IN at -0.88 V at tt, at -1605 V at ss_cold) that a plain second try did not leave.
-  if abs(v(in) - 0.7) > 0.05
-    echo false point at trial bit $bit with IN at $&v(in) V, tried again
-    optran 0 0 1 100n 10u 0
-    alter iin dc = 0
-    op
-    alter iin dc = 250n
-    op
-    optran 1 0 1 100n 10u 0
+  let level = v(vout)
+  set held = 0
+  if abs(v(in) - 0.7) < 0.05
+    set held = 1
   end
-  if abs(v(in) - 0.7) > 0.05
+
+  * A false point (IN at -0.88 V in the noise deck at tt, 4.6 kV in the ac deck at ff_hot) is read
+  * again as the mean of two points 1, 3 or 10 nA either side. Which points are false changes with
+  * picoamps of current, and VOUT is linear to far under a microvolt over 10 nA.
+  foreach step 1n 3n 10n
+    if $held = 0
+      echo retry of bit $bit with 250 nA +- $step
+      let above = 250n + $step
+      alter iin dc = $&above
+      op
+      if abs(v(in) - 0.7) < 0.05
+        set above_plot = $curplot
+        let below = 250n - $step
+        alter iin dc = $&below
+        op
+        if abs(v(in) - 0.7) < 0.05
+          let level = ({$above_plot}.v(vout) + v(vout))/2
+          set held = 1
+        end
+      end
+      alter iin dc = 250n
+    end
+  end
+  if $held = 0
     echo Error: false operating point during the search
   end
+
   let weight = 2^$bit
-  if v(vout) > $target
+  if level > $target
     alter vt$bit dc = 0
   else
     let sum = $code + weight

@@ -482,11 +482,14 @@ also clears the control section's variables.
 Static search and noise deck with range 2
 -----------------------------------------
 
-With range 2 drawn in, the noise deck's static search (Sparse, for .noise) fell on false points
-(IN at -0.88 V at tt and at -1605 V at ss_cold), and a plain second try did not leave them. The
-search now retries a false point by source stepping from zero current, and the noise deck sets
-Sparse's pivot threshold to 0.1, after which the three corners read 130.3, 130.0 and 131.0
-fA/rtHz on the schematic.
+With range 2 drawn in, the static search met false points that a plain second try did not
+leave: IN at -0.88 V at bit 0 in the noise deck at tt (Sparse, for .noise), at -1605 V at
+ss_cold, and at 4.6 kV at bit 1 in the ac deck at ff_hot, which then kept code 30 in place of
+29. Which currents give a false point changes with picoamps (+100 pA true, -100 pA IN at
+-1.1e9 V), and a gmin-stepping retry landed 0.4 to 0.65 mV off the true point. The search now
+reads a false point again as the mean of two true points 1, 3 or 10 nA either side of 250 nA,
+which is exact because VOUT is linear over that span, and the noise deck sets Sparse's pivot
+threshold to 0.1.
 
 Simulation time with range 2
 ----------------------------
