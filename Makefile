@@ -83,7 +83,8 @@ test: setup pytest signoff
 CROSSINGS := ff_hot_low_supply,ff_cold_high_passives,ss_hot_low_passives,ss_cold_high_supply
 crossings: cosim layout
 	mkdir -p build/crossings
-	-signoff sim bench/crossings.toml trim loop ac noise power startup comp inl --corner $(CROSSINGS) \
+	-signoff sim bench/crossings.toml trim loop loop2 ac noise power startup comp inl inl2 range_change \
+		--corner $(CROSSINGS) \
 		--samples 0 -j $(JOBS) --out build/crossings/benches > build/crossings/benches.log 2>&1
 	-signoff sim bench/crossings.toml offset --corner $(CROSSINGS) -j $(JOBS) \
 		--out build/crossings/offset > build/crossings/offset.log 2>&1
