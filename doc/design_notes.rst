@@ -504,3 +504,59 @@ CPU-minutes, twice what CI has on eight cores in 30 minutes. That row moved to i
 configuration, bench/comparator.toml, run by ``make comparator``; CI keeps the comp bench's
 nominal rows at every corner and trim_mismatch, which runs the whole search over 30 samples with
 the comparator's mismatch in it.
+
+INL staircase read on the next ramp
+-----------------------------------
+
+The inl bench read each plateau at 119.5 us plus 20 us a step, which is 0.5 us into the ramp to
+the next level, so every point but the last was off its settled level and the last one stood
+out (IN moved 0.36 mV there). It now reads 0.5 us before the next ramp. Range 1's inl figure on
+the schematic went from 0.0141 to 0.0047 %FS at tt, and range 2's at tt from 0.0728 to 0.0093
+%FS. The row's limit is as it was.
+
+Range change bench
+------------------
+
+The recovery case (RANGE raised with 2.5 uA drawn, range 1 out of its swing before the edge)
+left VOUT alternating by 100 uV between time steps for 200 us under the trapezoidal rule, which
+the post's flatness check refused, so the deck integrates by Gear, as the startup bench does.
+The window before the edge first ended at the pin's edge and caught 83 uV of its coupling into
+VOUT, so it now ends 1 us earlier. The band is 0.5 mV, 0.1% of the 0.5 V full scale, which is
+tighter than 0.1% of VOUT itself in every case. In that overload IN falls to -0.56 V at tt (-0.70
+V at ss_cold), the floating range-2 network takes Q0 to -0.30 V, and the tee's off nfet next to
+it conducts about 1.3 uA from VREF into IN, which drops VREF by 1.3 mV through the fixture's 1
+kOhm. Recovery still meets the row.
+
+Noise of the other poly resistors
+---------------------------------
+
+res_xhigh_po's body is noiseless in ngspice everywhere in the channel, not only in the feedback
+network. Each other such resistor's 4kT/R was injected once through a plain resistor driving a
+current-controlled source (checked first on 2 MOhm at IN, which gave 91.04 fA/rtHz). At the kept
+codes of the three corners they add at most 0.21 fA/rtHz in range 1 (the bias resistor, ff_hot)
+and 1.7 fA/rtHz in range 2, in quadrature, so the noise bench adds 4kT/R of the feedback
+network alone and says why in a comment.
+
+Model bench on the schematic core
+---------------------------------
+
+With ``--schematic`` the model bench stopped at "switch nodes S0..S5 not all found", because the
+schematic core instantiates the trim network, whose nodes are then xcore.xtrim.sN, and it looked
+for the unit resistor in the core's own text only. Range 2's tee could not be separated from the
+admittance that RANGE adds: Q0's 2.6 pF of closed switches adds Cq Rtee / Cf2 to its real part
+at every frequency, which read 173 to 181 ohm where probing Q0 reads 117 ohm. The tee and range
+2's segment switches are taken from range 1's by their widths. Range 2 also needs its own op-amp
+figures, because the 200 kOhm load lowers the gain at dc from 79.4 to 69.1 dB, which read z2
+0.027% high with range 1's. pytest.approx's default absolute tolerance of 1e-12 let a test of
+4kT/R (9e-14 A/rtHz) pass any value; the noise tests compare with abs=0.
+
+Drawing range 2
+---------------
+
+The new n-taps first ended 0.1 um short of the existing ones (difftap.3), then left an li gap
+once they abutted, so each new tap starts at the old tap's end and li bridges the seam. The
+diffusion gaps from the tee to its shunt and from XMB to the RANGE_B pfet left implant gaps of
+0.35 um (nsdm.1, psdm.1) and were widened. In the 1 um transistors of the NAND, its inverter and
+the shunt, the shared transistor routine's met1 ended 0.045 um past the contacts (met1.5), so
+those strips carry a taller met1. Range 1's strips, heads, taps and switches are unchanged shape
+for shape.
