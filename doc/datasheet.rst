@@ -953,26 +953,33 @@ pair's gate, Cf's top plate and the head of Rbase, lies wholly inside the cell.
 .. image:: plots/tia_core.png
    :alt: tia_core, drawn
 
-The plot is made from the GDS by ``make plots``. The cell is 216 x 56 um. Cc (27 x 27 um) sits in
-the north-west corner above the tail and load sources, with Rz beside it. The input pair lies in
-the middle with the NMOS mirror and the second stage below it, and Cf (22.2 x 22.2 um) above its
-east end. The resistor array takes the east half, with the segment switches under its east end.
+The plot is made from the GDS by ``make plots``. The cell is 342 x 87 um. Cc (27 x 27 um) sits in
+the west corner above the tail and load sources, with Rz beside it. The input pair lies in the
+west part with the NMOS mirror and the second stage below it, and Cf (22.2 x 22.2 um) east of
+it. The resistor array takes the middle and east, with range 1's and range 2's switches under
+its east part and range 2's three 30 x 30 um MIM capacitors above it.
 
 * The lvt input pair is 16 fingers of 6/2.25 um in the order A A B B B B A A A A B B B B A A, with
   a dummy finger at each end, in an n-well tied to TAIL by an n-tap ring, inside a VSS ring.
 * The NMOS mirror is one row of 2/8 um fingers in the order A B B A, with a dummy at each end.
-* Every segment of the trim network is made of units of a single row of 67 upright res_xhigh_po
-  strips at 1.89 um pitch: a dummy, Rbase (32 units), the binary segments (16, 8, 4, 2 and 1), the
-  half step (two units in parallel) and a dummy. The dummies are tied to VSS.
-* Cf and Cc are contacted by 2 um met4 straps. IN and VOUT are coupled by 6 fF of wiring (0.6% of
-  Cf) in the extraction of ``signoff extract signoff/tia_core.toml tia_core``.
-* IN runs from the pair's gate bar to the head of Rbase and to Cf's strap, and carries 30 fF of
-  wiring. The TRIM and SEARCH lines enter at the south edge under the array's east end, about
-  80 um from it.
+* The tail, load and range-2 output sources are one row of 2/2 um pfets; the five range-2 units
+  sit in the same row as the five load units, with their switch XMB and the RANGE_B inverter
+  beside them.
+* Both networks are made of units of a single row of 133 upright res_xhigh_po strips at 1.89 um
+  pitch: a dummy, range 1's Rbase (32 units), its binary segments (16, 8, 4, 2 and 1) and half
+  step (two units in parallel), then range 2's 66 units in its series and parallel strings, and a
+  dummy. The dummies are tied to VSS.
+* Range 2's segment switches, nine times range 1's, lie east of range 1's, followed by the RANGE
+  tee with its VREF shunt and the NAND and inverter that gate RANGE with SEARCH.
+* Cf, Cc and range 2's capacitors are contacted by 2 um met4 straps. IN runs from the pair's gate
+  bar to the head of Rbase, to Cf's strap and across range 2's capacitors to the heads of range
+  2's base strings, and carries 77 fF of wiring, 26 fF of it to range 2's bottom plates (in
+  parallel with their 5.4 pF). IN and VOUT are coupled by 7.4 fF of wiring (0.7% of Cf) in the
+  extraction of ``signoff extract signoff/tia_core.toml tia_core``.
 
 The core's own configuration (signoff/tia_core.toml) holds the extracted cell to drc, lvs and one
 row, the loop phase margin at code 0 with the pad alone at IN (0.5 pF) and a 2 pF load, at least
-45 deg. In ``signoff run signoff/tia_core.toml`` the drc took 4 to 6 s and the lvs about 1 s. The
+45 deg. In ``signoff run signoff/tia_core.toml`` the drc took 6 to 8 s and the lvs 2 to 3 s. The
 figures below are from ``signoff sim signoff/tia_core.toml core_loop --corner CORNER``, on the
 extracted cell and with ``--schematic``.
 
@@ -984,13 +991,13 @@ extracted cell and with ``--schematic``.
      - ss_cold
      - ff_hot
    * - extracted
-     - 73.1
-     - 75.2
-     - 69.9
+     - 76.8
+     - 76.9
+     - 75.7
    * - schematic
-     - 75.3
-     - 77.7
-     - 72.0
+     - 78.1
+     - 78.6
+     - 76.9
 
 In the channel, every bench of signoff/tia.toml that holds tia_core simulates its extraction
 unless the run says ``--schematic``.

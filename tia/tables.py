@@ -409,7 +409,7 @@ class Tables:
         return (f"The trimmed gain holds only near the trim temperature. A part trimmed once at "
                 f"{TRIM_TEMP}{degrees} is {deviation(low)} 2.00 {ohms} at {DRIFT_ENDS[0]}{degrees} and "
                 f"{deviation(high)} it at {DRIFT_ENDS[1]}{degrees} in the model at tt, from the model bench of "
-                f"{name}. A temperature-corrected code comes with the offset trim.")
+                f"{name}. No code corrected for temperature is provided yet.")
 
     def readme_results(self):
         comparator = self.runs["comparator"].name
