@@ -314,7 +314,7 @@ def test_range2_rows_and_drift(runs):
     assert "worst of -250, 0 and +250 nA (deg) | ≥ 45 | tt | 0 to 31 | 62.9 |" in text
     drift = "is 1.5% below\n2.00 MΩ at -40 °C and 2.5% above it at 85 °C in the model at tt, from the model bench of run E."
     assert drift in text and text.index(drift) < text.index("The project's own rows")
-    assert "No code corrected for temperature is provided yet." in text
+    assert "No code corrected for temperature is provided yet." in " ".join(text.split())
     sheet = datasheet.read_text()
     characteristics = sheet[sheet.index(".. begin characteristics"):]
     assert characteristics.index("1.5% below") < characteristics.index(".. list-table::")
