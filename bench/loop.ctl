@@ -75,30 +75,38 @@ foreach setting 0 1 2 3 4
       set drawn = "$&drawn"
       destroy all
 
-      * Up to three tries: the default direct iteration, then source stepping alone, first at zero
-      * current and then at the point, and the same with 1 pA more drawn. At ff_hot in range 2, at
+      * Up to five tries: the default direct iteration, then source stepping alone, first at zero
+      * current and then at the point, the same with 1 pA more drawn, and the default iteration
+      * 3 nA either side of the point, which moves VOUT by 6 mV in range 1. At ff_hot in range 2, at
       * codes 21 and 29 with full scale, the direct iteration met a singular matrix inside the
       * range-2 network and converged to IN at 4387 V, where res_xhigh_po's body has a negative
       * resistance, and source stepping that started from there kept a linearisation whose loop
       * gain at 1 kHz was 0.003. From the zero-current point source stepping reached the true one.
-      * It is not the first try, because it took ten times as long. Each ac analysis finds its own
-      * operating point by the try's method, so a try counts only with IN at the reference and,
+      * At ff, 1.98 V, -40 C with high passives some points of range 1 were true only 3 nA away,
+      * since which currents fall on false points changes with picoamps. Each ac analysis finds its
+      * own operating point by the try's method, so a try counts only with IN at the reference and,
       * where the loop is measured, a loop gain above 10 at 1 kHz.
       set done = 0
       set try = 1
-      repeat 3
+      repeat 5
         if $done = 0
-          if $try > 1
+          if $try = 2 | $try = 3
             optran 0 0 1 100n 10u 0
             alter iin dc = 0
             op
           end
+          let nudged = $drawn
           if $try = 3
             let nudged = $drawn + 1e-12
-            alter iin dc = $&nudged
-          else
-            alter iin dc = $drawn
           end
+          if $try = 4
+            let nudged = $drawn + 3e-9
+          end
+          if $try = 5
+            let nudged = $drawn - 3e-9
+          end
+          set applied = "$&nudged"
+          alter iin dc = $applied
           op
           if abs(v(in) - 0.7) < 0.05
             set done = 1
@@ -107,7 +115,7 @@ foreach setting 0 1 2 3 4
             set zero = "$&v(vout)"
           end
           if $done = 1 & $point = 1
-            let slope = (v(vout) - $zero)/$drawn
+            let slope = (v(vout) - $zero)/$applied
             set slope = "$&slope"
           end
           if $done = 1 & $point > 1
@@ -127,7 +135,7 @@ foreach setting 0 1 2 3 4
               set done = 0
             end
           end
-          if $try > 1
+          if $try = 2 | $try = 3
             optran 1 0 1 100n 10u 0
           end
           if $done = 0
