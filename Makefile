@@ -83,15 +83,16 @@ test: setup pytest signoff
 CROSSINGS := ff_hot_low_supply,ff_cold_high_passives,ss_hot_low_passives,ss_cold_high_supply
 crossings: cosim layout
 	mkdir -p build/crossings
-	-signoff sim bench/crossings.toml trim loop loop2 ac noise power startup comp inl inl2 range_change \
-		--corner $(CROSSINGS) \
-		--samples 0 -j $(JOBS) --out build/crossings/benches > build/crossings/benches.log 2>&1
+	-signoff sim bench/crossings.toml trim ac noise power startup comp inl inl2 range_change \
+		--corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/benches > build/crossings/benches.log 2>&1
+	-signoff sim bench/crossings.toml loop loop2 --corner $(CROSSINGS) -j $(JOBS) \
+		--out build/crossings/loops > build/crossings/loops.log 2>&1
 	-signoff sim bench/crossings.toml offset --corner $(CROSSINGS) -j $(JOBS) \
 		--out build/crossings/offset > build/crossings/offset.log 2>&1
 	-signoff sim signoff/tia.toml power --corner tt,ss_cold,ff_hot -j $(JOBS) \
 		--out build/crossings/power > build/crossings/power.log 2>&1
-	$(PYTHON) bench/crossings_report.py build/crossings/benches.log build/crossings/offset.log \
-		build/crossings/power.log > build/crossings/crossings.rst
+	$(PYTHON) bench/crossings_report.py build/crossings/benches.log build/crossings/loops.log \
+		build/crossings/offset.log build/crossings/power.log > build/crossings/crossings.rst
 	cp build/crossings/crossings.rst doc/crossings.rst
 
 clean:
