@@ -53,20 +53,25 @@ trim
      - 1
      - 1
    * - v0_volts
-     - 0.6985
-     - 0.69922
-     - 0.6988
-     - 0.69921
+     - 0.69876
+     - 0.69888
+     - 0.69906
+     - 0.69887
    * - z_mohm
      - 2.0009
      - 2.0006
      - 2.0011
      - 2.0019
+   * - z2_mohm
+     - 0.20014
+     - 0.20003
+     - 0.20019
+     - 0.20021
    * - cpu_s
-     - 41.3
-     - 46.9
-     - 41.6
-     - 44.9
+     - 220.9
+     - 234.7
+     - 216.5
+     - 227
 
 ac
 --
@@ -85,21 +90,41 @@ ac
      - 29
      - 1
    * - bw
-     - 1.2785e+05
-     - 1.0165e+05
-     - 1.2739e+05
-     - 1.014e+05
+     - 1.2809e+05
+     - 1.0001e+05
+     - 1.278e+05
+     - 1.0033e+05
    * - bw_khz
-     - 127.85
-     - 101.65
-     - 127.39
-     - 101.4
+     - 128.09
+     - 100.01
+     - 127.8
+     - 100.33
    * - zdc_mohm
      - 2.0009
      - 2
      - 2.0012
      - 2.0002
    * - peak_db
+     - 0
+     - 0.0024777
+     - 0
+     - 0
+   * - bw2
+     - 1.5402e+05
+     - 1.241e+05
+     - 1.5391e+05
+     - 1.2348e+05
+   * - bw2_khz
+     - 154.02
+     - 124.1
+     - 153.91
+     - 123.48
+   * - zdc2_mohm
+     - 0.2001
+     - 0.19996
+     - 0.20018
+     - 0.19998
+   * - peak2_db
      - 0
      - 0
      - 0
@@ -118,29 +143,34 @@ loop
      - ss_cold_high_supply
    * - code
      - 29
-     - 1
+     - no value
      - 29
      - 1
    * - fc
-     - 2.9034e+05..1.9308e+06
-     - 1.4898e+05..9.2634e+05
-     - 3.0032e+05..1.9968e+06
-     - 1.4935e+05..9.338e+05
+     - 2.5763e+05..1.1835e+06
+     - no value
+     - 2.6724e+05..1.1916e+06
+     - 1.3508e+05..5.5568e+05
    * - phase
-     - -119.78..-105.24
-     - -115.18..-99.006
-     - -119.3..-106.14
-     - -115.12..-99.276
+     - -120.78..-99.797
+     - no value
+     - -120.47..-100.55
+     - -117.05..-96.106
    * - pm_deg
-     - 71.166
-     - 65.901
-     - 71.48
-     - 66.014
+     - 70.128
+     - no value
+     - 70.475
+     - 64.1
    * - pm_min_deg
-     - 60.224
-     - 64.816
-     - 60.703
-     - 64.877
+     - 59.224
+     - no value
+     - 59.532
+     - 62.954
+   * - ngspice had not finished after 30 minutes (patience 
+     - no value
+     -  3 triples every time-out); see build/crossings/benches/spec/loop/ff_cold_high_passives/run.log
+     - no value
+     - no value
 
 noise
 -----
@@ -164,20 +194,35 @@ noise
      - 0.026774
      - 0.022949
    * - in_sim_fa
-     - 86.347
-     - 99.323
-     - 84.092
-     - 99.138
+     - 86.68
+     - 99.83
+     - 84.418
+     - 99.54
    * - in_fa
-     - 131.68
-     - 127.68
-     - 130.21
-     - 127.51
+     - 131.9
+     - 128.07
+     - 130.42
+     - 127.83
    * - rf_mohm
-     - 2.0011
+     - 2.0009
      - 2.0007
-     - 2.0011
+     - 2.0012
      - 2.002
+   * - in2_sim_pa
+     - 0.85424
+     - 0.98288
+     - 0.83175
+     - 0.98098
+   * - in2_pa
+     - 0.91025
+     - 1.0151
+     - 0.88917
+     - 1.0132
+   * - rf2_mohm
+     - 0.20014
+     - 0.20003
+     - 0.20019
+     - 0.20021
 
 power
 -----
@@ -203,12 +248,12 @@ power
      - 1.98
    * - level
      - 1.8041e-08..1.8
-     - 6.5486e-08..1.62
-     - 2.5737e-08..1.98
-     - 2.3506e-08..1.62
-     - 1.3843e-08..1.98
-     - 2.9717e-08..1.62
-     - 1.701e-08..1.98
+     - -1.3556e-09..1.62
+     - 2.5839e-08..1.98
+     - 2.3572e-08..1.62
+     - 1.3815e-08..1.98
+     - 1.6972e-08..1.62
+     - 1.6878e-08..1.98
    * - supply
      - 1.8
      - 1.62
@@ -219,20 +264,44 @@ power
      - 1.98
    * - current
      - -1.0976e-05
-     - -6.0813e-06
-     - -1.831e-05
+     - -6.0816e-06
+     - -1.8311e-05
      - -1.7251e-05
-     - -6.7205e-06
+     - -6.7208e-06
      - -1.7168e-05
-     - -6.6623e-06
+     - -6.6627e-06
    * - p_uw
      - 19.757
-     - 9.8518
-     - 36.254
-     - 27.946
+     - 9.8522
+     - 36.255
+     - 27.947
      - 13.307
      - 27.813
-     - 13.191
+     - 13.192
+   * - supply2
+     - 1.8
+     - 1.62
+     - 1.98
+     - 1.62
+     - 1.98
+     - 1.62
+     - 1.98
+   * - current2
+     - -1.5903e-05
+     - -8.7856e-06
+     - -2.6587e-05
+     - -2.5189e-05
+     - -9.6218e-06
+     - -2.5089e-05
+     - -9.5478e-06
+   * - p2_uw
+     - 28.626
+     - 14.233
+     - 52.642
+     - 40.806
+     - 19.051
+     - 40.645
+     - 18.905
    * - decision_level
      - 1.8
      - 1.62
@@ -254,10 +323,10 @@ startup
      - ss_hot_low_passives
      - ss_cold_high_supply
    * - t_ramp_fast_us
-     - 0.021777
-     - 0.22328
-     - 0.0084934
-     - 0.25443
+     - 0.044591
+     - 0.31198
+     - 0.094983
+     - 0.351
    * - i_ramp_fast_ua
      - 1.5978
      - 0.58405
@@ -274,50 +343,50 @@ startup
      - 1.5951
      - 0.58095
    * - t_knock_us
-     - 2.5453
-     - 12.755
-     - 2.3449
-     - 17.364
+     - 1.032
+     - 13.203
+     - 1.031
+     - 17.828
    * - i_knock_ua
      - 1.5978
      - 0.58405
      - 1.5951
      - 0.58095
    * - t_push_us
-     - 6.278
-     - 11.619
-     - 8.3462
-     - 15.797
+     - 6.5193
+     - 11.727
+     - 8.5927
+     - 15.914
    * - i_push_ua
      - 1.5978
      - 0.58405
      - 1.5951
      - 0.58095
    * - t_dip_us
-     - 0.172
-     - 0.17301
-     - 0.31028
-     - 0.45656
+     - 0.22675
+     - 0.3266
+     - 0.42085
+     - 0.65093
    * - i_dip_ua
      - 1.5978
      - 0.58405
      - 1.5951
      - 0.58095
    * - t_dropout_us
-     - 0.16543
-     - 0.37951
-     - 0.24891
-     - 0.29161
+     - 0.31618
+     - 0.50934
+     - 0.38913
+     - 0.48898
    * - i_dropout_ua
      - 1.5978
      - 0.58405
      - 1.5951
      - 0.58095
    * - t_us
-     - 6.278
-     - 12.755
-     - 8.3462
-     - 17.364
+     - 6.5193
+     - 13.203
+     - 8.5927
+     - 17.828
    * - i_ua
      - 1.5977
      - 0.58405
@@ -341,20 +410,20 @@ inl
      - 29
      - 1
    * - at_out
-     - 0.1988..1.199
-     - 0.19957..1.1997
-     - 0.19909..1.1994
-     - 0.19954..1.2
+     - 0.19962..1.2002
+     - 0.20002..1.2002
+     - 0.1999..1.2005
+     - 0.19999..1.2006
    * - at_in
-     - 0.69845..0.69859
-     - 0.69922..0.69938
-     - 0.69876..0.69888
-     - 0.69922..0.69937
+     - 0.69854..0.69867
+     - 0.69932..0.69948
+     - 0.69885..0.69896
+     - 0.69931..0.69947
    * - inl_pct
-     - 0.03266
-     - 0.0076
-     - 0.03529
-     - 0.02278
+     - 0.00234
+     - 0.00898
+     - 0.00416
+     - 0.02335
 
 comp
 ----
@@ -368,35 +437,35 @@ comp
      - ss_hot_low_passives
      - ss_cold_high_supply
    * - zero
-     - 0.69861
-     - 0.69942
-     - 0.69891
-     - 0.69941
+     - 0.69886
+     - 0.69908
+     - 0.69917
+     - 0.69908
    * - drawn
-     - 1.0897
-     - 1.416
-     - 1.0903
-     - 1.4161
+     - 1.09
+     - 1.4156
+     - 1.0906
+     - 1.4158
    * - diff_read
-     - -0.0021414..0.0018511
-     - -0.0019776..0.0020381
-     - -0.0022469..0.0017429
-     - -0.0018163..0.0021952
+     - -0.0021367..0.0018572
+     - -0.0020176..0.0020469
+     - -0.002251..0.0017391
+     - -0.0018524..0.0021969
    * - comp_read
-     - -1.5718e-05..1.62
-     - -5.3438e-07..1.98
-     - -1.4144e-05..1.62
-     - -2.4642e-06..1.98
+     - -1.2244e-05..1.62
+     - -2.3454e-07..1.98
+     - -1.4093e-05..1.62
+     - -8.1125e-07..1.9801
    * - first_mv_source
-     - 1.8511
-     - 2.0381
-     - 1.7429
-     - 2.1952
+     - 1.8572
+     - 2.0469
+     - 1.7391
+     - 2.1969
    * - second_mv_source
-     - -2.1414
-     - -1.9776
-     - -2.2462
-     - -1.8163
+     - -2.1322
+     - -2.0176
+     - -2.2478
+     - -1.8524
    * - p2mv_ok_source
      - 1
      - 1
@@ -408,25 +477,25 @@ comp
      - 1
      - 1
    * - vos_mv_source
-     - 0.15384
-     - 0.029816
-     - 0.047053
-     - -0.11067
+     - 0.15993
+     - 0.036334
+     - 0.043236
+     - -0.11101
    * - hyst_mv_source
-     - 0.24272
-     - 0.1995
-     - 0.2426
-     - 0.1994
+     - 0.24241
+     - 0.1989
+     - 0.24229
+     - 0.19882
    * - first_mv_pad
-     - 1.8511
-     - 2.0354
-     - 1.7426
-     - 2.1925
+     - 1.8572
+     - 2.0461
+     - 1.7391
+     - 2.1963
    * - second_mv_pad
-     - -2.1408
-     - -1.8161
-     - -2.2469
-     - -1.6587
+     - -2.1367
+     - -1.8319
+     - -2.251
+     - -1.6763
    * - p2mv_ok_pad
      - 1
      - 1
@@ -438,15 +507,15 @@ comp
      - 1
      - 1
    * - vos_mv_pad
-     - 0.0039373
-     - 0.029823
-     - 0.04678
-     - -0.11068
+     - 0.010174
+     - 0.036348
+     - 0.043231
+     - -0.111
    * - hyst_mv_pad
-     - 0.54229
-     - 0.19957
-     - 0.24265
-     - 0.19948
+     - 0.54197
+     - 0.19899
+     - 0.24232
+     - 0.1989
    * - p2mv_ok
      - 1
      - 1
@@ -458,10 +527,174 @@ comp
      - 1
      - 1
    * - vos_mv
-     - 0.15384
-     - 0.029823
-     - 0.047053
-     - -0.11068
+     - 0.15993
+     - 0.036348
+     - 0.043236
+     - -0.11101
+
+loop2
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_hot_low_supply
+     - ff_cold_high_passives
+     - ss_hot_low_passives
+   * - ngspice had not finished after 30 minutes (patience 
+     -  3 triples every time-out); see build/crossings/benches/spec/loop2/ff_hot_low_supply/run.log
+     -  3 triples every time-out); see build/crossings/benches/spec/loop2/ff_cold_high_passives/run.log
+     - no value
+   * - code
+     - no value
+     - no value
+     - 29
+   * - fc
+     - no value
+     - no value
+     - 1.2293e+06..3.1543e+06
+   * - phase
+     - no value
+     - no value
+     - -127.74..-107.65
+   * - pm_deg
+     - no value
+     - no value
+     - 64.705
+   * - pm_min_deg
+     - no value
+     - no value
+     - 52.26
+
+inl2
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_hot_low_supply
+     - ff_cold_high_passives
+     - ss_hot_low_passives
+     - ss_cold_high_supply
+   * - code
+     - 29
+     - 1
+     - 29
+     - 1
+   * - at_out
+     - 0.1989..1.1994
+     - 0.1998..1.1998
+     - 0.19908..1.1998
+     - 0.19977..1.2002
+   * - at_in
+     - 0.6989..0.69928
+     - 0.69941..0.69994
+     - 0.69916..0.69947
+     - 0.69941..0.69993
+   * - inl_pct
+     - 0.00671
+     - 0.01208
+     - 0.01008
+     - 0.02963
+
+range_change
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_hot_low_supply
+     - ff_cold_high_passives
+     - ss_hot_low_passives
+     - ss_cold_high_supply
+   * - code
+     - 29
+     - 1
+     - 29
+     - 1
+   * - held
+     - 0.69854..0.69906
+     - 0.69932..0.69968
+     - 0.69885..0.69929
+     - 0.69931..0.69968
+   * - lowest
+     - -0.00061939..1.62
+     - -0.00074..1.98
+     - -0.0016055..1.62
+     - -0.00069253..1.98
+   * - highest
+     - 8.403e-07..1.6233
+     - 2.9783e-07..1.9838
+     - 4.1654e-07..1.6226
+     - 8.0033e-08..1.9835
+   * - t_up_us
+     - 3.73
+     - 6.216
+     - 3.666
+     - 6.229
+   * - vout_before_up
+     - 1.1992
+     - 1.2002
+     - 1.2005
+     - 1.2006
+   * - vout_after_up
+     - 0.74911
+     - 0.74971
+     - 0.74939
+     - 0.74972
+   * - in_before_up
+     - 0.69854
+     - 0.69932
+     - 0.69885
+     - 0.69931
+   * - t_down_us
+     - 7.473
+     - 15.164
+     - 7.776
+     - 12.061
+   * - vout_before_down
+     - 0.74911
+     - 0.74971
+     - 0.74939
+     - 0.74972
+   * - vout_after_down
+     - 1.1992
+     - 1.2002
+     - 1.2005
+     - 1.2006
+   * - in_before_down
+     - 0.69906
+     - 0.69968
+     - 0.69929
+     - 0.69968
+   * - t_recovery_us
+     - 10.117
+     - 13.09
+     - 10.367
+     - 13.261
+   * - vout_before_recovery
+     - 1.552
+     - 1.9478
+     - 1.6014
+     - 1.9457
+   * - vout_after_recovery
+     - 1.1994
+     - 1.1998
+     - 1.1998
+     - 1.2003
+   * - in_before_recovery
+     - -0.44514
+     - -0.59145
+     - -0.515
+     - -0.68044
+   * - t_us
+     - 10.117
+     - 15.164
+     - 10.367
+     - 13.261
 
 offset
 ------
@@ -475,30 +708,30 @@ offset
      - ss_hot_low_passives
      - ss_cold_high_supply
    * - early (samples: range, sigma)
-     - 0.69405..0.70094(sigma 0.00184)
-     - 0.69476..0.7019(sigma 0.00201)
-     - 0.69432..0.70125(sigma 0.00182)
-     - 0.69473..0.70189(sigma 0.00199)
+     - 0.69473..0.70099(sigma 0.00149)
+     - 0.69467..0.70135(sigma 0.00168)
+     - 0.69505..0.70125(sigma 0.00147)
+     - 0.69467..0.70133(sigma 0.00167)
    * - late (samples: range, sigma)
-     - 0.69405..0.70094(sigma 0.00184)
-     - 0.69476..0.7019(sigma 0.00201)
-     - 0.69432..0.70125(sigma 0.00182)
-     - 0.69473..0.70189(sigma 0.00199)
+     - 0.69473..0.70099(sigma 0.00149)
+     - 0.69467..0.70135(sigma 0.00168)
+     - 0.69505..0.70125(sigma 0.00147)
+     - 0.69467..0.70133(sigma 0.00167)
    * - held (samples: range, sigma)
-     - 0.69404..0.70093(sigma 0.00184)
-     - 0.69474..0.70188(sigma 0.00201)
-     - 0.69431..0.70124(sigma 0.00182)
-     - 0.69471..0.70187(sigma 0.00199)
+     - 0.69446..0.70071(sigma 0.00149)
+     - 0.69499..0.70166(sigma 0.00168)
+     - 0.69478..0.70098(sigma 0.00147)
+     - 0.695..0.70165(sigma 0.00167)
    * - vos_out_mv (samples: range, sigma)
-     - -5.9452..0.9437(sigma 1.84)
-     - -5.2414..1.8993(sigma 2.01)
-     - -5.6804..1.2527(sigma 1.82)
-     - -5.2664..1.8897(sigma 1.99)
+     - -5.2703..0.9868(sigma 1.49)
+     - -5.3305..1.3501(sigma 1.68)
+     - -4.9521..1.2543(sigma 1.47)
+     - -5.3271..1.3323(sigma 1.67)
    * - ios_na (samples: range, sigma)
-     - -2.9726..0.47185(sigma 0.92)
-     - -2.6207..0.94965(sigma 1)
-     - -2.8402..0.62635(sigma 0.911)
-     - -2.6332..0.94485(sigma 0.997)
+     - -2.6351..0.4934(sigma 0.744)
+     - -2.6652..0.67505(sigma 0.841)
+     - -2.476..0.62715(sigma 0.737)
+     - -2.6635..0.66615(sigma 0.834)
 
 Rows
 ----
@@ -507,16 +740,28 @@ Each row's verdict over the crossings, as signoff printed it.
 
 - function_tt: met on the schematic: 2.00193 MOhm (at least 1.94, at most 2.06) at ss_cold_high_supply; 4 values from 2.0006 to 2.0019
 - transimpedance: met on the schematic: 2.00193 MOhm (at least 1.94, at most 2.06) at ss_cold_high_supply; 4 values from 2.0006 to 2.0019
-- bandwidth: met on the schematic: 101.3977 kHz (at least 50) at ss_cold_high_supply; 4 values from 101.4 to 127.85
-- phase_margin: met on the schematic: 65.9014 deg (at least 50) at ff_cold_high_passives; 4 values from 65.901 to 71.48
-- noise: met on the schematic: 131.6819 fA/rtHz (at most 200) at ff_hot_low_supply; 4 values from 127.51 to 131.68
-- power: met on the schematic: 27.94617 uW (at most 30) at ff_hot_low_supply; 4 values from 13.191 to 27.946
-- stability: met on the schematic: 60.2242 deg (at least 45) at ff_hot_low_supply; 4 values from 60.224 to 64.877
-- startup: met on the schematic: 17.36445 us (at most 100) at ss_cold_high_supply; 4 values from 6.278 to 17.364
-- inl: met on the schematic: 0.03529 %FS (at most 0.1) at ss_hot_low_passives; 4 values from 0.0076 to 0.03529
+- bandwidth: met on the schematic: 100.0119 kHz (at least 50) at ff_cold_high_passives; 4 values from 100.01 to 128.09
+- phase_margin: not measured: 1 of 4 runs gave no value: at ff_cold_high_passives, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/benches/spec/loop/ff_cold_high_passives/run.log
+- noise: met on the schematic: 131.9038 fA/rtHz (at most 200) at ff_hot_low_supply; 4 values from 127.83 to 131.9
+- power: met on the schematic: 27.94664 uW (at most 30) at ff_hot_low_supply; 4 values from 13.192 to 27.947
+- stability: not measured: 1 of 4 runs gave no value: at ff_cold_high_passives, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/benches/spec/loop/ff_cold_high_passives/run.log
+- startup: met on the schematic: 17.82834 us (at most 100) at ss_cold_high_supply; 4 values from 6.5193 to 17.828
+- inl: met on the schematic: 0.02335 %FS (at most 0.1) at ss_cold_high_supply; 4 values from 0.00234 to 0.02335
 - bias_current: met on the schematic: 0.580948 uA (at least 0.4, at most 2.5) at ss_cold_high_supply; 4 values from 0.58095 to 1.5977
-- comparator_offset: met on the schematic: 0.15384 mV (at least -2, at most 2) at ff_hot_low_supply; 4 values from -0.11068 to 0.15384
+- comparator_offset: met on the schematic: 0.159935 mV (at least -2, at most 2) at ff_hot_low_supply; 4 values from -0.11101 to 0.15993
 - comparator_decides_above: met on the schematic: 1 (at least 1) at ff_hot_low_supply; 4 values from 1 to 1
 - comparator_decides_below: met on the schematic: 1 (at least 1) at ff_hot_low_supply; 4 values from 1 to 1
-- offset: met on the schematic: -3.756618 nA (at least -5, at most 5) at ff_hot_low_supply, 3sigma of 30 samples; 8 values from -3.7566 to 2.4008
-- power: missed on the schematic: 36.25418 uW (at most 30) at ff_hot; 3 values from 9.8518 to 36.254, 1 outside
+- range2_phase_margin: not measured: 3 of 4 runs gave no value: at ff_hot_low_supply, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/benches/spec/loop2/ff_hot_low_supply/run.log
+- range2_stability: not measured: 3 of 4 runs gave no value: at ff_hot_low_supply, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/benches/spec/loop2/ff_hot_low_supply/run.log
+- range2_bandwidth: met on the schematic: 123.4785 kHz (at least 50) at ss_cold_high_supply; 4 values from 123.48 to 154.02
+- range2_noise: met on the schematic: 1.015095 pA/rtHz (at most 2) at ff_cold_high_passives; 4 values from 0.88917 to 1.0151
+- range2_inl: met on the schematic: 0.02963 %FS (at most 0.1) at ss_cold_high_supply; 4 values from 0.00671 to 0.02963
+- range2_transimpedance: met on the schematic: 0.20021 MOhm (at least 0.194, at most 0.206) at ss_cold_high_supply; 4 values from 0.20003 to 0.20021
+- range_change: met on the schematic: 15.164 us (at most 50) at ff_cold_high_passives; 4 values from 10.117 to 15.164
+- offset: met on the schematic: -3.219613 nA (at least -5, at most 5) at ff_cold_high_passives, 3sigma of 30 samples; 8 values from -3.2196 to 1.8266
+- power: missed on the schematic: 36.25499 uW (at most 30) at ff_hot; 3 values from 9.8522 to 36.255, 1 outside
+
+Lines that did not parse as figures:
+
+- loop2 ss_cold_high_supply: ngspice: Error: no true operating point at setting 3 code 26 current 2.5E-06
+- loop2 ss_cold_high_supply: Error: no true operating point at setting 3 code 29 current 2.5E-06 and 2 more; see build/crossings/benches/spec/loop2/ss_cold_high_supply/run.log

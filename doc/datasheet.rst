@@ -781,41 +781,49 @@ is driven again.
 Power over the range
 --------------------
 
-The specification's power row binds at 1.8 V and 27 C. Over the rest of the range the idle power
-is below, from the power bench in ``make crossings`` at commit 24278a6 (``signoff sim
+The specification's power row binds at 1.8 V and 27 C, in range 1. Over the rest of the range the
+idle power is below, from the power bench in ``make crossings`` at commit 77006c4 (``signoff sim
 signoff/tia.toml power --corner tt,ss_cold,ff_hot`` and ``signoff sim bench/crossings.toml power``
-at the crossings), with the core extracted. The power follows the bias current, which is highest
-with the resistors low and hot whatever the transistor corner (ff_hot_low_supply and
-ss_hot_low_passives alike), and rises further with the supply at ff_hot. The power in range 2 at
-the three corners is given under Characteristics.
+at the crossings), with the core extracted. The bench reads range 1 (p_uw) and then, with RANGE
+raised, range 2 (p2_uw), whose five more output units draw about 45% more. The power follows the
+bias current, which is highest with the resistors low and hot whatever the transistor corner
+(ff_hot_low_supply and ss_hot_low_passives alike), and rises further with the supply at ff_hot.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner or crossing
      - Conditions
-     - Power (uW)
+     - Range 1 (uW)
+     - Range 2 (uW)
    * - tt
      - tt, 1.80 V, 27 C
      - 19.8
+     - 28.6
    * - ss_cold
      - ss, 1.62 V, -40 C, res and cap high
      - 9.9
+     - 14.2
    * - ff_hot
      - ff, 1.98 V, 85 C, res and cap low
      - 36.3
+     - 52.6
    * - ff_hot_low_supply
      - ff, 1.62 V, 85 C, res and cap low
      - 27.9
+     - 40.8
    * - ff_cold_high_passives
      - ff, 1.98 V, -40 C, res and cap high
      - 13.3
+     - 19.1
    * - ss_hot_low_passives
      - ss, 1.62 V, 85 C, res and cap low
      - 27.8
+     - 40.6
    * - ss_cold_high_supply
      - ss, 1.98 V, -40 C, res and cap high
      - 13.2
+     - 18.9
 
 Block figures
 -------------
