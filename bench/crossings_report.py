@@ -17,6 +17,7 @@ CROSSINGS = {
 }
 FIGURE_LINE = re.compile(r"^(\w+) (\w+)( mismatch)?: (.*)$")
 ROW_LINE = re.compile(r"^row (\w+), (.*)$")
+ITEM_NAME = re.compile(r"\w+")
 
 INTRO = """\
 Crossings
@@ -50,11 +51,12 @@ def parse(lines):
         if not match or match[2] not in CROSSINGS and match[2] not in CORNERS:
             continue
         bench, corner, samples, text = match[1], match[2], match[3], match[4]
-        for item in text.split(", "):
-            name, _, value = item.partition("=")
-            if not value:
-                errors.append(f"{bench} {corner}: {item}")
-                continue
+        items = [item.partition("=") for item in text.split(", ")]
+        # a message that holds an equals sign is no figure, so the line stays whole
+        if not all(ITEM_NAME.fullmatch(name) and value for name, _, value in items):
+            errors.append(f"{bench} {corner}: {text}")
+            continue
+        for name, _, value in items:
             if samples:
                 name += " (samples: range, sigma)"
             figures.setdefault(bench, {}).setdefault(name, {})[corner] = value

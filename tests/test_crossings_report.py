@@ -41,3 +41,14 @@ def test_log_without_figures_fails(tmp_path):
 def test_missing_log_fails(tmp_path):
     done = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "none.log")], capture_output=True)
     assert done.returncode != 0
+
+
+def test_message_with_an_equals_sign_is_no_figure(tmp_path):
+    message = ("ngspice had not finished after 30 minutes (patience = 3 triples every time-out); "
+               "see build/run.log")
+    done = run(tmp_path, LOG + f"loop2 ff_hot_low_supply: {message}\n")
+    assert done.returncode == 0, done.stderr
+    page = done.stdout
+    assert "\nloop2\n" not in page
+    assert f"- loop2 ff_hot_low_supply: {message}\n" in page
+    assert "patience " not in page.replace(message, "")
