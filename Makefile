@@ -15,6 +15,7 @@ COMPARATOR ?= build/comparator
 COMPARATOR_NAME ?=
 POWER ?= build/crossings/power
 POWER_NAME ?=
+CROSSINGS_NAME ?= make crossings at commit $(shell git describe --always --dirty)
 RUNS = --extracted $(EXTRACTED) --extracted-name "$(EXTRACTED_NAME)" \
 	--schematic $(SCHEMATIC) --schematic-name "$(SCHEMATIC_NAME)"
 TABLE_RUNS = $(RUNS) --schematic-offset $(SCHEMATIC_OFFSET) \
@@ -91,7 +92,7 @@ crossings: cosim layout
 		--out build/crossings/offset > build/crossings/offset.log 2>&1
 	-signoff sim signoff/tia.toml power --corner tt,ss_cold,ff_hot -j $(JOBS) \
 		--out build/crossings/power > build/crossings/power.log 2>&1
-	$(PYTHON) bench/crossings_report.py build/crossings/benches.log build/crossings/loops.log \
+	$(PYTHON) bench/crossings_report.py --name "$(CROSSINGS_NAME)" build/crossings/benches.log build/crossings/loops.log \
 		build/crossings/offset.log build/crossings/power.log > build/crossings/crossings.rst
 	cp build/crossings/crossings.rst doc/crossings.rst
 

@@ -1,7 +1,8 @@
 """Writes doc/crossings.rst from the output of the crossings runs (make crossings)."""
 
+import argparse
 import re
-import sys
+import textwrap
 from pathlib import Path
 
 CORNERS = {
@@ -19,24 +20,22 @@ FIGURE_LINE = re.compile(r"^(\w+) (\w+)( mismatch)?: (.*)$")
 ROW_LINE = re.compile(r"^row (\w+), (.*)$")
 ITEM_NAME = re.compile(r"\w+")
 
-INTRO = """\
-Crossings
-=========
-
-The channel is signed off at three corners (tt, ss_cold and ff_hot). The specification's ranges
-also allow the crossings below, which CI does not run. Each block's shortest bench is run once at
-each of them by ``make crossings``, which runs ``signoff sim`` on bench/crossings.toml (the
-channel's configuration with these corners added), with the drawn core extracted as in CI, and
-then writes this page with bench/crossings_report.py. The offset bench runs its 30 mismatch
-samples, and the power bench runs at the three signed corners as well, for the datasheet's power
-over the range. Everything below this paragraph is generated from those runs' output, so the
-figures are exactly those printed, at the corner or crossing named in each column. A row's
-verdict covers only the corners and crossings of its bench's runs here. signoff calls a run "on the
-schematic" when any block in it is a schematic; here the bias, mux and comparator are, and the core
-is extracted. The power row of the specification binds at 1.8 V and 27 C (tt) only, so its verdicts
-at the other corners and crossings, printed because the runs were asked for them, judge nothing.
-
-"""
+TITLE = "Crossings\n=========\n\n"
+INTRO = (
+    "The channel is signed off at three corners (tt, ss_cold and ff_hot). The specification's ranges also "
+    "allow the crossings below, which CI does not run. Each block's shortest bench is run once at each of "
+    "them by ``make crossings``, which runs ``signoff sim`` on bench/crossings.toml (the channel's "
+    "configuration with these corners added), with the drawn core extracted as in CI, and then writes "
+    "this page with bench/crossings_report.py. The figures below come from {name}. The offset bench runs "
+    "its 30 mismatch samples, and the power bench runs at the three signed corners as well, for the "
+    "datasheet's power over the range. Everything below this paragraph is generated from those runs' "
+    "output, so the figures are exactly those printed, at the corner or crossing named in each column. A "
+    "row's verdict covers only the corners and crossings of its bench's runs here. signoff calls a run "
+    '"on the schematic" when any block in it is a schematic; here the bias, mux and comparator are, and '
+    "the core is extracted. The power row of the specification binds at 1.8 V and 27 C (tt) only, so its "
+    "verdicts at the other corners and crossings, printed because the runs were asked for them, judge "
+    "nothing."
+)
 
 
 def parse(lines):
@@ -74,14 +73,18 @@ def table(bench, names):
     return "\n".join(lines) + "\n\n"
 
 
-def main():
-    if len(sys.argv) < 2:
-        raise SystemExit("usage: crossings_report.py LOG [LOG ...]")
-    log = [line for path in sys.argv[1:] for line in Path(path).read_text().splitlines()]
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="crossings_report.py")
+    parser.add_argument("--name", required=True, help="how the page cites the runs")
+    parser.add_argument("logs", nargs="+", type=Path)
+    options = parser.parse_args(arguments)
+    if not options.name.strip():
+        parser.error("--name is empty")
+    log = [line for path in options.logs for line in path.read_text().splitlines()]
     figures, rows, errors = parse(log)
     if not figures:
-        raise SystemExit(f"{' '.join(sys.argv[1:])} hold no figures at the crossings")
-    text = INTRO
+        raise SystemExit(f"{' '.join(map(str, options.logs))} hold no figures at the crossings")
+    text = TITLE + textwrap.fill(INTRO.format(name=options.name.strip()), 99) + "\n\n"
     text += "Crossings\n---------\n\n.. list-table::\n   :header-rows: 1\n\n   * - Name\n     - Conditions\n"
     for name, conditions in CROSSINGS.items():
         text += f"   * - {name}\n     - {conditions}\n"

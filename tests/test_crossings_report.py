@@ -14,10 +14,13 @@ row stability, met on the schematic: 60.2 deg (at least 45) at ss_hot_low_passiv
 """
 
 
+NAME = "make crossings at commit abc1234"
+
+
 def run(folder, text):
     log = folder / "run.log"
     log.write_text(text)
-    return subprocess.run([sys.executable, str(SCRIPT), str(log)], capture_output=True, text=True)
+    return subprocess.run([sys.executable, str(SCRIPT), "--name", NAME, str(log)], capture_output=True, text=True)
 
 
 def test_figures_land_under_their_corner(tmp_path):
@@ -39,8 +42,22 @@ def test_log_without_figures_fails(tmp_path):
 
 
 def test_missing_log_fails(tmp_path):
-    done = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "none.log")], capture_output=True)
+    done = subprocess.run([sys.executable, str(SCRIPT), "--name", NAME, str(tmp_path / "none.log")],
+                          capture_output=True)
     assert done.returncode != 0
+
+
+def test_page_names_its_runs(tmp_path):
+    page = run(tmp_path, LOG).stdout
+    assert "come from make crossings at commit abc1234." in " ".join(page.split())
+
+
+def test_missing_or_empty_name_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text(LOG)
+    for name in ([], ["--name", " "]):
+        done = subprocess.run([sys.executable, str(SCRIPT), *name, str(log)], capture_output=True)
+        assert done.returncode != 0
 
 
 def test_message_with_an_equals_sign_is_no_figure(tmp_path):
