@@ -560,3 +560,20 @@ diffusion gaps from the tee to its shunt and from XMB to the RANGE_B pfet left i
 the shunt, the shared transistor routine's met1 ended 0.045 um past the contacts (met1.5), so
 those strips carry a taller met1. Range 1's strips, heads, taps and switches are unchanged shape
 for shape.
+
+Crossings page split a time-out message
+---------------------------------------
+
+bench/crossings_report.py read every item of a bench's line as a figure, split at its first
+equals sign. A loop bench that timed out at a crossing prints a message holding "patience = 3",
+so the page showed a figure row named after the first half of the message, with the second half
+as its value. A line is now a figure line only when every item is a name and a value, and any
+other line is listed whole among the lines that did not parse. The page also names the runs it
+was written from, which ``make crossings`` passes as the described commit.
+
+Comparator samples outside CI
+-----------------------------
+
+``make comparator`` (90 comp runs on the extracted core, at commit ffc8f46) took 60 min 19 s on
+eight cores, 463 CPU-minutes, or about 5.1 minutes a run with eight runs at once. One run alone
+had taken about 230 s, so CI could not hold these samples on the whole channel even at 60 minutes.
