@@ -471,7 +471,7 @@ class Tables:
                  "samples gives the mean as typical and the mean and 3 sigma as its ends. Code is the trim code at "
                  "each corner.")
         range2 = (f"Range 2's figures are taken with RANGE high on the code that range 1's search keeps, from "
-                  f"the same runs. Its power is from {self.runs['power'].name} (`{POWER_COMMAND}`), with the drawn core extracted, "
+                  f"the same runs. Its power is from {self.runs['power'].name} (``{POWER_COMMAND}``), with the drawn core extracted, "
                   "at each corner's supply and temperature.")
         return "\n\n".join([paragraph(self.drift(False)), paragraph(intro), self.characteristic_rows(CHARACTERISTICS),
                             paragraph(range2), self.characteristic_rows(CHARACTERISTICS2)])
@@ -486,7 +486,7 @@ class Tables:
                 rows.append([label, source, corner_codes(cells), *(cell.text for cell in cells)])
         header = ["Figure", "Source", "Code (tt / ss_cold / ff_hot)", *CORNERS]
         intro = (f"{self.sources_text(model=False)} The comparator's threshold over mismatch is from "
-                 f"{self.runs['comparator'].name} (`{COMPARATOR_COMMAND}`), with the drawn core extracted.")
+                 f"{self.runs['comparator'].name} (``{COMPARATOR_COMMAND}``), with the drawn core extracted.")
         return paragraph(intro) + "\n\n" + list_table(header, rows)
 
     def gain_before_trim(self):
