@@ -153,7 +153,8 @@ corners, the gain error before and after trim and the power over the range. What
 built yet is listed in the pending list, signoff/pending, which CI prints. It is empty at commit
 996ec99, whose signoff runs ended SIGNOFF PASS for both configurations. On eight cores
 `signoff run signoff/tia.toml` took 34 min there, 28 min of it for the rows and 6 min for the
-faults.
+faults. The whole of CI (`.ci/run` on a clean clone with an empty HOME) passed in 44 min at commit
+ffc8f46, against its aim of 60 min with every row in it.
 
 Five planted faults, each a patch in tests/faults whose first lines say that it is a deliberate test
 bug, are applied by signoff to a copy of the project and must each fail a check:
