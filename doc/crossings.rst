@@ -4,15 +4,16 @@ Crossings
 The channel is signed off at three corners (tt, ss_cold and ff_hot). The specification's ranges
 also allow the crossings below, which CI does not run. Each block's shortest bench is run once at
 each of them by ``make crossings``, which runs ``signoff sim`` on bench/crossings.toml (the
-channel's configuration with these corners added), with the drawn core extracted as in CI, and
-then writes this page with bench/crossings_report.py. The offset bench runs its 30 mismatch
-samples, and the power bench runs at the three signed corners as well, for the datasheet's power
-over the range. Everything below this paragraph is generated from those runs' output, so the
-figures are exactly those printed, at the corner or crossing named in each column. A row's
-verdict covers only the corners and crossings of its bench's runs here. signoff calls a run "on the
-schematic" when any block in it is a schematic; here the bias, mux and comparator are, and the core
-is extracted. The power row of the specification binds at 1.8 V and 27 C (tt) only, so its verdicts
-at the other corners and crossings, printed because the runs were asked for them, judge nothing.
+channel's configuration with these corners added), with the drawn core extracted as in CI, and then
+writes this page with bench/crossings_report.py. The figures below come from make crossings at
+commit 345aeb9. The offset bench runs its 30 mismatch samples, and the power bench runs at the
+three signed corners as well, for the datasheet's power over the range. Everything below this
+paragraph is generated from those runs' output, so the figures are exactly those printed, at the
+corner or crossing named in each column. A row's verdict covers only the corners and crossings of
+its bench's runs here. signoff calls a run "on the schematic" when any block in it is a schematic;
+here the bias, mux and comparator are, and the core is extracted. The power row of the
+specification binds at 1.8 V and 27 C (tt) only, so its verdicts at the other corners and
+crossings, printed because the runs were asked for them, judge nothing.
 
 Crossings
 ---------
@@ -68,10 +69,10 @@ trim
      - 0.20019
      - 0.20021
    * - cpu_s
-     - 220.9
-     - 234.7
-     - 216.5
-     - 227
+     - 117.9
+     - 147.2
+     - 120.3
+     - 130.8
 
 ac
 --
@@ -129,48 +130,6 @@ ac
      - 0
      - 0
      - 0
-
-loop
-----
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - ff_hot_low_supply
-     - ff_cold_high_passives
-     - ss_hot_low_passives
-     - ss_cold_high_supply
-   * - code
-     - 29
-     - no value
-     - 29
-     - 1
-   * - fc
-     - 2.5763e+05..1.1835e+06
-     - no value
-     - 2.6724e+05..1.1916e+06
-     - 1.3508e+05..5.5568e+05
-   * - phase
-     - -120.78..-99.797
-     - no value
-     - -120.47..-100.55
-     - -117.05..-96.106
-   * - pm_deg
-     - 70.128
-     - no value
-     - 70.475
-     - 64.1
-   * - pm_min_deg
-     - 59.224
-     - no value
-     - 59.532
-     - 62.954
-   * - ngspice had not finished after 30 minutes (patience 
-     - no value
-     -  3 triples every time-out); see build/crossings/benches/spec/loop/ff_cold_high_passives/run.log
-     - no value
-     - no value
 
 noise
 -----
@@ -532,41 +491,6 @@ comp
      - 0.043236
      - -0.11101
 
-loop2
------
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - ff_hot_low_supply
-     - ff_cold_high_passives
-     - ss_hot_low_passives
-   * - ngspice had not finished after 30 minutes (patience 
-     -  3 triples every time-out); see build/crossings/benches/spec/loop2/ff_hot_low_supply/run.log
-     -  3 triples every time-out); see build/crossings/benches/spec/loop2/ff_cold_high_passives/run.log
-     - no value
-   * - code
-     - no value
-     - no value
-     - 29
-   * - fc
-     - no value
-     - no value
-     - 1.2293e+06..3.1543e+06
-   * - phase
-     - no value
-     - no value
-     - -127.74..-107.65
-   * - pm_deg
-     - no value
-     - no value
-     - 64.705
-   * - pm_min_deg
-     - no value
-     - no value
-     - 52.26
-
 inl2
 ----
 
@@ -696,6 +620,68 @@ range_change
      - 10.367
      - 13.261
 
+loop
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_hot_low_supply
+     - ss_hot_low_passives
+     - ss_cold_high_supply
+   * - code
+     - 29
+     - 29
+     - 1
+   * - fc
+     - 2.5763e+05..1.1835e+06
+     - 2.6724e+05..1.1916e+06
+     - 1.3508e+05..5.5568e+05
+   * - phase
+     - -120.78..-99.797
+     - -120.47..-100.55
+     - -117.05..-96.106
+   * - pm_deg
+     - 70.128
+     - 70.475
+     - 64.1
+   * - pm_min_deg
+     - 59.224
+     - 59.532
+     - 62.954
+
+loop2
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_hot_low_supply
+     - ss_hot_low_passives
+     - ss_cold_high_supply
+   * - code
+     - 29
+     - 29
+     - 1
+   * - fc
+     - 1.196e+06..3.0421e+06
+     - 1.2293e+06..3.1543e+06
+     - 5.5477e+05..1.455e+06
+   * - phase
+     - -126.34..-106.78
+     - -127.74..-107.65
+     - -125.46..-95.451
+   * - pm_deg
+     - 65.819
+     - 64.705
+     - 57.559
+   * - pm_min_deg
+     - 53.66
+     - 52.26
+     - 54.541
+
 offset
 ------
 
@@ -741,27 +727,27 @@ Each row's verdict over the crossings, as signoff printed it.
 - function_tt: met on the schematic: 2.00193 MOhm (at least 1.94, at most 2.06) at ss_cold_high_supply; 4 values from 2.0006 to 2.0019
 - transimpedance: met on the schematic: 2.00193 MOhm (at least 1.94, at most 2.06) at ss_cold_high_supply; 4 values from 2.0006 to 2.0019
 - bandwidth: met on the schematic: 100.0119 kHz (at least 50) at ff_cold_high_passives; 4 values from 100.01 to 128.09
-- phase_margin: not measured: 1 of 4 runs gave no value: at ff_cold_high_passives, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/benches/spec/loop/ff_cold_high_passives/run.log
 - noise: met on the schematic: 131.9038 fA/rtHz (at most 200) at ff_hot_low_supply; 4 values from 127.83 to 131.9
 - power: met on the schematic: 27.94664 uW (at most 30) at ff_hot_low_supply; 4 values from 13.192 to 27.947
-- stability: not measured: 1 of 4 runs gave no value: at ff_cold_high_passives, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/benches/spec/loop/ff_cold_high_passives/run.log
 - startup: met on the schematic: 17.82834 us (at most 100) at ss_cold_high_supply; 4 values from 6.5193 to 17.828
 - inl: met on the schematic: 0.02335 %FS (at most 0.1) at ss_cold_high_supply; 4 values from 0.00234 to 0.02335
 - bias_current: met on the schematic: 0.580948 uA (at least 0.4, at most 2.5) at ss_cold_high_supply; 4 values from 0.58095 to 1.5977
 - comparator_offset: met on the schematic: 0.159935 mV (at least -2, at most 2) at ff_hot_low_supply; 4 values from -0.11101 to 0.15993
 - comparator_decides_above: met on the schematic: 1 (at least 1) at ff_hot_low_supply; 4 values from 1 to 1
 - comparator_decides_below: met on the schematic: 1 (at least 1) at ff_hot_low_supply; 4 values from 1 to 1
-- range2_phase_margin: not measured: 3 of 4 runs gave no value: at ff_hot_low_supply, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/benches/spec/loop2/ff_hot_low_supply/run.log
-- range2_stability: not measured: 3 of 4 runs gave no value: at ff_hot_low_supply, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/benches/spec/loop2/ff_hot_low_supply/run.log
 - range2_bandwidth: met on the schematic: 123.4785 kHz (at least 50) at ss_cold_high_supply; 4 values from 123.48 to 154.02
 - range2_noise: met on the schematic: 1.015095 pA/rtHz (at most 2) at ff_cold_high_passives; 4 values from 0.88917 to 1.0151
 - range2_inl: met on the schematic: 0.02963 %FS (at most 0.1) at ss_cold_high_supply; 4 values from 0.00671 to 0.02963
 - range2_transimpedance: met on the schematic: 0.20021 MOhm (at least 0.194, at most 0.206) at ss_cold_high_supply; 4 values from 0.20003 to 0.20021
 - range_change: met on the schematic: 15.164 us (at most 50) at ff_cold_high_passives; 4 values from 10.117 to 15.164
+- phase_margin: not measured: 1 of 4 runs gave no value: at ff_cold_high_passives, ngspice had not finished after 60 minutes (patience = 3 triples every time-out); see build/crossings/loops/spec/loop/ff_cold_high_passives/run.log
+- stability: not measured: 1 of 4 runs gave no value: at ff_cold_high_passives, ngspice had not finished after 60 minutes (patience = 3 triples every time-out); see build/crossings/loops/spec/loop/ff_cold_high_passives/run.log
+- range2_phase_margin: not measured: 1 of 4 runs gave no value: at ff_cold_high_passives, ngspice: Error: no true operating point at setting 3 code 26 current -1.43129E-06, Error: no true operating point at setting 4 code 26 current -1.43129E-06; see build/crossings/loops/spec/loop2/ff_cold_high_passives/run.log
+- range2_stability: not measured: 1 of 4 runs gave no value: at ff_cold_high_passives, ngspice: Error: no true operating point at setting 3 code 26 current -1.43129E-06, Error: no true operating point at setting 4 code 26 current -1.43129E-06; see build/crossings/loops/spec/loop2/ff_cold_high_passives/run.log
 - offset: met on the schematic: -3.219613 nA (at least -5, at most 5) at ff_cold_high_passives, 3sigma of 30 samples; 8 values from -3.2196 to 1.8266
 - power: missed on the schematic: 36.25499 uW (at most 30) at ff_hot; 3 values from 9.8522 to 36.255, 1 outside
 
 Lines that did not parse as figures:
 
-- loop2 ss_cold_high_supply: ngspice: Error: no true operating point at setting 3 code 26 current 2.5E-06
-- loop2 ss_cold_high_supply: Error: no true operating point at setting 3 code 29 current 2.5E-06 and 2 more; see build/crossings/benches/spec/loop2/ss_cold_high_supply/run.log
+- loop ff_cold_high_passives: ngspice had not finished after 60 minutes (patience = 3 triples every time-out); see build/crossings/loops/spec/loop/ff_cold_high_passives/run.log
+- loop2 ff_cold_high_passives: ngspice: Error: no true operating point at setting 3 code 26 current -1.43129E-06, Error: no true operating point at setting 4 code 26 current -1.43129E-06; see build/crossings/loops/spec/loop2/ff_cold_high_passives/run.log

@@ -949,7 +949,7 @@ Power over the range
 --------------------
 
 The specification's power row binds at 1.8 V and 27 C, in range 1. Over the rest of the range the
-idle power is below, from the power bench in ``make crossings`` at commit 77006c4 (``signoff sim
+idle power is below, from the power bench in ``make crossings`` at commit 345aeb9 (``signoff sim
 signoff/tia.toml power --corner tt,ss_cold,ff_hot`` and ``signoff sim bench/crossings.toml power``
 at the crossings), with the core extracted. The bench reads range 1 (p_uw) and then, with RANGE
 raised, range 2 (p2_uw), whose five more output units draw about 45% more. The power follows the
