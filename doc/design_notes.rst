@@ -581,13 +581,13 @@ had taken about 230 s, so CI could not hold these samples on the whole channel e
 Loop benches at ff_cold_high_passives
 -------------------------------------
 
-``make crossings`` at commit 345aeb9 ran both loop benches with 60 minutes a run. Seven of the
-eight runs finished, the slowest (loop2 at ff_hot_low_supply) after about 40 minutes. At
+``make crossings`` at commit 345aeb9 ran both loop benches with 60 minutes a run. Six of the
+eight runs gave figures, the slowest (loop2 at ff_hot_low_supply) after 42 minutes. At
 ff_cold_high_passives (ff, 1.98 V, -40 C, res and cap high) neither gave a figure. Range 1's loop
 bench had 93 failed tries at 32 operating points and had not finished after 60 minutes. Range 2's
 had 84 failed tries at 28 points, and found no true operating point at code 26 in test mode at
 -1.43 uA after its five tries. Each try is a transient from a nudged start, so a crossing where
-most points need a second try takes several times a signed corner's time. No change has been made
+dozens of points need retries takes several times a signed corner's time. No change has been made
 yet: the benches' operating-point acceptance and their sweep are to be rebuilt, with every code at
 zero current and the full-scale currents at the codes that bound the margin, rather than with
 more tries. Until then, phase_margin, stability and range 2's pair have no figure at that crossing
