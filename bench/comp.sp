@@ -17,12 +17,14 @@ VT2 T2S 0 0
 VT1 T1S 0 0
 VT0 T0S 0 0
 VTEST TESTS 0 {vdd}
+VHOLD1 HOLD1S 0 {vdd}
 RT4 T4S TRIM4 1k
 RT3 T3S TRIM3 1k
 RT2 T2S TRIM2 1k
 RT1 T1S TRIM1 1k
 RT0 T0S TRIM0 1k
 RTEST TESTS TEST 1k
+RHOLD1 HOLD1S HOLD1 1k
 VRANGE RANGE 0 0
 CT4 TRIM4 0 1p
 CT3 TRIM3 0 1p
@@ -53,7 +55,7 @@ IIN IN 0 pwl(0 0 1 0)
 CSRC IN 0 10p
 RLEAK IN 0 100g
 
-XCH VDD 0 IN VREF VOUT TEST CLK SEARCH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RANGE PAD_VOUT PAD_TGT COMP tia_channel
+XCH VDD 0 IN VREF VOUT TEST CLK SEARCH HOLD1 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RANGE PAD_VOUT PAD_TGT COMP tia_channel
 CLOAD VOUT 0 2p
 CCOMP COMP 0 10f
 

@@ -15,10 +15,11 @@ RT2 PINS TRIM2 1k
 RT1 PINS TRIM1 1k
 RT0 PINS TRIM0 1k
 RSEARCH PINS SEARCH 1k
+RHOLD1 PINS HOLD1 1k
 RRANGE PINS RANGE 1k
 
 XBIAS VDD 0 PBIAS tia_bias
-XCORE VDD 0 VREF IN AOUT VOUT PBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH RANGE tia_core
+XCORE VDD 0 VREF IN AOUT VOUT PBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH HOLD1 RANGE tia_core
 VPROBE VOUT AOUT dc 0 ac 0
 IPROBE 0 VOUT dc 0 ac 0
 CLOAD VOUT 0 2p

@@ -11,6 +11,7 @@ VT2 T2S 0 0
 VT1 T1S 0 0
 VT0 T0S 0 0
 VSEARCH SEARCHS 0 0
+VHOLD1 HOLD1S 0 0
 VTEST TESTS 0 0
 VRANGE RANGES 0 0
 VCLK CLKS 0 {vdd}
@@ -20,6 +21,7 @@ RT2 T2S TRIM2 1k
 RT1 T1S TRIM1 1k
 RT0 T0S TRIM0 1k
 RSEARCH SEARCHS SEARCH 1k
+RHOLD1 HOLD1S HOLD1 1k
 RTEST TESTS TEST 1k
 RRANGE RANGES RANGE 1k
 RCLK CLKS CLK 1k

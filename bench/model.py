@@ -124,13 +124,14 @@ def unit_mismatch():
 # network
 
 PINS = """
-* trim pins and SEARCH, driven through 1 k
+* trim pins, SEARCH and HOLD1, driven through 1 k
 VT4 T4S 0 0
 VT3 T3S 0 0
 VT2 T2S 0 0
 VT1 T1S 0 0
 VT0 T0S 0 0
 VSEARCH SEARCHS 0 0
+VHOLD1 HOLD1S 0 0
 VRANGE RANGES 0 0
 RT4 T4S TRIM4 1k
 RT3 T3S TRIM3 1k
@@ -138,6 +139,7 @@ RT2 T2S TRIM2 1k
 RT1 T1S TRIM1 1k
 RT0 T0S TRIM0 1k
 RSEARCH SEARCHS SEARCH 1k
+RHOLD1 HOLD1S HOLD1 1k
 RRANGE RANGES RANGE 1k
 """
 
@@ -151,7 +153,7 @@ VPB PBIAS 0 {{vdd}}
 VIN IN 0 dc {low} ac 1
 VOUTF VOUT 0 dc {high} ac 0
 RAOUT AOUT 0 10meg
-XCORE VDD 0 VREF IN AOUT VOUT PBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH RANGE tia_core
+XCORE VDD 0 VREF IN AOUT VOUT PBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH HOLD1 RANGE tia_core
 {PINS}
 .control
 op
@@ -275,7 +277,7 @@ def channel_deck():
         f".include {ROOT / 'bench/fixture.spice'}",
         f".include {ROOT / 'bench/start.spice'}",
         """
-XCH VDD 0 IN VREF VOUT TEST CLK SEARCH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RANGE PAD_VOUT PAD_TGT COMP tia_channel
+XCH VDD 0 IN VREF VOUT TEST CLK SEARCH HOLD1 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RANGE PAD_VOUT PAD_TGT COMP tia_channel
 
 * sensor, 10 pF of source and routing
 IIN IN 0 dc 0 ac 0

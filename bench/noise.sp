@@ -3,7 +3,7 @@ input-referred current noise at the trimmed code, range 1 then range 2
 .include fixture.spice
 .include start.spice
 
-XCH VDD 0 IN VREF VOUT TEST CLK SEARCH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RANGE PAD_VOUT PAD_TGT COMP tia_channel
+XCH VDD 0 IN VREF VOUT TEST CLK SEARCH HOLD1 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RANGE PAD_VOUT PAD_TGT COMP tia_channel
 
 * sensor, 10 pF of source and routing
 IIN IN 0 dc 0 ac 0

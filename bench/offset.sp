@@ -2,7 +2,7 @@ untrimmed input offset current at code 16
 .include ../circuit/tia_channel.spice
 .include fixture.spice
 
-XCH VDD 0 IN VREF VOUT TEST CLK SEARCH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RANGE PAD_VOUT PAD_TGT COMP tia_channel
+XCH VDD 0 IN VREF VOUT TEST CLK SEARCH HOLD1 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RANGE PAD_VOUT PAD_TGT COMP tia_channel
 
 * sensor, no current
 IIN IN 0 dc 0

@@ -19,12 +19,15 @@ RT2 T2S TRIM2 1k
 RT1 T1S TRIM1 1k
 RT0 T0S TRIM0 1k
 
-* two decisions with CMP_REF 100 mV above VOUT, then CLK high and TEST low, and RANGE raised at 120 us
+* two decisions with CMP_REF 100 mV above VOUT, then CLK high and TEST and HOLD1 low, and RANGE raised
+* at 120 us
 VSEARCH SEARCHS 0 pwl(0 0 10u 0 10.005u {vdd} 60u {vdd} 60.005u 0)
 VTEST TESTS 0 pwl(0 0 5u {vdd} 60u {vdd} 60.005u 0)
+VHOLD1 HOLD1S 0 pwl(0 0 5u {vdd} 60u {vdd} 60.005u 0)
 VCLK CLKS 0 pwl(0 0 5u {vdd} 20u {vdd} 20.005u 0 32.5u 0 32.505u {vdd} 45u {vdd} 45.005u 0 57.5u 0 57.505u {vdd})
 RSEARCH SEARCHS SEARCH 1k
 RTEST TESTS TEST 1k
+RHOLD1 HOLD1S HOLD1 1k
 VRANGE RANGES 0 pwl(0 0 120u 0 120.005u {vdd})
 RRANGE RANGES RANGE 1k
 RCLK CLKS CLK 100
@@ -41,7 +44,7 @@ IIN IN 0 dc 0
 CSRC IN 0 10p
 RLEAK IN 0 100g
 
-XCH VDD 0 IN VREF VOUT TEST CLK SEARCH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RANGE PAD_VOUT PAD_TGT COMP tia_channel
+XCH VDD 0 IN VREF VOUT TEST CLK SEARCH HOLD1 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RANGE PAD_VOUT PAD_TGT COMP tia_channel
 CLOAD VOUT 0 2p
 CCOMP COMP 0 10f
 

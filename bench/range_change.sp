@@ -3,7 +3,7 @@ range change in normal use at the kept code
 .include fixture.spice
 .include start.spice
 
-XCH VDD 0 IN VREF VOUT TEST CLK SEARCH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RANGE PAD_VOUT PAD_TGT COMP tia_channel
+XCH VDD 0 IN VREF VOUT TEST CLK SEARCH HOLD1 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RANGE PAD_VOUT PAD_TGT COMP tia_channel
 
 * sensor, 10 pF of source and routing
 IIN IN 0 dc 0
@@ -25,7 +25,7 @@ set toggle = 200u
 set finish = 400u
 let edge_end = $toggle + 5n
 set edge_end = "$&edge_end"
-foreach case 1 2 3
+foreach case 1 2 3 4
   if $case = 1
     set name = up
     set file = range_change_up.dat
@@ -48,6 +48,15 @@ foreach case 1 2 3
     set first = 0
     set second = $supply
   end
+  * 2.5 uA pushed in range 1 holds VOUT at the lower rail, and IN rises until the current leaves
+  * through range 2's floating network and the tee's shunt into VREF
+  if $case = 4
+    set name = pushed
+    set file = range_change_pushed.dat
+    set drawn = -2.5u
+    set first = 0
+    set second = $supply
+  end
 
   * power-up with the current drawn and RANGE at its first level, then a 5 ns edge at the pin's source
   alter iin dc = $drawn
@@ -58,6 +67,20 @@ foreach case 1 2 3
   tran 0.5u $finish 0 0.1u
 
   meas tran held find v(in) at=$finish
+
+  * IN and VREF against the 0.7 V source behind the fixture's 1 k, held before the toggle and at
+  * their extremes from 100 us, once power-up is over
+  let held_start = $toggle - 20u
+  let held_end = $toggle - 1u
+  meas tran in_held avg v(in) from=$&held_start to=$&held_end
+  meas tran vref_held avg v(vref) from=$&held_start to=$&held_end
+  meas tran vref_high max v(vref) from=100u to=$finish
+  meas tran vref_low min v(vref) from=100u to=$finish
+  let shift = 1e3*(vref_held - 0.7)
+  let excursion = 1e3*max(abs(vref_high - 0.7), abs(vref_low - 0.7))
+  echo in_held_$name = $&in_held
+  echo vref_shift_mv_$name = $&shift
+  echo vref_excursion_mv_$name = $&excursion
   if abs(held - 0.7) > 0.05
     echo Error: IN at $&held V at the end of case $name, not at the reference
   end

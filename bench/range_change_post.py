@@ -9,7 +9,7 @@ import numpy as np
 from tia import measure
 
 # case: whether RANGE rises at its toggle
-CASES = {"up": True, "down": False, "recovery": True}
+CASES = {"up": True, "down": False, "recovery": True, "pushed": True}
 COLUMNS = ["time", "v(vout)", "v(range)", "v(in)"]
 
 # 0.1% of the 0.5 V full-scale swing

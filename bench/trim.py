@@ -31,6 +31,14 @@ GLITCHES = (199.9e-6, 274.7e-6, 402e-6)
 GLITCH_WIDTH = 200e-9
 GLITCH_DELAY = 250e-6
 
+# RANGE held high from power-up, with a sensor's dark current, through the same search; range 2 is
+# read on the pad's side in test mode once DONE is high, then range 1 on the kept code as in use
+DARK = 3e-9
+READ_TEST2 = (315e-6, 325e-6)
+READ_TEST2_ZERO = (340e-6, 350e-6)
+READ_HOLD_DRAWN = (380e-6, 390e-6)
+READ_HOLD_RELEASED = (425e-6, 435e-6)
+
 STIMULUS = """
 * supply and reference
 VRAMP VSUPPLY 0 pwl(0 0 5u {vdd})
@@ -51,7 +59,7 @@ VSET1 SET1S 0 0
 VSET0 SET0S 0 0
 VTGT TGTS 0 0
 RTEST TESTS TEST 1k
-VRANGE RANGES 0 0
+VRANGE RANGES 0 %(range)s
 RRANGE RANGES RANGE 1k
 RRST RSTS RST_N 1k
 RSTART STARTS START 1k
@@ -78,12 +86,13 @@ RMETER PAD_VOUT 0 1g
 
 * sensor, 250 nA drawn out of IN once V0 is read
 IIN IN 0 dc 0
+IDARK IN 0 dc %(dark)g
 CSRC IN 0 10p
 RLEAK IN 0 100g
 
 * channel, controller and loads
-XCH VDD 0 IN VREF VOUT TEST CLK SEARCH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RANGE PAD_VOUT PAD_TGT COMP tia_channel
-XCTL VDD 0 CLK RST_N TEST START COMP SET4 SET3 SET2 SET1 SET0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 DONE SEARCH tia_controller
+XCH VDD 0 IN VREF VOUT TEST CLK SEARCH HOLD1 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RANGE PAD_VOUT PAD_TGT COMP tia_channel
+XCTL VDD 0 CLK RST_N TEST START COMP SET4 SET3 SET2 SET1 SET0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 DONE SEARCH HOLD1 tia_controller
 CLOAD VOUT 0 2p
 CDONE DONE 0 20f
 
@@ -147,6 +156,64 @@ echo zero_volts = $&zero
 """
 
 
+HOLD_CONTROL = """
+.control
+stop when time > %(zero_end)g
+tran 20n %(end)g 0 100n uic
+meas tran zero avg v(pad_vout) from=%(zero_start)g to=%(zero_end)g
+let target = zero + 0.5
+set target = "$&target"
+let supply = v(vdd)[length(time) - 1]
+set supply = "$&supply"
+alter vtgt dc = $target
+alter iin dc = %(drawn)g
+delete all
+
+* DONE, then range 2 in test mode with RANGE still high
+stop when time > %(search_over)g
+resume
+foreach bit 4 3 2 1 0
+  let level = v(trim$bit)[length(time) - 1]
+  echo trim_level$bit = $&level
+  let drive = (level gt $supply/2)*$supply
+  set drive = "$&drive"
+  alter vset$bit dc = $drive
+end
+let done_level = v(done)[length(time) - 1]
+echo done_level = $&done_level
+let hold_level = v(hold1)[length(time) - 1]
+echo hold_level = $&hold_level
+echo supply = $supply
+alter iin dc = %(drawn2)g
+delete all
+
+stop when time > %(test2_end)g
+resume
+meas tran test2 avg v(vout) from=%(test2_start)g to=%(test2_end)g
+alter iin dc = 0
+delete all
+stop when time > %(test2_zero_end)g
+resume
+meas tran test2_zero avg v(vout) from=%(test2_zero_start)g to=%(test2_zero_end)g
+
+* range 1 on the kept code in use
+alter vtest dc = 0
+alter vrange dc = 0
+alter iin dc = %(drawn)g
+delete all
+stop when time > %(drawn_end)g
+resume
+meas tran drawn avg v(vout) from=%(drawn_start)g to=%(drawn_end)g
+alter iin dc = 0
+delete all
+resume
+meas tran released avg v(vout) from=%(released_start)g to=%(released_end)g
+echo zero_volts = $&zero
+.endc
+.end
+"""
+
+
 def test_source(glitches):
     """TEST pin source: held high, or pulled low for GLITCH_WIDTH at each glitch."""
     if not glitches:
@@ -167,7 +234,7 @@ def glitch_checks(glitches):
     return "\n".join(lines)
 
 
-def deck(folder, glitches=()):
+def deck(folder, glitches=(), hold=False):
     design = ROOT / "build/cosim/tia_search_cosim.vvp"
     if not design.exists():
         raise RuntimeError(f"{design} is missing; build it with rtl/build_cosim.sh")
@@ -185,7 +252,15 @@ def deck(folder, glitches=()):
              "zero2_start": READ_ZERO2[0] + delay, "zero2_end": READ_ZERO2[1] + delay,
              "drawn2_start": READ_DRAWN2[0] + delay, "drawn2_end": READ_DRAWN2[1] + delay,
              "end": READ_DRAWN2[1] + delay, "drawn": DRAWN, "drawn2": DRAWN2, "test": test_source(glitches),
-             "checks": glitch_checks(glitches)}
+             "checks": glitch_checks(glitches), "range": 0, "dark": 0}
+    control = CONTROL
+    if hold:
+        times.update({"range": "{vdd}", "dark": DARK, "test2_start": READ_TEST2[0], "test2_end": READ_TEST2[1],
+                      "test2_zero_start": READ_TEST2_ZERO[0], "test2_zero_end": READ_TEST2_ZERO[1],
+                      "drawn_start": READ_HOLD_DRAWN[0], "drawn_end": READ_HOLD_DRAWN[1],
+                      "released_start": READ_HOLD_RELEASED[0], "released_end": READ_HOLD_RELEASED[1],
+                      "end": READ_HOLD_RELEASED[1]})
+        control = HOLD_CONTROL
     return "\n".join([
         "trim search of the whole channel",
         f".include {os.environ['SIGNOFF_HEADER']}",
@@ -194,19 +269,24 @@ def deck(folder, glitches=()):
         ".include kit_cells.spice",
         ".include controller.spice",
         STIMULUS % times,
-        CONTROL % times,
+        control % times,
     ])
 
 
-def search(folder, glitches=()):
+def search(folder, glitches=(), hold=False):
     """The tester's sequence on the whole channel: kept code, DONE, V0 and post-trim transimpedance in
-    range 1, then in range 2 on the same code."""
-    found = spice.figures(spice.run(deck(folder, glitches), folder, "trim"))
+    range 1, then in range 2 on the same code. With hold, RANGE is high until range 1 is read, and
+    range 2 is read in test mode after DONE."""
+    found = spice.figures(spice.run(deck(folder, glitches, hold), folder, "trim"))
     supply = found["supply"]
     result = {"code": measure.code_from_levels([found[f"trim_level{bit}"] for bit in range(4, -1, -1)], supply),
               "done": int(found["done_level"] > supply / 2), "v0": found["zero_volts"],
-              "z": measure.transimpedance(found["drawn"], found["released"], DRAWN),
-              "z2": measure.transimpedance(found["drawn2"], found["zero2"], DRAWN2)}
+              "z": measure.transimpedance(found["drawn"], found["released"], DRAWN)}
+    if hold:
+        result["hold1"] = int(found["hold_level"] > supply / 2)
+        result["z2"] = measure.transimpedance(found["test2"], found["test2_zero"], DRAWN2)
+    else:
+        result["z2"] = measure.transimpedance(found["drawn2"], found["zero2"], DRAWN2)
     if glitches:
         before = [found[f"search_before{index}"] for index in range(len(glitches))]
         after = [found[f"search_after{index}"] for index in range(len(glitches))]
@@ -216,12 +296,15 @@ def search(folder, glitches=()):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    glitches = GLITCHES if sys.argv[1:] == ["--glitches"] else ()
-    if sys.argv[1:] not in ([], ["--glitches"]):
+    if sys.argv[1:] not in ([], ["--glitches"], ["--hold"]):
         raise ValueError(f"unknown arguments {sys.argv[1:]}")
-    result = search(folder, glitches)
+    glitches = GLITCHES if sys.argv[1:] == ["--glitches"] else ()
+    hold = sys.argv[1:] == ["--hold"]
+    result = search(folder, glitches, hold)
     print(f"code = {result['code']}")
     print(f"done = {result['done']}")
+    if hold:
+        print(f"hold1 = {result['hold1']}")
     print(f"v0_volts = {result['v0']:.6f}")
     print(f"z_mohm = {result['z'] / 1e6:.5f}")
     print(f"z2_mohm = {result['z2'] / 1e6:.6f}")

@@ -1,6 +1,6 @@
-.subckt tia_core VDD VSS VREF IN AOUT VOUT PBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH RANGE
+.subckt tia_core VDD VSS VREF IN AOUT VOUT PBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH HOLD1 RANGE
 
 * the loop is closed outside, AOUT to VOUT, so a bench can break it there
-XAMP VDD VSS VREF IN AOUT PBIAS RANGE tia_opamp
-XTRIM VDD VSS IN VOUT VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH RANGE tia_trim
+XAMP VDD VSS VREF IN AOUT PBIAS RANGE_ON tia_opamp
+XTRIM VDD VSS IN VOUT VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH HOLD1 RANGE RANGE_ON tia_trim
 .ends

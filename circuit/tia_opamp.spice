@@ -1,4 +1,4 @@
-.subckt tia_opamp VDD VSS INP INN OUT PBIAS RANGE
+.subckt tia_opamp VDD VSS INP INN OUT PBIAS RANGE_ON
 
 * tail, three bias units, 3 uA
 XMT1 TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -22,16 +22,16 @@ XML3 OUT PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4
 XML4 OUT PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XML5 OUT PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* range 2 output current, five more units switched onto OUT by RANGE, so the second stage keeps
-* its current while sourcing 2.5 uA at ss_cold
+* range 2 output current, five more units switched onto OUT with range 2, so the second stage
+* keeps its current while sourcing 2.5 uA at ss_cold
 XML6 BOOST PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XML7 BOOST PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XML8 BOOST PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XML9 BOOST PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XML10 BOOST PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB OUT RANGE_B BOOST VDD sky130_fd_pr__pfet_01v8 w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMBN RANGE_B RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMBP RANGE_B RANGE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMBN RANGE_B RANGE_ON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMBP RANGE_B RANGE_ON VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * miller compensation, 1.5 pf, with the nulling resistor above 1/gm2
 XRZ X XZ VSS sky130_fd_pr__res_xhigh_po w=1.41 l=14.5

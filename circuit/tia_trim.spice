@@ -1,4 +1,4 @@
-.subckt tia_trim VDD VSS IN OUT VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH RANGE
+.subckt tia_trim VDD VSS IN OUT VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH HOLD1 RANGE RANGE_ON
 
 * every segment is made of units of res_xhigh_po w=1.41 l=29.735, 43.75 k at tt with its heads
 * w=1.41 keeps the poly width corner under 0.8% of R
@@ -215,11 +215,14 @@ XMSN2 RMID RANGE_ON Q0 VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=1 ad=17.40
 XMSP2 RMID RANGE_OFF Q0 VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=1 ad=34.80 as=34.80 pd=240.58 ps=240.58
 XMSH RMID RANGE_OFF VREF VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* range 2 enabled only while SEARCH is low, so the search always trims range 1
+* range 2 enabled only while HOLD1 is low, from TEST rising until the search is done, so a
+* tester that leaves RANGE high still reads V0 and trims in range 1; RANGE_ON also gates the boost
 XMRA RANGE_OFF RANGE RANGE_X VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRB RANGE_X SEARCH_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRB RANGE_X HOLD1_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRC RANGE_OFF RANGE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRD RANGE_OFF SEARCH_N VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRD RANGE_OFF HOLD1_N VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIN1H HOLD1_N HOLD1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMIP1H HOLD1_N HOLD1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMRE RANGE_ON RANGE_OFF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRF RANGE_ON RANGE_OFF VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -13,7 +13,7 @@ analog blocks and is simulated in Icarus through ngspice's d_cosim.
 Range 2 is a second network, R2p, in parallel with range 1's. It is a copy of range 1's network at
 a ninth, built of the same unit in series and parallel, so the code that trims range 1 trims it as
 well. R2p and its 5.4 pF Cf2 are joined to VOUT by a tee switch at the output end, closed while
-RANGE is high and SEARCH is low. In range 1 the tee's middle node is held at VREF, so the open
+RANGE is high and HOLD1 is low. In range 1 the tee's middle node is held at VREF, so the open
 switch leaks nothing into IN. RANGE also switches five more output units onto the op-amp's output,
 so the second stage keeps its current while sourcing 2.5 uA at ss_cold.
 
@@ -29,7 +29,7 @@ so the second stage keeps its current while sourcing 2.5 uA at ss_cold.
     VREF 0.70 V ───────── INP ┘   ▲ PBIAS   ▲ RANGE (five output units)    ├── tia_comp INP ── COMP ──► controller
                                   tia_bias                                 └── tia_mux ── R_iso ── PAD_VOUT
     PAD_TGT ── tia_mux ── CMP_REF (3 pF MIM) ── tia_comp INN
-    controller (rtl/tia_search.sv): CLK RST_N TEST START COMP TRIM_SET[4:0] ──► TRIM[4:0] DONE SEARCH
+    controller (rtl/tia_search.sv): CLK RST_N TEST START COMP TRIM_SET[4:0] ──► TRIM[4:0] DONE SEARCH HOLD1
 
 Every figure names the run that made it and whether it comes from the model, the schematic or the
 extracted core. In an extracted run the drawn core (op-amp and trim network) is simulated from its
@@ -59,15 +59,17 @@ Pins
      - VREF plus the transimpedance times the current drawn out of IN, about 0.2 to 1.2 V, into 2 pF
    * - RANGE
      - input
-     - low selects range 1 (2.00 MOhm) and high selects range 2 (200 kOhm). The search always runs in
-       range 1, because the network holds range 2 off while SEARCH is high
+     - low selects range 1 (2.00 MOhm) and high selects range 2 (200 kOhm), while HOLD1 is low
    * - TRIM4..TRIM0
      - input
      - trim code, MSB first; a high bit inserts its segment of 16, 8, 4, 2 or 1 units of 43.75 kOhm
    * - SEARCH
      - input
-     - high during the search, which shorts the half-step segment, enables the comparator and holds
-       range 2 off
+     - high during the search, which shorts the half-step segment and enables the comparator
+   * - HOLD1
+     - input
+     - high from TEST rising until the search is done; holds range 1 (tee open, output boost off)
+       whatever RANGE does
    * - TEST
      - input
      - high in production test: VOUT reaches PAD_VOUT through R_iso, and PAD_TGT reaches CMP_REF
@@ -82,8 +84,10 @@ Pins
      - high when VOUT is above the target
 
 The controller (rtl/tia_search.sv) takes CLK, RST_N, TEST, START, COMP and TRIM_SET[4:0], and
-drives TRIM[4:0], DONE and SEARCH. TRIM is the search's code while TEST is high and TRIM_SET
-otherwise, so the kept code reaches the network in the product through TRIM_SET.
+drives TRIM[4:0], DONE, SEARCH and HOLD1. TRIM is the search's code while TEST is high and
+TRIM_SET otherwise, so the kept code reaches the network in the product through TRIM_SET. HOLD1
+is TEST while DONE is low, so the tester reads V0, draws its 250 nA and runs the search in range 1
+even with RANGE high, and after DONE it can read range 2 on the pad in test mode.
 
 Operating conditions
 --------------------
@@ -928,8 +932,9 @@ afterwards rounds to the nearest step.
      - reads TRIM[4:0], applies it on TRIM_SET and deasserts TEST
      - the kept code reaches the network through TRIM_SET, and the pads are released
 
-RANGE may be at either level during the search. Once the code is applied in step 5, both ranges
-use it.
+RANGE may be at either level from step 1 to step 4, because HOLD1 holds range 1 from TEST rising
+until DONE. Once DONE is high, RANGE selects the range in test mode as well, so range 2 can be read
+at PAD_VOUT before TEST is lowered. Once the code is applied in step 5, both ranges use it.
 
 V0 is read through R_iso (200 kOhm) into the tester's voltmeter, so the meter's resistance divides
 it. A 1 GOhm meter reads V0 0.14 mV low, which lowers the target by as much and the trimmed gain by

@@ -10,7 +10,7 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 set tester_pins [get_ports {rst_n test start trim_set[*]}]
-set analog_pins [get_ports {trim[*] done search}]
+set analog_pins [get_ports {trim[*] done search hold1}]
 
 # drive and loads
 # The tester drives CLK with 5 ns ramps and its other pins through 1 kohm into 1 pF, which gives
@@ -37,7 +37,7 @@ set_input_delay {*}$outside -clock_fall -min -2500 $tester_pins
 set_input_delay {*}$outside -clock_fall -max 7500 $tester_pins
 
 # analog pins
-# TRIM, DONE and SEARCH must be at the pins 2.5 us after the rising edge, which leaves the
+# TRIM, DONE, SEARCH and HOLD1 must be at the pins 2.5 us after the rising edge, which leaves the
 # channel 10 us to settle before the comparator decides at the falling edge.
 set_output_delay {*}$outside -clock_fall -min 0 $analog_pins
 set_output_delay {*}$outside -clock_fall -max 10000 $analog_pins

@@ -237,6 +237,7 @@ RZ_X, RZ_Y, RZ_L = 32.0, 27.0, 14.5
 ARRAY_X, ARRAY_Y = 88.0, 21.3
 STRIPS = 133
 SLICE_X, SLICE_PITCH = 168.5, 6.5
+HOLD_X = SLICE_X - SLICE_PITCH
 TRACK_Y, TRACK_PITCH = 15.2, 0.7
 SWITCH_N, SWITCH_P = 2.3, 7.3
 SWITCH_VDD = (13.8, 14.6)
@@ -253,7 +254,7 @@ VREF_TAP_X, RANGE_TAP_X = 28.6, 48.8
 UP_Y = SWITCH_P + 6.15
 
 # met3 control tracks under the switches
-VREF_TRACK, RANGE_TRACK, SEARCH_N_TRACK = 2.8, 3.6, 4.4
+VREF_TRACK, RANGE_TRACK, HOLD1_N_TRACK = 2.8, 3.6, 4.4
 TRIM_TRACK, TRIM_TRACK_PITCH = 5.2, 1.6
 NODE_TRACKS = {"Q5": 0, "Q4": 1, "Q3": 2, "Q2": 3, "Q1": 4, "Q0": 5, "OUT": 6}
 
@@ -539,6 +540,34 @@ def draw_slice(drawing, sx, control, left_node, right_node, half):
     return {left_node: (left_x, top), right_node: (right_x, top)}
 
 
+def draw_inverter(drawing, sx, control):
+    """An inverter as in a slice, its input on a met2 pin line from the bottom edge. Returns the
+    output column's point for a control track."""
+    ix = sx + 1.0
+    n_inv = mos(drawing, ix + 0.2, SWITCH_N, 0.42, 0.15, [("C", "top")], "n")
+    p_inv = mos(drawing, ix, SWITCH_P + 1.0, 0.84, 0.35, [("C", "bottom")], "p")
+
+    # input on li, then up to its pin line
+    c_x = sx + 0.6
+    n_bar = n_inv["bars"][("C", "top")]
+    p_bar = p_inv["bars"][("C", "bottom")]
+    drawing.box("li", c_x - 0.085, n_bar[2] - 0.085, n_bar[1], n_bar[2] + 0.085)
+    drawing.box("li", c_x - 0.085, p_bar[2] - 0.085, p_bar[1], p_bar[2] + 0.085)
+    drawing.box("li", c_x - 0.085, n_bar[2] - 0.085, c_x + 0.085, p_bar[2] + 0.085)
+    c_y = 4.5
+    drawing.mcon(c_x, c_y)
+    drawing.via1(c_x, c_y)
+    drawing.vwire("met2", c_x, 0.0, c_y, 0.32)
+    drawing.label("met2", control, c_x, 0.2)
+
+    # output column and rails
+    out_x = n_inv["strips"][1]
+    drawing.vwire("met1", out_x, SWITCH_N, SWITCH_P + 1.84, 0.23)
+    drawing.vwire("met1", n_inv["strips"][0], VSS_RAIL[0], SWITCH_N + 0.3, 0.23)
+    drawing.vwire("met1", p_inv["strips"][0], SWITCH_P + 1.5, SWITCH_VDD[1], 0.23)
+    return out_x, 3.5
+
+
 def draw_switches(drawing, taps, vout_x):
     controls = [("TRIM4", "S5", "S4"), ("TRIM3", "S4", "S3"), ("TRIM2", "S3", "S2"),
                 ("TRIM1", "S2", "S1"), ("TRIM0", "S1", "S0"), ("SEARCH", "S0", "OUT")]
@@ -563,24 +592,28 @@ def draw_switches(drawing, taps, vout_x):
             drawing.via1(x, y)
     last = SLICE_X + 5 * SLICE_PITCH + 5.5
 
+    # HOLD1's inverter west of the slices, in their well
+    hold = draw_inverter(drawing, HOLD_X, "HOLD1")
+
     # wells, taps and rails
-    drawing.box("nwell", SLICE_X - 0.5, 5.75, last + 0.5, SWITCH_VDD[1] + 0.3)
+    drawing.box("nwell", HOLD_X - 0.5, 5.75, last + 0.5, SWITCH_VDD[1] + 0.3)
     tap_y = (SWITCH_VDD[0] + SWITCH_VDD[1]) / 2
-    tap(drawing, SLICE_X, tap_y - 0.205, last, tap_y + 0.205, "n")
-    drawing.cuts("mcon", SLICE_X + 0.3, tap_y - 0.085, last - 0.3, tap_y + 0.085, 0.17, 0.36)
-    drawing.box("met1", VDD_EAST - 0.16, SWITCH_VDD[0], last, SWITCH_VDD[1])
+    tap(drawing, HOLD_X, tap_y - 0.205, last, tap_y + 0.205, "n")
+    drawing.cuts("mcon", HOLD_X + 0.3, tap_y - 0.085, last - 0.3, tap_y + 0.085, 0.17, 0.36)
+    drawing.box("met1", HOLD_X + 0.1, SWITCH_VDD[0], last, SWITCH_VDD[1])
     drawing.via1(VDD_EAST, tap_y)
     drawing.vwire("met2", VDD_EAST, TRUNK_Y, tap_y, 0.32)
     drawing.via2(VDD_EAST, TRUNK_Y)
+    return hold
 
 
 def draw_boost(drawing):
     """Range-2 output units XML6 to XML10 in the source row east of the X line, XMB onto AOUT and
-    the RANGE_B inverter, with the pfets in one VDD well."""
+    the inverter of RANGE_ON giving RANGE_B, with the pfets in one VDD well."""
     units = mos(drawing, BOOST_X, SOURCE_Y, 2, 2, [("PBIAS", "bottom")] * 5, "p")
     switch = mos(drawing, XMB_X, SOURCE_Y, 2, 0.35, [("RANGE_B", "bottom")] * 4, "p")
-    p_inv = mos(drawing, RANGE_B_X, SOURCE_Y, 0.84, 0.35, [("RANGE", "top")], "p")
-    n_inv = mos(drawing, RANGE_B_X + 2.2, SOURCE_Y, 0.42, 0.15, [("RANGE", "top")], "n")
+    p_inv = mos(drawing, RANGE_B_X, SOURCE_Y, 0.84, 0.35, [("RANGE_ON", "top")], "p")
+    n_inv = mos(drawing, RANGE_B_X + 2.2, SOURCE_Y, 0.42, 0.15, [("RANGE_ON", "top")], "n")
 
     # well, tap and VDD, continuing the source row's
     tap_y = SOURCE_Y + 2 + 0.6
@@ -618,9 +651,9 @@ def draw_boost(drawing):
     drawing.vwire("met1", out_x, gate_y - 0.145, SOURCE_Y + 0.6, 0.23)
     drawing.hwire("met1", out_x - 0.115, n_inv["strips"][0] + 0.115, SOURCE_Y + 0.225, 0.25)
 
-    # inverter gates joined on li, RANGE from its met3 line
-    p_left, p_right, p_y = p_inv["bars"][("RANGE", "top")]
-    n_left, n_right, n_y = n_inv["bars"][("RANGE", "top")]
+    # inverter gates joined on li, RANGE_ON from its met3 line
+    p_left, p_right, p_y = p_inv["bars"][("RANGE_ON", "top")]
+    n_left, n_right, n_y = n_inv["bars"][("RANGE_ON", "top")]
     drawing.box("li", p_left, p_y - 0.085, n_right, p_y + 0.085)
     drawing.box("li", n_left, n_y - 0.085, n_right, p_y + 0.085)
     drawing.mcon(RANGE_TAP_X, p_y)
@@ -763,11 +796,11 @@ def landings(drawing, row):
 
 
 def draw_range_gate(drawing, gx):
-    """NAND of RANGE and SEARCH_N giving RANGE_OFF, and the inverter giving RANGE_ON, as one nfet
+    """NAND of RANGE and HOLD1_N giving RANGE_OFF, and the inverter giving RANGE_ON, as one nfet
     row and one pfet row with their gates aligned."""
-    n_row = mos(drawing, gx - 0.1, SWITCH_N, 1, 0.15, [("RANGE", "top"), ("SEARCH_N", "top"), ("RANGE_OFF", "top")],
+    n_row = mos(drawing, gx - 0.1, SWITCH_N, 1, 0.15, [("RANGE", "top"), ("HOLD1_N", "top"), ("RANGE_OFF", "top")],
                 "n", strip=0.7)
-    p_row = mos(drawing, gx, SWITCH_P, 1, 0.35, [("RANGE", "bottom"), ("SEARCH_N", "bottom"),
+    p_row = mos(drawing, gx, SWITCH_P, 1, 0.35, [("RANGE", "bottom"), ("HOLD1_N", "bottom"),
                                                  ("RANGE_OFF", "bottom"), ("RANGE_OFF", "bottom")], "p")
     landings(drawing, n_row)
     landings(drawing, p_row)
@@ -797,7 +830,7 @@ def draw_range_gate(drawing, gx):
         drawing.via1(x, input_y)
     drawing.vwire("met2", gates[0], 0.0, input_y, 0.32)
     drawing.label("met2", "RANGE", gates[0], 0.2)
-    return {"RANGE": gates[0], "SEARCH": gates[1], "ON": strips[3], "OFF": p_row["bars"][("RANGE_OFF", "bottom")][1]}
+    return {"RANGE": gates[0], "HOLD1_N": gates[1], "ON": strips[3], "OFF": p_row["bars"][("RANGE_OFF", "bottom")][1]}
 
 
 def draw_tee(drawing, tx, gate, q0_up, out_up):
@@ -900,23 +933,23 @@ def draw_range2_switches(drawing, taps):
     return gates, gate, vref_x, out_x
 
 
-def draw_controls(drawing, gates, gate, vref_x, range_point):
-    """TRIM, TRIM_N and SEARCH_N from range 1's slices, RANGE from its pin and VREF from the pair,
-    all on met3 to the switches of range 2."""
+def draw_controls(drawing, gates, gate, vref_x, range_point, hold):
+    """TRIM and TRIM_N from range 1's slices to range 2's, HOLD1_N to the RANGE gate, RANGE_ON from
+    the gate to the op-amp's boost and VREF from the pair to the shunt, all on met3."""
     for index in range(5):
         sx = SLICE_X + index * SLICE_PITCH
         (n_x, n_y), (p_x, p_y) = gates[index]
         control(drawing, TRIM_TRACK + index * TRIM_TRACK_PITCH, [(sx + 0.6, 4.5, "met2"), (p_x, p_y, "met2")])
         control(drawing, TRIM_TRACK + index * TRIM_TRACK_PITCH + 0.8, [(sx + 2.1, 3.5, "met1"), (n_x, n_y, "met2")])
 
-    # SEARCH_N from the half-step slice's inverter
-    sx = SLICE_X + 5 * SLICE_PITCH
-    control(drawing, SEARCH_N_TRACK, [(sx + 2.1, 3.5, "met1"), (gate["SEARCH"], None, "met2")])
+    # HOLD1_N from its inverter
+    control(drawing, HOLD1_N_TRACK, [(*hold, "met1"), (gate["HOLD1_N"], None, "met2")])
 
-    # RANGE from the op-amp's inverter, down the west side of the pair's well
+    # RANGE_ON from the gate's inverter to the boost's, down the west side of the pair's well
     x, y = range_point
     drawing.vwire("met3", x, RANGE_TRACK, y, 0.3)
-    control(drawing, RANGE_TRACK, [(x, None, "met3"), (gate["RANGE"], None, "met2")])
+    drawing.via1(gate["ON"], RANGE_TRACK)
+    control(drawing, RANGE_TRACK, [(x, None, "met3"), (gate["ON"], None, "met2")])
 
     # VREF from the pair's gate line
     drawing.stack(VREF_TAP_X, VREF_Y, 1, 3)
@@ -945,8 +978,8 @@ def main(path):
     range2_taps, in_point, q0_point = draw_range2_array(drawing, units)
     draw_range2_caps(drawing, in_point, q0_point, in_x)
     gates, gate, vref_x, out_x = draw_range2_switches(drawing, range2_taps)
-    draw_switches(drawing, taps, out_x)
-    draw_controls(drawing, gates, gate, vref_x, range_point)
+    hold = draw_switches(drawing, taps, out_x)
+    draw_controls(drawing, gates, gate, vref_x, range_point, hold)
 
     # VSS east of the pair, from the bottom rail to the ring and the west dummy
     drawing.vwire("met1", VSS_EAST, VSS_RAIL[0], PAIR_Y + 3, 0.29)

@@ -7,7 +7,8 @@ module tia_search (
     input  logic [4:0] trim_set,
     output logic [4:0] trim,
     output logic       done,
-    output logic       search
+    output logic       search,
+    output logic       hold1
 );
 
     localparam logic [4:0] FIRST_TRIAL = 5'b10000;
@@ -58,5 +59,8 @@ module tia_search (
     assign trim   = test ? code : trim_set;
     assign search = busy;
     assign done   = finished;
+
+    // range 1 held from TEST rising until the search is done, whatever RANGE does
+    assign hold1  = test & ~finished;
 
 endmodule

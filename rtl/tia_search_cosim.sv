@@ -2,7 +2,7 @@
 
 module tia_search_cosim (
     input  wire [9:0] d_in,
-    output wire [6:0] d_out
+    output wire [7:0] d_out
 );
 
     // the first node of each d_cosim vector is its msb
@@ -16,6 +16,7 @@ module tia_search_cosim (
     wire [4:0] trim;
     wire       done;
     wire       search;
+    wire       hold1;
 
     tia_search core (
         .clk      (clk),
@@ -26,9 +27,10 @@ module tia_search_cosim (
         .trim_set (trim_set),
         .trim     (trim),
         .done     (done),
-        .search   (search)
+        .search   (search),
+        .hold1    (hold1)
     );
 
-    assign d_out = {trim, done, search};
+    assign d_out = {trim, done, search, hold1};
 
 endmodule

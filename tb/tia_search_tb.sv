@@ -14,6 +14,7 @@ module tia_search_tb;
     wire  [4:0] trim;
     wire        done;
     wire        search;
+    wire        hold1;
 
     real target;
     int  failures = 0;
@@ -28,7 +29,8 @@ module tia_search_tb;
         .trim_set (trim_set),
         .trim     (trim),
         .done     (done),
-        .search   (search)
+        .search   (search),
+        .hold1    (hold1)
     );
 
     always #(PERIOD / 2) clk = ~clk;
@@ -70,7 +72,7 @@ module tia_search_tb;
     // Icarus 13 gives $isunknown of a concatenation as 1 even when every bit is known,
     // so the reduction is tested instead.
     function automatic bit outputs_unknown();
-        return (^{trim, done, search}) === 1'bx;
+        return (^{trim, done, search, hold1}) === 1'bx;
     endfunction
 
     task automatic check(input bit condition, input string message);
@@ -81,10 +83,17 @@ module tia_search_tb;
     endtask
 
     // unknown outputs
-    always @(trim or done or search) begin
+    always @(trim or done or search or hold1) begin
         #0;
         if (armed && outputs_unknown())
-            check(1'b0, $sformatf("unknown output trim=%b done=%b search=%b", trim, done, search));
+            check(1'b0, $sformatf("unknown output trim=%b done=%b search=%b hold1=%b", trim, done, search, hold1));
+    end
+
+    // range 1 held whenever a search runs, checked once the clearing of a search has settled
+    always @(search or hold1) begin
+        #1;
+        if (armed && search === 1'b1)
+            check(hold1 === 1'b1, "search high with hold1 low");
     end
 
     task automatic enter_reset();
@@ -97,6 +106,7 @@ module tia_search_tb;
         check(trim === FIRST_TRIAL, $sformatf("trim %b in reset with test high", trim));
         check(done === 1'b0, "done high in reset");
         check(search === 1'b0, "search high in reset");
+        check(hold1 === 1'b1, "hold1 low in reset with test high");
     endtask
 
     task automatic run_search(input real level);
@@ -113,6 +123,7 @@ module tia_search_tb;
         rst_n = 1'b1;
         #1;
         check(search === 1'b0, "search high before a clock edge");
+        check(hold1 === 1'b1, "hold1 low before the search");
 
         while (!done && edges < 8) begin
             @(posedge clk);
@@ -130,6 +141,7 @@ module tia_search_tb;
 
         check(edges == 6, $sformatf("done after %0d edges, not 6", edges));
         check(search === 1'b0, "search high after done");
+        check(hold1 === 1'b0, "hold1 high after done");
         check(trim === expected[4:0],
               $sformatf("target %.2f: code %0d, expected %0d", level, trim, expected));
 
@@ -138,9 +150,12 @@ module tia_search_tb;
         repeat (3) @(posedge clk);
         #1;
         check(trim === kept && done === 1'b1 && search === 1'b0, "state moved after done");
+        check(hold1 === 1'b0, "hold1 back high after done");
 
         // product path
         test = 1'b0;
+        #1;
+        check(hold1 === 1'b0, "hold1 high with test low");
         for (int value = 0; value < 32; value++) begin
             trim_set = value[4:0];
             #10;
@@ -152,6 +167,7 @@ module tia_search_tb;
         test = 1'b1;
         #1;
         check(trim === kept, "kept code lost while test was low");
+        check(hold1 === 1'b0, "hold1 high when test returned after done");
     endtask
 
     // a new search with start still high, from the next edge, to its right code
@@ -180,10 +196,12 @@ module tia_search_tb;
         test = 1'b0;
         #1;
         check(search === 1'b0, "search high during a test glitch");
+        check(hold1 === 1'b0, "hold1 high during a test glitch");
         #199;
         test = 1'b1;
         #1;
         check(done === 1'b0, $sformatf("done high after a glitch in decision %0d", decision));
+        check(hold1 === 1'b1, "hold1 low after a test glitch");
         finish_restarted(code);
     endtask
 
@@ -201,6 +219,11 @@ module tia_search_tb;
         trim_set = 5'b01010;
         #1;
         check(trim === 5'b01010, "trim does not follow trim_set in reset with test low");
+        check(hold1 === 1'b0, "hold1 high in reset with test low");
+        test = 1'b1;
+        #1;
+        check(hold1 === 1'b1, "hold1 does not follow test rising in reset");
+        test = 1'b0;
 
         // every code from below 0 to above 31
         run_search(channel_out(0) - 20.0);
@@ -261,6 +284,10 @@ module tia_search_tb;
         repeat (8) @(posedge clk);
         #1;
         check(done === 1'b0 && search === 1'b0, "search ran with test low");
+        check(hold1 === 1'b0, "hold1 high with test low");
+        test = 1'b1;
+        #1;
+        check(hold1 === 1'b1, "hold1 low when test rose before a search");
 
         $display("failures = %0d", failures);
         if (failures > 0)

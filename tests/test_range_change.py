@@ -17,6 +17,7 @@ CASES = ROOT / "tests" / "cases"
 FAST = 2e-6 * math.log(0.45 / 0.5e-3)
 SLOW = 3e-6 * math.log(0.45 / 0.5e-3)
 ENVELOPE = 4e-6 * math.log(0.579 / 0.5e-3)
+CLIMB = 2e-6 * math.log(0.198 / 0.5e-3)
 
 
 def load(name):
@@ -36,8 +37,8 @@ def run_post(folder):
                           capture_output=True, text=True)
 
 
-def place(folder, up, down, recovery):
-    for case, name in (("up", up), ("down", down), ("recovery", recovery)):
+def place(folder, up, down, recovery, pushed="climbs"):
+    for case, name in (("up", up), ("down", down), ("recovery", recovery), ("pushed", pushed)):
         shutil.copy(CASES / f"range_change_{name}.dat", folder / f"range_change_{case}.dat")
 
 
@@ -118,6 +119,16 @@ def test_post_reads_every_case_and_keeps_the_worst_last(tmp_path):
     assert found["vout_before_up"] == pytest.approx(1.2, abs=1e-6)
     assert found["vout_after_up"] == pytest.approx(0.75, abs=1e-6)
     assert found["in_before_up"] == pytest.approx(0.7)
+    assert found["t_pushed_us"] == pytest.approx(1e6 * CLIMB, abs=0.02)
+    assert found["vout_before_pushed"] == pytest.approx(0.002, abs=1e-6)
+    assert found["vout_after_pushed"] == pytest.approx(0.2, abs=1e-6)
+
+
+def test_post_keeps_the_pushed_case_where_it_is_the_worst(tmp_path):
+    place(tmp_path, "falls", "rises", "falls", "rings")
+    found = figures(run_post(tmp_path))
+    assert found["t_us"] == pytest.approx(found["t_pushed_us"])
+    assert found["t_us"] > 1e6 * FAST + 5
 
 
 def test_post_keeps_the_worst_first(tmp_path):
@@ -146,6 +157,12 @@ def test_post_fails_on_a_record_that_never_settles(tmp_path):
 def test_post_fails_on_a_missing_case(tmp_path):
     place(tmp_path, "falls", "rises", "falls")
     (tmp_path / "range_change_down.dat").unlink()
+    assert run_post(tmp_path).returncode != 0
+
+
+def test_post_fails_without_the_pushed_case(tmp_path):
+    place(tmp_path, "falls", "rises", "falls")
+    (tmp_path / "range_change_pushed.dat").unlink()
     assert run_post(tmp_path).returncode != 0
 
 

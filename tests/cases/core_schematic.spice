@@ -6,17 +6,17 @@ XRD3 VDD ref3 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=380
 XRD4 VDD ref4 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=380
 .ends tia_bias
 
-.subckt tia_opamp VDD VSS INP INN OUT PBIAS RANGE
+.subckt tia_opamp VDD VSS INP INN OUT PBIAS RANGE_ON
 XRZ X XZ VSS sky130_fd_pr__res_xhigh_po w=1.41 l=14.5
 .ends tia_opamp
 
-.subckt tia_trim VDD VSS IN OUT VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH RANGE
+.subckt tia_trim VDD VSS IN OUT VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH HOLD1 RANGE RANGE_ON
 XRB IN S5 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
 XR4 S5 S4 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
 XR3 S4 S3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
 .ends tia_trim
 
-.subckt tia_core VDD VSS VREF IN AOUT VOUT PBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH RANGE
-XAMP VDD VSS VREF IN AOUT PBIAS RANGE tia_opamp
-XTRIM VDD VSS IN VOUT VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH RANGE tia_trim
+.subckt tia_core VDD VSS VREF IN AOUT VOUT PBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH HOLD1 RANGE
+XAMP VDD VSS VREF IN AOUT PBIAS RANGE_ON tia_opamp
+XTRIM VDD VSS IN VOUT VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH HOLD1 RANGE RANGE_ON tia_trim
 .ends tia_core

@@ -12,6 +12,8 @@ envelope of 4 us, which reaches 0.5 mV at 4 us * ln(0.579 / 0.5e-3) = 28.22 us, 
 lies within half a period (2.5 us) before that.
 range_change_creeps.dat: RANGE rises, VOUT falls from 1.2 to 0.75 V with a 100 us time constant
 and is still moving at the end.
+range_change_climbs.dat: RANGE rises, VOUT rises from 2 mV to 0.2 V with a 2 us time constant, as
+out of current pushed in range 1, so 2 us * ln(0.198 / 0.5e-3) = 11.963 us.
 """
 
 from pathlib import Path
@@ -39,3 +41,4 @@ write("range_change_rises.dat", 1.2 - 0.45 * np.exp(-after / 2e-6), False)
 write("range_change_rises_slowly.dat", 1.2 - 0.45 * np.exp(-after / 3e-6), False)
 write("range_change_rings.dat", 1.197 + 0.579 * np.exp(-after / 4e-6) * np.cos(2 * np.pi * 200e3 * after), True)
 write("range_change_creeps.dat", 0.75 + 0.45 * np.exp(-after / 100e-6), True)
+write("range_change_climbs.dat", 0.2 - 0.198 * np.exp(-after / 2e-6), True)

@@ -9,8 +9,8 @@ MIM capacitor. The resistor's spread of tens of percent is removed at production
 binary search, run by an on-chip comparator (a static preamplifier ahead of a StrongARM latch) and
 a small SystemVerilog controller, after which the kept code is applied as static pins. Range 2 is
 trimmed by the same code, because its network is a copy of range 1's at a ninth, built of the same
-unit. The search always runs in range 1 whatever RANGE says, since the network holds range 2 off
-while SEARCH is high.
+unit. The search always runs in range 1 whatever RANGE says, since the controller's HOLD1 holds
+range 1 from TEST rising until the search is done.
 
 ```
                  ┌──── Cf2 5.4 pF (MIM) ────────────┐
@@ -23,11 +23,11 @@ while SEARCH is high.
  VREF 0.70 V ───────── INP ┘   ▲ PBIAS   ▲ RANGE (five output units)    ├── tia_comp INP ── COMP ──► controller
                                tia_bias                                 └── tia_mux ── R_iso ── PAD_VOUT
  PAD_TGT ── tia_mux ── CMP_REF (3 pF MIM) ── tia_comp INN
- controller (rtl/tia_search.sv): CLK RST_N TEST START COMP TRIM_SET[4:0] ──► TRIM[4:0] DONE SEARCH
+ controller (rtl/tia_search.sv): CLK RST_N TEST START COMP TRIM_SET[4:0] ──► TRIM[4:0] DONE SEARCH HOLD1
 ```
 
 In range 2, R2p and its 5.4 pF Cf2 are joined to VOUT by a tee switch at the network's output end,
-which is closed while RANGE is high and SEARCH is low. In range 1 the tee's middle node is held at
+which is closed while RANGE is high and HOLD1 is low. In range 1 the tee's middle node is held at
 VREF, so the open switch leaks nothing into IN. R2p is built of range 1's unit in series and
 parallel, so its heads and width track range 1's. RANGE also switches five more output units onto
 the op-amp's OUT, so the second stage keeps its current while sourcing 2.5 µA at ss_cold.
@@ -156,7 +156,7 @@ built yet is listed in the pending list, signoff/pending, which CI prints. It is
 faults. The whole of CI (`.ci/run` on a clean clone with an empty HOME) passed in 44 min at commit
 ffc8f46, against its aim of 60 min with every row in it.
 
-Five planted faults, each a patch in tests/faults whose first lines say that it is a deliberate test
+Six planted faults, each a patch in tests/faults whose first lines say that it is a deliberate test
 bug, are applied by signoff to a copy of the project and must each fail a check:
 
 | Fault | Slip | Caught by |
@@ -165,7 +165,8 @@ bug, are applied by signoff to a copy of the project and must each fail a check:
 | r16_half | the R16 segment sized with 8 units in the schematic and the drawn core alike; the search keeps code 31 at ff_hot and the model predicts 1.805 MΩ there | the transimpedance row |
 | segment_tap | the S2 tap drawn one strip early, so the TRIM2 and TRIM1 switches short two and four units | lvs of tia_core |
 | test_clear | the search's asynchronous clear taken from RST_N alone, so TEST low no longer ends a search | the logic_bench row |
-| range_phase | the RANGE gate's NAND on SEARCH in place of SEARCH_N, in the schematic and the drawn core alike, so range 2 is joined only while the search runs and RANGE high leaves 2 MΩ in place | the range2_transimpedance row |
+| hold_search | HOLD1 taken from the search's busy state, so range 1 is held only while SEARCH is high and a tester with RANGE high reads V0 in range 2 | the logic_bench row |
+| range_phase | the RANGE gate's NAND on HOLD1 in place of HOLD1_N, in the schematic and the drawn core alike, so range 2 is joined only in test mode before DONE and RANGE high leaves 2 MΩ in place in use | the range2_transimpedance row |
 
 ![tia_core, drawn](doc/plots/tia_core.png)
 
