@@ -73,3 +73,36 @@ def test_virtual_ground_false_point_fails_at_either_end():
         measure.check_virtual_ground([-1e-7, 0, 1e-7], [2.54, 0.7, 0.7])
     with pytest.raises(ValueError):
         measure.check_virtual_ground([0, 1e-7], [0.7, float("nan")])
+
+
+def test_output_impedance_of_a_known_network():
+    frequency = np.logspace(2, 8, 241)
+    impedance = measure.impedance_model(frequency, 97, 3e-3, 11.8e3, 3.38e-12)
+    fitted = measure.output_impedance(frequency, impedance)
+    assert fitted == pytest.approx((97, 3e-3, 11.8e3, 3.38e-12), rel=1e-6)
+
+
+def test_output_impedance_model_ends():
+    # R0 at dc, then R0 + Rhf in parallel with C
+    low, high = measure.impedance_model([1e-3, 1e9], 100, 1e-3, 10e3, 1e-12)
+    assert low == pytest.approx(100, rel=1e-6)
+    assert high == pytest.approx(1 / (1 / 10.1e3 + 2j * np.pi * 1e9 * 1e-12), rel=1e-3)
+
+
+def test_output_impedance_refuses_a_capacitive_low_end():
+    frequency = np.logspace(2, 8, 241)
+    impedance = measure.impedance_model(frequency, 97, 3e-3, 11.8e3, 3.38e-12)
+    with pytest.raises(ValueError):
+        measure.output_impedance(frequency, np.conj(impedance))
+
+
+def test_output_impedance_needs_a_sweep():
+    with pytest.raises(ValueError):
+        measure.output_impedance([1e2, 1e3], [100, 100 + 20j])
+    frequency = np.logspace(2, 8, 20)
+    with pytest.raises(ValueError):
+        measure.output_impedance(frequency[::-1], np.full(20, 100 + 1j))
+    impedance = measure.impedance_model(frequency, 97, 3e-3, 11.8e3, 3.38e-12)
+    impedance[5] = np.nan
+    with pytest.raises(ValueError):
+        measure.output_impedance(frequency, impedance)

@@ -112,3 +112,45 @@ def settling_time(time, value, start, band, window, drift):
     index = outside[-1]
     share = error[index] / (error[index] - error[index + 1])
     return float(time[index] + share * (time[index + 1] - time[index]) - start)
+
+
+
+def impedance_model(frequency, r0, inductance, r_hf, capacitance):
+    """Z = [R0 + (sL || Rhf)] || 1/(sC) at each frequency."""
+    s = 2j * np.pi * np.asarray(frequency, float)
+    series = r0 + s * inductance * r_hf / (r_hf + s * inductance)
+    return 1 / (1 / series + s * capacitance)
+
+
+def output_impedance(frequency, impedance, passes=20):
+    """R0, L, Rhf and C (ohm, H, ohm, F) of Z = [R0 + (sL || Rhf)] || 1/(sC), taken from the lowest and the
+    highest point of a sweep, which must reach from well below the loop's crossover to well above the node's
+    corner. The model meets both ends exactly and departs from the sweep in between."""
+    frequency = np.asarray(frequency, float)
+    impedance = np.asarray(impedance, complex)
+    if frequency.ndim != 1 or frequency.shape != impedance.shape or len(frequency) < 10:
+        raise ValueError("a fit needs ten or more points of frequency and impedance")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(impedance))):
+        raise ValueError("the sweep holds a value that is not a number")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise ValueError("the sweep's frequency does not rise from above zero")
+    if np.any(impedance == 0):
+        raise ValueError("the sweep holds a zero impedance")
+
+    low, high = 2 * np.pi * frequency[0], 2 * np.pi * frequency[-1]
+    admittance_low, admittance_high = 1 / impedance[0], 1 / impedance[-1]
+    capacitance = admittance_high.imag / high
+    r0, inductance, r_hf = 0.0, np.inf, np.inf
+    for _ in range(passes):
+        series_low = 1 / (admittance_low - 1j * low * capacitance)
+        series_high = 1 / (admittance_high - 1j * high * capacitance)
+        branch_low = 1j * low * inductance * r_hf / (r_hf + 1j * low * inductance) if np.isfinite(r_hf) else 0
+        r0 = series_low.real - np.real(branch_low)
+        inductance = -1 / (low * (1 / (series_low - r0)).imag)
+        r_hf = 1 / (1 / (series_high - r0)).real
+        if not (r0 > 0 and inductance > 0 and r_hf > 0 and capacitance > 0):
+            raise ValueError(f"the sweep does not fit: R0 {r0:.4g} ohm, L {inductance:.4g} H, "
+                             f"Rhf {r_hf:.4g} ohm, C {capacitance:.4g} F")
+        series_model = r0 + 1j * high * inductance * r_hf / (r_hf + 1j * high * inductance)
+        capacitance = (admittance_high - 1 / series_model).imag / high
+    return float(r0), float(inductance), float(r_hf), float(capacitance)
