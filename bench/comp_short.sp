@@ -51,10 +51,10 @@ BTEMP TEMPERATURE 0 v=temper
 .control
 define worst(first, second) first*(abs(first) ge abs(second)) + second*(abs(first) lt abs(second))
 
-* Output impedance at VOUT, kept code, range 1, normal mode, as R0 (ohm), L (mH), Rhf (kohm) and the
-* node's C (pF), fitted to [R0 + (sL || Rhf)] || 1/(sC), for the 10 pF source and the pad alone at
-* 1.2 V, then the same at 0.70 V. From signoff sim signoff/tia.toml ac --corner tt,ss_cold,ff_hot at
-* commit edb1111, extracted core (zout_* figures).
+* Output impedance at VOUT at the kept code (13, 1 and 29), range 1, normal mode, as R0 (ohm),
+* L (mH), Rhf (kohm) and the node's C (pF), fitted to [R0 + (sL || Rhf)] || 1/(sC), for the 10 pF
+* source and the pad alone at 1.2 V, then the same at 0.70 V. From signoff sim signoff/tia.toml ac
+* --corner tt,ss_cold,ff_hot at commit edb1111, extracted core (zout_* figures).
 op
 let temperature = v(temperature)
 let supply = v(vdd)
@@ -64,16 +64,19 @@ set supply = "$&supply"
 * the table is made in the const plot, where every later analysis can read it
 setplot const
 let found = 0
+* tt
 if abs($temperature - 27) < 0.5 & abs($supply - 1.8) < 1m
   let found = 1
   compose table values 101.98 3.1416 12.060 3.3625 101.98 1.2143 8.6984 2.9728
 + 96.999 2.9854 11.816 3.3792 97.003 1.1527 8.5697 2.9893
 end
+* ss_cold
 if abs($temperature + 40) < 0.5 & abs($supply - 1.62) < 1m
   let found = 1
   compose table values 179.17 6.0621 17.376 3.4927 179.18 2.6564 10.654 3.0176
 + 162.87 5.5061 16.950 3.5087 162.88 2.4107 10.491 3.0335
 end
+* ff_hot
 if abs($temperature - 85) < 0.5 & abs($supply - 1.98) < 1m
   let found = 1
   compose table values 76.971 2.1290 8.4145 3.2380 76.973 0.66699 6.6718 2.9224
