@@ -56,7 +56,8 @@ schematic: cosim
 		--schematic --samples 0 -j $(JOBS) --out $(SCHEMATIC)
 	signoff sim signoff/tia.toml offset --schematic -j $(JOBS) --out $(SCHEMATIC_OFFSET)
 
-# the comparator's threshold over 90 mismatch samples, outside CI for its CPU time
+# the comparator's threshold over 90 mismatch samples on the whole channel, a cross-check of the
+# comp_short bench that CI runs, kept outside CI for its CPU time
 comparator: cosim layout
 	signoff sim bench/comparator.toml comp -j $(JOBS) --out $(COMPARATOR)
 
