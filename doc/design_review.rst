@@ -31,8 +31,8 @@ limit. The last column names the bench, row or test that covers the case in this
      - serious
      - 3 pF of MIM on CMP_REF in tia_mux, and 2 mV budgeted for kickback and systematic offset.
      - comp bench on the whole channel, 10 pF source and pad alone (rows comparator_offset,
-       comparator_threshold_3sigma, comparator_decides_above, comparator_decides_below) and the
-       trim bench.
+       comparator_decides_above, comparator_decides_below), comp_short with the channel's output
+       impedance (comparator_threshold_3sigma) and the trim bench.
    * - 3
      - The poly width of res_xhigh_po follows the transistor corner. At w = 0.35 um, ff with res
        high at -40 C reaches k = 1.417, above the 1.389 that code 0 covered (+3.7%).
@@ -271,12 +271,14 @@ yet and say so. No requirement was eased.
      - minor
      - Each new bench was timed at one corner before it joined CI. With range 2 drawn in, every
        channel bench takes about twice the CPU, so the comparator's 90 mismatch runs moved to
-       make comparator, whose results are recorded in the datasheet.
+       make comparator, whose results are recorded in the datasheet. They came back into CI on
+       comp_short, which drives the comparator through the channel's output impedance at about a
+       tenth of a comp run's CPU.
      - CI time in the README.
    * - 28
      - The offset search decides at VOUT near 0.70 V, where the preamplifier's NMOS pair and tail
        have 0.1 to 0.17 V of headroom at ss_cold (hand estimate).
      - to be shown
-     - With the offset trim: the comp bench and its 3 sigma row at both common modes. Not built
-       yet.
-     - Comp bench, with the offset trim.
+     - comp_short reads the threshold and its 3 sigma at 0.70 V beside 1.2 V. The offset trim is
+       not built yet.
+     - comparator_threshold_3sigma_070, and the offset trim's own rows once it is built.
