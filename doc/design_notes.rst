@@ -592,3 +592,49 @@ yet: the benches' operating-point acceptance and their sweep are to be rebuilt, 
 zero current and the full-scale currents at the codes that bound the margin, rather than with
 more tries. Until then, phase_margin, stability and range 2's pair have no figure at that crossing
 (Crossings).
+
+Control language in the ac and comp_short decks
+-----------------------------------------------
+
+The ac bench first wrote each output impedance sweep as ``zout_$level-$source.dat``, and ngspice
+read ``level-`` as the variable's name and voided the run. The names are now written as
+``zout_{$name}.dat``. In comp_short, as in the comp bench, a vector made before an ``op``, ``ac`` or
+``tran`` is lost once that analysis opens its own plot, so the impedance table and the figures of
+each case were missing at the load measurement. The table is now made in the const plot, and the
+values that a later analysis needs are carried in ``set`` variables. A test of the corner's name
+(``if $corner = none``) compared vectors called tt and none, so the deck sets a numeric flag.
+``echo`` drops commas, so no message of the deck relies on them.
+
+Output impedance fit in the mid band
+------------------------------------
+
+The ac bench fits [R0 + (sL || Rhf)] || 1/(sC) to VOUT's output impedance at its lowest and highest
+frequency, where it meets the sweep exactly. Between about 3 kHz and 3 MHz it departs from the
+sweep, at most by 41 to 72% in the four cases and three corners (zout_misfit_pct, ``signoff sim
+signoff/tia.toml ac --corner tt,ss_cold,ff_hot``, extracted core). Above its crossover the loop gain
+falls faster than one pole would, which gives the impedance a phase of up to 110 degrees and a
+negative real part near 30 kHz (10 pF source, tt), and no passive network shows that. The
+four-element network was kept because the comparator sees the node capacitance during a decision and
+a slow ramp otherwise. Both comp decks were rerun by hand from their tt run folders with the
+waveforms written, at the decision of 112.5 us with the 10 pF source. 5 ns after the CLK fall, VOUT
+moved by -1.09 mV in comp_short and -1.01 mV in the whole channel, and CMP_REF by -1.035 and -1.031
+mV. Both had settled within 0.3 us.
+
+Comparator reruns outside signoff
+---------------------------------
+
+A run folder's run.sp rerun by hand gave the source case of comp_short's second tt sample a
+threshold of -0.60 mV, where signoff had read -0.30 mV. signoff runs ngspice with the kit's spinit,
+which sets ``ngbehavior=hsa``, and without it the kit's models evaluate differently. A rerun by hand
+now copies the kit's ``libs.tech/ngspice/spinit`` into the folder's ``.spiceinit``, with ``set
+num_threads=1``, and then gives -0.30 mV.
+
+Two mismatch samples gave one threshold
+---------------------------------------
+
+A trial of comp_short with ``--samples 2`` at tt read -0.30 mV in both samples at both levels, and
+signoff refused both rows because nothing showed that mismatch acts. Mismatch did act, since the
+preamplifier's outputs of the two samples differed by 4.3 mV at an operating point with SEARCH high
+(rerun by hand), but the threshold is read on steps of 0.3 mV and both samples fell on the same
+step. With 30 samples the threshold spread from -1.80 to +1.20 mV at tt. A run of a few samples is
+therefore no test of this bench.
