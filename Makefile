@@ -12,14 +12,12 @@ SCHEMATIC ?= build/schematic
 SCHEMATIC_NAME ?=
 SCHEMATIC_OFFSET = $(SCHEMATIC)/offset
 COMPARATOR ?= build/comparator
-COMPARATOR_NAME ?=
 POWER ?= build/crossings/power
 POWER_NAME ?=
 CROSSINGS_NAME ?= make crossings at commit $(shell git describe --always --dirty)
 RUNS = --extracted $(EXTRACTED) --extracted-name "$(EXTRACTED_NAME)" \
 	--schematic $(SCHEMATIC) --schematic-name "$(SCHEMATIC_NAME)"
 TABLE_RUNS = $(RUNS) --schematic-offset $(SCHEMATIC_OFFSET) \
-	--comparator $(COMPARATOR) --comparator-name "$(COMPARATOR_NAME)" \
 	--power $(POWER) --power-name "$(POWER_NAME)"
 
 .PHONY: trim setup cosim layout plots logic pytest signoff test crossings schematic comparator tables clean
@@ -52,7 +50,7 @@ tables:
 
 # the offset row's 30 samples run as well, since the specification takes that row on the schematic
 schematic: cosim
-	signoff sim signoff/tia.toml trim glitch ac loop loop2 noise power startup inl inl2 comp range_change \
+	signoff sim signoff/tia.toml trim glitch hold ac loop loop2 noise power startup inl inl2 comp range_change \
 		--schematic --samples 0 -j $(JOBS) --out $(SCHEMATIC)
 	signoff sim signoff/tia.toml offset --schematic -j $(JOBS) --out $(SCHEMATIC_OFFSET)
 

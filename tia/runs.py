@@ -15,7 +15,7 @@ NOMINAL_MOHM = 2.00
 NOMINAL2_MOHM = 0.200
 
 # every configuration whose rows the tables cite
-CONFIGS = ("signoff/tia.toml", "signoff/tia.limits.toml", "bench/comparator.toml")
+CONFIGS = ("signoff/tia.toml", "signoff/tia.limits.toml")
 
 SAMPLE = re.compile(r"^(\w+?)[ _]sample[ _](\d+)$")
 SIGMA = re.compile(r"^(\w+), 3sigma of (\d+) samples$")

@@ -26,11 +26,10 @@ MARKDOWN_UNITS = {"MOhm": "MΩ", "uW": "µW", "us": "µs", "uA": "µA", "fA/rtHz
 MODEL_CODE_NAMES = {"code": "transistors", "code_model": "model"}
 
 # the benches of make schematic; any other reads "not run" in the schematic run
-SCHEMATIC_BENCHES = ("trim", "glitch", "ac", "loop", "loop2", "noise", "power", "startup", "inl", "inl2", "comp",
-                     "range_change")
+SCHEMATIC_BENCHES = ("trim", "glitch", "hold", "ac", "loop", "loop2", "noise", "power", "startup", "inl", "inl2",
+                     "comp", "range_change")
 SCHEMATIC_COMMAND = f"signoff sim signoff/tia.toml {' '.join(SCHEMATIC_BENCHES)} --schematic --samples 0"
 SCHEMATIC_OFFSET_COMMAND = "signoff sim signoff/tia.toml offset --schematic"
-COMPARATOR_COMMAND = "signoff sim bench/comparator.toml comp"
 POWER_COMMAND = "signoff sim signoff/tia.toml power --corner tt,ss_cold,ff_hot"
 
 
@@ -92,10 +91,20 @@ PROJECT_ROWS = [
          sources=("extracted", "schematic")),
     Line("trim_glitch", "Post-trim transimpedance after three TEST glitches", 3, code="bench",
          sources=("extracted", "schematic")),
-    Line("comparator_offset", "Comparator threshold against VOUT's crossing, with kickback", 2,
+    Line("range1_hold", "Post-trim transimpedance, RANGE high from power-up to DONE, 3 nA dark current", 3,
+         code="bench", sources=("extracted", "schematic")),
+    Line("range2_test_mode", "Range 2 read in test mode after DONE, RANGE high throughout", 4, code="bench",
          sources=("extracted", "schematic")),
-    Line("comparator_threshold_3sigma", "Comparator threshold, mean ± 3σ of 30 samples, make comparator", 2,
-         sources=("extracted",), runs=(("extracted", "comparator"),)),
+    Line("comparator_offset", "Comparator threshold at 1.2 V on the whole channel, with kickback", 2,
+         sources=("extracted", "schematic")),
+    Line("comparator_offset_short", "Comparator threshold at 1.2 V on comp_short, with kickback", 2,
+         sources=("extracted",)),
+    Line("comparator_offset_070", "Comparator threshold at 0.70 V on comp_short, with kickback", 2,
+         sources=("extracted",)),
+    Line("comparator_threshold_3sigma", "Comparator threshold at 1.2 V on comp_short, mean ± 3σ of 30 samples", 2,
+         sources=("extracted",)),
+    Line("comparator_threshold_3sigma_070", "Comparator threshold at 0.70 V on comp_short, mean ± 3σ of 30 samples",
+         2, sources=("extracted",)),
 ]
 
 RANGE2_ROWS = [
@@ -160,10 +169,16 @@ CHARACTERISTICS2 = [
 
 BLOCK_FIGURES = [
     Line("bias_current", "Bias current, one unit", 2, sources=("extracted", "schematic")),
-    Line("comparator_offset", "Comparator threshold against VOUT, with kickback", 2,
+    Line("comparator_offset", "Comparator threshold at 1.2 V on the whole channel, with kickback", 2,
          sources=("extracted", "schematic")),
-    Line("comparator_threshold_3sigma", "Comparator threshold, mean and 3 sigma of 30 samples, make comparator", 2,
-         sources=("extracted",), runs=(("extracted", "comparator"),)),
+    Line("comparator_offset_short", "Comparator threshold at 1.2 V on comp_short, with kickback", 2,
+         sources=("extracted",)),
+    Line("comparator_offset_070", "Comparator threshold at 0.70 V on comp_short, with kickback", 2,
+         sources=("extracted",)),
+    Line("comparator_threshold_3sigma", "Comparator threshold at 1.2 V on comp_short, mean and 3 sigma of 30 samples",
+         2, sources=("extracted",)),
+    Line("comparator_threshold_3sigma_070", "Comparator threshold at 0.70 V on comp_short, mean and 3 sigma of 30 "
+         "samples", 2, sources=("extracted",)),
     Line(None, "Op-amp noise alone at 1 kHz, before 4kT/R of the feedback resistor", 0, code="bench",
          sources=("extracted", "schematic"), bench="noise", log="in_sim_fa", unit="fA/rtHz"),
     Line(None, "res_xhigh_po sheet at the corner", 1, sources=("extracted", "schematic"), bench="sheet",
@@ -237,9 +252,9 @@ def read_report(path):
 
 
 class Tables:
-    def __init__(self, extracted, schematic, schematic_offset, comparator, power):
+    def __init__(self, extracted, schematic, schematic_offset, power):
         self.runs = {"extracted": extracted, "schematic": schematic, "schematic offset": schematic_offset,
-                     "comparator": comparator, "power": power}
+                     "power": power}
         self.specs, self.benches = read_specs()
         self.check_rows()
         self.models = {corner: extracted.model(corner) for corner in CORNERS}
@@ -412,13 +427,12 @@ class Tables:
                 f"{name}. No code corrected for temperature is provided yet.")
 
     def readme_results(self):
-        comparator = self.runs["comparator"].name
         return "\n\n".join([
             paragraph(self.intro()),
             self.markdown_table(RESULTS, True),
             paragraph(self.drift(True)),
-            paragraph("The project's own rows, from the same runs. The comparator's threshold over mismatch is "
-                      f"from {comparator} (`{COMPARATOR_COMMAND}`), with the drawn core extracted."),
+            paragraph("The project's own rows, from the same runs. The comp_short bench holds no core, so its "
+                      "figures are the same in both runs and stand in the extracted column alone."),
             self.markdown_table(PROJECT_ROWS, False),
             paragraph("Range 2's rows, with RANGE high on the code that range 1's search keeps, from the same "
                       "runs:"),
@@ -485,8 +499,8 @@ class Tables:
                 label = f"{line.label} ({self.unit(line)})" if index == 0 else ""
                 rows.append([label, source, corner_codes(cells), *(cell.text for cell in cells)])
         header = ["Figure", "Source", "Code (tt / ss_cold / ff_hot)", *CORNERS]
-        intro = (f"{self.sources_text(model=False)} The comparator's threshold over mismatch is from "
-                 f"{self.runs['comparator'].name} (``{COMPARATOR_COMMAND}``), with the drawn core extracted.")
+        intro = (f"{self.sources_text(model=False)} The comp_short bench holds no core, so its figures stand "
+                 "in the extracted rows alone.")
         return paragraph(intro) + "\n\n" + list_table(header, rows)
 
     def gain_before_trim(self):
@@ -636,8 +650,6 @@ def main(arguments=None):
     parser.add_argument("--schematic", required=True, help="folder of the schematic signoff sim")
     parser.add_argument("--schematic-name", required=True, help="how the tables cite the schematic run")
     parser.add_argument("--schematic-offset", required=True, help="folder of the schematic offset run")
-    parser.add_argument("--comparator", required=True, help="folder of the run of make comparator")
-    parser.add_argument("--comparator-name", required=True, help="how the tables cite the comparator run")
     parser.add_argument("--power", required=True, help="folder of the power run at the three corners")
     parser.add_argument("--power-name", required=True, help="how the tables cite the power run")
     parser.add_argument("--readme", default="README.md")
@@ -647,9 +659,8 @@ def main(arguments=None):
         extracted = Run(options.extracted, options.extracted_name, "extracted")
         schematic = Run(options.schematic, options.schematic_name, "schematic")
         schematic_offset = Run(options.schematic_offset, options.schematic_name, "schematic")
-        comparator = Run(options.comparator, options.comparator_name, "extracted")
         power = Run(options.power, options.power_name, "extracted")
-        tables = Tables(extracted, schematic, schematic_offset, comparator, power)
+        tables = Tables(extracted, schematic, schematic_offset, power)
         readme, datasheet = Path(options.readme), Path(options.datasheet)
         new_readme = replace_parts(readme.read_text(), {"results": tables.readme_results()}, "markdown")
         new_datasheet = replace_parts(datasheet.read_text(), tables.datasheet(), "rst")

@@ -223,24 +223,23 @@ The longer targets run outside CI:
 
 | Target | Runs | Writes |
 |---|---|---|
-| `make schematic` | `signoff sim signoff/tia.toml trim glitch ac loop loop2 noise power startup inl inl2 comp range_change --schematic --samples 0`, then `signoff sim signoff/tia.toml offset --schematic` | build/schematic, with the offset's 30 samples in build/schematic/offset |
-| `make comparator` | `signoff sim bench/comparator.toml comp`, 30 samples at each corner | build/comparator |
+| `make schematic` | `signoff sim signoff/tia.toml trim glitch hold ac loop loop2 noise power startup inl inl2 comp range_change --schematic --samples 0`, then `signoff sim signoff/tia.toml offset --schematic` | build/schematic, with the offset's 30 samples in build/schematic/offset |
+| `make comparator` | `signoff sim bench/comparator.toml comp`, 30 samples at each corner on the whole channel, a cross-check of comp_short | build/comparator |
 | `make crossings` | the shortest bench of each block at four crossings, and `signoff sim signoff/tia.toml power --corner tt,ss_cold,ff_hot` | build/crossings and doc/crossings.rst |
 
-The Results above and the datasheet's tables and plots are written from four runs, each cited by
+The Results above and the datasheet's tables and plots are written from three runs, each cited by
 the name given for it:
 
 | Run | Folder (variable) | Made by | Name |
 |---|---|---|---|
 | extracted | build/signoff/tia (`EXTRACTED`) | `make test`, `signoff run signoff/tia.toml` | `EXTRACTED_NAME` |
 | schematic | build/schematic (`SCHEMATIC`) and its offset folder | `make schematic` | `SCHEMATIC_NAME` |
-| comparator | build/comparator (`COMPARATOR`) | `make comparator` | `COMPARATOR_NAME` |
 | power | build/crossings/power (`POWER`) | `make crossings` | `POWER_NAME` |
 
 ```
-make schematic comparator crossings
+make schematic crossings
 make tables EXTRACTED_NAME="the CI run of commit abc1234" SCHEMATIC_NAME="a schematic run at commit abc1234" \
-    COMPARATOR_NAME="a comparator run at commit abc1234" POWER_NAME="a crossings run at commit abc1234"
+    POWER_NAME="a crossings run at commit abc1234"
 make plots EXTRACTED_NAME="the CI run of commit abc1234" SCHEMATIC_NAME="a schematic run at commit abc1234"
 ```
 
