@@ -151,6 +151,67 @@ res and cap high, 1.62 V, -40 C) and ff_hot (ff, res and cap low, 1.98 V, 85 C),
 of the conditions above. The source is 10 pF with 100 GOhm of leakage, and VOUT drives
 the 2 pF sampling load and the comparator.
 
+Input overload
+--------------
+
+Each range's absolute maximum input current is the largest current the benches apply at IN. Range 1
+takes ten times its full scale, so a change to range 2 out of overload can be made. Range 2's
+absolute maximum is its full scale, and no larger current was simulated in either range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range
+     - Full scale
+     - Absolute maximum
+   * - 1 (2.00 MOhm)
+     - +-250 nA
+     - +-2.5 uA
+   * - 2 (200 kOhm)
+     - +-2.5 uA
+     - +-2.5 uA
+
+Beyond range 1's full scale VOUT stays at a rail and IN leaves the reference. The current that the
+feedback network cannot carry flows through range 2's open network and the tee's shunt into VREF,
+so VREF moves by that current times its source impedance. The figures below assume the bench's
+VREF source, 0.70 V behind 1 kOhm with 10 pF at the pin, and come from the range change bench
+(``signoff sim signoff/tia.toml range_change``) at commit a6e54c3 with the core extracted, 20 us
+before RANGE is raised. After RANGE rises VOUT is within 0.5 mV of its final value in 11 to 12 us
+in both cases.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case, range 1
+     - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 2.5 uA drawn out of IN
+     - IN (V)
+     - -0.57
+     - -0.72
+     - -0.42
+   * -
+     - VREF less 0.70 V (mV)
+     - -1.27
+     - -1.35
+     - 1.77
+   * - 2.5 uA pushed into IN
+     - IN (V)
+     - 2.17
+     - 2.22
+     - 2.13
+   * -
+     - VREF less 0.70 V (mV)
+     - 1.41
+     - 1.39
+     - 1.42
+
+A RANGE toggle itself kicks VREF through the tee's charge, by up to 9.3 mV at ff_hot out of the
+drawn overload, and the kick decays with the source's time constant of 10 ns. The range change row's
+settling time includes it.
+
 Characteristics
 ---------------
 
