@@ -638,3 +638,24 @@ preamplifier's outputs of the two samples differed by 4.3 mV at an operating poi
 (rerun by hand), but the threshold is read on steps of 0.3 mV and both samples fell on the same
 step. With 30 samples the threshold spread from -1.80 to +1.20 mV at tt. A run of a few samples is
 therefore no test of this bench.
+
+HOLD1 check raced the search's clear
+------------------------------------
+
+The controller testbench first checked, at ``#0`` after any change of SEARCH or HOLD1, that HOLD1
+was high whenever SEARCH was. It reported eight failures, one at each TEST glitch: TEST low drops
+HOLD1 in the same time step, while SEARCH falls a delta later through the asynchronous clear of the
+search state. The check now runs 1 ns after the change, once the clear has settled, and
+``tb/run_bench.sh`` reports no failure. Run with HOLD1 taken from TEST alone, from the search's busy
+state, from TEST and RST_N, or tied high, the bench reports 294, 215, 109 and 401 failures.
+
+HOLD1's inverter in tia_core
+----------------------------
+
+HOLD1's inverter sits west of range 1's slices, in their well, and its output takes over the met3
+track that carried SEARCH_N to the RANGE gate. The first draw ran the slices' VDD rail from its old
+west end while the tap's contacts started 4 um further west, and KLayout and Magic both flagged
+the contacts without met1 over them (m1.4). The rail now starts at the inverter. The schematic's
+new devices (XMIN1H, XMIP1H) also move every later device's mismatch draw, so trim_mismatch's 30
+samples at tt read 1.9883 to 1.9962 MOhm (``signoff sim signoff/tia.toml trim --corner tt`` at
+commit a6e54c3, extracted core), where they read 1.9864 to 1.9942 MOhm before.

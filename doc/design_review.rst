@@ -282,3 +282,44 @@ yet and say so. No requirement was eased.
      - comp_short reads the threshold and its 3 sigma at 0.70 V beside 1.2 V. The offset trim is
        not built yet.
      - comparator_threshold_3sigma_070, and the offset trim's own rows once it is built.
+   * - 29
+     - Range 1 was held only while SEARCH was high, and the output boost not at all. A tester that
+       leaves RANGE high reads V0 in range 2 and draws 250 nA there, VOUT steps from about 0.75 to
+       1.2 V some 12.5 us before the first decision, and a sensor's dark current I_dc errs the
+       kept gain by -0.9 I_dc / 250 nA (-1.1% at 3 nA, hand). Latent with the benches' 7 pA leak.
+     - moderate
+     - The controller drives HOLD1, which is TEST while DONE is low. The RANGE gate in tia_trim
+       takes HOLD1's inverse in place of SEARCH's, and the boost's switch is driven from the
+       gate's RANGE_ON, so HOLD1 opens the tee and turns the boost off whatever RANGE does. After
+       DONE RANGE works in test mode as well.
+     - logic_bench (HOLD1 in reset, through a search, across TEST glitches and after DONE, and
+       high whenever SEARCH is), planted fault hold_search, and the hold bench: a search with
+       RANGE high from power-up and 3 nA of dark current (range1_hold), then range 2 read in test
+       mode after DONE (range2_test_mode). lvs of tia_core.
+   * - 30
+     - 2.5 uA pushed into IN in range 1 takes IN to 2.17 V, and about 1.4 uA leaves through range
+       2's open network and the tee's shunt into VREF (+1.4 mV through the bench's 1 kOhm, tt).
+     - minor
+     - The range change bench gains the pushed case, 1 to 2 at -2.5 uA, and prints IN and VREF
+       before the toggle and VREF's largest excursion. The datasheet gives each range's absolute
+       maximum input current, what IN and VREF do beyond full scale and the VREF source that the
+       figures assume.
+     - range_change row (worst of four changes), datasheet section Input overload.
+   * - 32
+     - comparator_threshold_3sigma had left CI for make comparator, because one comp run on the
+       extracted channel with range 2 takes about 230 s of CPU (90 runs).
+     - serious for sign-off
+     - comp_short drives the comparator and the mux through the channel's closed-loop output
+       impedance and load, fitted by the ac bench at the kept code, kickback included, at about a
+       tenth of a comp run's CPU. It reads the threshold at 1.2 V and at 0.70 V. Its nominal
+       threshold and the whole channel's agree within the benches' 0.3 mV step at every corner.
+     - comparator_threshold_3sigma and comparator_threshold_3sigma_070 (30 samples at each corner),
+       comparator_offset_short and comparator_offset_070 beside comparator_offset. make comparator
+       keeps the whole channel's 90 samples as a cross-check outside CI.
+   * - 33
+     - R2p lies east of range 1 in the array, centroids about 190 um apart, so a sheet gradient of
+       g %/mm tilts Z2/Z1 by about 0.19 g %, which the mismatch samples do not draw.
+     - minor
+     - Interleave R2p with range 1, or mirror it about range 1's centroid, when the array is next
+       drawn with the offset circuit. Not done yet.
+     - range2_transimpedance rows, once redrawn with the offset trim.
