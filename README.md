@@ -142,29 +142,22 @@ Range 2's rows, with RANGE high on the code that range 1's search keeps, from th
 <!-- end results -->
 
 The comparator's threshold over mismatch runs in CI on a short bench, comp_short
-(bench/comp_short.sp). It holds the comparator, the mux and the bias with the channel's wire, load and
-pad capacitances, and VOUT is driven through the channel's output impedance at the kept code, which
-the ac bench measures and fits to [R0 + (sL ‖ Rhf)] ‖ 1/(sC). The deck states those values for tt,
-ss_cold and ff_hot and fails at any other corner. comparator_threshold_3sigma reads the threshold
-with VOUT at 1.2 V, where the gain search decides, and comparator_threshold_3sigma_070 at 0.70 V,
-where the offset search will decide. Both rows take their 30 samples at each corner from the same
-90 runs. At commit e2052ea (`signoff sim signoff/tia.toml comp_short --corner tt,ss_cold,ff_hot -j 2`)
-one run took 19 s of CPU at tt and the 90 runs took 28 CPU-minutes, 14 min on two cores. The whole of
-CI has not been timed with these rows in it.
+(bench/comp_short.sp). It holds the comparator, the mux and the bias with the channel's wire, load
+and pad capacitances, and VOUT is driven through the channel's output impedance at the kept code,
+which the ac bench measures and fits to [R0 + (sL ‖ Rhf)] ‖ 1/(sC). The deck states those values
+for tt, ss_cold and ff_hot and fails at any other corner. It reads the threshold with VOUT at
+1.2 V, where the gain search decides, and at 0.70 V, where the offset search will decide, and its
+rows take their 30 samples at each corner from the same 90 runs. One run takes about 19 s of CPU,
+against about 180 s for the comp bench on the whole extracted channel. The two benches' nominal
+thresholds stand side by side in the table above (comparator_offset and comparator_offset_short),
+and both read the threshold on steps of 0.3 mV.
 
-`make comparator` runs the 1.2 V row on the whole channel outside CI as a cross-check, because its 90
-comp runs on the extracted core took 60 min on eight cores (463 CPU-minutes, in the comparator run at
-commit ffc8f46). The comp bench keeps its nominal rows at every corner in CI. The table compares the
-two benches. The whole channel's nominal figures are from `signoff sim signoff/tia.toml comp --corner
-tt,ss_cold,ff_hot` at commit 3469384, with the drawn core extracted, and the short bench's from the
-same command with comp_short and `--samples 0` at commit e2052ea, which holds no core. Both benches
-read the threshold on steps of 0.3 mV.
-
-| Corner | comp, nominal (mV) | comp_short at 1.2 V, nominal (mV) | comp_short at 0.70 V, nominal (mV) | comp, mean ± 3σ, make comparator at ffc8f46 (mV) | comp_short at 1.2 V, mean ± 3σ (mV) | comp_short at 0.70 V, mean ± 3σ (mV) |
-|---|---|---|---|---|---|---|
-| tt | 0.03 | 0.00 | 0.00 | -2.00 to 1.56 | -2.13 to 1.81 | -2.29 to 1.93 |
-| ss_cold | -0.11 | 0.00 | 0.00 | -1.95 to 1.55 | -2.07 to 1.70 | -2.23 to 1.91 |
-| ff_hot | 0.10 | 0.00 | 0.00 | -1.94 to 1.58 | -2.26 to 1.94 | -2.40 to 2.06 |
+`make comparator` runs the whole channel's threshold over 30 samples at each corner outside CI, as a
+cross-check of comp_short. In the comparator run at commit ffc8f46 (`signoff sim
+bench/comparator.toml comp`, drawn core extracted, 60 min on eight cores) its mean ± 3σ was -2.00
+to 1.56, -1.95 to 1.55 and -1.94 to 1.58 mV at tt, ss_cold and ff_hot, where comp_short reads a
+little wider. The two benches draw mismatch differently, so their samples are not compared one to
+one.
 
 The channel also holds at four crossings of process, supply, temperature and passives outside CI
 (Crossings, from `make crossings`). The datasheet gives the characteristics of both ranges over the
