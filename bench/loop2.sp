@@ -6,7 +6,14 @@ loop gain by a tian probe between the op-amp output and its network, range 2
 * starting values for range 2's own nets, with the tee's ends at VOUT's and the network's base
 * most of the way there; without them most operating points of the extracted core at tt first
 * fell on false points with IN at hundreds of volts, and each took a slower second try
-.nodeset v(xcore.xtrim.q0)=0.95 v(xcore.xtrim.q5)=0.8 v(xcore.xtrim.rmid)=0.95 v(aout)=0.95
+*
+* RMID starts at the reference, where it sits at zero current. From 0.95 V the direct iteration
+* failed at every operating point at ff, 1.62 V, 85 C and each one took source stepping.
+.nodeset v(xcore.xtrim.q0)=0.95 v(xcore.xtrim.q5)=0.8 v(xcore.xtrim.rmid)=0.7 v(aout)=0.95
+
+* range 2's gates as they sit with RANGE high and SEARCH low, which every setting uses; without them
+* most points at ff, 1.98 V, -40 C with high passives took source stepping
+.nodeset v(xcore.xtrim.range_on)={vdd} v(xcore.xtrim.range_off)=0 v(xcore.xtrim.search_n)={vdd}
 
 .control
 set range = 2

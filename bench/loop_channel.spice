@@ -14,6 +14,12 @@ CWREF CMP_REF 0 20f
 * is run with full scale drawn and pushed; from 0.7 V one operating point at ff_hot went to IN at 1e9 V
 .nodeset v(in)=0.7 v(vout)=0.95 v(xcomp.pre_n)={vdd} v(xcomp.pre_p)={vdd}
 
+* the comparator's latch and output, and the bias's nbias, as they sit with CLK high. At ff, 1.98 V,
+* -40 C with high passives the direct iteration from zero failed at every operating point and
+* each one took source stepping; from these it converges with SEARCH low.
+.nodeset v(cmp_ref)=0 v(comp)=0 v(xcomp.q)=0 v(xcomp.sr_d)=0 v(xcomp.sr_p)=0 v(xcomp.strobe)=0
+.nodeset v(xcomp.tail)={vdd-0.5} v(xbias.nbias)=0.6
+
 * sensor, 10 pF of source or the pad alone
 IIN IN 0 dc 0
 CSRC IN 0 10p
