@@ -6,7 +6,7 @@
 * current is cut to what leaves it there: beyond that the output stage leaves saturation and the
 * loop has no gain to measure. The search's reset code at ss_cold, near 1.42 V, is inside that span.
 *
-* The kept code is measured at zero current, full scale pushed and full scale drawn. The other
+* The kept code's margin is taken at zero current, full scale pushed and full scale drawn. The other
 * codes are measured at zero current, and at full scale only at codes 0 and 31 and at the two codes
 * with the least margin at zero current and their neighbours. In the loop and loop2 runs at tt,
 * ss_cold and ff_hot at commit 3469384, which took full scale at every code, the least margin of
@@ -70,7 +70,7 @@ foreach setting 0 1 2 3 4
       if $pass = 2
         if $setting = 0 | $trial = 0 | $trial = 31 | abs($trial - $lowest) < 2 | abs($trial - $second) < 2
           set take = 1
-          set points = ( 0 1 2 3 )
+          set points = ( 0 1 2 3 4 )
         end
       end
 
@@ -81,14 +81,34 @@ foreach setting 0 1 2 3 4
           alter vt$bit dc = $level
         end
 
-        * points: zero, a fifth of full scale for the slope of VOUT, full scale pushed and drawn
+        * points: zero, half of full scale drawn and pushed for the slope of VOUT on each side, then
+        * full scale pushed and drawn. From the line through zero and a fifth of full scale, VOUT at
+        * full scale pushed at codes 0 and 1 sat 2.1 to 2.5 mV off in the loop run at ss_cold at
+        * commit 896484c, though IN was within 0.53 mV of VREF: the feedback resistor's voltage
+        * coefficient bends VOUT, and a line from nearer points leaves less of the bend.
         set skip = 0
         foreach point $points
           if $skip = 0
-            if $point < 2
-              let drawn = $point*$full/5
-            else
-              let drawn = (2*$point - 5)*$full
+            set looped = 0
+            if $point = 0 | $point > 2
+              set looped = 1
+            end
+            let drawn = 0
+            if $point = 1
+              let drawn = $full/2
+            end
+            if $point = 2
+              let drawn = -$full/2
+            end
+            if $point = 3
+              set slope = $slope_pushed
+              let drawn = -$full
+            end
+            if $point = 4
+              set slope = $slope_drawn
+              let drawn = $full
+            end
+            if $point > 2
               let level = $zero + (drawn - $zero_current)*$slope
               if level > $top
                 let drawn = $zero_current + ($top - $zero)/$slope
@@ -137,7 +157,7 @@ foreach setting 0 1 2 3 4
                 if abs(v(in) - v(vref)) < 5m
                   set done = 1
                 end
-                if $done = 1 & $point > 1
+                if $done = 1 & $point > 2
                   let line_error = v(vout) - $zero - ($applied - $zero_current)*$slope
                   set line_error = "$&line_error"
                   if abs(line_error) > 2m
@@ -147,11 +167,11 @@ foreach setting 0 1 2 3 4
                 if $done = 1 & $point = 0
                   set found_zero = "$&v(vout)"
                 end
-                if $done = 1 & $point = 1
+                if $done = 1 & ($point = 1 | $point = 2)
                   let found_slope = (v(vout) - $zero)/($applied - $zero_current)
                   set found_slope = "$&found_slope"
                 end
-                if $done = 1 & $point <> 1
+                if $done = 1 & $looped = 1
                   alter vprobe ac = 1
                   alter iprobe ac = 0
                   ac dec 20 1k 100meg
@@ -169,7 +189,7 @@ foreach setting 0 1 2 3 4
                   if tmag[0] < 100
                     set done = 0
                   end
-                  if $point > 1
+                  if $point > 2
                     if tmag[0] < $zero_gain/2 | tmag[0] > 2*$zero_gain
                       set done = 0
                     end
@@ -188,7 +208,7 @@ foreach setting 0 1 2 3 4
 
             if $done = 0
               echo Error: no true operating point at setting $setting code $trial current $drawn
-              if $point < 2
+              if $point < 3
                 set skip = 1
               end
             else
@@ -205,10 +225,13 @@ foreach setting 0 1 2 3 4
               set zero_gain = $gain
             end
             if $done = 1 & $point = 1
-              set slope = $found_slope
+              set slope_drawn = $found_slope
+            end
+            if $done = 1 & $point = 2
+              set slope_pushed = $found_slope
             end
 
-            if $done = 1 & $point <> 1
+            if $done = 1 & $looped = 1
               let fc = -1
               meas ac fc when tmag=1 fall=1
               let phase = -999
