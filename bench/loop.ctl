@@ -2,9 +2,12 @@
 * 10 pF and with the pad alone. The deck sets range (1 or 2) and full (the full-scale current)
 * before this file.
 *
-* Where full scale would take VOUT within 0.2 V of a rail, at codes far from the kept one, the
-* current is cut to what leaves it there: beyond that the output stage leaves saturation and the
-* loop has no gain to measure. The search's reset code at ss_cold, near 1.42 V, is inside that span.
+* Where full scale would take VOUT within 0.2 V of the supply or 0.25 V of ground, the current is
+* cut to what leaves it there: beyond that the output stage leaves saturation and the loop has no
+* gain to measure. The search's reset code at ss_cold, near 1.42 V, is inside that span. In range 2
+* full scale pushed puts VOUT near 0.2 V at the kept code, where the loop gain at 1 kHz of code 29
+* was 1630 against over 3260 at zero current in the loop2 run at ff_hot at commit 8667477, so the
+* point failed the factor of two below.
 *
 * The kept code's margin is taken at zero current, full scale pushed and full scale drawn. The other
 * codes are measured at zero current, and at full scale only at codes 0 and 31 and at the two codes
@@ -21,7 +24,7 @@ set measured = 0
 set retried = 0
 set every = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 )
 let top = $supply - 0.2
-let bottom = 0.2
+let bottom = 0.25
 set top = "$&top"
 set bottom = "$&bottom"
 set range_level = 0
@@ -120,9 +123,9 @@ foreach setting 0 1 2 3 4
             set drawn = "$&drawn"
             destroy all
 
-            * Up to five tries: the default iteration, then source stepping alone, first at zero
-            * current and then at the point, the same with 1 pA more drawn, and the default
-            * iteration 3 nA either side of the point. A try counts only with IN within 5 mV of
+            * Up to seven tries: the default iteration, then source stepping alone, first at zero
+            * current and then at the point, the same with 1 pA more drawn, the default iteration
+            * 3 nA either side of the point, and source stepping 3 nA either side. A try counts only with IN within 5 mV of
             * VREF, VOUT within 2 mV of the line through the code's zero and slope points, and a
             * loop gain at 1 kHz above 100 and within a factor of two of the zero point's. False
             * points have met the old 50 mV and loop gain of 10: source stepping has left the
@@ -130,9 +133,9 @@ foreach setting 0 1 2 3 4
             * node voltages, and which currents fall on false points changes with picoamps.
             set done = 0
             set try = 1
-            repeat 5
+            repeat 7
               if $done = 0
-                if $try = 2 | $try = 3
+                if $try = 2 | $try = 3 | $try > 5
                   optran 0 0 1 100n 10u 0
                   alter iin dc = 0
                   op
@@ -144,8 +147,11 @@ foreach setting 0 1 2 3 4
                 if $try = 4
                   let nudged = $drawn + 3e-9
                 end
-                if $try = 5
+                if $try = 5 | $try = 7
                   let nudged = $drawn - 3e-9
+                end
+                if $try = 6
+                  let nudged = $drawn + 3e-9
                 end
                 set applied = "$&nudged"
                 alter iin dc = $applied
@@ -195,7 +201,7 @@ foreach setting 0 1 2 3 4
                     end
                   end
                 end
-                if $try = 2 | $try = 3
+                if $try = 2 | $try = 3 | $try > 5
                   optran 1 0 1 100n 10u 0
                 end
                 if $done = 0

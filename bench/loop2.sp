@@ -11,10 +11,6 @@ loop gain by a tian probe between the op-amp output and its network, range 2
 * failed at every operating point at ff, 1.62 V, 85 C and each one took source stepping.
 .nodeset v(xcore.xtrim.q0)=0.95 v(xcore.xtrim.q5)=0.8 v(xcore.xtrim.rmid)=0.7 v(aout)=0.95
 
-* range 2's gates as they sit with RANGE high and SEARCH low, which every setting uses; without them
-* most points at ff, 1.98 V, -40 C with high passives took source stepping
-.nodeset v(xcore.xtrim.range_on)={vdd} v(xcore.xtrim.range_off)=0 v(xcore.xtrim.search_n)={vdd}
-
 .control
 set range = 2
 set full = 2.5u
