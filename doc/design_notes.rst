@@ -587,8 +587,66 @@ ff_cold_high_passives (ff, 1.98 V, -40 C, res and cap high) neither gave a figur
 bench had 93 failed tries at 32 operating points and had not finished after 60 minutes. Range 2's
 had 84 failed tries at 28 points, and found no true operating point at code 26 in test mode at
 -1.43 uA after its five tries. Each try is a transient from a nudged start, so a crossing where
-dozens of points need retries takes several times a signed corner's time. No change has been made
-yet: the benches' operating-point acceptance and their sweep are to be rebuilt, with every code at
-zero current and the full-scale currents at the codes that bound the margin, rather than with
-more tries. Until then, phase_margin, stability and range 2's pair have no figure at that crossing
-(Crossings).
+dozens of points need retries takes several times a signed corner's time. The benches'
+operating-point test and their sweep were rebuilt afterwards (`Strict operating points in the loop
+benches`_).
+
+Strict operating points in the loop benches
+-------------------------------------------
+
+A point of the loop benches counted with IN within 50 mV of 0.7 V and a loop gain above 10 at
+1 kHz, while a true point has IN within a few mV of VREF and a loop gain of several hundred or
+more. A point now counts only with IN within 5 mV of VREF (the net), VOUT within 2 mV of the line
+through the code's zero and slope points, and a loop gain at 1 kHz above 100 and within a factor
+of two of the code's own zero-current point. The deck prints the try that each point took, and a
+point of the kept code that needs a nudged current is an error. The static search counts a point
+only with IN within 5 mV of VREF.
+
+Every code is measured at zero current, and full scale only at the kept code, at codes 0 and 31
+and at the two codes with the least margin at zero current and their neighbours. In the loop and
+loop2 runs at tt, ss_cold and ff_hot at commit 3469384, which took full scale at every code, the
+least margin of every setting was at code 0, the code with the least margin at zero current.
+
+Direct iteration at ff_cold_high_passives
+-----------------------------------------
+
+In the loop run at ff_cold_high_passives at commit 3469384 the direct iteration failed at every
+operating point, so each one, and each ac analysis after it, took source stepping. In hand decks
+made from that run's netlist the direct iteration converged from the true point's values on the
+labelled nets, and taking those away one at a time left the comparator's latch and output (Q,
+SR_D, SR_P, STROBE, COMP, CMP_REF, TAIL) as the nets it needed with SEARCH low. The loop benches
+now start those nets, and the bias's nbias, where they sit with CLK high (bench/loop_channel.spice).
+With SEARCH high some points still take source stepping.
+
+In the same hand decks, loop2's starting value of 0.95 V for RMID made every one of 48 points of
+range 2 (codes 0 to 31, -2.4 to 2.5 uA, TEST low and high) take source stepping at
+ff_hot_low_supply. From 0.7 V, where RMID sits at zero current, 8 of them did, and at tt 1 of 48
+in either case. RMID now starts at 0.7 V.
+
+Starting values for range 2's gates (RANGE_ON, RANGE_OFF and SEARCH_N as they sit in range 2)
+removed most source stepping of range 2 at ff_cold_high_passives, but in the loop2 run at ss_cold
+at commit 8667477 the static search that precedes the loop, which runs in range 1 with SEARCH high,
+then stopped at "false operating point at zero current". They were removed.
+
+VOUT bent off a line through a fifth of full scale
+--------------------------------------------------
+
+In the loop run at ss_cold at commit 896484c, full scale pushed at codes 0 and 1 sat 2.1 to 2.5 mV
+off the line through zero and a fifth of full scale in every setting, with IN within 0.53 mV of
+VREF, so six points had no true operating point by the 2 mV test. VOUT bends by about 2 mV at full
+scale with the feedback resistor's voltage coefficient, and the line, taken from a small current,
+carried the bend at five times its size to the far side. The slope on each side is now taken at
+half of full scale drawn and pushed.
+
+Loop gain at full scale pushed in range 2
+-----------------------------------------
+
+In range 2 full scale pushed puts VOUT near 0.2 V at the kept code, where the bench cut the
+current. There the output stage is close to leaving saturation: in the loop2 run at ff_hot at
+commit 8667477, code 29 at -2.49 uA had IN within 0.77 mV of VREF and VOUT within 0.02 mV of the
+line, but a loop gain of 1630 at 1 kHz, under half of that at zero current, so the point failed
+in every try and the run gave no figure. A hand deck from the netlist of ff_hot_low_supply gave
+1667 against 3693 at zero current at the same code. The current is now cut to leave VOUT 0.25 V
+above ground, which moves full scale pushed at the kept code from -2.5 to about -2.25 uA in range
+2 and from -250 to about -225 nA in range 1. In the loop and loop2 runs at tt, ss_cold and ff_hot
+at commit 3469384, full scale pushed never gave the least margin of a setting.
