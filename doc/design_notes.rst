@@ -650,3 +650,15 @@ in every try and the run gave no figure. A hand deck from the netlist of ff_hot_
 above ground, which moves full scale pushed at the kept code from -2.5 to about -2.25 uA in range
 2 and from -250 to about -225 nA in range 1. In the loop and loop2 runs at tt, ss_cold and ff_hot
 at commit 3469384, full scale pushed never gave the least margin of a setting.
+
+Range 2 at ff_cold_high_passives, code 31
+-----------------------------------------
+
+In the loop2 run at ff_cold_high_passives at commit 8667477 with the changes of commit 83a9b33
+but five tries, code 31 with SEARCH and TEST low found no true operating point at full scale
+pushed (-1.187 uA, cut to leave VOUT 0.25 V above ground). Half of full scale pushed (-1.25 uA)
+had counted at the 3 nA nudge, so a true point lies on both sides. Source stepping 3 nA either
+side was added as tries 6 and 7, and in the loop2 run at that crossing at commit 83a9b33 every one
+of the seven tries still converged with IN 0.36 V or 1.6 kV from VREF. That run gave no figure for
+range2_phase_margin and range2_stability at this crossing. An earlier run with range 2's gate
+starting values and the slope from a fifth of full scale finished there with no error.
