@@ -2,12 +2,9 @@
 * 10 pF and with the pad alone. The deck sets range (1 or 2) and full (the full-scale current)
 * before this file.
 *
-* Where full scale would take VOUT within 0.2 V of the supply or 0.25 V of ground, the current is
-* cut to what leaves it there: beyond that the output stage leaves saturation and the loop has no
-* gain to measure. The search's reset code at ss_cold, near 1.42 V, is inside that span. In range 2
-* full scale pushed puts VOUT near 0.2 V at the kept code, where the loop gain at 1 kHz of code 29
-* was 1630 against over 3260 at zero current in the loop2 run at ff_hot at commit 8667477, so the
-* point failed the factor of two below.
+* Where full scale would take VOUT within 0.2 V of a rail, at codes far from the kept one, the
+* current is cut to what leaves it there: beyond that the output stage leaves saturation and the
+* loop has no gain to measure. The search's reset code at ss_cold, near 1.42 V, is inside that span.
 *
 * The kept code's margin is taken at zero current, full scale pushed and full scale drawn. The other
 * codes are measured at zero current, and at full scale only at codes 0 and 31 and at the two codes
@@ -24,7 +21,7 @@ set measured = 0
 set retried = 0
 set every = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 )
 let top = $supply - 0.2
-let bottom = 0.25
+let bottom = 0.2
 set top = "$&top"
 set bottom = "$&bottom"
 set range_level = 0
@@ -40,8 +37,8 @@ foreach setting 0 1 2 3 4
     set list = ( $every )
   end
 
-  * test mode: in range 1 the search's own state; range 2 is cut off while SEARCH is high, so its
-  * test mode is the tester reading VOUT on the pad with SEARCH low
+  * test mode: in range 1 the search's own state; HOLD1 holds range 1 until DONE, so range 2's
+  * test mode is the tester reading VOUT on the pad after DONE, with SEARCH and HOLD1 low
   set test_level = 0
   set search_level = 0
   if $setting = 3 | $setting = 4
@@ -52,6 +49,7 @@ foreach setting 0 1 2 3 4
   end
   alter vtest dc = $test_level
   alter vsearch dc = $search_level
+  alter vhold1 dc = $search_level
   set source = 10p
   if $setting = 2 | $setting = 4
     set source = 0.5p

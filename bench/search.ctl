@@ -4,6 +4,7 @@ op
 let supply = v(vdd)
 set supply = "$&supply"
 alter vsearch dc = $supply
+alter vhold1 dc = $supply
 alter iin dc = 0
 op
 if abs(v(in) - v(vref)) > 5m
@@ -60,6 +61,7 @@ foreach bit 4 3 2 1 0
   end
 end
 alter vsearch dc = 0
+alter vhold1 dc = 0
 alter iin dc = 0
 echo code = $code
 .endc

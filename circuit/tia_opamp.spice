@@ -14,8 +14,9 @@ XM2 X INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=48 l=2.25 nf=1 ad=13.92 as=13.
 XM3 MIR MIR VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM4 X MIR VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* second stage, 5 uA, wide for gm2 above 60 uS at every corner
-XM6 OUT X VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* second stage, 5 uA, wide for gm2 above 60 uS at every corner; 24 um so it stays saturated at
+* VOUT = 0.2 V at ff_hot while sinking range 2's boost and 2.5 uA pushed
+XM6 OUT X VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XML1 OUT PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XML2 OUT PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XML3 OUT PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
