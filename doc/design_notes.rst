@@ -707,15 +707,18 @@ half of full scale drawn and pushed.
 Loop gain at full scale pushed in range 2
 -----------------------------------------
 
-In range 2 full scale pushed puts VOUT near 0.2 V at the kept code, where the bench cut the
-current. There the output stage is close to leaving saturation: in the loop2 run at ff_hot at
+In range 2 full scale pushed puts VOUT near 0.2 V at the kept code. In the loop2 run at ff_hot at
 commit 8667477, code 29 at -2.49 uA had IN within 0.77 mV of VREF and VOUT within 0.02 mV of the
-line, but a loop gain of 1630 at 1 kHz, under half of that at zero current, so the point failed
-in every try and the run gave no figure. A hand deck from the netlist of ff_hot_low_supply gave
-1667 against 3693 at zero current at the same code. The current is now cut to leave VOUT 0.25 V
-above ground, which moves full scale pushed at the kept code from -2.5 to about -2.25 uA in range
-2 and from -250 to about -225 nA in range 1. In the loop and loop2 runs at tt, ss_cold and ff_hot
-at commit 3469384, full scale pushed never gave the least margin of a setting.
+line, but a loop gain of 1630 at 1 kHz, under half of that at zero current, so the point failed in
+every try and the run gave no figure. A hand deck from the netlist of ff_hot_low_supply gave 1667
+against 3693 at zero current at the same code. The point was true: XM6 sinks range 2's five boost
+units and the pushed 2.5 uA there, about 19 uA at ff_hot, and at 12 um its saturation voltage left
+it at the edge of saturation with 0.2 V across it. Cutting the current at 0.25 V above ground
+passed the test, but moved the rows' test current at the kept code from -2.5 to about -2.25 uA
+and from -250 to -225 nA, so it was not kept. XM6 is now 24 um (eight fingers of 3 um). In the
+loop and loop2 runs at tt, ss_cold and ff_hot at commit cb3d537 with the cut back at 0.2 V, every
+point passed the strict test, and range 2's margins rose to 56.44 deg at the kept code and 53.33 deg
+at any code at ss_cold (55.66 and 52.55 before).
 
 Range 2 at ff_cold_high_passives, code 31
 -----------------------------------------
