@@ -71,7 +71,7 @@ foreach setting 0 1 2 3 4
       if $pass = 2
         if $setting = 0 | $trial = 0 | $trial = 31 | abs($trial - $lowest) < 2 | abs($trial - $second) < 2
           set take = 1
-          set points = ( 0 1 2 3 4 )
+          set points = ( 0 1 2 5 3 4 )
         end
       end
 
@@ -82,8 +82,12 @@ foreach setting 0 1 2 3 4
           alter vt$bit dc = $level
         end
 
-        * points: zero, half of full scale drawn and pushed for the slope of VOUT on each side, then
-        * full scale pushed and drawn. From the line through zero and a fifth of full scale, VOUT at
+        * points: zero, half of full scale drawn and pushed for the slope of VOUT on each side, half
+        * of full scale drawn again (5), then full scale pushed and drawn. Point 5 counts only with
+        * its slope within 2% of the pushed side's: at ff_cold_high_passives in test mode, code 1's
+        * first point at half scale drawn held IN within 1 mV of VREF with a slope of 9.3 MOhm,
+        * where the code's own is about 2 MOhm, which cut full scale and failed every true point
+        * after it. From the line through zero and a fifth of full scale, VOUT at
         * full scale pushed at codes 0 and 1 sat 2.1 to 2.5 mV off in the loop run at ss_cold at
         * commit 896484c, though IN was within 0.53 mV of VREF: the feedback resistor's voltage
         * coefficient bends VOUT, and a line from nearer points leaves less of the bend.
@@ -91,11 +95,11 @@ foreach setting 0 1 2 3 4
         foreach point $points
           if $skip = 0
             set looped = 0
-            if $point = 0 | $point > 2
+            if $point = 0 | $point = 3 | $point = 4
               set looped = 1
             end
             let drawn = 0
-            if $point = 1
+            if $point = 1 | $point = 5
               let drawn = $full/2
             end
             if $point = 2
@@ -109,7 +113,7 @@ foreach setting 0 1 2 3 4
               set slope = $slope_drawn
               let drawn = $full
             end
-            if $point > 2
+            if $point = 3 | $point = 4
               let level = $zero + (drawn - $zero_current)*$slope
               if level > $top
                 let drawn = $zero_current + ($top - $zero)/$slope
@@ -161,7 +165,7 @@ foreach setting 0 1 2 3 4
                 if abs(v(in) - v(vref)) < 5m
                   set done = 1
                 end
-                if $done = 1 & $point > 2
+                if $done = 1 & ($point = 3 | $point = 4)
                   let line_error = v(vout) - $zero - ($applied - $zero_current)*$slope
                   set line_error = "$&line_error"
                   if abs(line_error) > 2m
@@ -171,9 +175,16 @@ foreach setting 0 1 2 3 4
                 if $done = 1 & $point = 0
                   set found_zero = "$&v(vout)"
                 end
-                if $done = 1 & ($point = 1 | $point = 2)
+                if $done = 1 & ($point = 1 | $point = 2 | $point = 5)
                   let found_slope = (v(vout) - $zero)/($applied - $zero_current)
                   set found_slope = "$&found_slope"
+                end
+                if $done = 1 & $point = 5
+                  let line_error = found_slope/$slope_pushed - 1
+                  set line_error = "$&line_error"
+                  if abs(line_error) > 0.02
+                    set done = 0
+                  end
                 end
                 if $done = 1 & $looped = 1
                   alter vprobe ac = 1
@@ -193,7 +204,7 @@ foreach setting 0 1 2 3 4
                   if tmag[0] < 100
                     set done = 0
                   end
-                  if $point > 2
+                  if $point = 3 | $point = 4
                     if tmag[0] < $zero_gain/2 | tmag[0] > 2*$zero_gain
                       set done = 0
                     end
@@ -212,7 +223,7 @@ foreach setting 0 1 2 3 4
 
             if $done = 0
               echo Error: no true operating point at setting $setting code $trial current $drawn
-              if $point < 3
+              if $point < 3 | $point = 5
                 set skip = 1
               end
             else
@@ -228,7 +239,7 @@ foreach setting 0 1 2 3 4
               set zero_current = $applied
               set zero_gain = $gain
             end
-            if $done = 1 & $point = 1
+            if $done = 1 & ($point = 1 | $point = 5)
               set slope_drawn = $found_slope
             end
             if $done = 1 & $point = 2
