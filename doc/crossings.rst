@@ -6,7 +6,7 @@ also allow the crossings below, which CI does not run. Each block's shortest ben
 each of them by ``make crossings``, which runs ``signoff sim`` on bench/crossings.toml (the
 channel's configuration with these corners added), with the drawn core extracted as in CI, and then
 writes this page with bench/crossings_report.py. The figures below come from make crossings at
-commit 345aeb9. The offset bench runs its 30 mismatch samples, and the power bench runs at the
+commit 926ddd9. The offset bench runs its 30 mismatch samples, and the power bench runs at the
 three signed corners as well, for the datasheet's power over the range. Everything below this
 paragraph is generated from those runs' output, so the figures are exactly those printed, at the
 corner or crossing named in each column. A row's verdict covers only the corners and crossings of
@@ -54,25 +54,25 @@ trim
      - 1
      - 1
    * - v0_volts
-     - 0.69876
-     - 0.69888
-     - 0.69906
-     - 0.69887
+     - 0.69835
+     - 0.69859
+     - 0.69871
+     - 0.69858
    * - z_mohm
      - 2.0009
      - 2.0006
      - 2.0011
      - 2.0019
    * - z2_mohm
-     - 0.20014
-     - 0.20003
-     - 0.20019
-     - 0.20021
+     - 0.20015
+     - 0.20004
+     - 0.2002
+     - 0.20022
    * - cpu_s
-     - 117.9
-     - 147.2
-     - 120.3
-     - 130.8
+     - 131.9
+     - 147.5
+     - 127.3
+     - 139.7
 
 ac
 --
@@ -91,15 +91,15 @@ ac
      - 29
      - 1
    * - bw
-     - 1.2809e+05
-     - 1.0001e+05
-     - 1.278e+05
-     - 1.0033e+05
+     - 1.2803e+05
+     - 99888
+     - 1.2773e+05
+     - 1.0021e+05
    * - bw_khz
-     - 128.09
-     - 100.01
-     - 127.8
-     - 100.33
+     - 128.03
+     - 99.888
+     - 127.73
+     - 100.21
    * - zdc_mohm
      - 2.0009
      - 2
@@ -107,29 +107,129 @@ ac
      - 2.0002
    * - peak_db
      - 0
-     - 0.0024777
+     - 0.0029663
      - 0
      - 0
    * - bw2
-     - 1.5402e+05
-     - 1.241e+05
-     - 1.5391e+05
-     - 1.2348e+05
+     - 1.5386e+05
+     - 1.2394e+05
+     - 1.5375e+05
+     - 1.2333e+05
    * - bw2_khz
-     - 154.02
-     - 124.1
-     - 153.91
-     - 123.48
+     - 153.86
+     - 123.94
+     - 153.75
+     - 123.33
    * - zdc2_mohm
-     - 0.2001
+     - 0.20011
      - 0.19996
-     - 0.20018
-     - 0.19998
+     - 0.20019
+     - 0.19999
    * - peak2_db
      - 0
      - 0
      - 0
      - 0
+   * - zout_r0_ohm_source
+     - 70.122
+     - 153.6
+     - 63.159
+     - 155.4
+   * - zout_l_mh_source
+     - 1.9832
+     - 5.3223
+     - 1.8105
+     - 5.2159
+   * - zout_rhf_kohm_source
+     - 9.4835
+     - 18.811
+     - 9.4594
+     - 18.685
+   * - zout_c_pf_source
+     - 3.256
+     - 3.4785
+     - 3.2758
+     - 3.496
+   * - zout_misfit_pct_source
+     - 60.1
+     - 71.3
+     - 62.4
+     - 71.2
+   * - zout_r0_ohm_pad
+     - 70.123
+     - 153.61
+     - 63.16
+     - 155.41
+   * - zout_l_mh_pad
+     - 0.6512
+     - 2.405
+     - 0.61062
+     - 2.2621
+   * - zout_rhf_kohm_pad
+     - 7.3431
+     - 10.944
+     - 7.4084
+     - 11.176
+   * - zout_c_pf_pad
+     - 2.943
+     - 2.9977
+     - 2.965
+     - 3.0208
+   * - zout_misfit_pct_pad
+     - 44
+     - 52.8
+     - 46.1
+     - 51.3
+   * - zout_r0_ohm_source070
+     - 67.595
+     - 140.27
+     - 60.686
+     - 142.08
+   * - zout_l_mh_source070
+     - 1.9101
+     - 4.8576
+     - 1.7393
+     - 4.763
+   * - zout_rhf_kohm_source070
+     - 9.3683
+     - 18.462
+     - 9.3621
+     - 18.334
+   * - zout_c_pf_source070
+     - 3.2699
+     - 3.4977
+     - 3.2912
+     - 3.5165
+   * - zout_misfit_pct_source070
+     - 59.9
+     - 71.2
+     - 62.3
+     - 71
+   * - zout_r0_ohm_pad070
+     - 67.597
+     - 140.28
+     - 60.688
+     - 142.09
+   * - zout_l_mh_pad070
+     - 0.62624
+     - 2.1944
+     - 0.58643
+     - 2.0652
+   * - zout_rhf_kohm_pad070
+     - 7.2781
+     - 10.826
+     - 7.3518
+     - 11.051
+   * - zout_c_pf_pad070
+     - 2.9567
+     - 3.0169
+     - 2.9803
+     - 3.0412
+   * - zout_misfit_pct_pad070
+     - 43.8
+     - 52.4
+     - 45.9
+     - 50.7
 
 noise
 -----
@@ -153,35 +253,35 @@ noise
      - 0.026774
      - 0.022949
    * - in_sim_fa
-     - 86.68
-     - 99.83
-     - 84.418
-     - 99.54
+     - 86.535
+     - 99.819
+     - 84.284
+     - 99.531
    * - in_fa
-     - 131.9
-     - 128.07
-     - 130.42
-     - 127.83
+     - 131.81
+     - 128.06
+     - 130.33
+     - 127.82
    * - rf_mohm
-     - 2.0009
+     - 2.001
      - 2.0007
-     - 2.0012
+     - 2.0013
      - 2.002
    * - in2_sim_pa
-     - 0.85424
-     - 0.98288
-     - 0.83175
-     - 0.98098
+     - 0.85314
+     - 0.98281
+     - 0.83059
+     - 0.98091
    * - in2_pa
-     - 0.91025
-     - 1.0151
-     - 0.88917
+     - 0.90922
+     - 1.015
+     - 0.88807
      - 1.0132
    * - rf2_mohm
-     - 0.20014
-     - 0.20003
-     - 0.20019
-     - 0.20021
+     - 0.20015
+     - 0.20004
+     - 0.2002
+     - 0.20022
 
 power
 -----
@@ -206,13 +306,13 @@ power
      - 1.62
      - 1.98
    * - level
-     - 1.8041e-08..1.8
-     - -1.3556e-09..1.62
-     - 2.5839e-08..1.98
-     - 2.3572e-08..1.62
-     - 1.3815e-08..1.98
-     - 1.6972e-08..1.62
-     - 1.6878e-08..1.98
+     - 1.803e-08..1.8
+     - 1.2231e-08..1.62
+     - 2.5811e-08..1.98
+     - 2.3571e-08..1.62
+     - 1.381e-08..1.98
+     - 2.9373e-08..1.62
+     - 1.688e-08..1.98
    * - supply
      - 1.8
      - 1.62
@@ -227,11 +327,11 @@ power
      - -1.8311e-05
      - -1.7251e-05
      - -6.7208e-06
-     - -1.7168e-05
+     - -1.7169e-05
      - -6.6627e-06
    * - p_uw
      - 19.757
-     - 9.8522
+     - 9.8523
      - 36.255
      - 27.947
      - 13.307
@@ -247,19 +347,19 @@ power
      - 1.98
    * - current2
      - -1.5903e-05
-     - -8.7856e-06
+     - -8.7857e-06
      - -2.6587e-05
      - -2.5189e-05
-     - -9.6218e-06
-     - -2.5089e-05
-     - -9.5478e-06
+     - -9.6219e-06
+     - -2.509e-05
+     - -9.548e-06
    * - p2_uw
      - 28.626
      - 14.233
      - 52.642
-     - 40.806
+     - 40.807
      - 19.051
-     - 40.645
+     - 40.646
      - 18.905
    * - decision_level
      - 1.8
@@ -282,10 +382,10 @@ startup
      - ss_hot_low_passives
      - ss_cold_high_supply
    * - t_ramp_fast_us
-     - 0.044591
-     - 0.31198
-     - 0.094983
-     - 0.351
+     - 0.039626
+     - 0.28826
+     - 0.09107
+     - 0.40143
    * - i_ramp_fast_ua
      - 1.5978
      - 0.58405
@@ -302,50 +402,50 @@ startup
      - 1.5951
      - 0.58095
    * - t_knock_us
-     - 1.032
-     - 13.203
-     - 1.031
-     - 17.828
+     - 0.97577
+     - 13.227
+     - 0.97566
+     - 17.864
    * - i_knock_ua
      - 1.5978
      - 0.58405
      - 1.5951
      - 0.58095
    * - t_push_us
-     - 6.5193
-     - 11.727
-     - 8.5927
-     - 15.914
+     - 6.4932
+     - 11.75
+     - 8.5374
+     - 15.98
    * - i_push_ua
      - 1.5978
      - 0.58405
      - 1.5951
      - 0.58095
    * - t_dip_us
-     - 0.22675
-     - 0.3266
-     - 0.42085
-     - 0.65093
+     - 0.22852
+     - 0.36272
+     - 0.41945
+     - 0.70271
    * - i_dip_ua
      - 1.5978
      - 0.58405
      - 1.5951
      - 0.58095
    * - t_dropout_us
-     - 0.31618
-     - 0.50934
-     - 0.38913
-     - 0.48898
+     - 0.31529
+     - 0.51112
+     - 0.39577
+     - 0.50966
    * - i_dropout_ua
      - 1.5978
      - 0.58405
      - 1.5951
      - 0.58095
    * - t_us
-     - 6.5193
-     - 13.203
-     - 8.5927
-     - 17.828
+     - 6.4932
+     - 13.227
+     - 8.5374
+     - 17.864
    * - i_ua
      - 1.5977
      - 0.58405
@@ -369,20 +469,20 @@ inl
      - 29
      - 1
    * - at_out
-     - 0.19962..1.2002
-     - 0.20002..1.2002
-     - 0.1999..1.2005
-     - 0.19999..1.2006
+     - 0.19921..1.1998
+     - 0.19972..1.1999
+     - 0.19954..1.2002
+     - 0.19969..1.2003
    * - at_in
-     - 0.69854..0.69867
-     - 0.69932..0.69948
-     - 0.69885..0.69896
-     - 0.69931..0.69947
+     - 0.69814..0.69826
+     - 0.69903..0.69918
+     - 0.6985..0.6986
+     - 0.69902..0.69917
    * - inl_pct
-     - 0.00234
-     - 0.00898
-     - 0.00416
-     - 0.02335
+     - 0.00245
+     - 0.00897
+     - 0.00425
+     - 0.02331
 
 comp
 ----
@@ -396,35 +496,35 @@ comp
      - ss_hot_low_passives
      - ss_cold_high_supply
    * - zero
-     - 0.69886
-     - 0.69908
-     - 0.69917
-     - 0.69908
+     - 0.69846
+     - 0.69879
+     - 0.69881
+     - 0.69878
    * - drawn
-     - 1.09
-     - 1.4156
-     - 1.0906
-     - 1.4158
+     - 1.0896
+     - 1.4154
+     - 1.0902
+     - 1.4155
    * - diff_read
-     - -0.0021367..0.0018572
-     - -0.0020176..0.0020469
-     - -0.002251..0.0017391
-     - -0.0018524..0.0021969
+     - -0.0021379..0.001856
+     - -0.0020215..0.0020442
+     - -0.0022458..0.0017442
+     - -0.0018504..0.0021991
    * - comp_read
-     - -1.2244e-05..1.62
-     - -2.3454e-07..1.98
-     - -1.4093e-05..1.62
-     - -8.1125e-07..1.9801
+     - -1.2486e-05..1.62
+     - -3.2129e-07..1.98
+     - -1.1978e-05..1.62
+     - -3.5829e-07..1.9801
    * - first_mv_source
-     - 1.8572
-     - 2.0469
-     - 1.7391
-     - 2.1969
+     - 1.856
+     - 2.0442
+     - 1.7442
+     - 2.1991
    * - second_mv_source
-     - -2.1322
-     - -2.0176
-     - -2.2478
-     - -1.8524
+     - -2.1333
+     - -2.0215
+     - -2.2425
+     - -1.8504
    * - p2mv_ok_source
      - 1
      - 1
@@ -436,25 +536,25 @@ comp
      - 1
      - 1
    * - vos_mv_source
-     - 0.15993
-     - 0.036334
-     - 0.043236
-     - -0.11101
+     - 0.15874
+     - 0.03375
+     - 0.048378
+     - -0.10857
    * - hyst_mv_source
      - 0.24241
-     - 0.1989
-     - 0.24229
+     - 0.19891
+     - 0.24228
      - 0.19882
    * - first_mv_pad
-     - 1.8572
-     - 2.0461
-     - 1.7391
-     - 2.1963
+     - 1.856
+     - 2.0371
+     - 1.7442
+     - 2.1931
    * - second_mv_pad
-     - -2.1367
-     - -1.8319
-     - -2.251
-     - -1.6763
+     - -2.1379
+     - -1.8346
+     - -2.2458
+     - -1.6741
    * - p2mv_ok_pad
      - 1
      - 1
@@ -466,10 +566,10 @@ comp
      - 1
      - 1
    * - vos_mv_pad
-     - 0.010174
-     - 0.036348
-     - 0.043231
-     - -0.111
+     - 0.0089756
+     - 0.033773
+     - 0.04837
+     - -0.10856
    * - hyst_mv_pad
      - 0.54197
      - 0.19899
@@ -486,10 +586,10 @@ comp
      - 1
      - 1
    * - vos_mv
-     - 0.15993
-     - 0.036348
-     - 0.043236
-     - -0.11101
+     - 0.15874
+     - 0.033773
+     - 0.048378
+     - -0.10857
 
 inl2
 ----
@@ -508,20 +608,20 @@ inl2
      - 29
      - 1
    * - at_out
-     - 0.1989..1.1994
-     - 0.1998..1.1998
-     - 0.19908..1.1998
-     - 0.19977..1.2002
+     - 0.19837..1.199
+     - 0.19946..1.1995
+     - 0.19864..1.1994
+     - 0.19943..1.1999
    * - at_in
-     - 0.6989..0.69928
-     - 0.69941..0.69994
-     - 0.69916..0.69947
-     - 0.69941..0.69993
+     - 0.69845..0.69874
+     - 0.69912..0.6996
+     - 0.69877..0.69903
+     - 0.69911..0.69959
    * - inl_pct
-     - 0.00671
-     - 0.01208
-     - 0.01008
-     - 0.02963
+     - 0.00545
+     - 0.01214
+     - 0.0092
+     - 0.02975
 
 range_change
 ------------
@@ -540,85 +640,150 @@ range_change
      - 29
      - 1
    * - held
-     - 0.69854..0.69906
-     - 0.69932..0.69968
-     - 0.69885..0.69929
-     - 0.69931..0.69968
+     - 0.69814..0.69874
+     - 0.69903..0.6996
+     - 0.6985..0.69903
+     - 0.69902..0.69959
+   * - in_held
+     - -0.44514..1.8019
+     - -0.59145..2.3888
+     - -0.515..1.959
+     - -0.68044..2.5382
+   * - vref_held
+     - 0.7..0.70159
+     - 0.69877..0.7013
+     - 0.6991..0.70152
+     - 0.69881..0.70123
+   * - vref_high
+     - 0.70013..0.70464
+     - 0.70016..0.70544
+     - 0.70009..0.70313
+     - 0.70019..0.70483
+   * - vref_low
+     - 0.695..0.69987
+     - 0.69315..0.6998
+     - 0.69553..0.69991
+     - 0.69358..0.69974
+   * - in_held_up
+     - 0.69814
+     - 0.69903
+     - 0.6985
+     - 0.69902
+   * - vref_shift_mv_up
+     - 0.0001
+     - 0
+     - -0.0001
+     - 0
+   * - vref_excursion_mv_up
+     - 2.7746
+     - 3.5138
+     - 2.7815
+     - 3.6125
    * - lowest
-     - -0.00061939..1.62
-     - -0.00074..1.98
-     - -0.0016055..1.62
-     - -0.00069253..1.98
+     - -0.056033..1.62
+     - -0.031628..1.98
+     - -0.053399..1.62
+     - -0.031985..1.98
    * - highest
-     - 8.403e-07..1.6233
-     - 2.9783e-07..1.9838
-     - 4.1654e-07..1.6226
-     - 8.0033e-08..1.9835
-   * - t_up_us
-     - 3.73
-     - 6.216
-     - 3.666
-     - 6.229
-   * - vout_before_up
-     - 1.1992
-     - 1.2002
-     - 1.2005
-     - 1.2006
-   * - vout_after_up
-     - 0.74911
-     - 0.74971
-     - 0.74939
-     - 0.74972
-   * - in_before_up
-     - 0.69854
-     - 0.69932
-     - 0.69885
-     - 0.69931
-   * - t_down_us
-     - 7.473
-     - 15.164
-     - 7.776
-     - 12.061
-   * - vout_before_down
-     - 0.74911
-     - 0.74971
-     - 0.74939
-     - 0.74972
-   * - vout_after_down
-     - 1.1992
-     - 1.2002
-     - 1.2005
-     - 1.2006
-   * - in_before_down
-     - 0.69906
-     - 0.69968
-     - 0.69929
-     - 0.69968
-   * - t_recovery_us
-     - 10.117
-     - 13.09
-     - 10.367
-     - 13.261
-   * - vout_before_recovery
-     - 1.552
-     - 1.9478
-     - 1.6014
-     - 1.9457
-   * - vout_after_recovery
-     - 1.1994
-     - 1.1998
-     - 1.1998
-     - 1.2003
-   * - in_before_recovery
+     - 6.2905e-07..1.6232
+     - 3.0856e-07..1.9838
+     - 5.7074e-07..1.6226
+     - 9.6813e-08..1.9833
+   * - in_held_down
+     - 0.69858
+     - 0.69937
+     - 0.69888
+     - 0.69936
+   * - vref_shift_mv_down
+     - 0
+     - 0
+     - 0
+     - 0
+   * - vref_excursion_mv_down
+     - 4.9982
+     - 6.85
+     - 4.4723
+     - 6.4171
+   * - in_held_recovery
      - -0.44514
      - -0.59145
      - -0.515
      - -0.68044
-   * - t_us
-     - 10.117
-     - 15.164
-     - 10.367
-     - 13.261
+   * - vref_shift_mv_recovery
+     - 1.3283
+     - -1.2275
+     - -0.8954
+     - -1.1868
+   * - vref_excursion_mv_recovery
+     - 4.6434
+     - 5.1811
+     - 3.127
+     - 4.8292
+   * - in_held_pushed
+     - 1.8019
+     - 2.3889
+     - 1.959
+     - 2.5381
+   * - vref_shift_mv_pushed
+     - 1.5861
+     - 1.3037
+     - 1.5193
+     - 1.2289
+   * - vref_excursion_mv_pushed
+     - 3.309
+     - 5.4398
+     - 2.8662
+     - 3.004
+   * - t_up_us
+     - 3.729
+     - 6.218
+     - 3.657
+     - 6.228
+   * - vout_before_up
+     - 1.1988
+     - 1.1999
+     - 1.2002
+     - 1.2003
+   * - vout_after_up
+     - 0.74863
+     - 0.7494
+     - 0.74898
+     - 0.7494
+   * - in_before_up
+     - 0.69814
+     - 0.69903
+     - 0.6985
+     - 0.69902
+   * - t_down_us
+     - 7.488
+     - 15.317
+     - 7.793
+     - 14.61
+   * - vout_before_down
+     - 0.74863
+     - 0.7494
+     - 0.74898
+     - 0.7494
+   * - vout_after_down
+     - 1.1988
+     - 1.1999
+     - 1.2002
+     - 1.2003
+   * - in_before_down
+     - 0.69858
+     - 0.69937
+     - 0.69888
+     - 0.69936
+   * - t_recovery_us
+     - 10.128
+     - 13.123
+     - 10.375
+     - 13.299
+   * - vout_before_recovery
+     - 1.552 and 7 more
+     - 1.9478 and 7 more
+     - 1.6014 and 7 more
+     - 1.9457 and 7 more
 
 loop
 ----
@@ -635,21 +800,21 @@ loop
      - 29
      - 1
    * - fc
-     - 2.5763e+05..1.1835e+06
-     - 2.6724e+05..1.1916e+06
-     - 1.3508e+05..5.5568e+05
+     - 2.6186e+05..1.1839e+06
+     - 2.7121e+05..1.1924e+06
+     - 1.3501e+05..5.5518e+05
    * - phase
-     - -120.78..-99.797
-     - -120.47..-100.55
-     - -117.05..-96.106
+     - -120.6..-99.133
+     - -120.24..-99.8
+     - -116.92..-95.722
    * - pm_deg
-     - 70.128
-     - 70.475
-     - 64.1
+     - 70.29
+     - 70.632
+     - 64.186
    * - pm_min_deg
-     - 59.224
-     - 59.532
-     - 62.954
+     - 59.405
+     - 59.763
+     - 63.081
 
 loop2
 -----
@@ -659,28 +824,34 @@ loop2
 
    * - Figure
      - ff_hot_low_supply
+     - ff_cold_high_passives
      - ss_hot_low_passives
      - ss_cold_high_supply
    * - code
      - 29
+     - 1
      - 29
      - 1
    * - fc
-     - 1.196e+06..3.0421e+06
-     - 1.2293e+06..3.1543e+06
-     - 5.5477e+05..1.455e+06
+     - 1.2272e+06..3.1228e+06
+     - 5.6165e+05..1.4743e+06
+     - 1.2607e+06..3.2518e+06
+     - 5.6193e+05..1.4734e+06
    * - phase
-     - -126.34..-106.78
-     - -127.74..-107.65
-     - -125.46..-95.451
+     - -124.21..-105.1
+     - -124.03..-94.056
+     - -125.51..-105.84
+     - -124.65..-95.126
    * - pm_deg
-     - 65.819
-     - 64.705
-     - 57.559
+     - 67.52
+     - 58.834
+     - 66.554
+     - 58.319
    * - pm_min_deg
-     - 53.66
-     - 52.26
-     - 54.541
+     - 55.794
+     - 55.973
+     - 54.49
+     - 55.35
 
 offset
 ------
@@ -694,60 +865,59 @@ offset
      - ss_hot_low_passives
      - ss_cold_high_supply
    * - early (samples: range, sigma)
-     - 0.69473..0.70099(sigma 0.00149)
-     - 0.69467..0.70135(sigma 0.00168)
-     - 0.69505..0.70125(sigma 0.00147)
-     - 0.69467..0.70133(sigma 0.00167)
+     - 0.69622..0.70105(sigma 0.00117)
+     - 0.69637..0.70146(sigma 0.00126)
+     - 0.69656..0.70139(sigma 0.00116)
+     - 0.69636..0.70145(sigma 0.00125)
    * - late (samples: range, sigma)
-     - 0.69473..0.70099(sigma 0.00149)
-     - 0.69467..0.70135(sigma 0.00168)
-     - 0.69505..0.70125(sigma 0.00147)
-     - 0.69467..0.70133(sigma 0.00167)
+     - 0.69622..0.70105(sigma 0.00117)
+     - 0.69637..0.70146(sigma 0.00126)
+     - 0.69656..0.70139(sigma 0.00116)
+     - 0.69636..0.70145(sigma 0.00125)
    * - held (samples: range, sigma)
-     - 0.69446..0.70071(sigma 0.00149)
-     - 0.69499..0.70166(sigma 0.00168)
-     - 0.69478..0.70098(sigma 0.00147)
-     - 0.695..0.70165(sigma 0.00167)
+     - 0.69595..0.70078(sigma 0.00117)
+     - 0.69669..0.70178(sigma 0.00126)
+     - 0.69629..0.70111(sigma 0.00116)
+     - 0.69668..0.70176(sigma 0.00125)
    * - vos_out_mv (samples: range, sigma)
-     - -5.2703..0.9868(sigma 1.49)
-     - -5.3305..1.3501(sigma 1.68)
-     - -4.9521..1.2543(sigma 1.47)
-     - -5.3271..1.3323(sigma 1.67)
+     - -3.782..1.0527(sigma 1.17)
+     - -3.6346..1.4615(sigma 1.26)
+     - -3.4436..1.3891(sigma 1.16)
+     - -3.6405..1.4491(sigma 1.25)
    * - ios_na (samples: range, sigma)
-     - -2.6351..0.4934(sigma 0.744)
-     - -2.6652..0.67505(sigma 0.841)
-     - -2.476..0.62715(sigma 0.737)
-     - -2.6635..0.66615(sigma 0.834)
+     - -1.891..0.52635(sigma 0.587)
+     - -1.8173..0.73075(sigma 0.629)
+     - -1.7218..0.69455(sigma 0.582)
+     - -1.8202..0.72455(sigma 0.626)
 
 Rows
 ----
 
 Each row's verdict over the crossings, as signoff printed it.
 
-- function_tt: met on the schematic: 2.00193 MOhm (at least 1.94, at most 2.06) at ss_cold_high_supply; 4 values from 2.0006 to 2.0019
-- transimpedance: met on the schematic: 2.00193 MOhm (at least 1.94, at most 2.06) at ss_cold_high_supply; 4 values from 2.0006 to 2.0019
-- bandwidth: met on the schematic: 100.0119 kHz (at least 50) at ff_cold_high_passives; 4 values from 100.01 to 128.09
-- noise: met on the schematic: 131.9038 fA/rtHz (at most 200) at ff_hot_low_supply; 4 values from 127.83 to 131.9
-- power: met on the schematic: 27.94664 uW (at most 30) at ff_hot_low_supply; 4 values from 13.192 to 27.947
-- startup: met on the schematic: 17.82834 us (at most 100) at ss_cold_high_supply; 4 values from 6.5193 to 17.828
-- inl: met on the schematic: 0.02335 %FS (at most 0.1) at ss_cold_high_supply; 4 values from 0.00234 to 0.02335
+- function_tt: met on the schematic: 2.00194 MOhm (at least 1.94, at most 2.06) at ss_cold_high_supply; 4 values from 2.0006 to 2.0019
+- transimpedance: met on the schematic: 2.00194 MOhm (at least 1.94, at most 2.06) at ss_cold_high_supply; 4 values from 2.0006 to 2.0019
+- bandwidth: met on the schematic: 99.88785 kHz (at least 50) at ff_cold_high_passives; 4 values from 99.888 to 128.03
+- noise: met on the schematic: 131.8077 fA/rtHz (at most 200) at ff_hot_low_supply; 4 values from 127.82 to 131.81
+- power: met on the schematic: 27.94678 uW (at most 30) at ff_hot_low_supply; 4 values from 13.192 to 27.947
+- startup: met on the schematic: 17.86407 us (at most 100) at ss_cold_high_supply; 4 values from 6.4932 to 17.864
+- inl: met on the schematic: 0.02331 %FS (at most 0.1) at ss_cold_high_supply; 4 values from 0.00245 to 0.02331
 - bias_current: met on the schematic: 0.580948 uA (at least 0.4, at most 2.5) at ss_cold_high_supply; 4 values from 0.58095 to 1.5977
-- comparator_offset: met on the schematic: 0.159935 mV (at least -2, at most 2) at ff_hot_low_supply; 4 values from -0.11101 to 0.15993
+- comparator_offset: met on the schematic: 0.158739 mV (at least -2, at most 2) at ff_hot_low_supply; 4 values from -0.10857 to 0.15874
 - comparator_decides_above: met on the schematic: 1 (at least 1) at ff_hot_low_supply; 4 values from 1 to 1
 - comparator_decides_below: met on the schematic: 1 (at least 1) at ff_hot_low_supply; 4 values from 1 to 1
-- range2_bandwidth: met on the schematic: 123.4785 kHz (at least 50) at ss_cold_high_supply; 4 values from 123.48 to 154.02
-- range2_noise: met on the schematic: 1.015095 pA/rtHz (at most 2) at ff_cold_high_passives; 4 values from 0.88917 to 1.0151
-- range2_inl: met on the schematic: 0.02963 %FS (at most 0.1) at ss_cold_high_supply; 4 values from 0.00671 to 0.02963
-- range2_transimpedance: met on the schematic: 0.20021 MOhm (at least 0.194, at most 0.206) at ss_cold_high_supply; 4 values from 0.20003 to 0.20021
-- range_change: met on the schematic: 15.164 us (at most 50) at ff_cold_high_passives; 4 values from 10.117 to 15.164
-- phase_margin: not measured: 1 of 4 runs gave no value: at ff_cold_high_passives, ngspice had not finished after 60 minutes (patience = 3 triples every time-out); see build/crossings/loops/spec/loop/ff_cold_high_passives/run.log
-- stability: not measured: 1 of 4 runs gave no value: at ff_cold_high_passives, ngspice had not finished after 60 minutes (patience = 3 triples every time-out); see build/crossings/loops/spec/loop/ff_cold_high_passives/run.log
-- range2_phase_margin: not measured: 1 of 4 runs gave no value: at ff_cold_high_passives, ngspice: Error: no true operating point at setting 3 code 26 current -1.43129E-06, Error: no true operating point at setting 4 code 26 current -1.43129E-06; see build/crossings/loops/spec/loop2/ff_cold_high_passives/run.log
-- range2_stability: not measured: 1 of 4 runs gave no value: at ff_cold_high_passives, ngspice: Error: no true operating point at setting 3 code 26 current -1.43129E-06, Error: no true operating point at setting 4 code 26 current -1.43129E-06; see build/crossings/loops/spec/loop2/ff_cold_high_passives/run.log
-- offset: met on the schematic: -3.219613 nA (at least -5, at most 5) at ff_cold_high_passives, 3sigma of 30 samples; 8 values from -3.2196 to 1.8266
-- power: missed on the schematic: 36.25499 uW (at most 30) at ff_hot; 3 values from 9.8522 to 36.255, 1 outside
+- range2_bandwidth: met on the schematic: 123.3303 kHz (at least 50) at ss_cold_high_supply; 4 values from 123.33 to 153.86
+- range2_noise: met on the schematic: 1.015024 pA/rtHz (at most 2) at ff_cold_high_passives; 4 values from 0.88807 to 1.015
+- range2_inl: met on the schematic: 0.02975 %FS (at most 0.1) at ss_cold_high_supply; 4 values from 0.00545 to 0.02975
+- range2_transimpedance: met on the schematic: 0.200218 MOhm (at least 0.194, at most 0.206) at ss_cold_high_supply; 4 values from 0.20004 to 0.20022
+- range_change: met on the schematic: 15.317 us (at most 50) at ff_cold_high_passives; 4 values from 10.784 to 15.317
+- phase_margin: not measured: 1 of 4 runs gave no value: at ff_cold_high_passives, ngspice: Error: no true operating point at setting 3 code 1 current 1.16445E-07, Error: no true operating point at setting 4 code 1 current 1.16445E-07; see build/crossings/loops/spec/loop/ff_cold_high_passives/run.log
+- stability: not measured: 1 of 4 runs gave no value: at ff_cold_high_passives, ngspice: Error: no true operating point at setting 3 code 1 current 1.16445E-07, Error: no true operating point at setting 4 code 1 current 1.16445E-07; see build/crossings/loops/spec/loop/ff_cold_high_passives/run.log
+- range2_phase_margin: met on the schematic: 58.3193 deg (at least 50) at ss_cold_high_supply; 4 values from 58.319 to 67.52
+- range2_stability: met on the schematic: 54.4898 deg (at least 45) at ss_hot_low_passives; 4 values from 54.49 to 55.973
+- offset: met on the schematic: -2.56846 nA (at least -5, at most 5) at ff_hot_low_supply, 3sigma of 30 samples; 8 values from -2.5685 to 1.2634
+- power: missed on the schematic: 36.25513 uW (at most 30) at ff_hot; 3 values from 9.8523 to 36.255, 1 outside
 
 Lines that did not parse as figures:
 
-- loop ff_cold_high_passives: ngspice had not finished after 60 minutes (patience = 3 triples every time-out); see build/crossings/loops/spec/loop/ff_cold_high_passives/run.log
-- loop2 ff_cold_high_passives: ngspice: Error: no true operating point at setting 3 code 26 current -1.43129E-06, Error: no true operating point at setting 4 code 26 current -1.43129E-06; see build/crossings/loops/spec/loop2/ff_cold_high_passives/run.log
+- loop ff_cold_high_passives: ngspice: Error: no true operating point at setting 3 code 1 current 1.16445E-07, Error: no true operating point at setting 4 code 1 current 1.16445E-07; see build/crossings/loops/spec/loop/ff_cold_high_passives/run.log

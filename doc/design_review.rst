@@ -305,6 +305,21 @@ yet and say so. No requirement was eased.
        maximum input current, what IN and VREF do beyond full scale and the VREF source that the
        figures assume.
      - range_change row (worst of four changes), datasheet section Input overload.
+   * - 31
+     - The loop and search benches counted a point with IN within 50 mV of the reference and a
+       loop gain above 10 at 1 kHz, where a true point has IN within a few mV and a loop gain of
+       several hundred; the notes record a true-looking point whose loop gain at 1 kHz was 0.003.
+     - moderate
+     - A point counts only with IN within 5 mV of VREF, VOUT within 2 mV of the line through the
+       code's zero and slope points (slopes at half of full scale on each side, since the
+       resistor bends VOUT), and a loop gain at 1 kHz above 100 and within a factor of two of the
+       code's own zero-current point. Each point prints the try it took, and a kept-code point
+       that needs a nudged current is an error. Every code is swept at zero current, and full
+       scale only at the kept code, codes 0 and 31 and the codes that bound the margin. The test
+       found range 2's pushed full scale at ff_hot true but at half the loop gain, because XM6
+       was at the edge of saturation at 0.2 V, and XM6 was widened to 24 um.
+     - phase_margin, stability, range2_phase_margin, range2_stability, and every bench that runs
+       the static search.
    * - 32
      - comparator_threshold_3sigma had left CI for make comparator, because one comp run on the
        extracted channel with range 2 takes about 230 s of CPU (90 runs).
