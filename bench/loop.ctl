@@ -94,8 +94,12 @@ foreach setting 0 1 2 3 4
         set skip = 0
         foreach point $points
           if $skip = 0
-            set looped = 0
-            if $point = 0 | $point = 3 | $point = 4
+            set full_scale = 0
+            if $point = 3 | $point = 4
+              set full_scale = 1
+            end
+            set looped = $full_scale
+            if $point = 0
               set looped = 1
             end
             let drawn = 0
@@ -113,7 +117,7 @@ foreach setting 0 1 2 3 4
               set slope = $slope_drawn
               let drawn = $full
             end
-            if $point = 3 | $point = 4
+            if $full_scale = 1
               let level = $zero + (drawn - $zero_current)*$slope
               if level > $top
                 let drawn = $zero_current + ($top - $zero)/$slope
@@ -165,7 +169,7 @@ foreach setting 0 1 2 3 4
                 if abs(v(in) - v(vref)) < 5m
                   set done = 1
                 end
-                if $done = 1 & ($point = 3 | $point = 4)
+                if $done = 1 & $full_scale = 1
                   let line_error = v(vout) - $zero - ($applied - $zero_current)*$slope
                   set line_error = "$&line_error"
                   if abs(line_error) > 2m
@@ -204,7 +208,7 @@ foreach setting 0 1 2 3 4
                   if tmag[0] < 100
                     set done = 0
                   end
-                  if $point = 3 | $point = 4
+                  if $full_scale = 1
                     if tmag[0] < $zero_gain/2 | tmag[0] > 2*$zero_gain
                       set done = 0
                     end

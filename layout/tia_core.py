@@ -286,12 +286,12 @@ def draw_second_stage(drawing):
     """XM6, eight fingers of 3 um; sources to VSS, drains to AOUT, gate to X."""
     row = mos(drawing, STAGE_X, STAGE_Y, 3, 1, [("X", "top")] * 8, "n")
     strips = row["strips"]
-    for index in (0, 2, 4, 6, 8):
-        drawing.vwire("met1", strips[index], VSS_RAIL[0], STAGE_Y + 0.5, 0.23)
+    for x in strips[0::2]:
+        drawing.vwire("met1", x, VSS_RAIL[0], STAGE_Y + 0.5, 0.23)
     strap_y = 7.0
-    for index in (1, 3, 5, 7):
-        drawing.vwire("met1", strips[index], row["top"] - 0.5, strap_y + 0.15, 0.23)
-    drawing.box("met1", AOUT_WEST - 0.16, strap_y - 0.15, strips[7] + 0.115, strap_y + 0.15)
+    for x in strips[1::2]:
+        drawing.vwire("met1", x, row["top"] - 0.5, strap_y + 0.15, 0.23)
+    drawing.box("met1", AOUT_WEST - 0.16, strap_y - 0.15, strips[-2] + 0.115, strap_y + 0.15)
     drawing.via1(AOUT_WEST, strap_y)
     left, right, bar_y = row["bars"][("X", "top")]
     gate_x = STAGE_X + 0.5 + 0.5
