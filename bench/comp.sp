@@ -26,6 +26,17 @@ RT0 T0S TRIM0 1k
 RTEST TESTS TEST 1k
 RHOLD1 HOLD1S HOLD1 1k
 VRANGE RANGE 0 0
+
+* offset code at mid-scale
+VOFS5 OFS5S 0 {vdd}
+VOFSLOW OFSLOW 0 0
+ROFS5 OFS5S OFS5 1k
+ROFS4 OFSLOW OFS4 1k
+ROFS3 OFSLOW OFS3 1k
+ROFS2 OFSLOW OFS2 1k
+ROFS1 OFSLOW OFS1 1k
+ROFS0 OFSLOW OFS0 1k
+ROFSPHASE OFSLOW OFSPHASE 1k
 CT4 TRIM4 0 1p
 CT3 TRIM3 0 1p
 CT2 TRIM2 0 1p
@@ -55,7 +66,8 @@ IIN IN 0 pwl(0 0 1 0)
 CSRC IN 0 10p
 RLEAK IN 0 100g
 
-XCH VDD 0 IN VREF VOUT TEST CLK SEARCH HOLD1 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RANGE PAD_VOUT PAD_TGT COMP tia_channel
+XCH VDD 0 IN VREF VOUT TEST CLK SEARCH HOLD1 OFSPHASE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RANGE
++ OFS5 OFS4 OFS3 OFS2 OFS1 OFS0 PAD_VOUT PAD_TGT COMP tia_channel
 CLOAD VOUT 0 2p
 CCOMP COMP 0 10f
 

@@ -18,8 +18,19 @@ RSEARCH PINS SEARCH 1k
 RHOLD1 PINS HOLD1 1k
 RRANGE PINS RANGE 1k
 
+* offset code at mid-scale
+VOFSHIGH OFSHIGH 0 {vdd}
+ROFS5 OFSHIGH OFS5 1k
+ROFS4 PINS OFS4 1k
+ROFS3 PINS OFS3 1k
+ROFS2 PINS OFS2 1k
+ROFS1 PINS OFS1 1k
+ROFS0 PINS OFS0 1k
+ROFSPHASE PINS OFSPHASE 1k
+
 XBIAS VDD 0 PBIAS tia_bias
-XCORE VDD 0 VREF IN AOUT VOUT PBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH HOLD1 RANGE tia_core
+XCORE VDD 0 VREF IN AOUT VOUT PBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH HOLD1 RANGE
++ OFS5 OFS4 OFS3 OFS2 OFS1 OFS0 OFSPHASE tia_core
 VPROBE VOUT AOUT dc 0 ac 0
 IPROBE 0 VOUT dc 0 ac 0
 CLOAD VOUT 0 2p

@@ -15,6 +15,15 @@ VHOLD1 HOLD1S 0 0
 VTEST TESTS 0 0
 VRANGE RANGES 0 0
 VCLK CLKS 0 {vdd}
+
+* offset code at mid-scale, no shift
+VOFS5 OFS5S 0 {vdd}
+VOFS4 OFS4S 0 0
+VOFS3 OFS3S 0 0
+VOFS2 OFS2S 0 0
+VOFS1 OFS1S 0 0
+VOFS0 OFS0S 0 0
+VOFSPHASE OFSPHASES 0 0
 RT4 T4S TRIM4 1k
 RT3 T3S TRIM3 1k
 RT2 T2S TRIM2 1k
@@ -25,6 +34,13 @@ RHOLD1 HOLD1S HOLD1 1k
 RTEST TESTS TEST 1k
 RRANGE RANGES RANGE 1k
 RCLK CLKS CLK 1k
+ROFS5 OFS5S OFS5 1k
+ROFS4 OFS4S OFS4 1k
+ROFS3 OFS3S OFS3 1k
+ROFS2 OFS2S OFS2 1k
+ROFS1 OFS1S OFS1 1k
+ROFS0 OFS0S OFS0 1k
+ROFSPHASE OFSPHASES OFSPHASE 1k
 
 * tester side of the pads
 CPADV PAD_VOUT 0 20p

@@ -3,7 +3,8 @@ transimpedance linearity in range 2 over +-2.5 uA at the trimmed code
 .include fixture.spice
 .include start.spice
 
-XCH VDD 0 IN VREF VOUT TEST CLK SEARCH HOLD1 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RANGE PAD_VOUT PAD_TGT COMP tia_channel
+XCH VDD 0 IN VREF VOUT TEST CLK SEARCH HOLD1 OFSPHASE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RANGE
++ OFS5 OFS4 OFS3 OFS2 OFS1 OFS0 PAD_VOUT PAD_TGT COMP tia_channel
 
 * sensor, its staircase set below
 IIN IN 0 dc 0 pwl(0 0 1 0)

@@ -1,6 +1,7 @@
 * the channel's blocks and wire loads as in tia_channel, with the probe between the core's AOUT and VOUT
 XBIAS VDD 0 PBIAS tia_bias
-XCORE VDD 0 VREF IN AOUT VOUT PBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH HOLD1 RANGE tia_core
+XCORE VDD 0 VREF IN AOUT VOUT PBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH HOLD1 RANGE
++ OFS5 OFS4 OFS3 OFS2 OFS1 OFS0 OFSPHASE tia_core
 VPROBE VOUT AOUT dc 0 ac 0
 IPROBE 0 VOUT dc 0 ac 0
 XMUX VDD 0 TEST VOUT PAD_VOUT PAD_TGT CMP_REF tia_mux

@@ -3,7 +3,8 @@ input-referred current noise at the trimmed code, range 1 then range 2
 .include fixture.spice
 .include start.spice
 
-XCH VDD 0 IN VREF VOUT TEST CLK SEARCH HOLD1 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RANGE PAD_VOUT PAD_TGT COMP tia_channel
+XCH VDD 0 IN VREF VOUT TEST CLK SEARCH HOLD1 OFSPHASE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RANGE
++ OFS5 OFS4 OFS3 OFS2 OFS1 OFS0 PAD_VOUT PAD_TGT COMP tia_channel
 
 * sensor, 10 pF of source and routing
 IIN IN 0 dc 0 ac 0

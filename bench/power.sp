@@ -19,6 +19,17 @@ RT2 T2S TRIM2 1k
 RT1 T1S TRIM1 1k
 RT0 T0S TRIM0 1k
 
+* offset code at mid-scale
+VOFS5 OFS5S 0 pwl(0 0 5u {vdd})
+VOFSLOW OFSLOW 0 0
+ROFS5 OFS5S OFS5 1k
+ROFS4 OFSLOW OFS4 1k
+ROFS3 OFSLOW OFS3 1k
+ROFS2 OFSLOW OFS2 1k
+ROFS1 OFSLOW OFS1 1k
+ROFS0 OFSLOW OFS0 1k
+ROFSPHASE OFSLOW OFSPHASE 1k
+
 * two decisions with CMP_REF 100 mV above VOUT, then CLK high and TEST and HOLD1 low, and RANGE raised
 * at 120 us
 VSEARCH SEARCHS 0 pwl(0 0 10u 0 10.005u {vdd} 60u {vdd} 60.005u 0)
@@ -44,7 +55,8 @@ IIN IN 0 dc 0
 CSRC IN 0 10p
 RLEAK IN 0 100g
 
-XCH VDD 0 IN VREF VOUT TEST CLK SEARCH HOLD1 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RANGE PAD_VOUT PAD_TGT COMP tia_channel
+XCH VDD 0 IN VREF VOUT TEST CLK SEARCH HOLD1 OFSPHASE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RANGE
++ OFS5 OFS4 OFS3 OFS2 OFS1 OFS0 PAD_VOUT PAD_TGT COMP tia_channel
 CLOAD VOUT 0 2p
 CCOMP COMP 0 10f
 

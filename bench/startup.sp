@@ -27,8 +27,9 @@ rpush vdd pbias 100g
 vrefs refs 0 0.7
 rref refs ref 1k
 cref ref 0 10p
-xamp vdd 0 ref ref out pbias range tia_opamp
+xamp vdd 0 ref ref out pbias range ofs5 0 0 0 0 0 0 tia_opamp
 rrange range 0 1k
+rofs5 vdd ofs5 1k
 cout out 0 2p
 
 * comparator idle, SEARCH low and CLK high

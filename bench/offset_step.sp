@@ -1,0 +1,73 @@
+offset code steps and range at VOUT, static codes held in turn
+.include ../circuit/tia_channel.spice
+.include fixture.spice
+
+XCH VDD 0 IN VREF VOUT TEST CLK SEARCH HOLD1 OFSPHASE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RANGE
++ OFS5 OFS4 OFS3 OFS2 OFS1 OFS0 PAD_VOUT PAD_TGT COMP tia_channel
+
+* sensor, no current
+IIN IN 0 dc 0
+CSRC IN 0 10p
+RLEAK IN 0 100g
+
+.control
+* The codes are the ones that bound the sweep. Steps shrink away from mid-scale as the offset
+* pair compresses, and a carry's error grows with the number of unit switches that change, so the
+* largest step is at a carry near mid-scale (15-16, 31-32, 32-33, 47-48) and the range is at 0 and 63.
+* An operating point per code found false states in the resistor string, so the codes are stepped
+* upwards in one transient, at most 15 codes at a time, and each is read over the last 5 us of its
+* 30 us, about ten times R Cf at ss_cold. Holds of 80 us moved no figure by more than 7 uV there.
+let supply = @vsup[dc]
+alter vt4 dc = $&supply
+compose codes values 0 15 16 31 32 33 47 48 63
+let vout_mv = codes*0
+let hold = 30u
+let first = 150u
+let index = 0
+while index < length(codes)
+  let c = codes[index]
+  let pin = 0
+  while pin < 6
+    let level = (floor(c/2^pin) - 2*floor(c/2^(pin + 1)))*supply
+    alter vofs$&pin dc = $&level
+    let pin = pin + 1
+  end
+  let until = first + index*hold
+  let from = until - 5u
+  stop when time > $&until
+  if index = 0
+    tran 0.1u 390u 0 0.1u uic
+  else
+    resume
+  end
+  meas tran level avg v(vout) from=$&from to=$&until
+  meas tran reference avg v(vref) from=$&from to=$&until
+  let vout_mv[index] = 1e3*(level - reference)
+  if index = 0
+    meas tran supplied avg i(vrefs) from=$&from to=$&until
+    let iref_na = -1e9*supplied
+  end
+  let read_mv = vout_mv[index]
+  echo vout_code$&c = $&read_mv
+  delete all
+  let index = index + 1
+end
+meas tran held find v(in) at=$&until
+if abs(held - 0.7) > 0.05
+  echo Error: IN at $&held V, not at the reference
+end
+compose steps values 0 0 0 0
+let steps[0] = vout_mv[2] - vout_mv[1]
+let steps[1] = vout_mv[4] - vout_mv[3]
+let steps[2] = vout_mv[5] - vout_mv[4]
+let steps[3] = vout_mv[7] - vout_mv[6]
+let step_mv = vecmax(steps)
+let step_min_mv = vecmin(steps)
+let range_low_mv = vout_mv[4] - vout_mv[0]
+let range_high_mv = vout_mv[8] - vout_mv[4]
+let range_mv = range_low_mv
+if range_high_mv < range_low_mv
+  let range_mv = range_high_mv
+end
+print iref_na step_mv step_min_mv range_low_mv range_high_mv range_mv
+.endc
