@@ -9,8 +9,8 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-set tester_pins [get_ports {rst_n test start trim_set[*]}]
-set analog_pins [get_ports {trim[*] done search hold1}]
+set tester_pins [get_ports {rst_n test start mode trim_set[*] ofs_set[*]}]
+set analog_pins [get_ports {trim[*] ofs[*] done search hold1 ofsphase}]
 
 # drive and loads
 # The tester drives CLK with 5 ns ramps and its other pins through 1 kohm into 1 pF, which gives
@@ -37,12 +37,13 @@ set_input_delay {*}$outside -clock_fall -min -2500 $tester_pins
 set_input_delay {*}$outside -clock_fall -max 7500 $tester_pins
 
 # analog pins
-# TRIM, DONE, SEARCH and HOLD1 must be at the pins 2.5 us after the rising edge, which leaves the
-# channel 10 us to settle before the comparator decides at the falling edge.
+# Every output must be at its pin 2.5 us after the rising edge, which leaves the channel 10 us to
+# settle before the comparator decides at the falling edge. Each offset trial is held for a
+# further period, which this budget does not count.
 set_output_delay {*}$outside -clock_fall -min 0 $analog_pins
 set_output_delay {*}$outside -clock_fall -max 10000 $analog_pins
 
-# TRIM_SET reaches TRIM only with TEST low, when no search runs, and TEST or RST_N low ends a
-# search at once. No decision depends on these pins holding across a falling edge, so their
-# paths to the analog pins keep only the setup check.
+# TRIM_SET and OFS_SET reach TRIM and OFS only with TEST low, when no search runs, and TEST or
+# RST_N low ends a search at once. No decision depends on these pins holding across a falling
+# edge, so their paths to the analog pins keep only the setup check.
 set_false_path -hold -from $tester_pins -to $analog_pins
