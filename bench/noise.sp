@@ -65,9 +65,62 @@ let in_fa = 1e15*sqrt(inoise_spectrum^2 + missing)
 let rf_mohm = $rfeedback/1e6
 echo rnoise_ratio = $rnoise_ratio
 print in_sim_fa in_fa rf_mohm
+set missing = "$&missing"
+
+* range 1 at the end codes and either side of mid-scale. The VREF string in the op-amp is
+* res_xhigh_po too, so its thermal noise is added: 4kT of the resistance between the offset pair's
+* gates, k times the string's, with k 0.0807, 0.1088, 0.1087 and 0.0775 at codes 0, 31, 32 and 63
+* from the string's lengths (1301.6 um of w=0.35 units in all, 4.46 um a step). It reaches the
+* op-amp's input scaled by the offset pair's gain, the measured step over the step at its gates, and
+* IN through 1/Rf and 10.6 pF at 1 kHz. Like Rf's, it is added only where the model makes no noise.
+op
+let string_ohm = v(vref)/(-i(vrefs))
+set string_ohm = "$&string_ohm"
+let gates_step = v(vref)*4.46/1301.6
+set gates_step = "$&gates_step"
+let vout_mid = v(vout)
+set vout_mid = "$&vout_mid"
+alter vofs0 dc = $supply
+op
+let pair_gain = abs((v(vout) - $vout_mid)/$gates_step)
+set pair_gain = "$&pair_gain"
+let admittance = sqrt((1/$rfeedback)^2 + (2*pi*1e3*10.6p)^2)
+set admittance = "$&admittance"
+set in_ofs_fa = 0
+foreach code 0 31 32 63
+  let pin = 0
+  foreach source vofs0 vofs1 vofs2 vofs3 vofs4 vofs5
+    let level = (floor($code/2^pin) - 2*floor($code/2^(pin + 1)))*$supply
+    set level = "$&level"
+    alter $source dc = $level
+    let pin = pin + 1
+  end
+  op
+  if abs(v(in) - 0.7) > 0.05
+    echo Error: false operating point at offset code $code
+  end
+  noise v(vout) iin dec 1 1k 1k
+  let k = 0.0807*($code eq 0) + 0.1088*($code eq 31) + 0.1087*($code eq 32) + 0.0775*($code eq 63)
+  let string_fa = 1e15*$pair_gain*sqrt(4*1.380649e-23*$kelvin*k*$string_ohm)*$admittance*($rnoise_ratio lt 0.5)
+  let total_fa = sqrt((1e15*inoise_spectrum)^2 + 1e30*$missing + string_fa^2)
+  echo offset code $code: string $&string_fa, total $&total_fa fA/rtHz
+  if total_fa > $in_ofs_fa
+    set in_ofs_fa = "$&total_fa"
+  end
+end
+alter vofs5 dc = $supply
+alter vofs4 dc = 0
+alter vofs3 dc = 0
+alter vofs2 dc = 0
+alter vofs1 dc = 0
+alter vofs0 dc = 0
+let string_mohm = $string_ohm/1e6
+echo pair_gain = $pair_gain
+echo string_mohm = $&string_mohm
+echo in_ofs_fa = $in_ofs_fa
+op
 
 * spectrum for the datasheet's plots, with 4kT/R added as at 1 kHz
-set missing = "$&missing"
 noise v(vout) iin dec 10 10 1meg
 * a sweep ends on its integrated noise, so the spectrum is the plot before it
 setplot previous

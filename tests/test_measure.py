@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 import pytest
 
@@ -43,6 +45,35 @@ def test_code_from_levels_rejects_a_pin_between_rails():
         measure.code_from_levels([0.9, 0, 0, 0, 0], 1.8)
     with pytest.raises(ValueError):
         measure.code_from_levels([0, 0, 0, 0], 1.8)
+
+
+def test_code_from_levels_six_offset_pins():
+    assert measure.code_from_levels([1.8, 0, 0, 0, 0, 0], 1.8, bits=6) == 32
+    assert measure.code_from_levels([0, 1.8, 1.8, 1.8, 1.8, 1.8], 1.8, bits=6) == 31
+    with pytest.raises(ValueError):
+        measure.code_from_levels([1.8, 0, 0, 0, 0], 1.8, bits=6)
+
+
+def test_settling_error_of_an_exponential():
+    # 1 mV left at the decision, tau 2.5 us, samples 4.9 us apart, either direction
+    def level(time):
+        return 1.2 + 1e-3 * math.exp(-time / 2.5e-6)
+    assert measure.settling_error(level(-4.9e-6), level(0), level(4.9e-6)) == pytest.approx(1e-3, rel=1e-6)
+    assert measure.settling_error(2.4 - level(-4.9e-6), 2.4 - level(0), 2.4 - level(4.9e-6)) == pytest.approx(
+        1e-3, rel=1e-6)
+
+
+def test_settling_error_without_decay_is_the_larger_step():
+    assert measure.settling_error(0.7, 0.7001, 0.7) == pytest.approx(1e-4)
+    assert measure.settling_error(0.7, 0.7, 0.7003) == pytest.approx(3e-4)
+    assert measure.settling_error(0.7, 0.7, 0.7) == 0
+
+
+def test_settling_error_needs_numbers():
+    with pytest.raises(ValueError):
+        measure.settling_error(float("nan"), 0.7, 0.7)
+    with pytest.raises(ValueError):
+        measure.settling_error(0.7, None, 0.7)
 
 
 def test_cut_searches_counts_only_a_fall():

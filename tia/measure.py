@@ -1,5 +1,7 @@
 """Measurements on simulated waveforms and sweeps."""
 
+import math
+
 import numpy as np
 
 
@@ -32,16 +34,29 @@ def check_virtual_ground(current, vin, reference=0.7, window=0.05):
                          f"{current[first]:.4g} A with IN at {vin[first]:.4g} V")
 
 
-def code_from_levels(levels, supply):
-    """The trim code read off TRIM4..TRIM0 pin voltages, most significant first."""
-    if len(levels) != 5:
-        raise ValueError("five trim pins expected")
+def code_from_levels(levels, supply, bits=5):
+    """A code read off its pin voltages, most significant first (TRIM4..TRIM0 or OFS5..OFS0)."""
+    if len(levels) != bits:
+        raise ValueError(f"{bits} code pins expected, {len(levels)} given")
     code = 0
     for level in levels:
         if 0.1 * supply < level < 0.9 * supply:
             raise ValueError(f"trim pin at {level:.3f} V is not at a rail")
         code = 2 * code + (level > supply / 2)
     return code
+
+
+def settling_error(before, decided, after):
+    """VOUT's error at a decision, volts, from three levels of one trial at equal spacing around it.
+    A decaying exponential leaves (decided - after) / (1 - r) still to go, r being the ratio of the
+    later step to the earlier. Levels that do not decay that way give the larger step instead."""
+    levels = (before, decided, after)
+    if not all(isinstance(level, (int, float)) and math.isfinite(level) for level in levels):
+        raise ValueError("a decision level is not a number")
+    earlier, later = before - decided, decided - after
+    if earlier * later > 0 and abs(later) < abs(earlier):
+        return abs(later) / (1 - later / earlier)
+    return max(abs(earlier), abs(later))
 
 
 def cut_searches(before, after, supply):
