@@ -69,6 +69,13 @@ def test_settling_error_without_decay_is_the_larger_step():
     assert measure.settling_error(0.7, 0.7, 0.7) == 0
 
 
+def test_settling_error_of_a_creep():
+    # a drift of 0.2 uV is the solver's, not a decay to extrapolate
+    assert measure.settling_error(0.7047553, 0.7047552, 0.7047550) == pytest.approx(2e-7, rel=1e-3)
+    # a slow decay of 10 uV steps is taken at the slowest ratio, ten times the later step
+    assert measure.settling_error(0.70002, 0.70001, 0.700000001) == pytest.approx(1e-4, rel=1e-3)
+
+
 def test_settling_error_needs_numbers():
     with pytest.raises(ValueError):
         measure.settling_error(float("nan"), 0.7, 0.7)

@@ -46,16 +46,22 @@ def code_from_levels(levels, supply, bits=5):
     return code
 
 
+# steps under a microvolt are the solver's, and a decay slower than this ratio is taken at it
+NOISE_FLOOR = 1e-6
+SLOWEST_DECAY = 0.9
+
+
 def settling_error(before, decided, after):
     """VOUT's error at a decision, volts, from three levels of one trial at equal spacing around it.
     A decaying exponential leaves (decided - after) / (1 - r) still to go, r being the ratio of the
-    later step to the earlier. Levels that do not decay that way give the larger step instead."""
+    later step to the earlier. Levels that do not decay that way, or move by under NOISE_FLOOR, give
+    the larger step instead."""
     levels = (before, decided, after)
     if not all(isinstance(level, (int, float)) and math.isfinite(level) for level in levels):
         raise ValueError("a decision level is not a number")
     earlier, later = before - decided, decided - after
-    if earlier * later > 0 and abs(later) < abs(earlier):
-        return abs(later) / (1 - later / earlier)
+    if earlier * later > 0 and abs(later) < abs(earlier) and abs(earlier) >= NOISE_FLOOR:
+        return abs(later) / (1 - min(later / earlier, SLOWEST_DECAY))
     return max(abs(earlier), abs(later))
 
 
