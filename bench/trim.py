@@ -41,6 +41,7 @@ READ_DRAWN2 = (142.5e-6, 152.5e-6)
 
 # VOUT a little before each decision and SPACING before and after it, for the error left at the decision
 BEFORE_DECISION = 0.1e-6
+MAX_STEP = 250e-9
 SPACING = 4.9e-6
 
 # TEST glitches of 200 ns at the pin, each cutting a search that restarts at the next edge with MODE
@@ -243,8 +244,9 @@ def offset_phase(schedule, near=False):
     steps.append(f"""stop when time > {first:g}
 * uic starts every node at zero, as at power-up, with no operating point at zero supply. There the
 * solver had put the comparator's preamplifier load at 1.5 MV, where res_xhigh_po's body
-* resistance is negative, in 4 of 30 comp samples at ss_cold
-tran 20n {schedule.end:g} 0 100n uic
+* resistance is negative, in 4 of 30 comp samples at ss_cold. A largest step of 250 ns gave the same
+* codes and levels within 1 uV as 100 ns at tt, in three quarters of the time.
+tran 20n {schedule.end:g} 0 {MAX_STEP:g} uic
 let supply = v(vdd)[length(time) - 1]
 set supply = "$&supply"
 echo supply = $supply""")
@@ -485,7 +487,7 @@ def drift(folder):
     text = stimulus(part=DRIFT_OFFSET).replace("VTEST TESTS 0 {vdd}", "VTEST TESTS 0 0")
     for pin, level in levels.items():
         text = text.replace(f"V{pin} {pin}S 0 0", f"V{pin} {pin}S 0 {{{level}*vdd}}")
-    control = f"""tran 20n {DRIFT_SETTLE[1]:g} 0 100n uic
+    control = f"""tran 20n {DRIFT_SETTLE[1]:g} 0 {MAX_STEP:g} uic
 let read_wave = v(vout)-v(vref)
 meas tran read avg read_wave from={DRIFT_SETTLE[0]:g} to={DRIFT_SETTLE[1]:g}"""
     corner_temp = float(os.environ["SIGNOFF_TEMP"])

@@ -731,3 +731,57 @@ side was added as tries 6 and 7, and in the loop2 run at that crossing at commit
 of the seven tries still converged with IN 0.36 V or 1.6 kV from VREF. That run gave no figure for
 range2_phase_margin and range2_stability at this crossing. An earlier run with range 2's gate
 starting values and the slope from a fifth of full scale finished there with no error.
+
+Offset steps read from operating points
+---------------------------------------
+
+The first offset_step deck set each code on the static pins and solved an operating point there.
+At some codes the solver settled on false points, so neighbouring codes read steps of the wrong
+size and sign. The deck now holds each code in turn for 30 us in one transient from power-up and
+reads VOUT over the last 5 us of each hold.
+
+Holds too short for the offset step
+-----------------------------------
+
+An offset step moves IN through Cf, so VOUT first jumps by about eleven times the step and then
+decays with R·Cf. With 20 us holds offset_step read a false step of 0.56 mV at ss_cold. With 30 us
+holds the figures moved by at most 7 uV against a run with 80 us holds at ss_cold, so the bench
+holds each code for 30 us.
+
+Range 1 noise with the offset pair
+----------------------------------
+
+The offset pair's 1 uA tail current flows through the NMOS mirror of the first stage. With the
+mirror at 4/8 um, range 1's input noise at 1 kHz at tt rose from 130.2 to 144.05 fA/rtHz on the
+schematic, 11% against the 5% allowed, because the mirror's noise current grew with its current.
+The mirror is now 6/12 um. On the schematic at commit b6038b3 the noise at tt is 121.84 fA/rtHz and
+the phase margin 67.2 deg at the kept code and 61.5 deg at any code (70.6 and 59.8 deg at ff_hot).
+
+The VREF string's noise
+-----------------------
+
+The VREF string is res_xhigh_po, which makes no thermal noise in ngspice, so .noise at the offset
+codes showed only the op-amp. The noise bench now adds 4kT of the resistance between the offset
+pair's gates, taken from the string's lengths, scaled by the pair's measured gain and referred to
+IN. At tt on the schematic (``signoff sim signoff/tia.toml noise --corner tt --schematic``, commit
+18c02c5) the string adds 9.1 to 10.8 fA/rtHz in quadrature, and the worst code gives 123.6 fA/rtHz.
+
+Gain trials settle through R·Cf as well
+---------------------------------------
+
+A trim code change with 250 nA drawn moves VOUT by up to 120 mV, and Cf must charge to the new
+drop through the feedback resistance. With CLK high for half of each 25 us period the trim bench at
+ss_cold on the schematic (commit 18c02c5) found VOUT 0.95 mV short of its level at the second gain
+decision, against 0.1 mV allowed. CLK is now high for 20 us of each period and low for 5 us, which
+the comparator and the controller need no more than, and the worst gain decision at ss_cold is
+0.066 mV short.
+
+Settling error read from three levels
+-------------------------------------
+
+With CLK low for 5 us, the level just before the next code is only 5 us after the decision, so the
+difference between the two understates the error left at the decision by about e^(-5/τ), 15% at
+ss_cold. The bench now reads VOUT 4.9 us before, at and 4.9 us after each decision and extrapolates
+the decaying exponential. In its first run the offset trials, settled to within 0.2 uV, crept by
+0.1 uV per 4.9 us, and the extrapolation divided by nearly zero (90 V). Steps under 1 uV are now
+taken as they are, and no decay is taken slower than a ratio of 0.9 per spacing.
