@@ -50,8 +50,8 @@ tables:
 
 # the offset row's 30 samples run as well, since the specification takes that row on the schematic
 schematic: cosim
-	signoff sim signoff/tia.toml trim glitch hold ac loop loop2 noise power startup inl inl2 comp range_change \
-		--schematic --samples 0 -j $(JOBS) --out $(SCHEMATIC)
+	signoff sim signoff/tia.toml trim glitch hold near drift ac loop loop2 noise power startup inl inl2 comp \
+		range_change offset_step --schematic --samples 0 -j $(JOBS) --out $(SCHEMATIC)
 	signoff sim signoff/tia.toml offset --schematic -j $(JOBS) --out $(SCHEMATIC_OFFSET)
 
 # the comparator's threshold over 90 mismatch samples on the whole channel, a cross-check of the

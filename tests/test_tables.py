@@ -36,18 +36,37 @@ POINTS = [
     ("range2_noise", "noise", (1.003, 0.998, 1.010)),
     ("range2_inl", "inl2", (0.02, 0.05, 0.04)),
     ("range_change", "range_change", (12.5, 20.1, 8.7)),
+    ("trimmed_offset", "trim", (-0.15, -0.16, 0.21)),
+    ("offset_settling", "trim", (0.083, 0.066, 0.04)),
+    ("offset_vref_current", "offset_step", (73.3, 53.7, 98.6)),
+]
+# rows at one corner: row, bench, corner, value
+SINGLE = [
+    ("offset_near_settling", "near", "ss_cold", 0.0002),
+    ("offset_near_error", "near", "ss_cold", 0.084),
+    ("offset_noise", "noise", "tt", 123.6),
+    ("offset_drift_cold", "drift", "tt", 0.18),
+    ("offset_drift_hot", "drift", "tt", -0.46),
 ]
 CODE_BENCHES = ("trim", "glitch", "hold", "ac", "loop", "loop2", "noise", "inl", "inl2", "range_change")
 BENCHES = ("ac", "loop", "loop2", "noise", "inl", "inl2", "range_change", "power", "startup", "comp", "trim", "glitch",
-           "hold", "comp_short")
+           "hold", "comp_short", "offset_step", "near", "drift")
 # low and high ends of the comparator's 3 sigma rows at tt, ss_cold and ff_hot
 THRESHOLDS = {"comparator_threshold_3sigma": ((-1.8, 1.9), (-1.7, 1.85), (-1.75, 2.0)),
-              "comparator_threshold_3sigma_070": ((-2.1, 1.95), (-2.0, 1.9), (-2.2, 2.05))}
+              "comparator_threshold_3sigma_070": ((-2.1, 1.95), (-2.0, 1.9), (-2.2, 2.05)),
+              "comparator_threshold_070_trim": ((-1.6, 1.5), (-1.5, 1.4), (-1.7, 1.6)),
+              "offset_step": ((0.38, 0.47), (0.37, 0.48), (0.38, 0.48)),
+              "offset_monotonic": ((0.33, 0.42), (0.34, 0.43), (0.34, 0.44)),
+              "offset_range": ((11.2, 12.9), (11.0, 12.8), (11.4, 13.1))}
+SAMPLE_BENCHES = {"comparator_threshold_3sigma": "comp_short", "comparator_threshold_3sigma_070": "comp_short",
+                  "comparator_threshold_070_trim": "comp_short", "offset_step": "offset_step",
+                  "offset_monotonic": "offset_step", "offset_range": "offset_step"}
 
 
 def write_log(folder, lines):
     folder.mkdir(parents=True, exist_ok=True)
-    name = "command.log" if folder.parent.name in ("trim", "glitch", "hold", "logic", "flow", "model") else "run.log"
+    commands = ("trim", "glitch", "hold", "near", "drift", "logic", "flow", "model")
+    name = "command.log" if folder.parent.name in commands else "run.log"
     (folder / name).write_text("".join(f"{key} = {value}\n" for key, value in lines.items()))
 
 
@@ -70,6 +89,7 @@ def make_run(folder, netlist, samples=True):
     rows = [("function_tt", "tt", 1.99), ("power", "tt", 19.76)]
     for row, bench, values in POINTS:
         rows += [(row, corner, value) for corner, value in zip(CORNERS, values)]
+    rows += [(row, corner, value) for row, _, corner, value in SINGLE]
     for corner in CORNERS:
         for bench in BENCHES:
             figures = {"code": CODES[corner]} if bench in CODE_BENCHES else {}
@@ -85,6 +105,7 @@ def make_run(folder, netlist, samples=True):
         rows += [("offset", "tt, 3sigma of 30 samples", -3.57), ("offset", "tt, 3sigma of 30 samples", 2.15)]
         rows += [("trim_mismatch", f"tt sample {index}", 1.99 - index / 1000) for index in (1, 2)]
         rows += [("range2_trim_mismatch", f"tt sample {index}", 0.2 - index / 1000) for index in (1, 2)]
+        rows += [("trimmed_offset_mismatch", "tt, 3sigma of 30 samples", value) for value in (-1.9, 1.7)]
         for index in (1, 2):
             write_log(spec / "offset" / f"tt_sample_{index}", {})
             write_log(spec / "trim" / f"tt_sample_{index}", {"code": 13})
@@ -92,7 +113,8 @@ def make_run(folder, netlist, samples=True):
             for corner, (low, high) in zip(CORNERS, ends):
                 rows += [(row, f"{corner}, 3sigma of 30 samples", value) for value in (low, high)]
         for corner in CORNERS:
-            write_log(spec / "comp_short" / f"{corner}_sample_1", {})
+            for bench in set(SAMPLE_BENCHES.values()):
+                write_log(spec / bench / f"{corner}_sample_1", {})
     write_values(spec, rows)
     specs, _ = tables.read_specs()
     items = [{"name": name, "status": "pass", "text": ""} for name, spec in specs.items() if not spec.get("stretch")]

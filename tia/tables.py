@@ -26,8 +26,8 @@ MARKDOWN_UNITS = {"MOhm": "MΩ", "uW": "µW", "us": "µs", "uA": "µA", "fA/rtHz
 MODEL_CODE_NAMES = {"code": "transistors", "code_model": "model"}
 
 # the benches of make schematic; any other reads "not run" in the schematic run
-SCHEMATIC_BENCHES = ("trim", "glitch", "hold", "ac", "loop", "loop2", "noise", "power", "startup", "inl", "inl2",
-                     "comp", "range_change")
+SCHEMATIC_BENCHES = ("trim", "glitch", "hold", "near", "drift", "ac", "loop", "loop2", "noise", "power", "startup",
+                     "inl", "inl2", "comp", "range_change", "offset_step")
 SCHEMATIC_COMMAND = f"signoff sim signoff/tia.toml {' '.join(SCHEMATIC_BENCHES)} --schematic --samples 0"
 SCHEMATIC_OFFSET_COMMAND = "signoff sim signoff/tia.toml offset --schematic"
 POWER_COMMAND = "signoff sim signoff/tia.toml power --corner tt,ss_cold,ff_hot"
@@ -127,6 +127,33 @@ RANGE2_ROWS = [
          model="z2_err_pct", model_code=("code", "code_model"), sources=("model",)),
     Line("range2_trim_yield", "Gain within ±3% of 1,000 model draws, stretch", 1, model="yield2_pct",
          sources=("model",)),
+]
+
+OFFSET_ROWS = [
+    Line("trimmed_offset", "Trimmed offset, VOUT minus VREF at zero input after both searches", 3, code="bench",
+         sources=("extracted", "schematic")),
+    Line("trimmed_offset_mismatch", "Trimmed offset, mean ± 3σ of 30 samples", 3, code="bench",
+         sources=("extracted", "schematic")),
+    Line("offset_settling", "Largest VOUT error at a decision of either search", 3, code="bench",
+         sources=("extracted", "schematic")),
+    Line("offset_near_settling", "Largest VOUT error at an offset decision, one decision 0.1 mV from PAD_TGT", 3,
+         sources=("extracted", "schematic")),
+    Line("offset_near_error", "VOUT minus PAD_TGT after that offset search", 3, sources=("extracted", "schematic")),
+    Line("offset_step", "Largest offset step at VOUT, mean ± 3σ of 30 samples", 3, sources=("extracted", "schematic")),
+    Line("offset_monotonic", "Smallest offset step at VOUT, mean ± 3σ of 30 samples", 3,
+         sources=("extracted", "schematic")),
+    Line("offset_range", "Offset range either side of mid-scale at VOUT, mean ± 3σ of 30 samples", 2,
+         sources=("extracted", "schematic")),
+    Line("offset_vref_current", "Current from the VREF pin, mid-scale offset code", 1,
+         sources=("extracted", "schematic")),
+    Line("offset_noise", "Input current noise at 1 kHz, worst of offset codes 0, 31, 32 and 63", 1, code="bench",
+         sources=("extracted", "schematic")),
+    Line("offset_drift_cold", "Offset of a -7 mV part trimmed at 27 °C, read at -40 °C", 3,
+         sources=("extracted", "schematic")),
+    Line("offset_drift_hot", "Offset of a -7 mV part trimmed at 27 °C, read at 85 °C", 3,
+         sources=("extracted", "schematic")),
+    Line("comparator_threshold_070_trim", "Comparator threshold at 0.70 V on comp_short, mean ± 3σ of 30 samples",
+         2, sources=("extracted",)),
 ]
 
 CHARACTERISTICS = [
@@ -261,7 +288,7 @@ class Tables:
         self.items, self.notes = read_report(extracted.folder / "report.json")
 
     def check_rows(self):
-        lines = RESULTS + PROJECT_ROWS + RANGE2_ROWS + CHARACTERISTICS + CHARACTERISTICS2 + BLOCK_FIGURES
+        lines = RESULTS + PROJECT_ROWS + RANGE2_ROWS + OFFSET_ROWS + CHARACTERISTICS + CHARACTERISTICS2 + BLOCK_FIGURES
         missing = sorted({line.row for line in lines if line.row is not None and line.row not in self.specs})
         if missing:
             raise RunError(f"no row {', '.join(missing)} in {', '.join(CONFIGS)}")
@@ -437,6 +464,9 @@ class Tables:
             paragraph("Range 2's rows, with RANGE high on the code that range 1's search keeps, from the same "
                       "runs:"),
             self.markdown_table(RANGE2_ROWS, True),
+            paragraph("The offset trim's rows, in range 1 with both searches in the tester's sequence, from the "
+                      "same runs:"),
+            self.markdown_table(OFFSET_ROWS, True),
         ])
 
     # datasheet
