@@ -247,8 +247,9 @@ yet and say so. No requirement was eased.
      - An offset step derived from the bias tracks UT, 1.54 times from ss_cold to ff_hot, so five
        bits cannot hold both a step of 0.75 mV and a range of ±10 mV.
      - serious
-     - With the offset trim: a step from VREF through a poly divider, or six bits. Not built yet.
-     - Trimmed-offset row, with the offset trim.
+     - Six bits, the step a ratio of string lengths and VREF through an auxiliary pair in the
+       op-amp (finding 37).
+     - offset_step, offset_range, offset_drift_cold and offset_drift_hot.
    * - 25
      - A range-2 unit shortened to a ninth has 2.8% of its resistance in its heads and tilts
        Z2/Z1 by -0.63% at ss_cold and +0.55% at ff_hot; four switches and RANGE at 400 ohm add
@@ -263,8 +264,9 @@ yet and say so. No requirement was eased.
      - The offset search keeps the largest code not above the threshold, so its residual reaches
        a whole step (-2.50 to +1.94 mV with the comparator's spread).
      - minor
-     - With the offset trim: half a step of offset held during the offset search. Not built yet.
-     - Trimmed-offset row, with the offset trim.
+     - The controller's OFSPHASE inserts half a step of offset during the offset search, so the
+       kept code rounds.
+     - trimmed_offset and trimmed_offset_mismatch.
    * - 27
      - The offset search, a drift bench, three input currents in every loop sweep and a macro
        trim would take CI past its 30 minutes.
@@ -279,9 +281,10 @@ yet and say so. No requirement was eased.
      - The offset search decides at VOUT near 0.70 V, where the preamplifier's NMOS pair and tail
        have 0.1 to 0.17 V of headroom at ss_cold (hand estimate).
      - to be shown
-     - comp_short reads the threshold and its 3 sigma at 0.70 V beside 1.2 V. The offset trim is
-       not built yet.
-     - comparator_threshold_3sigma_070, and the offset trim's own rows once it is built.
+     - comp_short reads the threshold and its 3 sigma at 0.70 V beside 1.2 V, and the offset
+       search is held to ±1.8 mV there.
+     - comparator_threshold_3sigma_070 and comparator_threshold_070_trim (within ±1.8 mV at 3
+       sigma at every corner), trimmed_offset.
    * - 29
      - Range 1 was held only while SEARCH was high, and the output boost not at all. A tester that
        leaves RANGE high reads V0 in range 2 and draws 250 nA there, VOUT steps from about 0.75 to
@@ -338,3 +341,68 @@ yet and say so. No requirement was eased.
      - Interleave R2p with range 1, or mirror it about range 1's centroid, when the array is next
        drawn with the offset circuit. Not done yet.
      - range2_transimpedance rows, once redrawn with the offset trim.
+
+Review of the offset-trim plan
+------------------------------
+
+The plan's offset trim was read with the circuits, the controller and the trim bench by one
+reviewer who had no part in it, by hand calculation, before the trim was built. Findings 34 to 38
+below are that review's (31 to 35 in the architecture's design review, section Review of the
+offset-trim plan). The offset trim as built closes findings 24, 26, 27 and 28 above, and finding 33
+with the redrawn core. Finding 23, the temperature-corrected gain code, belongs to the gain over
+temperature and stays open. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 34
+     - An offset step moves IN through Cf, so VOUT jumps by about eleven times the step and decays
+       with R·Cf (2.8 to 3.1 us at ss_cold). Half a period leaves 0.7 to 1.0 mV at ss_cold's
+       second offset decision, and a binary search cannot recover a wrong bit. The trim bench later
+       found the gain search's trials settle the same way: 0.95 mV short at ss_cold's second gain
+       decision with CLK high for half the period.
+     - serious
+     - Each offset trial is held two periods and decided at the second falling edge. CLK is high
+       for 20 us of each 25 us period, so every trial of either search has 20 us before its
+       decision.
+     - offset_settling (every decision of both searches at tt, ss_cold and ff_hot), and the near
+       bench at ss_cold, whose PAD_TGT is moved to 0.1 mV from VOUT's settled level at the second
+       offset decision, on the side from which VOUT settles (offset_near_settling,
+       offset_near_error). The glitch bench cuts the offset search once (trim_glitch_cuts).
+   * - 35
+     - Two searches in one TEST session were undefined: clearing the codes with RST_N loses the
+       offset code, and re-arming on a MODE change with START high starts the gain search before V0
+       is read.
+     - serious
+     - A search starts on a rising START after the previous DONE and takes MODE there; only RST_N
+       clears OFS; TEST low ends either search; HOLD1 and OFSPHASE come from the controller.
+     - logic_bench (both searches in one session, glitches in each, MODE changed mid-search, START
+       held through DONE, reset), planted fault mode_rearm; every trim row runs both searches.
+   * - 36
+     - ±2.5 mV trimmed at 3 sigma did not close with a ±3 mV comparator and a 0.75 mV step.
+     - serious
+     - Six bits with a step of about 0.43 mV; the comparator's 3 sigma at 0.70 V held within
+       ±1.8 mV; settling 0.1 mV; decision noise from .noise in the model.
+     - comparator_threshold_070_trim, trimmed_offset, trimmed_offset_mismatch, the model's
+       offset_model_3sigma.
+   * - 37
+     - A divider at INP cannot shift above VREF, and a string light enough on noise draws over
+       1 uA from VREF.
+     - serious
+     - An auxiliary pair inside the op-amp, its gates on taps of a 9.5 MOhm string from INP; the
+       step is a ratio of lengths and VREF; PAD_TGT follows the VREF pin in the trim bench.
+     - offset_step, offset_monotonic, offset_range (30 samples at each corner),
+       offset_vref_current, offset_noise.
+   * - 38
+     - A step derived from the bias scales with absolute temperature, so a -7 mV part moves by
+       -1.6 and +1.4 mV after a 27 C trim.
+     - serious
+     - The step is a ratio of components and VREF.
+     - offset_drift_cold and offset_drift_hot (a -7 mV part trimmed at 27 C, read at -40 and
+       85 C), the model's drift for a 3 sigma part.

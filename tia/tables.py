@@ -533,6 +533,20 @@ class Tables:
                  "in the extracted rows alone.")
         return paragraph(intro) + "\n\n" + list_table(header, rows)
 
+    def offset_trim(self):
+        """The offset trim's rows at each of their corners, as the README gives them."""
+        rows = []
+        for line in OFFSET_ROWS:
+            spec = self.specs[line.row]
+            for index, corner in enumerate(self.corners(line)):
+                cells = {source: self.cell(line, source, corner) for source in SOURCES}
+                label = f"{line.label} ({self.unit(line)})" if self.unit(line) else line.label
+                rows.append([label if index == 0 else "", limit_text(spec, False) if index == 0 else "", corner,
+                             *(cells[source].text or "" for source in ("extracted", "schematic"))])
+        intro = (f"{self.sources_text(model=False)} Bands are the mean and 3 sigma of 30 mismatch samples, and "
+                 "the schematic run takes no samples.")
+        return paragraph(intro) + "\n\n" + list_table(["Row", "Limit", "Corner", "Extracted", "Schematic"], rows)
+
     def gain_before_trim(self):
         rows = []
         for corner in CORNERS:
@@ -626,6 +640,7 @@ class Tables:
         return {
             "characteristics": self.characteristics(),
             "block figures": self.block_figures(),
+            "offset trim": self.offset_trim(),
             "gain before trim": self.gain_before_trim(),
             "gain after trim": self.gain_after_trim(),
             "gain over temperature": self.gain_over_temperature(),
