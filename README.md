@@ -5,12 +5,15 @@ onetia is a transimpedance channel for photodiode and amperometric sensors. It c
 0.70 V reference with a transimpedance of 2.00 MΩ, and drives a 2 pF sampling load from 1.62 to
 1.98 V and -40 to 85 °C. With the RANGE pin high it takes ±2.5 µA at 200 kΩ (range 2). A two-stage
 Miller op-amp with a pfet_01v8_lvt input pair is closed by a res_xhigh_po feedback resistor and a
-MIM capacitor. The resistor's spread of tens of percent is removed at production test by a 5-bit
-binary search, run by an on-chip comparator (a static preamplifier ahead of a StrongARM latch) and
-a small SystemVerilog controller, after which the kept code is applied as static pins. Range 2 is
-trimmed by the same code, because its network is a copy of range 1's at a ninth, built of the same
-unit. The search always runs in range 1 whatever RANGE says, since the controller's HOLD1 holds
-range 1 from TEST rising until the search is done.
+MIM capacitor. At production test two binary searches, run by an on-chip comparator (a static
+preamplifier ahead of a StrongARM latch) and a small SystemVerilog controller, first trim the
+op-amp's offset with a 6-bit code and then remove the resistor's spread of tens of percent with a
+5-bit code, after which both kept codes are applied as static pins. The offset code shifts the
+op-amp's input by a ratio of string lengths times VREF, about 0.43 mV a step at VOUT, through an
+auxiliary input pair, so it holds over temperature and serves both ranges. Range 2 is trimmed by
+the same gain code, because its network is a copy of range 1's at a ninth, built of the same unit.
+Both searches run in range 1 whatever RANGE says, since the controller's HOLD1 holds range 1 from
+TEST rising until the gain search is done.
 
 ```
                  ┌──── Cf2 5.4 pF (MIM) ────────────┐
@@ -21,9 +24,11 @@ range 1 from TEST rising until the search is done.
  IN ──┬──────────┴──── INN ┐                                         │
    10 pF source            tia_opamp ── OUT ─────────────────────────┴──┬── VOUT ── 2 pF sampling load
  VREF 0.70 V ───────── INP ┘   ▲ PBIAS   ▲ RANGE (five output units)    ├── tia_comp INP ── COMP ──► controller
-                               tia_bias                                 └── tia_mux ── R_iso ── PAD_VOUT
+          │                    tia_bias                                 └── tia_mux ── R_iso ── PAD_VOUT
+          └─ 9.5 MΩ string ── taps ── offset pair ── first stage   (OFS5..OFS0, OFSPHASE)
  PAD_TGT ── tia_mux ── CMP_REF (3 pF MIM) ── tia_comp INN
- controller (rtl/tia_search.sv): CLK RST_N TEST START COMP TRIM_SET[4:0] ──► TRIM[4:0] DONE SEARCH HOLD1
+ controller (rtl/tia_search.sv): CLK RST_N TEST START MODE COMP TRIM_SET[4:0] OFS_SET[5:0]
+                                 ──► TRIM[4:0] OFS[5:0] DONE SEARCH HOLD1 OFSPHASE
 ```
 
 In range 2, R2p and its 5.4 pF Cf2 are joined to VOUT by a tee switch at the network's output end,
@@ -146,7 +151,7 @@ The comparator's threshold over mismatch runs in CI on a short bench, comp_short
 and pad capacitances, and VOUT is driven through the channel's output impedance at the kept code,
 which the ac bench measures and fits to [R0 + (sL ‖ Rhf)] ‖ 1/(sC). The deck states those values
 for tt, ss_cold and ff_hot and fails at any other corner. It reads the threshold with VOUT at
-1.2 V, where the gain search decides, and at 0.70 V, where the offset search will decide, and its
+1.2 V, where the gain search decides, and at 0.70 V, where the offset search decides, and its
 rows take their 30 samples at each corner from the same 90 runs. One run takes about 19 s of CPU,
 against about 180 s for the comp bench on the whole extracted channel. The two benches' nominal
 thresholds stand side by side in the table above (comparator_offset and comparator_offset_short),
@@ -178,6 +183,7 @@ bug, are applied by signoff to a copy of the project and must each fail a check:
 | segment_tap | the S2 tap drawn one strip early, so the TRIM2 and TRIM1 switches short two and four units | lvs of tia_core |
 | test_clear | the search's asynchronous clear taken from RST_N alone, so TEST low no longer ends a search | the logic_bench row |
 | hold_search | HOLD1 taken from the search's busy state, so range 1 is held only while SEARCH is high and a tester with RANGE high reads V0 in range 2 | the logic_bench row |
+| mode_rearm | a change of MODE arms the next search as a falling START does, so a tester that sets MODE low with START still high starts the gain search before V0 is read | the logic_bench row |
 | range_phase | the RANGE gate's NAND on HOLD1 in place of HOLD1_N, in the schematic and the drawn core alike, so range 2 is joined only in test mode before DONE and RANGE high leaves 2 MΩ in place in use | the range2_transimpedance row |
 
 ![tia_core, drawn](doc/plots/tia_core.png)
@@ -216,7 +222,7 @@ The longer targets run outside CI:
 
 | Target | Runs | Writes |
 |---|---|---|
-| `make schematic` | `signoff sim signoff/tia.toml trim glitch hold ac loop loop2 noise power startup inl inl2 comp range_change --schematic --samples 0`, then `signoff sim signoff/tia.toml offset --schematic` | build/schematic, with the offset's 30 samples in build/schematic/offset |
+| `make schematic` | `signoff sim signoff/tia.toml trim glitch hold near drift ac loop loop2 noise power startup inl inl2 comp range_change offset_step --schematic --samples 0`, then `signoff sim signoff/tia.toml offset --schematic` | build/schematic, with the offset's 30 samples in build/schematic/offset |
 | `make comparator` | `signoff sim bench/comparator.toml comp`, 30 samples at each corner on the whole channel, a cross-check of comp_short | build/comparator |
 | `make crossings` | the shortest bench of each block at four crossings, and `signoff sim signoff/tia.toml power --corner tt,ss_cold,ff_hot` | build/crossings and doc/crossings.rst |
 
