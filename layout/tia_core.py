@@ -1,4 +1,5 @@
 import sys
+from functools import partial
 from pathlib import Path
 
 import klayout.db as db
@@ -23,6 +24,10 @@ UNIT_W = 1.41
 UNIT_L = 29.735
 HEAD = 2.08
 UNIT_PITCH = 1.89
+
+# offset string strips of w=0.35 lying along x, one to a row
+STRING_W = 0.35
+ROW_PITCH = 0.83
 
 
 def nm(value):
@@ -220,15 +225,15 @@ MIR_RAIL = 6.4
 TAIL_RAIL = 19.3
 AOUT_RAIL = 20.3
 IN_Y = 22.34
+X_UP_Y = 24.0
 
-MIRROR_X, MIRROR_Y = 32.0, 2.3
+MIRROR_X, MIRROR_Y = 19.25, 2.3
 STAGE_X, STAGE_Y = 6.0, 2.3
 PAIR_X, PAIR_Y = 32.0, 10.0
-SOURCE_X, SOURCE_Y = 4.0, 21.5
-X_WEST = 27.5
+SOURCE_X, SOURCE_Y, SOURCE_PITCH = 4.0, 21.5, 3.5
 AOUT_WEST = 2.6
 VDD_WEST = 0.8
-VSS_EAST = 85.2
+VSS_EAST, VSS_LINK_Y = 96.5, 20.6
 
 CC_BOX = (4.0, 27.0, 27.0)
 CF_BOX = (56.6, 24.5, 22.2)
@@ -236,6 +241,7 @@ RZ_X, RZ_Y, RZ_L = 32.0, 27.0, 14.5
 
 ARRAY_X, ARRAY_Y = 88.0, 21.3
 STRIPS = 133
+RANGE1_FIRST = 15
 SLICE_X, SLICE_PITCH = 168.5, 6.5
 HOLD_X = SLICE_X - SLICE_PITCH
 TRACK_Y, TRACK_PITCH = 15.2, 0.7
@@ -245,39 +251,66 @@ VDD_EAST = 166.5
 DUMMY_VSS_X = 341.3
 
 # range 2
-BOOST_X, XMB_X, RANGE_B_X = 28.5, 42.4, 47.0
+BOOST_X = 39.0
+XMB_X, RANGE_B_X, RANGE_TAP_X = BOOST_X + 13.9, BOOST_X + 18.5, BOOST_X + 20.3
 WIDE_X, WIDE_PITCH = 208.0, 18.0
 GATE_X, TEE_X = 298.6, 303.2
 CAP_X, CAP_Y, CAP_SIDE, CAP_GAP = 223.0, 57.0, 30.0, 0.84
 VREF_Y = PAIR_Y - BAR_GAP - BAR / 2
-VREF_TAP_X, RANGE_TAP_X = 28.6, 48.8
 UP_Y = SWITCH_P + 6.15
+
+# offset trim: the offset pair's wells, the lines up to the string and the string's own block
+AUX_Y, AUX_OFFSET = 9.0, 32.55
+ATAIL_Y, ATAIL_JOG = 14.0, (21.0, 25.5)
+OREF_X, OTAP_X, VREF_X = 40.0, 42.0, 46.0
+OREF_WEST_Y, OTAP_WEST_Y, OREF_EAST_Y, OTAP_EAST_Y = 17.525, 18.15, 8.475, 7.65
+OREF_TURN_Y, OTAP_TURN_Y, VREF_TURN_Y = 57.0, 57.8, 58.6
+VREF_PIN_Y, VREF_JOG_X = 8.3, 28.9
+STRING_X, STRING_Y = 26.5, 62.2
+RBOT_STRIPS, RBOT_L = 7, 165.715
+CHAIN_X = 17.5
+X_OREF, X_OTAP, X_INP, X_OLO, X_VSS = 22.3, 23.1, 23.9, 24.7, 25.5
+INV_X, INV_PITCH, INV_P_Y, INV_N_Y = 1.8, 2.2, 56.6, 59.03
+OFS_VDD_Y, OFS_VSS_Y = 55.75, 60.0
 
 # met3 control tracks under the switches
 VREF_TRACK, RANGE_TRACK, HOLD1_N_TRACK = 2.8, 3.6, 4.4
 TRIM_TRACK, TRIM_TRACK_PITCH = 5.2, 1.6
 NODE_TRACKS = {"Q5": 0, "Q4": 1, "Q3": 2, "Q2": 3, "Q1": 4, "Q0": 5, "OUT": 6}
 
+# the string from VREF, a row each: the bits in chain order, then the reference side and XRBOT
+STRING_ROWS = [("U5", 142.72), ("U4", 71.36), ("U3", 35.68), ("U2", 17.84), ("U1", 8.92), ("U0", 4.46),
+               ("UH", 2.23), ("LH", 2.23), ("L0", 4.46), ("L1", 8.92), ("L2", 17.84), ("L3", 35.68),
+               ("L4", 71.36), ("L5", 142.72), ("RP1", 144.95), ("RP2", 138.26)] + [("RBOT", RBOT_L)] * RBOT_STRIPS
+
+# switch gates between the string's nodes, up the switch column from INP to OLO
+CHAIN_GATES = ["OFS5", "OFS4", "OFS3", "OFS2", "OFS1", "OFS0", "OFSPHASE_N",
+               "OFSPHASE", "OFS0_N", "OFS1_N", "OFS2_N", "OFS3_N", "OFS4_N", "OFS5_N"]
+INVERTERS = ["OFSPHASE", "OFS0", "OFS1", "OFS2", "OFS3", "OFS4", "OFS5"]
+
 
 def draw_mirror(drawing):
-    """NMOS mirror, A B B A with a dummy at each end, XM3 diode-connected. The dummies sit between
-    two MIR strips, so their gates go on MIR too and lvs drops them as shorted devices."""
-    gates = [("MIR", "top")] * 6
-    row = mos(drawing, MIRROR_X, MIRROR_Y, 2, 8, gates, "n")
+    """NMOS mirror, A B B A with a dummy at each end, XM3 diode-connected, gates on one bar below
+    the row. The dummies sit between two MIR strips, so their gates go on MIR too and lvs drops
+    them as shorted devices."""
+    row = mos(drawing, MIRROR_X, MIRROR_Y, 3, 12, [("MIR", "bottom")] * 6, "n")
     strips = row["strips"]
     top = row["top"]
+    left, right, bar_y = row["bars"][("MIR", "bottom")]
+    ring_y = PAIR_Y - 1.81 - 0.99 + 0.205
 
-    # gates to MIR at strips 1 and 5
-    left, right, bar_y = row["bars"][("MIR", "top")]
-    drawing.box("li", strips[1] - 0.085, bar_y - 0.085, strips[5] + 0.085, bar_y + 0.085)
+    # gates and drains of XM3 up to MIR at strips 1 and 5, the dummies' outer strips joined to them
     for index in (1, 5):
         drawing.mcon(strips[index], bar_y)
-
-    for index in (2, 4):
-        drawing.vwire("met1", strips[index], VSS_RAIL[0], MIRROR_Y + 0.5, 0.23)
-    for index in (0, 1, 5, 6):
-        drawing.vwire("met1", strips[index], top - 0.5, MIR_RAIL, 0.23)
+        drawing.vwire("met1", strips[index], bar_y, MIR_RAIL, 0.23)
         drawing.via1(strips[index], MIR_RAIL)
+    for west, east in ((0, 1), (5, 6)):
+        drawing.hwire("met1", strips[west] - 0.115, strips[east] + 0.115, MIRROR_Y + 1.5, 0.3)
+
+    # VSS strips to the rail and the ring, X to its rail
+    for index in (2, 4):
+        drawing.vwire("met1", strips[index], VSS_RAIL[0], ring_y, 0.23)
+        drawing.mcon(strips[index], ring_y)
     drawing.vwire("met1", strips[3], top - 0.5, X_RAIL, 0.23)
     drawing.via1(strips[3], X_RAIL)
 
@@ -301,8 +334,8 @@ def draw_second_stage(drawing):
 
 
 def draw_pair(drawing):
-    """lvt input pair, A = XM1 (gate IN, drain MIR), B = XM2 (gate VREF, drain X), in a TAIL well
-    inside an n ring, with a VSS ring outside it."""
+    """lvt input pair, A = XM1 (gate IN, drain MIR) and B = XM2 (gate VREF, drain X), in a TAIL well
+    inside an n ring, with a VSS ring outside it. Returns IN's column."""
     pattern = "AABBBBAAAABBBBAA"
     gates = [("TAIL", "top")]
     gates += [("IN", "top") if device == "A" else ("VREF", "bottom") for device in pattern]
@@ -338,18 +371,18 @@ def draw_pair(drawing):
             drawing.mcon(x, n_ring[3] - 0.205)
     drawing.hwire("met1", SOURCE_X, strips[-1] + 0.115, TAIL_RAIL, 0.6)
 
-    # drain rails, shared with the mirror below
-    x_side = [x for index, x in enumerate(strips) if drains.get(index) == "B"]
-    drawing.hwire("met2", MIRROR_X + 0.1, MIRROR_X + 51.41, MIR_RAIL, 0.32)
-    drawing.hwire("met2", STAGE_X + 0.84, max(x_side) + 0.16, X_RAIL, 0.32)
-
-    # VREF west, on met1 across both rings
+    # VREF from its pin, under the offset pair's west well and up across both rings
     left, right, vref_y = row["bars"][("VREF", "bottom")]
     west = PAIR_X - 0.8
     drawing.box("li", west - 0.085, vref_y - 0.085, left, vref_y + 0.085)
     drawing.mcon(west, vref_y)
-    drawing.hwire("met1", 0.0, west, vref_y, 0.29)
-    drawing.label("met1", "VREF", 0.2, vref_y)
+    drawing.hwire("met1", 0.0, VREF_JOG_X + 0.115, VREF_PIN_Y, 0.29)
+    drawing.vwire("met1", VREF_JOG_X, VREF_PIN_Y - 0.145, vref_y + 0.145, 0.23)
+    drawing.hwire("met1", VREF_JOG_X - 0.115, west, vref_y, 0.29)
+    drawing.label("met1", "VREF", 0.2, VREF_PIN_Y)
+
+    # VREF up to the offset string from the middle of its bar
+    drawing.stack(VREF_X, vref_y, 0, 3)
 
     # IN up from the last A finger
     left, right, in_y = row["bars"][("IN", "top")]
@@ -357,51 +390,121 @@ def draw_pair(drawing):
     drawing.mcon(in_x, in_y)
     drawing.via1(in_x, in_y)
     drawing.vwire("met2", in_x, in_y, IN_Y, 0.32)
-
-    # VSS ring to the east VSS line
-    drawing.mcon(p_ring[2] - 0.205, PAIR_Y + 3)
-    drawing.hwire("met1", p_ring[2] - 0.205, VSS_EAST, PAIR_Y + 3, 0.29)
     return in_x
 
 
+def draw_offset_pair(drawing):
+    """XMA1 (gate OREF, drain MIR) and XMA2 (gate OTAP, drain X): one finger of each in an ATAIL well
+    on either side of the input pair, the east well the mirror image of the west one, so that both
+    devices share the input pair's centroid and each has a finger of either orientation. Gates
+    are contacted on top in the west well and below in the east one. Returns the east X strip."""
+    centre = PAIR_X + (18 * 2.75 + 0.5) / 2
+    wells = {"west": (-1, ["X", "ATAIL", "MIR"], "top"), "east": (1, ["MIR", "ATAIL", "X"], "bottom")}
+    points = {}
+    for name, (direction, roles, side) in wells.items():
+        x0 = centre + direction * AUX_OFFSET - 3.0
+        nets = ["OTAP", "OREF"] if roles[0] == "X" else ["OREF", "OTAP"]
+        row = mos(drawing, x0, AUX_Y, 8, 2.25, [(net, side) for net in nets], "p", lvt=True)
+        n_ring = (x0 - 1.01, AUX_Y - 1.81, row["x_end"] + 1.01, AUX_Y + 8 + 1.81)
+        ring(drawing, *n_ring, "n")
+        drawing.box("nwell", n_ring[0] - 0.18, n_ring[1] - 0.18, n_ring[2] + 0.18, n_ring[3] + 0.18)
+        for net in nets:
+            left, right, bar_y = row["bars"][(net, side)]
+            drawing.mcon((left + right) / 2, bar_y)
+            drawing.via1((left + right) / 2, bar_y)
+            points[(name, net)] = ((left + right) / 2, bar_y)
+
+        # ATAIL to its line and the ring, drains down to the rails (on met2 in the west well, under
+        # the VREF pin line)
+        for x, role in zip(row["strips"], roles):
+            if role == "ATAIL":
+                drawing.vwire("met1", x, AUX_Y + 7.5, n_ring[3] - 0.205, 0.23)
+                drawing.mcon(x, n_ring[3] - 0.205)
+                drawing.via1(x, ATAIL_Y)
+                points[(name, role)] = x
+                continue
+            rail = MIR_RAIL if role == "MIR" else X_RAIL
+            if name == "west":
+                drawing.via1(x, AUX_Y + 0.5)
+                drawing.vwire("met2", x, rail - 0.16, AUX_Y + 0.5, 0.32)
+            else:
+                drawing.vwire("met1", x, rail, AUX_Y + 0.5, 0.23)
+                drawing.via1(x, rail)
+            points[(name, role)] = x
+
+    # ATAIL between the wells
+    drawing.hwire("met2", points[("west", "ATAIL")] - 0.16, points[("east", "ATAIL")] + 0.16, ATAIL_Y, 0.32)
+
+    # gates to the lines from the string: west on met2 above the pair, east on met2 below it
+    for net, line_x, west_y, east_y in (("OREF", OREF_X, OREF_WEST_Y, OREF_EAST_Y),
+                                        ("OTAP", OTAP_X, OTAP_WEST_Y, OTAP_EAST_Y)):
+        for name, y in (("west", west_y), ("east", east_y)):
+            x, bar_y = points[(name, net)]
+            drawing.vwire("met2", x, min(y, bar_y) - 0.16, max(y, bar_y) + 0.16, 0.32)
+            drawing.hwire("met2", min(x, line_x) - 0.16, max(x, line_x) + 0.16, y, 0.32)
+            drawing.via2(line_x, y)
+        drawing.vwire("met3", line_x, east_y, west_y, 0.3)
+
+    # rails, the drains of both pairs and the mirror
+    drawing.hwire("met2", points[("west", "MIR")] - 0.16, points[("east", "MIR")] + 0.16, MIR_RAIL, 0.32)
+    drawing.hwire("met2", STAGE_X + 0.84, points[("east", "X")] + 0.16, X_RAIL, 0.32)
+
+    # X up from the east well towards Rz
+    x = points[("east", "X")]
+    drawing.via1(x, AUX_Y + 7.5)
+    drawing.vwire("met2", x, AUX_Y + 7.5, X_UP_Y + 0.16, 0.32)
+    return x
+
+
 def draw_sources(drawing):
-    """Tail (T) and second-stage (L) current sources, 3 and 5 units of 2/2 in a VDD well."""
-    gates = [("PBIAS", "bottom")] * 8
-    row = mos(drawing, SOURCE_X, SOURCE_Y, 2, 2, gates, "p")
-    strips = row["strips"]
-    roles = ["T", "S", "T", "S", "L", "S", "L", "S", "L"]
-
+    """Tail (T), offset tail (A) and second-stage (L) units of 2/2 in a VDD well, each in a diffusion
+    of its own with its source west, in an order that puts the centroids of all three on the
+    middle unit. Returns the row's east end and the east end of its PBIAS bars."""
+    roles = "LLTTALLTL"
     tap_y = SOURCE_Y + 2 + 0.6
-    tap(drawing, SOURCE_X, tap_y, row["x_end"], tap_y + 0.41, "n")
     vdd_y = tap_y + 0.205
-    drawing.cuts("mcon", SOURCE_X + 0.3, vdd_y - 0.085, row["x_end"] - 0.3, vdd_y + 0.085, 0.17, 0.36)
-    drawing.hwire("met1", VDD_WEST - 0.16, row["x_end"], vdd_y, 0.6)
-    drawing.box("nwell", SOURCE_X - 0.5, SOURCE_Y - 0.5, row["x_end"] + 0.5, tap_y + 0.41 + 0.3)
-
-    for x, role in zip(strips, roles):
-        if role == "S":
-            drawing.vwire("met1", x, SOURCE_Y + 1.5, vdd_y, 0.23)
-        elif role == "T":
-            drawing.vwire("met1", x, TAIL_RAIL, SOURCE_Y + 0.5, 0.23)
+    east = SOURCE_X + (len(roles) - 1) * SOURCE_PITCH + 3.0
+    for index, role in enumerate(roles):
+        row = mos(drawing, SOURCE_X + index * SOURCE_PITCH, SOURCE_Y, 2, 2, [("PBIAS", "bottom")], "p")
+        source, drain = row["strips"]
+        drawing.vwire("met1", source, SOURCE_Y + 1.5, vdd_y, 0.23)
+        if role == "T":
+            drawing.vwire("met1", drain, TAIL_RAIL, SOURCE_Y + 0.5, 0.23)
+        elif role == "L":
+            drawing.vwire("met1", drain, AOUT_RAIL, SOURCE_Y + 0.5, 0.23)
+            drawing.via1(drain, AOUT_RAIL)
         else:
-            drawing.vwire("met1", x, AOUT_RAIL, SOURCE_Y + 0.5, 0.23)
-            drawing.via1(x, AOUT_RAIL)
-    drawing.hwire("met2", AOUT_WEST - 0.16, strips[-1] + 0.16, AOUT_RAIL, 0.32)
+            # ATAIL on met3, east past the west well's X drop, then down to its line
+            drawing.stack(drain, SOURCE_Y + 1.0, 1, 3)
+            jog_y, jog_x = ATAIL_JOG
+            drawing.vwire("met3", drain, jog_y - 0.15, SOURCE_Y + 1.0, 0.3)
+            drawing.hwire("met3", drain - 0.15, jog_x + 0.15, jog_y, 0.3)
+            drawing.vwire("met3", jog_x, ATAIL_Y, jog_y + 0.15, 0.3)
+            drawing.via2(jog_x, ATAIL_Y)
+    drawing.box("psdm", SOURCE_X - 0.125, SOURCE_Y - 0.125, east + 0.125, SOURCE_Y + 2.125)
 
-    # PBIAS west
-    left, right, bias_y = row["bars"][("PBIAS", "bottom")]
+    # PBIAS bars joined, and west to the pin
+    bar_y = SOURCE_Y - BAR_GAP - BAR / 2
+    bar_east = east - 0.5
+    drawing.box("li", SOURCE_X + 0.5, bar_y - 0.085, bar_east, bar_y + 0.085)
     west = SOURCE_X - 0.7
-    drawing.box("li", west - 0.085, bias_y - 0.085, left, bias_y + 0.085)
-    drawing.mcon(west, bias_y)
-    drawing.hwire("met1", 0.0, west, bias_y, 0.29)
-    drawing.label("met1", "PBIAS", 0.2, bias_y)
+    drawing.box("li", west - 0.085, bar_y - 0.085, SOURCE_X + 0.5, bar_y + 0.085)
+    drawing.mcon(west, bar_y)
+    drawing.hwire("met1", 0.0, west, bar_y, 0.29)
+    drawing.label("met1", "PBIAS", 0.2, bar_y)
 
+    # well, tap and VDD
+    tap(drawing, SOURCE_X, tap_y, east, tap_y + 0.41, "n")
+    drawing.cuts("mcon", SOURCE_X + 0.3, vdd_y - 0.085, east - 0.3, vdd_y + 0.085, 0.17, 0.36)
+    drawing.hwire("met1", VDD_WEST - 0.16, east, vdd_y, 0.6)
+    drawing.box("nwell", SOURCE_X - 0.5, SOURCE_Y - 0.5, east + 0.5, tap_y + 0.41 + 0.3)
     drawing.via1(VDD_WEST, vdd_y)
     drawing.label("met1", "VDD", SOURCE_X + 1.0, vdd_y)
+    return east, bar_east
 
 
-def draw_compensation(drawing):
-    """Cc with Rz, and the AOUT and X lines west of the pair."""
+def draw_compensation(drawing, x_east):
+    """Cc with Rz, whose X end is reached from the offset pair's east well above the source row."""
     x, y, side = CC_BOX
     cc = mim(drawing, x, y, side, side, "left")
     drawing.vwire("met2", AOUT_WEST, 7.0, y + side - 0.2, 0.32)
@@ -414,10 +517,9 @@ def draw_compensation(drawing):
     for end in ("bottom", "top"):
         head_contacts(drawing, *rz[end])
 
-    # X from its rail up to the bottom head
     hx, hy = rz["bottom"]
-    drawing.vwire("met2", X_WEST, X_RAIL - 0.16, hy + 0.16, 0.32)
-    drawing.hwire("met2", X_WEST - 0.16, hx, hy, 0.32)
+    drawing.hwire("met2", hx - 0.16, x_east + 0.16, X_UP_Y, 0.32)
+    drawing.vwire("met2", hx, X_UP_Y - 0.16, hy, 0.32)
     drawing.via1(hx, hy)
 
     # XZ, top head up to a strap across Cc
@@ -435,55 +537,157 @@ def draw_feedback_cap(drawing, in_x):
     return cf["column"], y + side
 
 
-def draw_array(drawing, in_x):
-    """Every trim segment of both ranges is made of units of one row: dummy, 65 units of range 1,
-    66 of range 2, dummy, all upright. Units join alternately at the top and bottom heads. Returns
-    the tap of each range-1 node on the heads."""
+def join_units(drawing, first, last, end):
+    """li across the heads of array strips first to last at one end."""
+    y = ARRAY_Y if end == "bottom" else ARRAY_Y + HEAD + UNIT_L - 0.08
+    drawing.box("li", ARRAY_X + first * UNIT_PITCH, y, ARRAY_X + last * UNIT_PITCH + UNIT_W, y + HEAD + 0.08)
+
+
+def draw_array(drawing):
+    """Every trim segment of both ranges is made of units of one row, all upright: dummy, range 2's
+    west part, 65 units of range 1, range 2's east part, dummy. Units join alternately at the top
+    and bottom heads. Returns the tap of each range-1 node on the heads, the row's top and the units."""
     units = [unit(drawing, ARRAY_X + index * UNIT_PITCH, ARRAY_Y) for index in range(STRIPS)]
     top = units[0]["top_y"]
     right = ARRAY_X + (STRIPS - 1) * UNIT_PITCH + UNIT_W
     drawing.box("urpm", ARRAY_X - 0.2, ARRAY_Y - 0.2, right + 0.2, top + 0.2)
     drawing.box("psdm", ARRAY_X - 0.2, ARRAY_Y - 0.2, right + 0.2, top + 0.2)
 
-    def join(first, last, end):
-        y = ARRAY_Y if end == "bottom" else top - HEAD - 0.08
-        drawing.box("li", ARRAY_X + first * UNIT_PITCH, y, ARRAY_X + last * UNIT_PITCH + UNIT_W, y + HEAD + 0.08)
+    join = partial(join_units, drawing)
 
-    # series chain u0..u62, then u63 and u64 in parallel from S0 to OUT
+    # range 1: series chain u0..u62, then u63 and u64 in parallel from S0 to OUT
+    first = RANGE1_FIRST
     for index in range(62):
-        join(index + 1, index + 2, "top" if index % 2 == 0 else "bottom")
-    join(63, 65, "top")
-    join(64, 65, "bottom")
+        join(first + index, first + index + 1, "top" if index % 2 == 0 else "bottom")
+    join(first + 62, first + 64, "top")
+    join(first + 63, first + 64, "bottom")
 
-    # dummies tied to VSS
+    # dummies tied to VSS, the west one below the row to the east VSS line and above it to the
+    # offset string's VSS line
     for index in (0, STRIPS - 1):
         for end in ("bottom", "top"):
             head_contacts(drawing, *units[index][end])
         drawing.vwire("met1", units[index]["bottom"][0], units[index]["bottom"][1], units[index]["top"][1], 0.5)
     hx, hy = units[0]["bottom"]
-    drawing.hwire("met1", VSS_EAST - 0.145, hx, hy, 0.29)
-    drawing.vwire("met1", VSS_EAST, VSS_RAIL[0], hy + 0.145, 0.29)
+    drawing.vwire("met1", hx, VSS_LINK_Y - 0.145, hy, 0.5)
+    drawing.hwire("met1", hx - 0.25, VSS_EAST + 0.145, VSS_LINK_Y, 0.29)
+    drawing.vwire("met1", VSS_EAST, VSS_RAIL[0], VSS_LINK_Y + 0.145, 0.29)
+    hx, hy = units[0]["top"]
+    drawing.vwire("met1", hx, hy, OFS_VSS_Y, 0.5)
     hx, hy = units[-1]["bottom"]
     drawing.hwire("met1", hx, DUMMY_VSS_X + 0.145, hy, 0.29)
     drawing.vwire("met1", DUMMY_VSS_X, VSS_RAIL[0], hy + 0.145, 0.29)
 
-    # IN at the bottom head of u0
-    hx, hy = units[1]["bottom"]
-    head_contacts(drawing, hx, hy)
-    drawing.via1(hx, hy)
-    drawing.hwire("met2", in_x - 0.16, hx, IN_Y, 0.32)
-    drawing.label("met2", "IN", hx, IN_Y)
-
-    # node taps, strip index is unit index + 1
+    # node taps, by strip as if range 1 began at strip 1
     taps = {"S5": ("bottom", 32), "S4": ("bottom", 49), "S3": ("bottom", 56), "S2": ("bottom", 60),
             "S1": ("bottom", 62), "S0": ("top", 63), "OUT": ("bottom", 65)}
     points = {}
     for node, (end, index) in taps.items():
-        hx, hy = units[index][end]
+        hx, hy = units[index + first - 1][end]
         head_contacts(drawing, hx, hy)
         drawing.via1(hx, hy)
         points[node] = (hx, hy)
     return points, top, units
+
+
+def draw_in(drawing, units, in_x):
+    """IN from Cf's column east on met3, over range 2's west part, onto range 1's first unit."""
+    hx, hy = units[RANGE1_FIRST]["bottom"]
+    head_contacts(drawing, hx, hy)
+    drawing.stack(hx, hy, 1, 3)
+    drawing.hwire("met3", in_x - 0.245, hx + 0.245, IN_Y, 0.3)
+    drawing.label("met3", "IN", hx, IN_Y)
+
+
+def string_of(join, first, count, start):
+    """Joins count units in series from strip first, the string entering at its start head."""
+    side = start
+    for index in range(first, first + count - 1):
+        side = "top" if side == "bottom" else "bottom"
+        join(index, index + 1, side)
+
+
+def draw_range2_array(drawing, units):
+    """Range 2 on both sides of range 1, so that a sheet gradient moves Z2 and Z1 alike: the base's
+    5-unit string and the 8 || 1 segment on strips 1 to 14, the rest on 80 to 131. Parallel strings
+    of a segment share head bars where they meet. Returns the node taps, IN's points and the
+    caps' Q0 point, all on the heads."""
+
+    join = partial(join_units, drawing)
+
+    # west: 5 of the base from IN on top, then 8 || 1 from Q4 to Q3
+    string_of(join, 1, 5, "top")
+    string_of(join, 6, 8, "bottom")
+    join(13, 14, "bottom")
+
+    # east: 2 || 16 from Q5 to Q4, then the base's 13 up to IN
+    string_of(join, 80, 2, "bottom")
+    join(81, 82, "bottom")
+    string_of(join, 82, 16, "bottom")
+    join(97, 98, "bottom")
+    string_of(join, 98, 13, "bottom")
+
+    # 4 || 1 || 1 from Q3 to Q2, 2 || four singles from Q2 to Q1, nine singles from Q1 to Q0
+    string_of(join, 111, 4, "bottom")
+    join(114, 117, "bottom")
+    join(115, 116, "top")
+    string_of(join, 117, 2, "bottom")
+    join(118, 131, "bottom")
+    join(119, 122, "top")
+    join(123, 131, "top")
+
+    # node taps, (end, strip); a top tap reaches its track over its own unit
+    taps = {"Q5": [("bottom", 5), ("bottom", 80), ("bottom", 97)],
+            "Q4": [("bottom", 6), ("top", 14), ("bottom", 81)],
+            "Q3": [("bottom", 13), ("bottom", 111), ("top", 115)],
+            "Q2": [("bottom", 117), ("top", 120)],
+            "Q1": [("bottom", 124)],
+            "Q0": [("top", 127)]}
+    points = {}
+    for node, ends in taps.items():
+        for end, index in ends:
+            hx, hy = units[index][end]
+            head_contacts(drawing, hx, hy)
+            drawing.via1(hx, hy)
+            points.setdefault(node, []).append((hx, hy))
+
+    # IN up to met4 for the caps' strap, and the caps' Q0 on top
+    in_points = []
+    for index in (1, 110):
+        hx, hy = units[index]["top"]
+        head_contacts(drawing, hx, hy)
+        drawing.stack(hx, hy, 1, 4)
+        in_points.append((hx, hy))
+    hx, hy = units[123]["top"]
+    head_contacts(drawing, hx, hy)
+    drawing.stack(hx, hy, 1, 3)
+    return points, in_points, (hx, hy)
+
+
+def draw_range2_caps(drawing, in_points, q0_point, in_x):
+    """Three 30 um MIMs on one met3 plate (Q0) above range 2, top plates on IN by a met4 strap that
+    runs on west to Cf's."""
+    boxes = []
+    for index in range(3):
+        x = CAP_X + index * (CAP_SIDE + CAP_GAP)
+        drawing.box("capm", x, CAP_Y, x + CAP_SIDE, CAP_Y + CAP_SIDE)
+        boxes.append((x, CAP_Y, x + CAP_SIDE, CAP_Y + CAP_SIDE))
+    east = boxes[-1][2]
+    drawing.box("met3", CAP_X - 0.2, CAP_Y - 0.2, east + 0.2, CAP_Y + CAP_SIDE + 0.2)
+
+    # Q0, a tab from the plate down to the head
+    qx, qy = q0_point
+    drawing.box("met3", east, CAP_Y - 0.2, qx + 0.245, CAP_Y + 1.0)
+    drawing.box("met3", qx - 0.245, qy - 0.245, qx + 0.245, CAP_Y + 1.0)
+
+    # IN strap across the plates, up from the array and west to Cf
+    strap_y = CAP_Y + 1.6
+    for capm in boxes:
+        strap(drawing, capm[0] - 0.42, strap_y - 1.0, capm[2] + 0.42, strap_y + 1.0, capm)
+    for ix, iy in in_points:
+        drawing.box("met4", ix - 0.5, iy - 0.245, ix + 0.5, strap_y + 0.5)
+    drawing.box("met4", in_x - 0.5, strap_y - 0.5, CAP_X, strap_y + 0.5)
+    drawing.box("met4", in_x - 0.5, CF_BOX[1] + CF_BOX[2] - 2.5, in_x + 0.5, strap_y + 0.5)
 
 
 def draw_slice(drawing, sx, control, left_node, right_node, half):
@@ -607,9 +811,9 @@ def draw_switches(drawing, taps, vout_x):
     return hold
 
 
-def draw_boost(drawing):
-    """Range-2 output units XML6 to XML10 in the source row east of the X line, XMB onto AOUT and
-    the inverter of RANGE_ON giving RANGE_B, with the pfets in one VDD well."""
+def draw_boost(drawing, row_east, bar_east):
+    """Range-2 output units XML6 to XML10 east of the source row, XMB onto AOUT and the inverter of
+    RANGE_ON giving RANGE_B, with the pfets in the source row's VDD well."""
     units = mos(drawing, BOOST_X, SOURCE_Y, 2, 2, [("PBIAS", "bottom")] * 5, "p")
     switch = mos(drawing, XMB_X, SOURCE_Y, 2, 0.35, [("RANGE_B", "bottom")] * 4, "p")
     p_inv = mos(drawing, RANGE_B_X, SOURCE_Y, 0.84, 0.35, [("RANGE_ON", "top")], "p")
@@ -620,7 +824,7 @@ def draw_boost(drawing):
     vdd_y = tap_y + 0.205
     well_east = p_inv["x_end"] + 0.25
     drawing.box("nwell", BOOST_X - 4.0, SOURCE_Y - 0.5, well_east, tap_y + 0.41 + 0.3)
-    seam = SOURCE_X + 8 * 2.5 + 0.5
+    seam = row_east
     tap(drawing, seam, tap_y, p_inv["strips"][1], tap_y + 0.41, "n")
     drawing.box("li", seam - 0.1, tap_y + 0.04, seam + 0.1, tap_y + 0.37)
     drawing.cuts("mcon", BOOST_X - 3.6, vdd_y - 0.085, p_inv["strips"][0], vdd_y + 0.085, 0.17, 0.36)
@@ -628,7 +832,7 @@ def draw_boost(drawing):
 
     # PBIAS bar joined to the source row's
     left, right, bias_y = units["bars"][("PBIAS", "bottom")]
-    drawing.box("li", SOURCE_X + 8 * 2.5, bias_y - 0.085, left, bias_y + 0.085)
+    drawing.box("li", bar_east, bias_y - 0.085, left, bias_y + 0.085)
 
     # sources up to VDD, BOOST on a met2 bar over both devices
     boost = units["strips"][1::2] + switch["strips"][0::2]
@@ -638,10 +842,11 @@ def draw_boost(drawing):
         drawing.via1(x, SOURCE_Y + 1.0)
     drawing.hwire("met2", boost[0] - 0.16, boost[-1] + 0.16, SOURCE_Y + 1.0, 0.32)
 
-    # XMB drains down to an AOUT line from the last output unit
+    # XMB drains down to the AOUT rail, which starts at the pin line
     for x in switch["strips"][1::2]:
-        drawing.vwire("met1", x, AOUT_RAIL - 0.15, SOURCE_Y + 0.5, 0.23)
-    drawing.hwire("met1", SOURCE_X + 8 * 2.5 + 0.25 - 0.115, switch["strips"][3] + 0.115, AOUT_RAIL, 0.3)
+        drawing.vwire("met1", x, AOUT_RAIL, SOURCE_Y + 0.5, 0.23)
+        drawing.via1(x, AOUT_RAIL)
+    drawing.hwire("met2", AOUT_WEST - 0.16, switch["strips"][3] + 0.16, AOUT_RAIL, 0.32)
 
     # RANGE_B from the inverter drains to XMB's gate bar
     out_x = p_inv["strips"][1]
@@ -663,101 +868,6 @@ def draw_boost(drawing):
     vss_x = n_inv["strips"][1]
     drawing.box("li", vss_x - 0.085, PAIR_Y + 6 + 1.81 + 0.89 - 0.37, vss_x + 0.085, SOURCE_Y + 0.1)
     return RANGE_TAP_X, p_y
-
-
-def string_of(join, first, count, start):
-    """Joins count units in series from strip first, the string entering at its start head."""
-    side = start
-    for index in range(first, first + count - 1):
-        side = "top" if side == "bottom" else "bottom"
-        join(index, index + 1, side)
-
-
-def draw_range2_array(drawing, units):
-    """Range 2 on strips 66 to 131. The parallel strings of a segment sit side by side with one
-    node between them, and single units share head bars with the next segment's, so every node
-    but IN is reached from its track below or by a met2 drop over a unit of its own segment.
-    Returns the node taps, IN's point and the caps' Q0 point, all on the heads."""
-    top = units[0]["top_y"]
-
-    def join(first, last, end):
-        y = ARRAY_Y if end == "bottom" else top - HEAD - 0.08
-        drawing.box("li", ARRAY_X + first * UNIT_PITCH, y, ARRAY_X + last * UNIT_PITCH + UNIT_W, y + HEAD + 0.08)
-
-    # base, 5 || 13 with IN between them on top
-    string_of(join, 66, 5, "bottom")
-    string_of(join, 71, 13, "top")
-    join(70, 71, "top")
-
-    # 2 || 16, Q5 between them
-    string_of(join, 84, 2, "bottom")
-    string_of(join, 86, 16, "bottom")
-    join(85, 86, "bottom")
-
-    # 8 of Q4 to Q3, 4 of Q3 to Q2, 2 of Q2 to Q1
-    join(101, 102, "bottom")
-    string_of(join, 102, 8, "bottom")
-    join(109, 110, "bottom")
-    string_of(join, 110, 4, "bottom")
-    join(113, 114, "bottom")
-    string_of(join, 114, 2, "bottom")
-
-    # single units: Q4 to Q3, two of Q3 to Q2, four of Q2 to Q1, nine of Q1 to Q0
-    join(116, 118, "bottom")
-    join(117, 122, "top")
-    join(119, 131, "bottom")
-    join(123, 131, "top")
-
-    # node taps, (end, strip)
-    taps = {"Q5": [("bottom", 66), ("bottom", 83), ("bottom", 85)],
-            "Q4": [("bottom", 84), ("bottom", 101), ("top", 116)],
-            "Q3": [("bottom", 109), ("bottom", 117)],
-            "Q2": [("bottom", 113), ("top", 120)],
-            "Q1": [("bottom", 115), ("bottom", 124)],
-            "Q0": [("top", 127)]}
-    points = {}
-    for node, ends in taps.items():
-        for end, index in ends:
-            hx, hy = units[index][end]
-            head_contacts(drawing, hx, hy)
-            drawing.via1(hx, hy)
-            points.setdefault(node, []).append((hx, hy))
-
-    # IN and the caps' Q0 on top
-    hx, hy = units[70]["top"]
-    head_contacts(drawing, hx, hy)
-    drawing.stack(hx, hy, 1, 4)
-    in_point = (hx, hy)
-    hx, hy = units[123]["top"]
-    head_contacts(drawing, hx, hy)
-    drawing.stack(hx, hy, 1, 3)
-    return points, in_point, (hx, hy)
-
-
-def draw_range2_caps(drawing, in_point, q0_point, in_x):
-    """Three 30 um MIMs on one met3 plate (Q0) above range 2, top plates on IN by a met4 strap that
-    runs on west to Cf's."""
-    boxes = []
-    for index in range(3):
-        x = CAP_X + index * (CAP_SIDE + CAP_GAP)
-        drawing.box("capm", x, CAP_Y, x + CAP_SIDE, CAP_Y + CAP_SIDE)
-        boxes.append((x, CAP_Y, x + CAP_SIDE, CAP_Y + CAP_SIDE))
-    east = boxes[-1][2]
-    drawing.box("met3", CAP_X - 0.2, CAP_Y - 0.2, east + 0.2, CAP_Y + CAP_SIDE + 0.2)
-
-    # Q0, a tab from the plate down to the head
-    qx, qy = q0_point
-    drawing.box("met3", east, CAP_Y - 0.2, qx + 0.245, CAP_Y + 1.0)
-    drawing.box("met3", qx - 0.245, qy - 0.245, qx + 0.245, CAP_Y + 1.0)
-
-    # IN strap across the plates, up from the array and west to Cf
-    strap_y = CAP_Y + 1.6
-    ix, iy = in_point
-    for capm in boxes:
-        strap(drawing, capm[0] - 0.42, strap_y - 1.0, capm[2] + 0.42, strap_y + 1.0, capm)
-    drawing.box("met4", ix - 0.5, iy - 0.245, ix + 0.5, strap_y + 0.5)
-    drawing.box("met4", in_x - 0.5, strap_y - 0.5, CAP_X, strap_y + 0.5)
-    drawing.box("met4", in_x - 0.5, CF_BOX[1] + CF_BOX[2] - 2.5, in_x + 0.5, strap_y + 0.5)
 
 
 def draw_wide_slice(drawing, sx, left_up, right_up):
@@ -895,7 +1005,8 @@ def control(drawing, y, ends):
 
 def draw_range2_switches(drawing, taps):
     """Range-2 segment shorts beside range 1's, then the RANGE gate, the tee and the shunt; node
-    tracks as for range 1 and met3 control tracks below them."""
+    tracks on met3 at range 1's heights, since range 2's units lie on both sides of range 1's, and
+    met3 control tracks below them."""
     ends = {node: list(points) for node, points in taps.items()}
     gates = []
     ups = [(0, 17), (0, 17), (18, 17), (0, 17), (0, 1)]
@@ -913,10 +1024,10 @@ def draw_range2_switches(drawing, taps):
     for node, points in ends.items():
         y = TRACK_Y + NODE_TRACKS[node] * TRACK_PITCH
         xs = [x for x, _ in points]
-        drawing.hwire("met1", min(xs) - 0.16, max(xs) + 0.16, y, 0.32)
+        drawing.hwire("met3", min(xs) - 0.245, max(xs) + 0.245, y, 0.3)
         for x, end_y in points:
             drawing.vwire("met2", x, y, end_y, 0.32)
-            drawing.via1(x, y)
+            drawing.via2(x, y)
     out_x = tee_ups["OUT"][0]
     out_y = TRACK_Y + NODE_TRACKS["OUT"] * TRACK_PITCH
     drawing.vwire("met2", out_x, UP_Y, out_y, 0.32)
@@ -945,16 +1056,183 @@ def draw_controls(drawing, gates, gate, vref_x, range_point, hold):
     # HOLD1_N from its inverter
     control(drawing, HOLD1_N_TRACK, [(*hold, "met1"), (gate["HOLD1_N"], None, "met2")])
 
-    # RANGE_ON from the gate's inverter to the boost's, down the west side of the pair's well
+    # RANGE_ON from the gate's inverter to the boost's, down across the pair
     x, y = range_point
     drawing.vwire("met3", x, RANGE_TRACK, y, 0.3)
     drawing.via1(gate["ON"], RANGE_TRACK)
     control(drawing, RANGE_TRACK, [(x, None, "met3"), (gate["ON"], None, "met2")])
 
-    # VREF from the pair's gate line
-    drawing.stack(VREF_TAP_X, VREF_Y, 1, 3)
-    drawing.vwire("met3", VREF_TAP_X, VREF_TRACK, VREF_Y, 0.3)
-    control(drawing, VREF_TRACK, [(VREF_TAP_X, None, "met3"), (vref_x, None, "met3")])
+    # VREF from the pair's gate line, on the line that goes on up to the offset string
+    drawing.vwire("met3", VREF_X, VREF_TRACK, VREF_Y, 0.3)
+    control(drawing, VREF_TRACK, [(VREF_X, None, "met3"), (vref_x, None, "met3")])
+
+
+def string_strip(drawing, x, y, length):
+    """One res_xhigh_po strip of w=0.35 along x, centred on y, with a head at each end. Returns the
+    centres of its heads."""
+    right = x + 2 * HEAD + length
+    bottom, top = y - STRING_W / 2, y + STRING_W / 2
+    drawing.box("poly", x, bottom, right, top)
+    drawing.box("rpoly", x + HEAD, bottom, right - HEAD, top)
+    drawing.box("npc", x - 0.095, bottom - 0.095, right + 0.095, top + 0.095)
+    for head, bar in ((x, x + 0.08), (right - HEAD - 0.08, right - HEAD)):
+        drawing.box("licon", bar, y - 0.095, bar + 2.0, y + 0.095)
+        drawing.box("li", head, bottom, head + HEAD + 0.08, top)
+    return {"west": (x + HEAD / 2, y), "east": (right - HEAD / 2, y)}
+
+
+def string_head(drawing, x, y):
+    """mcons and met1 along one head of a string strip."""
+    drawing.cuts("mcon", x - 0.95, y - 0.085, x + 0.95, y + 0.085, 0.17, 0.36)
+    drawing.box("met1", x - 1.0, y - 0.145, x + 1.0, y + 0.145)
+
+
+def draw_offset_string(drawing):
+    """The offset string as one stack of strips along x, a dummy at each end, each resistor one
+    strip but XRBOT, which takes seven in series. The strips of the bits and of the reference side
+    each come back west on met1 in the gap above them, so all their nodes lie on the west heads.
+    Returns the y of the switch chain's nodes, INP first, and OREF's row."""
+    rows = [("dummy", RBOT_L)] + STRING_ROWS + [("dummy", RBOT_L)]
+    heads = [string_strip(drawing, STRING_X, STRING_Y + index * ROW_PITCH, length)
+             for index, (name, length) in enumerate(rows)]
+    east = STRING_X + 2 * HEAD + RBOT_L
+    bottom = STRING_Y - STRING_W / 2 - 0.2
+    top = STRING_Y + (len(rows) - 1) * ROW_PITCH + STRING_W / 2 + 0.2
+    drawing.box("urpm", STRING_X - 0.2, bottom, east + 0.2, top)
+    drawing.box("psdm", STRING_X - 0.2, bottom, east + 0.2, top)
+    last = len(rows) - 1
+    rbot = range(len(STRING_ROWS) - RBOT_STRIPS + 1, last)
+
+    # bits and reference side: each east head back to the next strip's west head, the last to INP
+    for index in range(1, rbot[0]):
+        ex, y = heads[index]["east"]
+        wx, _ = heads[index]["west"]
+        string_head(drawing, ex, y)
+        string_head(drawing, wx, y)
+        gap = y + ROW_PITCH / 2
+        drawing.box("met1", ex - 0.15, y, ex + 0.15, gap + 0.07)
+        if index == rbot[0] - 1:
+            drawing.hwire("met1", X_INP, ex + 0.15, gap, 0.14)
+            drawing.via1(X_INP, gap)
+        else:
+            drawing.hwire("met1", wx - 0.15, ex + 0.15, gap, 0.14)
+            drawing.box("met1", wx - 0.15, gap - 0.07, wx + 0.15, y + ROW_PITCH)
+
+    # XRBOT, joined on li at alternate ends, from OLO on the west to the top dummy on the east
+    for index in range(rbot[0], last):
+        end = "east" if (index - rbot[0]) % 2 == 0 else "west"
+        x = STRING_X if end == "west" else east - HEAD - 0.08
+        y = heads[index]["west"][1]
+        drawing.box("li", x, y - STRING_W / 2, x + HEAD + 0.08, y + ROW_PITCH + STRING_W / 2)
+
+    # OREF and OLO west to their columns, INP's column up to its return
+    node_ys = [heads[index]["west"][1] for index in range(1, rbot[0] - 1)]
+    oref_y = heads[rbot[0] - 1]["west"][1]
+    for column, index in ((X_OREF, rbot[0] - 1), (X_OLO, rbot[0])):
+        wx, y = heads[index]["west"]
+        string_head(drawing, wx, y)
+        drawing.hwire("met1", column - 0.16, wx, y, 0.23)
+    drawing.via1(X_OLO, node_ys[-1])
+    drawing.via1(X_OLO, heads[rbot[0]]["west"][1])
+    drawing.vwire("met2", X_OLO, node_ys[-1], heads[rbot[0]]["west"][1], 0.32)
+    drawing.vwire("met2", X_INP, node_ys[0], oref_y + ROW_PITCH / 2, 0.32)
+
+    # dummies tied to VSS: the bottom one down to the VSS line at both heads, the top one by its
+    # own columns at both ends
+    for end in ("west", "east"):
+        for index in (0, last):
+            string_head(drawing, *heads[index][end])
+        x, y = heads[0][end]
+        drawing.box("met1", x - 0.15, OFS_VSS_Y, x + 0.15, y)
+    wx, y = heads[last]["west"]
+    drawing.hwire("met1", X_VSS - 0.16, wx, y, 0.23)
+    for x, y in ((X_VSS, y), heads[last]["east"]):
+        drawing.via1(x, y)
+        drawing.via1(x, OFS_VSS_Y)
+        drawing.vwire("met2", x, OFS_VSS_Y, y, 0.32)
+    return node_ys, oref_y
+
+
+def draw_offset_inverter(drawing, px):
+    """One code inverter, the pfet below the nfet, both gates joined on li west of them. Returns
+    its input and output columns and their contact height."""
+    p_row = mos(drawing, px, INV_P_Y, 0.84, 0.35, [("I", "top")], "p")
+    n_row = mos(drawing, px + 0.2, INV_N_Y, 0.42, 0.15, [("I", "bottom")], "n")
+    p_left, p_right, p_y = p_row["bars"][("I", "top")]
+    n_left, n_right, n_y = n_row["bars"][("I", "bottom")]
+    x_in = px - 0.3
+    mid = (p_y + n_y) / 2
+    drawing.box("li", x_in - 0.085, p_y - 0.085, p_left, p_y + 0.085)
+    drawing.box("li", x_in - 0.085, n_y - 0.085, n_left, n_y + 0.085)
+    drawing.box("li", x_in - 0.085, p_y - 0.085, x_in + 0.085, n_y + 0.085)
+    drawing.box("npc", p_left - 0.02, p_y, n_right + 0.02, n_y)
+    drawing.mcon(x_in, mid)
+    drawing.via1(x_in, mid)
+
+    out = n_row["strips"][1]
+    drawing.vwire("met1", out, INV_P_Y + 0.5, INV_N_Y + 0.2, 0.23)
+    drawing.via1(out, mid)
+    drawing.vwire("met1", p_row["strips"][0], OFS_VDD_Y, INV_P_Y + 0.5, 0.23)
+    drawing.vwire("met1", n_row["strips"][0], INV_N_Y + 0.2, OFS_VSS_Y, 0.23)
+    return x_in, out, mid
+
+
+def draw_offset_switches(drawing, node_ys):
+    """The unit switches as one column of nfet_01v8_lvt w=4 l=0.15 west of the string, a strip on
+    each node's row from INP up to OLO and the gates between them, contacted west. The seven code
+    inverters lie below, and the pin lines (OFS5..OFS0, OFSPHASE) run from the west edge to their
+    gates."""
+    x1, x2 = CHAIN_X, CHAIN_X + 4
+    drawing.box("diff", x1, node_ys[0] - 0.34, x2, node_ys[-1] + 0.34)
+    drawing.box("nsdm", x1 - 0.125, node_ys[0] - 0.465, x2 + 0.125, node_ys[-1] + 0.465)
+    for y in node_ys:
+        drawing.cuts("licon", x1 + 0.12, y - 0.085, x2 - 0.12, y + 0.085, 0.17, 0.34)
+        drawing.box("li", x1 + 0.04, y - 0.085, x2 - 0.04, y + 0.085)
+        drawing.cuts("mcon", x1 + 0.12, y - 0.085, x2 - 0.12, y + 0.085, 0.17, 0.36)
+        drawing.hwire("met1", x1, STRING_X + 1.5, y, 0.23)
+    gate_ys = {}
+    for y, net in zip([(a + b) / 2 for a, b in zip(node_ys, node_ys[1:])], CHAIN_GATES):
+        drawing.box("poly", x1 - 0.69, y - 0.075, x2 + ENDCAP, y + 0.075)
+        drawing.box("poly", x1 - 0.69, y - 0.185, x1 - 0.36, y + 0.185)
+        drawing.box("licon", x1 - 0.61, y - 0.085, x1 - 0.44, y + 0.085)
+        drawing.box("npc", x1 - 0.71, y - 0.205, x1 - 0.34, y + 0.205)
+        drawing.box("li", x1 - 0.61, y - 0.165, x1 - 0.44, y + 0.165)
+        drawing.box("mcon", x1 - 0.61, y - 0.085, x1 - 0.44, y + 0.085)
+        gate_ys[net] = y
+    drawing.box("lvtn", x1 - 0.18, min(gate_ys.values()) - 0.255, x2 + 0.18, max(gate_ys.values()) + 0.255)
+
+    # inverters, inputs up to the pin lines and outputs up to the gates they drive
+    east = INV_X + len(INVERTERS) * INV_PITCH
+    for index, net in enumerate(INVERTERS):
+        x_in, x_out, mid = draw_offset_inverter(drawing, INV_X + index * INV_PITCH)
+        for x, line in ((x_in, net), (x_out, net + "_N")):
+            drawing.vwire("met2", x, mid, gate_ys[line], 0.32)
+            drawing.via1(x, gate_ys[line])
+        drawing.hwire("met1", 0.0, x1 - 0.38, gate_ys[net], 0.23)
+        drawing.hwire("met1", x_out - 0.16, x1 - 0.38, gate_ys[net + "_N"], 0.23)
+        drawing.label("met1", net, 0.2, gate_ys[net])
+
+    # VDD below the inverters, VSS above them on a substrate tap that serves the column too
+    tap(drawing, INV_X - 0.6, OFS_VDD_Y - 0.205, east, OFS_VDD_Y + 0.205, "n")
+    drawing.cuts("mcon", INV_X - 0.3, OFS_VDD_Y - 0.085, east - 0.3, OFS_VDD_Y + 0.085, 0.17, 0.36)
+    drawing.hwire("met1", VDD_WEST - 0.16, east, OFS_VDD_Y, 0.6)
+    drawing.box("nwell", INV_X - 0.8, OFS_VDD_Y - 0.4, east + 0.2, INV_P_Y + 0.84 + 0.18)
+    drawing.via1(VDD_WEST, OFS_VDD_Y)
+    tap(drawing, INV_X - 0.6, OFS_VSS_Y - 0.205, x2 + 0.5, OFS_VSS_Y + 0.205, "p")
+    drawing.cuts("mcon", INV_X - 0.3, OFS_VSS_Y - 0.085, x2 + 0.2, OFS_VSS_Y + 0.085, 0.17, 0.36)
+    drawing.hwire("met1", INV_X - 0.6, STRING_X + 2 * HEAD + RBOT_L, OFS_VSS_Y, 0.6)
+
+
+def draw_offset_lines(drawing, node_ys, oref_y):
+    """OREF, OTAP and VREF up from the pair's side between Rz and Cf, then west on met3 under the
+    string to their columns beside the switch column."""
+    for line_x, start, turn_y, column, top_y in ((OREF_X, OREF_WEST_Y, OREF_TURN_Y, X_OREF, oref_y),
+                                                 (OTAP_X, OTAP_WEST_Y, OTAP_TURN_Y, X_OTAP, node_ys[7]),
+                                                 (VREF_X, VREF_Y, VREF_TURN_Y, X_INP, node_ys[0])):
+        drawing.vwire("met3", line_x, start, turn_y + 0.15, 0.3)
+        drawing.hwire("met3", column - 0.15, line_x + 0.15, turn_y, 0.3)
+        drawing.vwire("met3", column, turn_y - 0.15, top_y, 0.3)
+        drawing.stack(column, top_y, 1, 3)
 
 
 def main(path):
@@ -970,22 +1248,24 @@ def main(path):
     draw_mirror(drawing)
     draw_second_stage(drawing)
     in_x = draw_pair(drawing)
-    draw_sources(drawing)
-    range_point = draw_boost(drawing)
-    draw_compensation(drawing)
+    x_east = draw_offset_pair(drawing)
+    row_east, bar_east = draw_sources(drawing)
+    range_point = draw_boost(drawing, row_east, bar_east)
+    draw_compensation(drawing, x_east)
     column, cf_top = draw_feedback_cap(drawing, in_x)
-    taps, array_top, units = draw_array(drawing, in_x)
-    range2_taps, in_point, q0_point = draw_range2_array(drawing, units)
-    draw_range2_caps(drawing, in_point, q0_point, in_x)
+    taps, array_top, units = draw_array(drawing)
+    draw_in(drawing, units, in_x)
+    range2_taps, in_points, q0_point = draw_range2_array(drawing, units)
+    draw_range2_caps(drawing, in_points, q0_point, in_x)
     gates, gate, vref_x, out_x = draw_range2_switches(drawing, range2_taps)
     hold = draw_switches(drawing, taps, out_x)
     draw_controls(drawing, gates, gate, vref_x, range_point, hold)
+    node_ys, oref_y = draw_offset_string(drawing)
+    draw_offset_switches(drawing, node_ys)
+    draw_offset_lines(drawing, node_ys, oref_y)
 
-    # VSS east of the pair, from the bottom rail to the ring and the west dummy
-    drawing.vwire("met1", VSS_EAST, VSS_RAIL[0], PAIR_Y + 3, 0.29)
-
-    # VDD, west line down to a met3 trunk along the bottom
-    drawing.vwire("met2", VDD_WEST, TRUNK_Y, SOURCE_Y + 3.0, 0.32)
+    # VDD, west line from the offset inverters down to a met3 trunk along the bottom
+    drawing.vwire("met2", VDD_WEST, TRUNK_Y, OFS_VDD_Y, 0.32)
     drawing.via2(VDD_WEST, TRUNK_Y)
     drawing.hwire("met3", VDD_WEST - 0.245, VDD_EAST + 0.245, TRUNK_Y, 0.49)
 
