@@ -17,12 +17,14 @@ RLEAK IN 0 100g
 * An operating point per code found false states in the resistor string, so the codes are stepped
 * upwards in one transient, at most 15 codes at a time, and each is read over the last 5 us of its
 * 30 us, about ten times R Cf at ss_cold. Holds of 80 us moved no figure by more than 7 uV there.
+* Steps of up to 0.5 us read every code within 1.3 uV of steps of 0.1 us at ss_cold, in a third of
+* the time, and the first code is read at 100 us as at 150 us.
 let supply = @vsup[dc]
 alter vt4 dc = $&supply
 compose codes values 0 15 16 31 32 33 47 48 63
 let vout_mv = codes*0
 let hold = 30u
-let first = 150u
+let first = 100u
 let index = 0
 while index < length(codes)
   let c = codes[index]
@@ -36,7 +38,7 @@ while index < length(codes)
   let from = until - 5u
   stop when time > $&until
   if index = 0
-    tran 0.1u 390u 0 0.1u uic
+    tran 0.1u 340u 0 0.5u uic
   else
     resume
   end
@@ -52,7 +54,8 @@ while index < length(codes)
   delete all
   let index = index + 1
 end
-meas tran held find v(in) at=$&until
+let held_at = until - 1u
+meas tran held find v(in) at=$&held_at
 if abs(held - 0.7) > 0.05
   echo Error: IN at $&held V, not at the reference
 end
