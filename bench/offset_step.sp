@@ -17,8 +17,9 @@ RLEAK IN 0 100g
 * An operating point per code found false states in the resistor string, so the codes are stepped
 * upwards in one transient, at most 15 codes at a time, and each is read over the last 5 us of its
 * 30 us, about ten times R Cf at ss_cold. Holds of 80 us moved no figure by more than 7 uV there.
-* Steps of up to 0.5 us read every code within 1.3 uV of steps of 0.1 us at ss_cold, in a third of
-* the time, and the first code is read at 100 us as at 150 us.
+* The first code is read at 100 us, which gives the same figures as 150 us at ss_cold. Steps of up
+* to 0.25 or 0.5 us are not used: with them the extracted core fell into a false state, VOUT near
+* ground, at a code change of a part with two bit weights swapped.
 let supply = @vsup[dc]
 alter vt4 dc = $&supply
 compose codes values 0 15 16 31 32 33 47 48 63
@@ -38,7 +39,7 @@ while index < length(codes)
   let from = until - 5u
   stop when time > $&until
   if index = 0
-    tran 0.1u 340u 0 0.5u uic
+    tran 0.1u 340u 0 0.1u uic
   else
     resume
   end

@@ -39,6 +39,7 @@ POINTS = [
     ("trimmed_offset", "trim", (-0.15, -0.16, 0.21)),
     ("offset_settling", "trim", (0.083, 0.066, 0.04)),
     ("offset_vref_current", "offset_step", (73.3, 53.7, 98.6)),
+    ("offset_monotonic", "offset_step", (0.39, 0.39, 0.40)),
 ]
 # rows at one corner: row, bench, corner, value
 SINGLE = [
@@ -56,11 +57,10 @@ THRESHOLDS = {"comparator_threshold_3sigma": ((-1.8, 1.9), (-1.7, 1.85), (-1.75,
               "comparator_threshold_3sigma_070": ((-2.1, 1.95), (-2.0, 1.9), (-2.2, 2.05)),
               "comparator_threshold_070_trim": ((-1.6, 1.5), (-1.5, 1.4), (-1.7, 1.6)),
               "offset_step": ((0.38, 0.47), (0.37, 0.48), (0.38, 0.48)),
-              "offset_monotonic": ((0.33, 0.42), (0.34, 0.43), (0.34, 0.44)),
               "offset_range": ((11.2, 12.9), (11.0, 12.8), (11.4, 13.1))}
 SAMPLE_BENCHES = {"comparator_threshold_3sigma": "comp_short", "comparator_threshold_3sigma_070": "comp_short",
                   "comparator_threshold_070_trim": "comp_short", "offset_step": "offset_step",
-                  "offset_monotonic": "offset_step", "offset_range": "offset_step"}
+                  "offset_range": "offset_step"}
 
 
 def write_log(folder, lines):

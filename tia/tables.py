@@ -140,7 +140,7 @@ OFFSET_ROWS = [
          sources=("extracted", "schematic")),
     Line("offset_near_error", "VOUT minus PAD_TGT after that offset search", 3, sources=("extracted", "schematic")),
     Line("offset_step", "Largest offset step at VOUT, mean ± 3σ of 30 samples", 3, sources=("extracted", "schematic")),
-    Line("offset_monotonic", "Smallest offset step at VOUT, mean ± 3σ of 30 samples", 3,
+    Line("offset_monotonic", "Smallest offset step at VOUT", 3,
          sources=("extracted", "schematic")),
     Line("offset_range", "Offset range either side of mid-scale at VOUT, mean ± 3σ of 30 samples", 2,
          sources=("extracted", "schematic")),

@@ -173,7 +173,7 @@ built yet is listed in the pending list, signoff/pending, which CI prints. It is
 faults. The whole of CI (`.ci/run` on a clean clone with an empty HOME) passed in 44 min at commit
 ffc8f46, against its aim of 60 min with every row in it.
 
-Six planted faults, each a patch in tests/faults whose first lines say that it is a deliberate test
+Eight planted faults, each a patch in tests/faults whose first lines say that it is a deliberate test
 bug, are applied by signoff to a copy of the project and must each fail a check:
 
 | Fault | Slip | Caught by |
@@ -184,6 +184,7 @@ bug, are applied by signoff to a copy of the project and must each fail a check:
 | test_clear | the search's asynchronous clear taken from RST_N alone, so TEST low no longer ends a search | the logic_bench row |
 | hold_search | HOLD1 taken from the search's busy state, so range 1 is held only while SEARCH is high and a tester with RANGE high reads V0 in range 2 | the logic_bench row |
 | mode_rearm | a change of MODE arms the next search as a falling START does, so a tester that sets MODE low with START still high starts the gain search before V0 is read | the logic_bench row |
+| offset_weights | the bit-4 and bit-3 units of the offset string swap lengths in the schematic and the drawn core alike, so VOUT falls by about 6 mV from offset code 15 to 16 | the offset_monotonic row |
 | range_phase | the RANGE gate's NAND on HOLD1 in place of HOLD1_N, in the schematic and the drawn core alike, so range 2 is joined only in test mode before DONE and RANGE high leaves 2 MΩ in place in use | the range2_transimpedance row |
 
 ![tia_core, drawn](doc/plots/tia_core.png)
