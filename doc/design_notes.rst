@@ -785,3 +785,19 @@ ss_cold. The bench now reads VOUT 4.9 us before, at and 4.9 us after each decisi
 the decaying exponential. In its first run the offset trials, settled to within 0.2 uV, crept by
 0.1 uV per 4.9 us, and the extrapolation divided by nearly zero (90 V). Steps under 1 uV are now
 taken as they are, and no decay is taken slower than a ratio of 0.9 per spacing.
+
+The redrawn core's first lvs
+----------------------------
+
+When range 2's units were split to both sides of range 1 (R2p about range 1's centroid), the new tap
+of range 2's Q2 node on strip 114 put its met2 drop at x = 304.17 um, on top of the tee's Q0 riser
+at 304.3 um, and lvs found Q0 and Q2 shorted. The tap was moved to strip 117 on the same head bar,
+and lvs of tia_core matched.
+
+Offset steps with a long time step
+----------------------------------
+
+To shorten offset_step, its largest time step was raised from 0.1 to 0.5 us, which read every
+code of the nominal schematic within 1.3 uV. On the extracted core with the planted fault
+offset_weights (bit weights 3 and 4 swapped) VOUT then fell near ground after the change to code
+31, at 0.25 us as well, while 0.1 us gave the fault's true -5.93 mV step. The bench keeps 0.1 us.
