@@ -37,6 +37,19 @@ TEE_SHARE = 2 / 10
 RANGE2_STRINGS = ((5, 13), (2, 16), (1, 8), (1, 1, 4), (1, 1, 1, 1, 2), (1,) * 9)
 STRINGS_TOLERANCE = 0.02
 
+# the op-amp's offset: mismatch samples, and the temperatures of the drift with the code kept at 27 C.
+# The corner's own temperature and 27 C take every sample, the others the first few for the
+# mismatch's temperature law alone.
+OFFSET_SEEDS = tuple(range(1, 9))
+SCALE_SEEDS = OFFSET_SEEDS[:4]
+OFFSET_TEMPS = (-40.0, 27.0, 85.0)
+TRIM_TEMP = 27.0
+
+# offset codes read on the nominal part at the corner, with OFSPHASE
+OFFSET_CODES = ((32, 0), (31, 0), (33, 0), (32, 1), (0, 0), (63, 0))
+STRING = re.compile(r"^(xr[ul][0-5h]|xrp[12]|xrbot)\s.*\bl=([\d.]+)", re.I | re.M)
+STRING_TOLERANCE = 0.01
+
 RESISTOR = re.compile(r"^x\S*\s.*\bsky130_fd_pr__res_xhigh_po(?:_(\d+)p(\d+))?\b(.*)$", re.I | re.M)
 SWITCH_NODE = re.compile(r"\bxtrim[._]s([0-5])\b", re.I)
 TRIM_INSTANCE = re.compile(r"^(x\S+)\s.*\btia_trim\s*$", re.I | re.M)
@@ -444,6 +457,14 @@ RAMP_STEP = 0.2e-3
 RAMP_DECISIONS = 32
 TARGET = 1.2
 
+# the offset search's level, ramped after the gain search's in the same run at half the decisions.
+# The pad's 20 pF behind R_iso pulls VOUT back through the 10 k with about 4 us after the move from
+# 1.2 V, which put the first decision 4.6 mV high with two periods to settle, so five are given.
+OFFSET_TARGET = 0.70
+OFFSET_RAMP_STEP = 0.4e-3
+OFFSET_RAMP_DECISIONS = 16
+OFFSET_SETTLE = 5 * PERIOD
+
 
 def comparator_deck(header):
     rise = RAMP_START + RAMP_DECISIONS * PERIOD
@@ -454,6 +475,20 @@ def comparator_deck(header):
         f"meas tran diff{index} find diff at={RAMP_START + index * PERIOD - 0.1 * PERIOD:g}\n"
         f"echo comp_{index} = $&comp{index}\necho diff_{index} = $&diff{index}"
         for index in range(2 * RAMP_DECISIONS + 1))
+
+    # the move to 0.70 V waits for the last decision at 1.2 V, so that ramp's run is unchanged
+    move = end + PERIOD
+    start = move + OFFSET_SETTLE
+    rise070 = start + OFFSET_RAMP_DECISIONS * PERIOD
+    end070 = rise070 + OFFSET_RAMP_DECISIONS * PERIOD
+    span070 = OFFSET_RAMP_STEP * OFFSET_RAMP_DECISIONS / 2
+    low, high = OFFSET_TARGET - span070, OFFSET_TARGET + span070
+    decisions += "\n" + "\n".join(
+        f"meas tran lowcomp{index} find v(comp) at={start + index * PERIOD + 0.45 * PERIOD:g}\n"
+        f"meas tran lowdiff{index} find diff at={start + index * PERIOD - 0.1 * PERIOD:g}\n"
+        f"echo comp070_{index} = $&lowcomp{index}\necho diff070_{index} = $&lowdiff{index}"
+        for index in range(2 * OFFSET_RAMP_DECISIONS + 1))
+    ramp070 = f"{move + 1e-6:g} {low} {start:g} {low} {rise070:g} {high} {end070:g} {low}"
     return "\n".join([
         "comparator alone, threshold against a ramp on the channel's output load",
         f".include {header}\n.include {os.environ['SIGNOFF_NETLIST']}", f"""
@@ -467,7 +502,8 @@ CCOMP COMP 0 10f
 
 * VOUT as the comparator sees it: the 2 pF load and the core's output, about 3.2 pF, behind the
 * closed loop's output resistance, taken as 10 k
-VRAMP RAMPS 0 pwl(0 {TARGET - span} {RAMP_START:g} {TARGET - span} {rise:g} {TARGET + span} {end:g} {TARGET - span})
+VRAMP RAMPS 0 pwl(0 {TARGET - span} {RAMP_START:g} {TARGET - span} {rise:g} {TARGET + span} {end:g} {TARGET - span}
++ {move:g} {TARGET - span} {ramp070})
 RVOUT RAMPS VOUT 10k
 CVOUT VOUT 0 3.2p
 
@@ -477,7 +513,7 @@ RTEST TESTS TEST 1k
 CTEST TEST 0 1p
 CPADV PAD_VOUT 0 20p
 RMETER PAD_VOUT 0 1g
-VTGT TGTS 0 {TARGET}
+VTGT TGTS 0 pwl(0 {TARGET} {move:g} {TARGET} {move + 1e-6:g} {OFFSET_TARGET})
 RTGT TGTS PAD_TGT 1k
 CPADT PAD_TGT 0 20p
 
@@ -490,7 +526,7 @@ RCLK CLKS CLK 100
 
 .control
 * uic starts every node at zero, as at power-up, with no operating point at zero supply
-tran 20n {end + PERIOD:g} 0 100n uic
+tran 20n {end070 + PERIOD:g} 0 100n uic
 let diff = v(vout) - v(pad_tgt)
 let half = v(vdd)[length(time) - 1]/2
 echo half = $&half
@@ -500,18 +536,18 @@ echo half = $&half
 """])
 
 
-def threshold(found):
+def threshold(found, level="", decisions=RAMP_DECISIONS):
     """Mean of the crossing on the rising ramp and on the falling one; each ramp must flip once."""
     half = found["half"]
-    levels = [found[f"comp_{index}"] > half for index in range(2 * RAMP_DECISIONS + 1)]
-    diffs = [found[f"diff_{index}"] for index in range(2 * RAMP_DECISIONS + 1)]
+    levels = [found[f"comp{level}_{index}"] > half for index in range(2 * decisions + 1)]
+    diffs = [found[f"diff{level}_{index}"] for index in range(2 * decisions + 1)]
     flips = [index for index in range(1, len(levels)) if levels[index] != levels[index - 1]]
-    if levels[0] or len(flips) != 2 or not (flips[0] <= RAMP_DECISIONS < flips[1]):
+    if levels[0] or len(flips) != 2 or not (flips[0] <= decisions < flips[1]):
         raise ValueError(f"the comparator does not flip once on each ramp: decisions {levels}")
     return (diffs[flips[0]] + diffs[flips[1]]) / 2
 
 
-def comparator_noise_deck():
+def comparator_noise_deck(level=TARGET):
     """The preamplifier's noise at its outputs with the latch in reset (CLK high) and EN high. ngspice
     has no periodic noise analysis and its devices are silent in transient, so this .noise stands
     in for the noise of a decision, and the latch's own noise, divided by the preamplifier's gain, is
@@ -525,13 +561,13 @@ XCOMP VDD 0 CLK SEARCH VOUT CMP_REF COMP PBIAS tia_comp
 CCOMP COMP 0 10f
 
 * VOUT's own noise is the model's, so its stand-in resistance makes none here
-VINP INPS 0 dc {TARGET} ac 0
+VINP INPS 0 dc {level} ac 0
 RVOUT INPS VOUT 10k noisy=0
 CVOUT VOUT 0 3.2p
 VTEST TEST 0 {{vdd}}
 CPADV PAD_VOUT 0 20p
 RMETER PAD_VOUT 0 1g
-VTGT TGTS 0 {TARGET}
+VTGT TGTS 0 {level}
 RTGT TGTS PAD_TGT 1k
 CPADT PAD_TGT 0 20p
 VSEARCH SEARCH 0 {{vdd}}
@@ -554,16 +590,16 @@ echo pre_noise = $&level
 """])
 
 
-def measure_comparator_noise(folder):
+def measure_comparator_noise(folder, level=TARGET, name="comp_noise"):
     """rms noise of the preamplifier referred to its input, V."""
-    found = spice.figures(spice.run(comparator_noise_deck(), folder, "comp_noise"))
+    found = spice.figures(spice.run(comparator_noise_deck(level), folder, name))
     if not found["pre_gain"] > 1:
         raise ValueError(f"the preamplifier's gain is {found['pre_gain']:g}")
     return found["pre_noise"] / found["pre_gain"], found["pre_gain"]
 
 
-def sample_header(seed):
-    text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+def seeded(text, seed):
+    """A header with mismatch switched on and its own seed."""
     text, switched = re.subn(r"(?m)^\.param MC_MM_SWITCH=0\s*$", ".param MC_MM_SWITCH=1", text)
     text, seeded = re.subn(r"(?m)^\.option seed=\d+\s*$", f".option seed={seed}", text)
     if switched != 1 or seeded != 1:
@@ -571,15 +607,212 @@ def sample_header(seed):
     return text
 
 
+def sample_header(seed):
+    return seeded(Path(os.environ["SIGNOFF_HEADER"]).read_text(), seed)
+
+
 def measure_comparator(folder):
-    nominal = threshold(spice.figures(spice.run(comparator_deck(os.environ["SIGNOFF_HEADER"]), folder, "comp")))
+    """Thresholds at 1.2 V and at 0.70 V, nominal and of each sample."""
+    found = spice.figures(spice.run(comparator_deck(os.environ["SIGNOFF_HEADER"]), folder, "comp"))
+    nominal = (threshold(found), threshold(found, "070", OFFSET_RAMP_DECISIONS))
     samples = []
     for seed in COMPARATOR_SEEDS:
         header = folder / f"header_seed{seed}.spice"
         header.write_text(sample_header(seed))
-        log = spice.run(comparator_deck(header), folder, f"comp_seed{seed}")
-        samples.append(threshold(spice.figures(log)))
+        found = spice.figures(spice.run(comparator_deck(header), folder, f"comp_seed{seed}"))
+        samples.append((threshold(found), threshold(found, "070", OFFSET_RAMP_DECISIONS)))
     return nominal, samples
+
+
+# offset trim
+
+def opamp_text():
+    """The op-amp as its schematic. Magic's extraction is flat and merges the string's series units,
+    so an extracted run reads the schematic, which lvs holds the layout to."""
+    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    if re.search(r"(?im)^\.subckt\s+tia_opamp\b", text):
+        return subcircuit(text, "tia_opamp")
+    return subcircuit((ROOT / "circuit/tia_opamp.spice").read_text(), "tia_opamp")
+
+
+def string_lengths(text):
+    """Unit, branch and bottom of the offset string, in um of one width: the tap's branch holds one
+    unit of each weight above or below the tap, and the reference's branch must equal it."""
+    lengths = {match[1].lower(): float(match[2]) for match in STRING.finditer(text)}
+    upper = [f"xru{name}" for name in "543210h"]
+    lower = [f"xrl{name}" for name in "543210h"]
+    missing = [name for name in [*upper, *lower, "xrp1", "xrp2", "xrbot"] if name not in lengths]
+    if missing:
+        raise ValueError(f"the offset string has no {', '.join(missing)}")
+    unit = lengths["xru0"]
+    weights = [32, 16, 8, 4, 2, 1, 0.5]
+    for side in (upper, lower):
+        for name, weight in zip(side, weights):
+            if abs(lengths[name] / (weight * unit) - 1) > STRING_TOLERANCE:
+                raise ValueError(f"{name} is {lengths[name]} um, not {weight} units of {unit} um")
+    branch = sum(lengths[name] for name in upper)
+    reference = lengths["xrp1"] + lengths["xrp2"]
+    if abs(reference / branch - 1) > STRING_TOLERANCE:
+        raise ValueError(f"the reference branch is {reference} um against the tap's {branch} um")
+    return unit, branch, lengths["xrbot"]
+
+
+def header_at(text, temp, res):
+    """A header at another temperature, with the body sheet of the resistor corner at it."""
+    text, moved = re.subn(r"(?m)^\.temp[ \t]+\S+[ \t]*$", f".temp {temp:g}", text)
+    text, sheet = re.subn(r"(?m)^\.param xhigh_rs=\S+[ \t]*$", f".param xhigh_rs={spice.xhigh_rs(res, temp):.1f}",
+                          text)
+    if moved != 1 or sheet != 1:
+        raise ValueError("the header's temperature or xhigh_rs line is not where it is expected")
+    return text
+
+
+def offset_deck(header, code, phase, transient=False):
+    """The channel at zero input, TRIM at 10000 and TEST low, at one offset code, from an operating
+    point or, with transient, from power-up as in the offset bench.
+
+    Each code gets a deck of its own, because an operating point started from another code's was
+    not safe: at -40 C one left VOUT 0.5 mV off with IN within 7 uV of a transient's, and another
+    put IN at -0.44 V after a move from code 0 to 63. The codes are read at IN, where the op-amp's
+    offset is, and VOUT only at mid-scale."""
+    pins = "\n".join(f"alter vofs{bit} dc = {'$&supply' if code >> bit & 1 else 0}" for bit in range(6))
+    start = "" if transient else f".include {ROOT / 'bench/start.spice'}"
+    if transient:
+        analysis = """tran 0.1u 200u 0 0.1u uic
+meas tran early avg v(in) from=170u to=180u
+meas tran late avg v(in) from=190u to=200u
+meas tran reference avg v(vref) from=190u to=200u
+meas tran output avg v(vout) from=190u to=200u
+meas tran supplied avg i(vrefs) from=190u to=200u
+let moving = abs(late - early)
+echo in_moving = $&moving
+let level = late
+echo vin = $&level
+let level = late - reference
+echo in = $&level
+let level = output - reference
+echo out = $&level
+let level = reference
+echo vref = $&level
+let level = -supplied
+echo iref = $&level"""
+    else:
+        analysis = """op
+let level = v(in)
+echo vin = $&level
+let level = v(in) - v(vref)
+echo in = $&level
+let level = v(vout) - v(vref)
+echo out = $&level
+let level = v(vref)
+echo vref = $&level
+let level = -i(vrefs)
+echo iref = $&level"""
+    return "\n".join([
+        "op-amp offset in the channel at one offset code", f".include {header}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".include {ROOT / 'circuit/tia_channel.spice'}",
+        f".include {ROOT / 'bench/fixture.spice'}", start, f"""
+XCH VDD 0 IN VREF VOUT TEST CLK SEARCH HOLD1 OFSPHASE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RANGE
++ OFS5 OFS4 OFS3 OFS2 OFS1 OFS0 PAD_VOUT PAD_TGT COMP tia_channel
+
+IIN IN 0 dc 0
+CSRC IN 0 10p
+RLEAK IN 0 100g
+
+.option sparse reltol=1e-5
+
+.control
+let supply = @vsup[dc]
+alter vt4 dc = $&supply
+{pins}
+alter vofsphase dc = {'$&supply' if phase else 0}
+{analysis}
+.endc
+.end
+"""])
+
+
+def offset_run(header, code, phase, folder, name):
+    """One code's figures, with IN held at the reference. An operating point that fails or leaves IN
+    off is repeated from power-up: a mismatch sample at 85 C overflowed res_xhigh_po's body in the
+    direct iteration, which voids the run, and one at ff, 1.98 V and -40 C settled with IN at -2.9 V."""
+    repeated = False
+    try:
+        found = spice.figures(spice.run(offset_deck(header, code, phase), folder, name))
+    except RuntimeError:
+        found = None
+    if found is None or abs(found["vin"] - 0.7) > 0.05:
+        repeated = True
+        found = spice.figures(spice.run(offset_deck(header, code, phase, transient=True), folder, f"{name}_tran"))
+        if found["in_moving"] > 20e-6:
+            raise ValueError(f"IN still moves by {found['in_moving']:.3g} V at the end of {name}_tran")
+    if abs(found["vin"] - 0.7) > 0.05:
+        raise ValueError(f"IN at {found['vin']:.4f} V in {name}, not held at the reference")
+    return found, repeated
+
+
+def offset_figures(found):
+    """From each code's figures: IN at the reference at every code, codes in order, and OFSPHASE
+    lowering the offset by half a step. With mid-scale and the ends alone, the step and range."""
+    for (code, phase), figures in found.items():
+        if abs(figures["vin"] - 0.7) > 0.05:
+            raise ValueError(f"IN at {figures['vin']:.4f} V at offset code {code}, not held at the reference")
+    shift = {key: figures["in"] for key, figures in found.items()}
+    codes = sorted(code for code, phase in shift if not phase)
+    order = [shift[code, 0] for code in codes]
+    if codes[0] != 0 or codes[-1] != 63 or 32 not in codes or not all(a < b for a, b in zip(order, order[1:])):
+        raise ValueError(f"the op-amp's offset does not rise with the offset code: {dict(zip(codes, order))}")
+    middle = found[32, 0]
+    figures = {"vos": shift[32, 0], "untrimmed": middle["out"], "step": (shift[63, 0] - shift[0, 0]) / 63,
+               "range_low": shift[32, 0] - shift[0, 0], "range_high": shift[63, 0] - shift[32, 0],
+               "vref": middle["vref"], "iref": middle["iref"]}
+    if (32, 1) in shift:
+        figures["step_middle"] = (shift[33, 0] - shift[31, 0]) / 2
+        figures["half"] = (shift[32, 0] - shift[32, 1]) / figures["step_middle"]
+        if not 0.3 < figures["half"] < 0.7:
+            raise ValueError(f"OFSPHASE moves the offset by {figures['half']:.3f} of a step, not half a step down")
+    return figures
+
+
+def measure_offset(folder, where):
+    """The nominal part at OFFSET_CODES at the corner's temperature and at the ends and mid-scale
+    at the other OFFSET_TEMPS, and the mismatch samples at mid-scale at every one, each temperature
+    with its own header. Also the count of runs taken from power-up."""
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    nominal, samples, repeated = {}, {}, 0
+    for temp in sorted({*OFFSET_TEMPS, where["temp"]}):
+        label = f"{temp:g}".replace("-", "m")
+        text = header_at(header, temp, where["res"])
+        path = folder / f"header_{label}.spice"
+        path.write_text(text)
+        codes = OFFSET_CODES if temp == where["temp"] else ((32, 0), (0, 0), (63, 0))
+        found = {}
+        for code, phase in codes:
+            found[code, phase], slow = offset_run(path, code, phase, folder, f"offset_{label}_{code}_{phase}")
+            repeated += slow
+        nominal[temp] = offset_figures(found)
+        samples[temp] = []
+        for seed in OFFSET_SEEDS if temp in (where["temp"], TRIM_TEMP) else SCALE_SEEDS:
+            path = folder / f"header_{label}_seed{seed}.spice"
+            path.write_text(seeded(text, seed))
+            figures, slow = offset_run(path, 32, 0, folder, f"offset_{label}_seed{seed}")
+            repeated += slow
+            samples[temp].append(figures["in"])
+    return nominal, samples, repeated
+
+
+def mismatch_scales(nominal, samples, reference=TRIM_TEMP):
+    """g(T) of each temperature: the samples' offsets less the nominal one, fitted through zero
+    against the same samples' at the reference temperature."""
+    scales = {}
+    for temp, values in samples.items():
+        moved = np.array(values) - nominal[temp]["vos"]
+        base = np.array(samples[reference][:len(moved)]) - nominal[reference]["vos"]
+        if len(base) < 2 or not np.any(base):
+            raise ValueError("the mismatch scale needs two or more samples that move the offset")
+        scales[temp] = float(base @ moved / (base @ base))
+    return scales
 
 
 # model and report
@@ -593,17 +826,89 @@ def build(folder, where):
     admittance2 = complex(found["y2_re1"], found["y2_im1"])
     parts = measure_channel(folder, network, admittance, admittance2)
     parts["network2_fit"] = fit2
-    nominal, samples = measure_comparator(folder)
+    nominal, both = measure_comparator(folder)
+    samples = [sample for sample, _ in both]
     parts["comparator_noise"], parts["preamplifier_gain"] = measure_comparator_noise(folder)
     channel = model.Channel(network=network, amplifier=parts["amplifier"], cin=parts["cin"], cf=parts["cf"],
-                            leakage=parts["leakage"], read_path=parts["read_path"], threshold=nominal,
+                            leakage=parts["leakage"], read_path=parts["read_path"], threshold=nominal[0],
                             second=second, amplifier2=parts["amplifier2"], cin2=parts["cin2"])
 
     # one decision sees the preamplifier's noise and VOUT's, with the half step shorted at the reset code
     vout_noise = channel.output_noise(model.RESET_CODE, where["temp"])
     parts["vout_noise"] = vout_noise
     channel = dataclasses.replace(channel, decision_noise=float(np.hypot(parts["comparator_noise"], vout_noise)))
+
+    # the offset search decides at 0.70 V, on the same reset code
+    parts["comparator_noise070"], parts["preamplifier_gain070"] = measure_comparator_noise(
+        folder, OFFSET_TARGET, "comp_noise070")
+    parts["threshold070_samples"] = [sample for _, sample in both]
+    parts["offset_nominal"], parts["offset_samples"], parts["offset_repeated"] = measure_offset(folder, where)
+    here = parts["offset_nominal"][where["temp"]]
+
+    # the string's ratio from its drawn lengths, and the gm ratio from the step measured over the range
+    parts["string_ratio"] = model.string_ratio(*string_lengths(opamp_text()))
+    parts["gm_ratio"] = here["step"] / (here["vref"] * parts["string_ratio"])
+    offset = model.OffsetTrim(untrimmed=here["untrimmed"],
+                              step=model.offset_step(here["vref"], parts["string_ratio"], parts["gm_ratio"]),
+                              threshold=nominal[1],
+                              decision_noise=float(np.hypot(parts["comparator_noise070"], vout_noise)))
+    channel = dataclasses.replace(channel, offset=offset)
     return channel, parts, fit, samples
+
+
+def transistor_offset(result):
+    """The kept offset code and the trimmed offset in mV of the search on transistors."""
+    missing = [key for key in ("ofs", "offset_mv") if key not in result]
+    if missing:
+        raise RuntimeError(f"the search on transistors reports no {' or '.join(missing)}, so the offset "
+                           "search can't be compared with the model")
+    return int(result["ofs"]), float(result["offset_mv"])
+
+
+def offset_report(channel, parts, spread, result, temp):
+    """The offset search: the model's nominal code against the transistors', the trimmed offset over
+    the draws, and a part with a 3 sigma op-amp offset at 27 C taken to -40 and 85 C on its code."""
+    offset = channel.offset
+    here = parts["offset_nominal"][temp]
+    code, trimmed = offset.trimmed()
+    ofs, offset_mv = transistor_offset(result)
+    report = {
+        "ofs": ofs, "ofs_model": code, "offset_mv": offset_mv,
+        "offset_model_mv": 1e3 * trimmed, "offset_err_mv": 1e3 * trimmed - offset_mv,
+        "offset_untrimmed_mv": 1e3 * offset.untrimmed, "offset_vos_mv": 1e3 * here["vos"],
+        "offset_step_mv": 1e3 * offset.step, "offset_step_middle_mv": 1e3 * here["step_middle"],
+        "offset_half_step": here["half"], "offset_range_low_mv": 1e3 * here["range_low"],
+        "offset_range_high_mv": 1e3 * here["range_high"], "offset_unit_mv": 1e3 * here["vref"] * parts["string_ratio"],
+        "offset_gm_ratio": parts["gm_ratio"], "vref_current_na": 1e9 * here["iref"],
+        "threshold070_mv": 1e3 * offset.threshold, "threshold070_sigma_mv": 1e3 * spread.offset_threshold_sigma,
+        "threshold070_samples_mean_mv": 1e3 * float(np.mean(parts["threshold070_samples"])),
+        "comparator_noise070_uv": 1e6 * parts["comparator_noise070"],
+        "offset_decision_noise_uv": 1e6 * offset.decision_noise, "vos_sigma_mv": 1e3 * spread.vos_sigma,
+        "offset_runs_from_power_up": parts["offset_repeated"],
+    }
+
+    share, offsets = model.offset_yield(channel, spread, YIELD_DRAWS, YIELD_SEED)
+    low, high = model.three_sigma_band(offsets)
+    report.update({"offset_yield_pct": share, "offset3s_low_mv": 1e3 * low, "offset3s_high_mv": 1e3 * high,
+                   "offset3s_mv": 1e3 * (low if abs(low) > abs(high) else high),
+                   "offset_min_mv": 1e3 * float(offsets.min()), "offset_max_mv": 1e3 * float(offsets.max())})
+
+    # drift of a part 3 sigma off in either direction, the comparator at its nominal threshold
+    nominal, samples = parts["offset_nominal"], parts["offset_samples"]
+    scales = mismatch_scales(nominal, samples)
+    temps = tuple(sorted(nominal))
+    drift = model.OffsetDrift(temps=temps, untrimmed=tuple(nominal[t]["untrimmed"] for t in temps),
+                              steps=tuple(nominal[t]["step"] for t in temps), scales=tuple(scales[t] for t in temps))
+    part = 3 * float(np.std(samples[TRIM_TEMP], ddof=1))
+    parts_moved = [model.offset_drift_after_trim(drift, mismatch, offset.threshold, (-40.0, 85.0), TRIM_TEMP)
+                   for mismatch in (-part, part)]
+    for index, name in enumerate(("m40", "85")):
+        value, kept = max(((moved[index][1], kept) for kept, moved in parts_moved), key=lambda item: abs(item[0]))
+        report.update({f"offset_drift_{name}_mv": 1e3 * value, f"offset_drift_{name}_code": kept,
+                       f"offset_scale_{name}": scales[(-40.0, 85.0)[index]]})
+    report["offset_part_mv"] = 1e3 * part
+    report["offset_drift_nominal"] = [[t, 1e3 * nominal[t]["untrimmed"], 1e3 * nominal[t]["step"]] for t in temps]
+    return report
 
 
 def units_of(network):
@@ -622,6 +927,7 @@ def main():
     result = trim.search(folder)
     if not result["done"]:
         raise RuntimeError("the search on transistors did not raise DONE")
+    transistor_offset(result)
     z_err = 100 * (z_model / result["z"] - 1)
     z2_model = channel.transimpedance(code_model, range2=True)
     z2_err = 100 * (z2_model / result["z2"] - 1)
@@ -676,9 +982,12 @@ def main():
     if len(samples) < 2:
         raise ValueError("the comparator's spread needs two or more samples")
     sheet_sigma = SHEET_SIGMA if where["res"] == "typ" else 0.0
+    offset_samples = parts["offset_samples"]
     spread = model.Spread(sheet_sigma=sheet_sigma, unit_sigma=unit_mismatch(), units=units_of(channel.network),
                           threshold_sigma=float(np.std(samples, ddof=1)),
-                          units2=tuple(model.effective_units(strings) for strings in RANGE2_STRINGS))
+                          units2=tuple(model.effective_units(strings) for strings in RANGE2_STRINGS),
+                          vos_sigma=float(np.std(offset_samples[temp], ddof=1)),
+                          offset_threshold_sigma=float(np.std(parts["threshold070_samples"], ddof=1)))
     share, errors = model.trim_yield(channel, spread, YIELD_DRAWS, YIELD_SEED)
     report.update({"yield_pct": share, "draws": len(errors), "threshold_sigma_mv": 1e3 * spread.threshold_sigma,
                    "threshold_samples_mean_mv": 1e3 * float(np.mean(samples)), "sheet_sigma_pct": 100 * sheet_sigma,
@@ -689,6 +998,8 @@ def main():
     share2, errors2 = model.trim_yield(channel, spread, YIELD_DRAWS, YIELD_SEED, range2=True)
     report.update({"yield2_pct": share2, "error2_min_pct": 100 * float(errors2.min()),
                    "error2_max_pct": 100 * float(errors2.max()), "units2": list(spread.units2)})
+
+    report.update(offset_report(channel, parts, spread, result, temp))
 
     (folder / "model.json").write_text(json.dumps(report, indent=1))
     for name, value in report.items():

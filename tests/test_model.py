@@ -563,3 +563,314 @@ def test_decision_noise_moves_codes_only_when_drawn():
 def test_negative_decision_noise_fails():
     with pytest.raises(ValueError):
         channel(decision_noise=-1e-3)
+
+
+# offset trim
+
+def offset_trim(**changes):
+    return dataclasses.replace(model.OffsetTrim(untrimmed=-1.74e-3, step=0.4e-3, threshold=0.0), **changes)
+
+
+def test_string_ratio_by_hand():
+    # 63.5 units of 4.46 um a branch, two branches over 1160 um: one unit is 1/583.68 of VREF, 1.1993 mV
+    ratio = model.string_ratio(4.46, 283.21, 1160.0)
+    assert ratio == pytest.approx(1 / 583.68, rel=1e-5)
+    assert model.offset_step(0.7, ratio, 1 / 3) == pytest.approx(0.39976e-3, rel=1e-4)
+
+
+def test_string_ratio_follows_the_bottom():
+    # no bottom puts VREF across the branch; a bottom of half a branch halves the unit's share
+    assert model.string_ratio(1.0, 100.0, 1e-9) == pytest.approx(1 / 100, rel=1e-9)
+    assert model.string_ratio(1.0, 100.0, 50.0) == pytest.approx(1 / 200, rel=1e-12)
+
+
+@pytest.mark.parametrize("lengths", [(0.0, 283.21, 1160.0), (4.46, float("nan"), 1160.0), (4.46, 283.21, -1.0),
+                                     (300.0, 283.21, 1160.0)])
+def test_garbled_string_fails(lengths):
+    with pytest.raises(ValueError):
+        model.string_ratio(*lengths)
+
+
+def test_offset_output_by_hand():
+    trim = offset_trim()
+    assert trim.output(32) == pytest.approx(-1.74e-3, abs=1e-12)
+    assert trim.output(37) == pytest.approx(0.26e-3, abs=1e-12)
+    assert trim.output(0) == pytest.approx(-14.54e-3, abs=1e-12)
+    assert trim.output(37, phase=True) == pytest.approx(0.06e-3, abs=1e-12)
+
+
+@pytest.mark.parametrize("untrimmed, code, trimmed", [
+    (-1.74e-3, 36, -0.14e-3),     # 4.35 steps below the threshold rounds down to 4
+    (-1.84e-3, 37, 0.16e-3),      # 4.6 steps rounds up to 5
+    (2.0e-3, 27, 0.0),            # exactly five steps above
+    (-20e-3, 63, -7.6e-3),        # past the range: the top code, 31 steps up
+    (20e-3, 0, 7.2e-3),           # past the range the other way: 32 steps down
+])
+def test_kept_offset_code_by_hand(untrimmed, code, trimmed):
+    kept, offset = offset_trim(untrimmed=untrimmed).trimmed()
+    assert kept == code
+    assert offset == pytest.approx(trimmed, abs=1e-12)
+
+
+def test_kept_offset_code_rounds_everywhere():
+    # floor(32.5 + (threshold - untrimmed) / step) within 0 to 63, so the trimmed offset is within half a step
+    for untrimmed in np.linspace(-15e-3, 15e-3, 613) + 0.013e-3:
+        trim = offset_trim(untrimmed=float(untrimmed), threshold=0.3e-3)
+        expected = int(np.clip(np.floor(32.5 + (0.3e-3 - untrimmed) / 0.4e-3), 0, 63))
+        assert trim.search() == expected
+        if 0 < expected < 63:
+            assert abs(trim.output(expected) - 0.3e-3) <= 0.2e-3 + 1e-12
+
+
+def test_offset_search_follows_the_threshold():
+    # a threshold 2 mV high keeps five codes more, and the trimmed offset sits on it
+    low, high = offset_trim().trimmed(), offset_trim(threshold=2e-3).trimmed()
+    assert high[0] - low[0] == 5
+    assert high[1] - low[1] == pytest.approx(2e-3, abs=1e-12)
+
+
+def test_offset_decision_noise_only_when_drawn():
+    noisy = offset_trim(untrimmed=-1.6e-3, decision_noise=1e-3)
+    assert noisy.search() == 36
+    rng = np.random.default_rng(7)
+    assert len({noisy.search(rng) for _ in range(200)}) > 1
+
+
+@pytest.mark.parametrize("changes", [{"step": 0.0}, {"step": -0.4e-3}, {"step": float("nan")},
+                                     {"untrimmed": float("inf")}, {"threshold": float("nan")},
+                                     {"decision_noise": -1e-6}])
+def test_garbled_offset_trim_fails(changes):
+    with pytest.raises(ValueError):
+        offset_trim(**changes)
+
+
+@pytest.mark.parametrize("code", [-1, 64, 2.5])
+def test_offset_code_out_of_range_fails(code):
+    with pytest.raises(ValueError):
+        offset_trim().output(code)
+
+
+def drift(untrimmed=(-1.4e-3, -1.74e-3, -1.95e-3), steps=(0.4e-3,) * 3, scales=(1.0, 1.0, 1.0)):
+    return model.OffsetDrift(temps=(-40.0, 27.0, 85.0), untrimmed=untrimmed, steps=steps, scales=scales)
+
+
+def test_offset_drift_by_hand():
+    # -7 mV of mismatch: 27 C keeps code 54 (-8.74 mV, 21.85 steps), 22 steps up leave +0.06 mV
+    code, moved = model.offset_drift_after_trim(drift(), -7e-3, 0.0, [27.0, -40.0, 85.0])
+    assert code == 54
+    assert [value for _, value in moved] == pytest.approx([0.06e-3, 0.40e-3, -0.15e-3], abs=1e-12)
+
+    # a mismatch part 20% larger at 85 C moves it by 1.4 mV more, and a step 1% larger by 22 x 4 uV
+    code, moved = model.offset_drift_after_trim(drift(scales=(1.0, 1.0, 1.2)), -7e-3, 0.0, [85.0])
+    assert moved[0][1] == pytest.approx(-0.15e-3 - 1.4e-3, abs=1e-12)
+    code, moved = model.offset_drift_after_trim(drift(steps=(0.4e-3, 0.4e-3, 0.404e-3)), -7e-3, 0.0, [85.0])
+    assert moved[0][1] == pytest.approx(-0.15e-3 + 22 * 4e-6, abs=1e-12)
+
+
+def test_offset_drift_interpolates():
+    assert drift().at(56.0) == pytest.approx((-1.845e-3, 0.4e-3, 1.0), rel=1e-9)
+
+
+@pytest.mark.parametrize("changes", [{"scales": (1.0, 1.0)}, {"steps": (0.4e-3, 0.0, 0.4e-3)},
+                                     {"untrimmed": (float("nan"), 0.0, 0.0)}])
+def test_garbled_offset_drift_fails(changes):
+    with pytest.raises(ValueError):
+        drift(**changes)
+    with pytest.raises(ValueError):
+        drift().at(100.0)
+
+
+# offset yield
+
+def test_share_within_by_hand():
+    # made-up trimmed offsets: four of six within 2.5 mV, the edge counted in
+    values = np.array([0.0, 2.5e-3, -2.49e-3, 1e-3, 2.51e-3, -3e-3])
+    assert model.within_share(values, 2.5e-3) == pytest.approx(100 * 4 / 6)
+    assert model.within_share(-values, 2.5e-3) == pytest.approx(100 * 4 / 6)
+
+
+@pytest.mark.parametrize("values", [[], [0.0, float("nan")], [[0.0, 1.0]]])
+def test_share_within_garbled_fails(values):
+    with pytest.raises(ValueError):
+        model.within_share(np.array(values), 2.5e-3)
+
+
+def test_three_sigma_band_by_hand():
+    # mean 1, sample sigma 1
+    assert model.three_sigma_band([0.0, 1.0, 2.0]) == pytest.approx((-2.0, 4.0))
+    with pytest.raises(ValueError):
+        model.three_sigma_band([1.0])
+
+
+def offset_channel(**changes):
+    return channel(offset=offset_trim(untrimmed=0.0, step=0.2e-3, **changes))
+
+
+@pytest.mark.parametrize("sigma, share", [(1e-3, 98.8), (2e-3, 78.9)])
+def test_offset_yield_follows_the_threshold_sigma(sigma, share):
+    # a fine step leaves the comparator's threshold, |N| within 2.5 and 1.25 sigma, and the range
+    # of 6.4 mV is 3.2 sigma or more
+    spread = model.Spread(sheet_sigma=0.0, unit_sigma=0.0, units=(1,) * 7, threshold_sigma=0.0,
+                          offset_threshold_sigma=sigma)
+    result, offsets = model.offset_yield(offset_channel(), spread, 1000, seed=1)
+    assert len(offsets) == 1000
+    assert result == pytest.approx(share, abs=2.5)
+    assert np.std(offsets) == pytest.approx(sigma, rel=0.1)
+
+
+def test_offset_yield_cancels_the_op_amp_offset():
+    # 3 mV of op-amp sigma is trimmed out entirely, and 15 mV runs past the range
+    spread = model.Spread(sheet_sigma=0.0, unit_sigma=0.0, units=(1,) * 7, threshold_sigma=0.0, vos_sigma=3e-3)
+    wide = dataclasses.replace(offset_trim(), step=0.4e-3)
+    result, offsets = model.offset_yield(channel(offset=wide), spread, 500, seed=2)
+    assert result == 100.0
+    assert np.max(np.abs(offsets)) <= 0.2e-3 + 1e-12
+    spread = dataclasses.replace(spread, vos_sigma=15e-3)
+    assert model.offset_yield(channel(offset=wide), spread, 500, seed=2)[0] < 99
+
+
+def test_offset_draws_leave_the_gain_draws_alone():
+    spread = model.Spread(sheet_sigma=0.05, unit_sigma=0.007, units=(32, 16, 8, 4, 2, 1, 2), threshold_sigma=6e-4,
+                          vos_sigma=2e-3, offset_threshold_sigma=0.6e-3)
+    alone = model.trim_yield(channel(), spread, 50, seed=9)[1]
+    assert np.array_equal(alone, model.trim_yield(offset_channel(), spread, 50, seed=9)[1])
+
+
+def test_offset_decision_noise_spreads_the_yield():
+    # the last decisions near the threshold set the kept code, so the spread is about 0.7 of one
+    # decision's noise, and it follows the noise
+    spread = model.Spread(sheet_sigma=0.0, unit_sigma=0.0, units=(1,) * 7, threshold_sigma=0.0)
+    offsets = model.offset_yield(offset_channel(decision_noise=1e-3), spread, 1000, seed=3)[1]
+    assert 0.55e-3 < np.std(offsets) < 0.8e-3
+    doubled = model.offset_yield(offset_channel(decision_noise=2e-3), spread, 1000, seed=3)[1]
+    assert np.std(doubled) / np.std(offsets) == pytest.approx(2, rel=0.15)
+    quiet = model.offset_yield(offset_channel(), spread, 100, seed=3)[1]
+    assert np.ptp(quiet) == 0
+
+
+def test_offset_yield_needs_the_offset_trim():
+    spread = model.Spread(sheet_sigma=0.0, unit_sigma=0.0, units=(1,) * 7, threshold_sigma=0.0)
+    with pytest.raises(ValueError):
+        model.offset_yield(channel(), spread, 10, seed=1)
+    with pytest.raises(ValueError):
+        model.Spread(sheet_sigma=0.0, unit_sigma=0.0, units=(1,) * 7, threshold_sigma=0.0, vos_sigma=-1e-3)
+
+
+# the bench's offset measurements
+
+def test_bench_reads_the_string_through_the_schematic(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "core_schematic.spice"))
+    bench = load_bench()
+    assert bench.string_lengths(bench.opamp_text()) == (2.0, 127.0, 500.0)
+    assert model.string_ratio(*bench.string_lengths(bench.opamp_text())) == pytest.approx(2 / 1127, rel=1e-12)
+
+
+def test_bench_reads_the_string_of_the_schematic_for_a_flat_core(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "core_flat.spice"))
+    bench = load_bench()
+    own = bench.subcircuit((ROOT / "circuit/tia_opamp.spice").read_text(), "tia_opamp")
+    assert bench.opamp_text() == own
+
+
+@pytest.mark.parametrize("edit", [("XRBOT", "XRBIT"), ("l=64\nXRU4", "l=60\nXRU4"), ("l=62", "l=70")])
+def test_bench_refuses_a_garbled_string(edit):
+    text = (CASES / "core_schematic.spice").read_text()
+    assert edit[0] in text
+    with pytest.raises(ValueError):
+        load_bench().string_lengths(text.replace(*edit, 1))
+
+
+def test_bench_header_at_temperature():
+    bench = load_bench()
+    header = ".param MC_MM_SWITCH=0\n.option seed=1 \n.temp 27\n.param vdd=1.8\n.param xhigh_rs=1990.1\n"
+    moved = bench.header_at(header, -40, "typ")
+    assert ".temp -40\n" in moved and ".param xhigh_rs=2343.9\n" in moved
+    assert ".param MC_MM_SWITCH=1" in bench.seeded(moved, 5) and ".option seed=5" in bench.seeded(moved, 5)
+    with pytest.raises(ValueError):
+        bench.header_at(header.replace(".temp 27\n", ""), -40, "typ")
+
+
+def offset_found(shifts, half=0.5, out=-1.7e-3):
+    """What each code's deck prints, from the op-amp's offset at each code."""
+    found = {}
+    for code, value in shifts.items():
+        found[code, 0] = {"vin": 0.7 + value, "in": value, "out": out + value - shifts[32], "vref": 0.69993,
+                          "iref": 73e-9}
+    if 31 in shifts:
+        value = shifts[32] - half * (shifts[33] - shifts[31]) / 2
+        found[32, 1] = dict(found[32, 0], vin=0.7 + value, **{"in": value})
+    return found
+
+
+SHIFTS = {0: -14.19e-3, 31: -2.17e-3, 32: -1.74e-3, 33: -1.35e-3, 63: 10.34e-3}
+
+
+def test_bench_offset_figures_by_hand():
+    figures = load_bench().offset_figures(offset_found(SHIFTS))
+    assert figures["step"] == pytest.approx(24.53e-3 / 63, rel=1e-9)
+    assert figures["step_middle"] == pytest.approx(0.41e-3, rel=1e-9)
+    assert figures["range_low"] == pytest.approx(12.45e-3, rel=1e-9)
+    assert figures["range_high"] == pytest.approx(12.08e-3, rel=1e-9)
+    assert figures["half"] == pytest.approx(0.5, rel=1e-9)
+    assert figures["untrimmed"] == -1.7e-3
+
+
+def test_bench_offset_figures_of_the_ends_alone():
+    ends = {code: SHIFTS[code] for code in (0, 32, 63)}
+    figures = load_bench().offset_figures(offset_found(ends))
+    assert figures["step"] == pytest.approx(24.53e-3 / 63, rel=1e-9)
+    assert "half" not in figures
+
+
+@pytest.mark.parametrize("garble", ["reversed", "phase up", "phase full", "in low", "missing"])
+def test_bench_offset_figures_garbled_fail(garble):
+    bench = load_bench()
+    shifts = {code: -value for code, value in SHIFTS.items()} if garble == "reversed" else SHIFTS
+    half = {"phase up": -0.5, "phase full": 1.0}.get(garble, 0.5)
+    found = offset_found(shifts, half)
+    if garble == "in low":
+        found[63, 0]["vin"] = 0.6
+    if garble == "missing":
+        del found[0, 0]
+    with pytest.raises((ValueError, KeyError)):
+        bench.offset_figures(found)
+
+
+def test_bench_mismatch_scales_by_hand():
+    # every sample 1.2 times its 27 C offset at 85 C, about a nominal that moves by itself
+    bench = load_bench()
+    base = [1e-3, -2e-3, 0.5e-3]
+    nominal = {27.0: {"vos": -1.7e-3}, 85.0: {"vos": -2.3e-3}}
+    samples = {27.0: [-1.7e-3 + value for value in base], 85.0: [-2.3e-3 + 1.2 * value for value in base]}
+    assert bench.mismatch_scales(nominal, samples) == pytest.approx({27.0: 1.0, 85.0: 1.2}, rel=1e-9)
+    with pytest.raises(ValueError):
+        bench.mismatch_scales(nominal, {27.0: [-1.7e-3] * 3, 85.0: [-2.3e-3] * 3})
+
+    # fewer samples at 85 C are fitted against the same samples at 27 C
+    samples[85.0] = samples[85.0][:2]
+    samples[27.0][2] = 0.5
+    assert bench.mismatch_scales(nominal, samples)[85.0] == pytest.approx(1.2, rel=1e-9)
+
+
+def test_bench_needs_the_offset_of_the_transistors():
+    bench = load_bench()
+    assert bench.transistor_offset({"code": 13, "ofs": 36, "offset_mv": 0.12}) == (36, 0.12)
+    with pytest.raises(RuntimeError, match="offset_mv"):
+        bench.transistor_offset({"code": 13, "ofs": 36})
+    with pytest.raises(RuntimeError, match="ofs"):
+        bench.transistor_offset({"code": 13, "done": 1})
+
+
+def test_threshold_at_070_by_hand():
+    # 16 decisions each way at 0.4 mV: up at +0.4 mV, down at -0.4 mV
+    bench = load_bench()
+    up = [-3.2e-3 + 0.4e-3 * index for index in range(17)]
+    diffs = up + up[-2::-1]
+    levels = [int(diff > 0.1e-3) for diff in diffs[:17]] + [int(diff > -0.3e-3) for diff in diffs[17:]]
+    found = {"half": 0.9}
+    for index, (level, diff) in enumerate(zip(levels, diffs)):
+        found[f"comp070_{index}"] = 1.8 * level
+        found[f"diff070_{index}"] = diff
+    assert bench.threshold(found, "070", bench.OFFSET_RAMP_DECISIONS) == pytest.approx(0.0, abs=1e-12)
+    with pytest.raises(KeyError):
+        bench.threshold(found)

@@ -18,6 +18,10 @@ BITS = (4, 3, 2, 1, 0)
 HALF_PERIOD = 12.5e-6
 METER = 1e9
 
+OFFSET_BITS = (5, 4, 3, 2, 1, 0)
+OFFSET_MID = 0b100000
+OFFSET_WINDOW = 2.5e-3
+
 
 def kelvin(celsius):
     return celsius + ZERO_CELSIUS
@@ -145,6 +149,109 @@ class Amplifier:
         return self.en_white * np.sqrt(1 + (self.flicker_corner / np.asarray(frequency, float)) ** self.flicker_slope)
 
 
+# offset trim
+
+def string_ratio(unit, branch, bottom):
+    """Share of VREF across one unit of the offset string. The tap's branch and the reference's,
+    each `branch` long, are in parallel above `bottom` to VSS, all of one width, so lengths stand
+    for resistances: unit / (branch + 2 bottom)."""
+    values = (unit, branch, bottom)
+    if not all(np.isfinite(values)) or min(values) <= 0 or unit > branch:
+        raise ValueError(f"string lengths out of range: unit {unit}, branch {branch}, bottom {bottom}")
+    return unit / (branch + 2 * bottom)
+
+
+def offset_step(vref, ratio, gm_ratio):
+    """VOUT per code: one unit of the string, VREF times its ratio, moves the input by the offset
+    pair's gm over the input pair's."""
+    return vref * ratio * gm_ratio
+
+
+@dataclass(frozen=True)
+class OffsetTrim:
+    """The six-bit offset search. VOUT at zero input moves by one step a code from its untrimmed value
+    at mid-scale, and OFSPHASE lowers it by half a step while the search runs. A trial is kept unless
+    VOUT is above VREF by more than the comparator's threshold, so the kept code is
+    floor(32.5 + (threshold - untrimmed) / step) within 0 to 63, the rounded one."""
+
+    untrimmed: float         # VOUT less VREF at zero input and mid-scale, systematic and mismatch, V
+    step: float              # VOUT per code, V
+    threshold: float         # comparator threshold at 0.70 V, V
+    decision_noise: float = 0.0   # rms noise of one decision referred to VOUT, V
+
+    def __post_init__(self):
+        values = (self.untrimmed, self.step, self.threshold, self.decision_noise)
+        if not all(np.isfinite(values)) or self.step <= 0 or self.decision_noise < 0:
+            raise ValueError(f"offset trim parameters out of range: {self}")
+
+    def output(self, code, phase=False):
+        """VOUT less VREF at zero input. The steps are taken as equal, so the pair's compression
+        near the end codes is left out."""
+        if code not in range(1 << len(OFFSET_BITS)):
+            raise ValueError(f"offset code {code} is outside 0 to 63")
+        return self.untrimmed + (code - OFFSET_MID - 0.5 * phase) * self.step
+
+    def search(self, rng=None):
+        """MSB first with OFSPHASE high; with rng, each decision draws its own noise."""
+        code = 0
+        for bit in OFFSET_BITS:
+            trial = code | 1 << bit
+            noise = self.decision_noise * rng.standard_normal() if rng is not None else 0.0
+            if self.output(trial, phase=True) + noise <= self.threshold:
+                code = trial
+        return code
+
+    def trimmed(self, rng=None):
+        code = self.search(rng)
+        return code, self.output(code)
+
+
+@dataclass(frozen=True)
+class OffsetDrift:
+    """The trimmed offset over temperature, linear between the temperatures where it was measured:
+
+        VOUT - VREF = untrimmed(T) + g(T) m + (code - 32) step(T)
+
+    untrimmed and step are the nominal part's, and m is a part's op-amp offset from mismatch at 27 C,
+    where g is one. The step is VREF times a ratio of like resistors and a gm ratio of two pairs at one
+    current density, so it is expected to stay nearly flat. The mismatch offset is taken to scale by
+    one factor g(T) in every part, which the mismatch samples fit."""
+
+    temps: tuple             # C, rising
+    untrimmed: tuple         # V
+    steps: tuple             # V per code
+    scales: tuple            # g(T)
+
+    def __post_init__(self):
+        columns = (self.temps, self.untrimmed, self.steps, self.scales)
+        if len({len(column) for column in columns}) != 1 or len(self.temps) < 2:
+            raise ValueError("two or more temperatures, each with an offset, a step and a scale, expected")
+        if not all(np.all(np.isfinite(column)) for column in columns) or min(self.steps) <= 0 \
+                or not np.all(np.diff(self.temps) > 0):
+            raise ValueError(f"offset drift out of range: {self}")
+
+    def at(self, temp):
+        """Untrimmed offset, step and mismatch scale at temp."""
+        if not self.temps[0] <= temp <= self.temps[-1]:
+            raise ValueError(f"{temp} C is outside the measured {self.temps[0]} to {self.temps[-1]} C")
+        return tuple(float(np.interp(temp, self.temps, column)) for column in (self.untrimmed, self.steps, self.scales))
+
+    def offset(self, code, mismatch, temp):
+        untrimmed, step, scale = self.at(temp)
+        return OffsetTrim(untrimmed=untrimmed + scale * mismatch, step=step, threshold=0.0).output(code)
+
+    def trim(self, mismatch, threshold, temp):
+        untrimmed, step, scale = self.at(temp)
+        return OffsetTrim(untrimmed=untrimmed + scale * mismatch, step=step, threshold=threshold)
+
+
+def offset_drift_after_trim(drift, mismatch, threshold, temps, trim_temp=27.0):
+    """Trimmed offset across temperature of a part with a mismatch offset m, on the code that a
+    noiseless search at trim_temp keeps."""
+    code = drift.trim(mismatch, threshold, trim_temp).search()
+    return code, [(temp, drift.offset(code, mismatch, temp)) for temp in temps]
+
+
 @dataclass(frozen=True)
 class Channel:
     network: Network
@@ -160,6 +267,7 @@ class Channel:
     second: SecondPath | None = None      # range 2's path, beside the network while RANGE is high
     amplifier2: Amplifier | None = None   # the op-amp under range 2's load
     cin2: float | None = None             # capacitance at IN with RANGE high, F
+    offset: OffsetTrim | None = None    # the offset search at VOUT = VREF
 
     def __post_init__(self):
         if not (self.cin > 0 and self.cf > 0 and self.read_path > 0 and self.meter > 0):
@@ -312,12 +420,15 @@ class Spread:
     units: tuple             # units in Rbase, R16..R1 and the half step (in parallel)
     threshold_sigma: float   # V
     units2: tuple = ()       # units that range 2's base and R16..R1 each spread as, see effective_units
+    vos_sigma: float = 0.0               # op-amp offset at VOUT, V
+    offset_threshold_sigma: float = 0.0  # comparator threshold at 0.70 V, V
 
     def __post_init__(self):
         if len(self.units) != 7 or min(self.units) < 1:
             raise ValueError("unit counts for Rbase, five segments and the half step expected")
-        if min(self.sheet_sigma, self.unit_sigma, self.threshold_sigma) < 0:
-            raise ValueError("a sigma can't be negative")
+        sigmas = (self.sheet_sigma, self.unit_sigma, self.threshold_sigma, self.vos_sigma, self.offset_threshold_sigma)
+        if not all(np.isfinite(sigmas)) or min(sigmas) < 0:
+            raise ValueError(f"a sigma must be finite and not negative: {sigmas}")
         if self.units2 and (len(self.units2) != 6 or not all(np.isfinite(self.units2)) or min(self.units2) <= 0):
             raise ValueError(f"range 2 needs a positive unit count for its base and five segments: {self.units2}")
 
@@ -334,14 +445,16 @@ def effective_units(strings):
 
 def draw_channels(channel, spread, draws, seed):
     """Fixed-seed draws of the channel. A series element of n units spreads as 1/sqrt(n) of a unit,
-    and the half step, two units in parallel, as 1/sqrt(2). Range 2's units come from a stream of
-    their own, so range 1's draws are the same with or without range 2."""
+    and the half step, two units in parallel, as 1/sqrt(2). Range 2's units and the offset search's
+    op-amp offset and threshold come from streams of their own, so range 1's draws are the same
+    with or without them."""
     if draws < 1:
         raise ValueError("at least one draw")
     if channel.second is not None and not spread.units2:
         raise ValueError("a channel with range 2 needs the units of range 2 to be drawn")
     rng = np.random.default_rng(seed)
     second_rng = np.random.default_rng([seed, 2])
+    offset_rng = np.random.default_rng([seed, 3])
     units = np.asarray(spread.units, float)
     for _ in range(draws):
         sheet = 1 + spread.sheet_sigma * rng.standard_normal()
@@ -351,6 +464,11 @@ def draw_channels(channel, spread, draws, seed):
         if channel.second is not None:
             factors2 = 1 + spread.unit_sigma / np.sqrt(spread.units2) * second_rng.standard_normal(6)
             drawn = replace(drawn, second=channel.second.scaled(sheet, factors2))
+        if channel.offset is not None:
+            vos, threshold = offset_rng.standard_normal(2)
+            drawn = replace(drawn, offset=replace(
+                channel.offset, untrimmed=channel.offset.untrimmed + spread.vos_sigma * vos,
+                threshold=channel.offset.threshold + spread.offset_threshold_sigma * threshold))
         yield drawn
 
 
@@ -376,6 +494,33 @@ def drift_after_trim(channel, temps, trim_temp=27.0):
     trimmed = replace(channel, network=channel.network.at_temperature(trim_temp))
     code = trimmed.search()
     return code, [(temp, gain_error(channel, code, temp)) for temp in temps]
+
+
+def within_share(values, window):
+    """Share of values, in percent, within +-window."""
+    values = np.asarray(values, float)
+    if values.ndim != 1 or not len(values) or not np.all(np.isfinite(values)) or not window > 0:
+        raise ValueError("finite values and a positive window expected")
+    return 100.0 * float(np.mean(np.abs(values) <= window))
+
+
+def three_sigma_band(values):
+    """Mean less and plus three sample sigmas."""
+    values = np.asarray(values, float)
+    if values.ndim != 1 or len(values) < 2 or not np.all(np.isfinite(values)):
+        raise ValueError("two or more finite values expected")
+    mean, sigma = float(np.mean(values)), float(np.std(values, ddof=1))
+    return mean - 3 * sigma, mean + 3 * sigma
+
+
+def offset_yield(channel, spread, draws, seed, window=OFFSET_WINDOW):
+    """Share of draws, in percent, whose trimmed offset is within the window of VREF, with the
+    trimmed offset of every draw."""
+    if channel.offset is None:
+        raise ValueError("the channel has no offset trim")
+    decisions = np.random.default_rng([seed, 4])
+    offsets = np.array([drawn.offset.trimmed(decisions)[1] for drawn in draw_channels(channel, spread, draws, seed)])
+    return within_share(offsets, window), offsets
 
 
 def fit_white_and_corner(frequency, density, slopes=np.linspace(0.5, 1.5, 101)):

@@ -1,4 +1,5 @@
-* made up for the model bench's tests: a core whose schematic instantiates its op-amp and trim network
+* made up for the model bench's tests: a core whose schematic instantiates its op-amp, with its offset
+* string, and trim network
 .subckt tia_bias VDD VSS PBIAS
 XRD1 VDD ref1 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=380
 XRD2 VDD ref2 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=380
@@ -6,8 +7,25 @@ XRD3 VDD ref3 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=380
 XRD4 VDD ref4 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=380
 .ends tia_bias
 
-.subckt tia_opamp VDD VSS INP INN OUT PBIAS RANGE_ON
+.subckt tia_opamp VDD VSS INP INN OUT PBIAS RANGE_ON OFS5 OFS4 OFS3 OFS2 OFS1 OFS0 OFSPHASE
 XRZ X XZ VSS sky130_fd_pr__res_xhigh_po w=1.41 l=14.5
+XRU5 INP U4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=64
+XRU4 U4 U3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=32
+XRU3 U3 U2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=16
+XRU2 U2 U1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=8
+XRU1 U1 U0 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=4
+XRU0 U0 UH VSS sky130_fd_pr__res_xhigh_po w=0.35 l=2
+XRUH UH OTAP VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1
+XRLH OTAP L0 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1
+XRL0 L0 L1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=2
+XRL1 L1 L2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=4
+XRL2 L2 L3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=8
+XRL3 L3 L4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=16
+XRL4 L4 L5 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=32
+XRL5 L5 OLO VSS sky130_fd_pr__res_xhigh_po w=0.35 l=64
+XRP2 INP OREF VSS sky130_fd_pr__res_xhigh_po w=0.35 l=62
+XRP1 OREF OLO VSS sky130_fd_pr__res_xhigh_po w=0.35 l=65
+XRBOT OLO VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=500
 .ends tia_opamp
 
 .subckt tia_trim VDD VSS IN OUT VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH HOLD1 RANGE RANGE_ON
@@ -16,7 +34,8 @@ XR4 S5 S4 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
 XR3 S4 S3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=29.735
 .ends tia_trim
 
-.subckt tia_core VDD VSS VREF IN AOUT VOUT PBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH HOLD1 RANGE
-XAMP VDD VSS VREF IN AOUT PBIAS RANGE_ON tia_opamp
+.subckt tia_core VDD VSS VREF IN AOUT VOUT PBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH HOLD1 RANGE OFS5 OFS4 OFS3
++ OFS2 OFS1 OFS0 OFSPHASE
+XAMP VDD VSS VREF IN AOUT PBIAS RANGE_ON OFS5 OFS4 OFS3 OFS2 OFS1 OFS0 OFSPHASE tia_opamp
 XTRIM VDD VSS IN VOUT VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH HOLD1 RANGE RANGE_ON tia_trim
 .ends tia_core
