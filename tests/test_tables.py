@@ -40,6 +40,7 @@ POINTS = [
     ("offset_settling", "trim", (0.083, 0.066, 0.04)),
     ("offset_vref_current", "offset_step", (73.3, 53.7, 98.6)),
     ("offset_monotonic", "offset_step", (0.39, 0.39, 0.40)),
+    ("offset_model_3sigma", "model", (-2.40, -1.93, 2.77)),
 ]
 # rows at one corner: row, bench, corner, value
 SINGLE = [
@@ -48,10 +49,13 @@ SINGLE = [
     ("offset_noise", "noise", "tt", 123.6),
     ("offset_drift_cold", "drift", "tt", 0.18),
     ("offset_drift_hot", "drift", "tt", -0.46),
+    ("offset_model_drift_m40", "model", "tt", 0.46),
+    ("offset_model_drift_85", "model", "tt", -0.29),
+    ("offset_yield", "model", "tt", 99.9),
 ]
 CODE_BENCHES = ("trim", "glitch", "hold", "ac", "loop", "loop2", "noise", "inl", "inl2", "range_change")
 BENCHES = ("ac", "loop", "loop2", "noise", "inl", "inl2", "range_change", "power", "startup", "comp", "trim", "glitch",
-           "hold", "comp_short", "offset_step", "near", "drift")
+           "hold", "comp_short", "offset_step", "near", "drift", "model")
 # low and high ends of the comparator's 3 sigma rows at tt, ss_cold and ff_hot
 THRESHOLDS = {"comparator_threshold_3sigma": ((-1.8, 1.9), (-1.7, 1.85), (-1.75, 2.0)),
               "comparator_threshold_3sigma_070": ((-2.1, 1.95), (-2.0, 1.9), (-2.2, 2.05)),
