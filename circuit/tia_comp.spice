@@ -13,38 +13,45 @@ XM6 STROBE EN_B NOR_MID VDD sky130_fd_pr__pfet_01v8 w=3 l=0.35 nf=1 ad=0.87 as=0
 XM42 PRE_SRC PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM43 PRE_SRC PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM44 PRE_BIAS EN_B PRE_SRC VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM45 PRE_BIAS PRE_BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* tail mirror at 8/4 for a Vdsat of 0.06 V at ss_cold, where the pair leaves the tail 0.12 V at 0.70 V
+* (2/4 had a Vdsat of 0.11 V there)
+XM45 PRE_BIAS PRE_BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM46 PRE_BIAS EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
-XM47 PRE_TAIL PRE_BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM47 PRE_TAIL PRE_BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* preamplifier pair, 120 um2 a device, with 400 kohm loads
-* the loads drop a PTAT voltage near 0.4 V, since the bias is constant-gm, so the gain of about 9 holds
-* at every corner and the StrongARM's own offset is divided by it
+* preamplifier pair with 600 kohm loads
+* The pair's own mismatch is most of the threshold's spread, so each device is 161 um2 for a sigma of
+* 0.37 mV across the pair. A W/L of 13 keeps it in weak inversion and leaves the tail 0.12 V at 0.70 V.
+* The loads drop a PTAT voltage of 0.4 to 0.7 V, since the bias is constant-gm, so the gain of 12 to 14
+* holds at every corner and the StrongARM's own offset is divided by it.
 * INP's drain is PRE_N, which falls as INP rises
-XM48 PRE_N INP PRE_TAIL VSS sky130_fd_pr__nfet_01v8 w=40 l=3 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XM49 PRE_P INN PRE_TAIL VSS sky130_fd_pr__nfet_01v8 w=40 l=3 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XR1 VDD PRE_N VSS sky130_fd_pr__res_xhigh_po w=1.41 l=272
-XR2 VDD PRE_P VSS sky130_fd_pr__res_xhigh_po w=1.41 l=272
+XM48 PRE_N INP PRE_TAIL VSS sky130_fd_pr__nfet_01v8 w=46 l=3.5 nf=1 ad=13.34 as=13.34 pd=92.58 ps=92.58
+XM49 PRE_P INN PRE_TAIL VSS sky130_fd_pr__nfet_01v8 w=46 l=3.5 nf=1 ad=13.34 as=13.34 pd=92.58 ps=92.58
+XR1 VDD PRE_N VSS sky130_fd_pr__res_xhigh_po w=1.41 l=408
+XR2 VDD PRE_P VSS sky130_fd_pr__res_xhigh_po w=1.41 l=408
 
 * tail
 XM7 TAIL STROBE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* input pair
-XM8 DIN_P PRE_P TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=1.75 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM9 DIN_N PRE_N TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=1.75 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* input pair, 14 um2 a device, 0.1 mV at the comparator's input across the pair
+XM8 DIN_P PRE_P TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=1.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM9 DIN_N PRE_N TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=1.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * regenerative pair
 * LAT_P falls first when INP is above INN
-XM10 LAT_P LAT_N DIN_P VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM11 LAT_N LAT_P DIN_N VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* An offset in these nfets counts at about a third of one in the input pair, so at 2/0.3 they gave as much
+* spread as the preamplifier. At 4/1 they give 0.05 mV across the pair and still resolve within 20 ns.
+XM10 LAT_P LAT_N DIN_P VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM11 LAT_N LAT_P DIN_N VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM12 LAT_P LAT_N VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM13 LAT_N LAT_P VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reset to VDD
 XM14 LAT_P STROBE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM15 LAT_N STROBE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM16 DIN_P STROBE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM17 DIN_N STROBE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* DIN's release sets how long each side integrates, so its pfets are 2/1 to match
+XM16 DIN_P STROBE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM17 DIN_N STROBE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wire load, estimate
 C1 LAT_P VSS 2f
