@@ -1235,6 +1235,8 @@ pair's gate, Cf's top plate and the head of Rbase, lies wholly inside the cell.
      - segment shorts
    * - RANGE
      - range 2's tee switch and the op-amp's five output units
+   * - OFS5..OFS0, OFSPHASE
+     - offset code and the offset search's half step
 
 .. image:: plots/tia_core.png
    :alt: tia_core, drawn
@@ -1247,14 +1249,25 @@ its east part and range 2's three 30 x 30 um MIM capacitors above it.
 
 * The lvt input pair is 16 fingers of 6/2.25 um in the order A A B B B B A A A A B B B B A A, with
   a dummy finger at each end, in an n-well tied to TAIL by an n-tap ring, inside a VSS ring.
-* The NMOS mirror is one row of 2/8 um fingers in the order A B B A, with a dummy at each end.
+* The NMOS mirror is one row of 3/12 um fingers in the order A B B A (6/12 um a side), with a dummy at
+  each end.
+* The offset pair XMA1 and XMA2 (16/2.25 um) sits in two ATAIL wells, one on each side of the input
+  pair and each the mirror image of the other, each well holding one 8 um finger of both devices,
+  so the pair shares the input pair's centroid. Its tail XMT4 is one of the source row's units,
+  which run L L T T A L L T L (load, main tail, offset tail), each in its own diffusion with its
+  source west, so all three groups are centred on the middle unit.
+* The VREF string is one stack of w = 0.35 um res_xhigh_po strips lying along x above Cc and Cf,
+  one strip a resistor (XRBOT in seven), with a dummy row at each end, and its 14 unit switches
+  and seven inverters in one column beside it.
 * The tail, load and range-2 output sources are one row of 2/2 um pfets; the five range-2 units
   sit in the same row as the five load units, with their switch XMB and the RANGE_B inverter
   beside them.
 * Both networks are made of units of a single row of 133 upright res_xhigh_po strips at 1.89 um
-  pitch: a dummy, range 1's Rbase (32 units), its binary segments (16, 8, 4, 2 and 1) and half
-  step (two units in parallel), then range 2's 66 units in its series and parallel strings, and a
-  dummy. The dummies are tied to VSS.
+  pitch, a dummy at each end tied to VSS. Range 1's Rbase (32 units), binary segments (16, 8, 4, 2
+  and 1) and half step lie on strips 15 to 79, and range 2's 66 units lie on both sides of them
+  (its base's 5-unit string and its 8 || 1 segment on strips 1 to 14, the rest on 80 to 131). An
+  estimate from the strips' positions gives a tilt of Z2/Z1 of 0.023% per %/mm of sheet gradient
+  along the row at the worst code, against 0.095% with range 2 all to the east.
 * Range 2's segment switches, nine times range 1's, lie east of range 1's, followed by the RANGE
   tee with its VREF shunt and the NAND and inverter that gate RANGE with SEARCH.
 * Cf, Cc and range 2's capacitors are contacted by 2 um met4 straps. IN runs from the pair's gate

@@ -338,9 +338,10 @@ yet and say so. No requirement was eased.
      - R2p lies east of range 1 in the array, centroids about 190 um apart, so a sheet gradient of
        g %/mm tilts Z2/Z1 by about 0.19 g %, which the mismatch samples do not draw.
      - minor
-     - Interleave R2p with range 1, or mirror it about range 1's centroid, when the array is next
-       drawn with the offset circuit. Not done yet.
-     - range2_transimpedance rows, once redrawn with the offset trim.
+     - Range 2's units now lie on both sides of range 1's, its base's 5-unit string and its 8 || 1
+       segment west and the rest east, which an estimate from the strips' positions puts at a tilt
+       of 0.023% per %/mm at the worst code, against 0.095% before.
+     - range2_transimpedance and range2_trim_mismatch rows on the redrawn core, lvs of tia_core.
 
 Review of the offset-trim plan
 ------------------------------
