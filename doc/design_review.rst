@@ -340,7 +340,8 @@ yet and say so. No requirement was eased.
      - minor
      - Range 2's units now lie on both sides of range 1's, its base's 5-unit string and its 8 || 1
        segment west and the rest east, which an estimate from the strips' positions puts at a tilt
-       of 0.023% per %/mm at the worst code, against 0.095% before.
+       of 0.023% per %/mm at the worst code, against 0.095% for the old placement by the same
+       estimate (the review's hand figure was 0.19%).
      - range2_transimpedance and range2_trim_mismatch rows on the redrawn core, lvs of tia_core.
 
 Review of the offset-trim plan
