@@ -146,6 +146,21 @@ Range 2's rows, with RANGE high on the code that range 1's search keeps, from th
 
 <!-- end results -->
 
+At production test both codes are searched in one TEST session, the offset first:
+
+| Step | Tester | Channel and controller |
+|---|---|---|
+| 1 | RST_N low; TEST, START and MODE high; no input current; PAD_TGT driven from the VREF pin as sensed there | OFS at 100000, TRIM at 10000, both done flags low |
+| 2 | releases RST_N and runs CLK at 40 kHz, high for 20 µs of each period | offset search: six decisions MSB first, each trial held two periods, OFSPHASE adding half a step; DONE after twelve periods |
+| 3 | drops START, reads OFS[5:0] | OFS kept while TEST is high |
+| 4 | reads V0 at PAD_VOUT, draws 250 nA, drives PAD_TGT to V0 + 0.500 V, sets MODE low, raises START | gain search from the next rising edge, with the kept offset applied |
+| 5 | waits for DONE | five decisions, one a period; DONE high, HOLD1 low |
+| 6 | reads TRIM[4:0], applies both codes on TRIM_SET and OFS_SET (OFS_SET5 the inverse of OFS5), lowers TEST | the kept codes reach the channel through the static pins |
+
+A search starts only on a rising START after the previous DONE and takes MODE there, TEST low ends
+either search at once, and only RST_N clears the codes. The datasheet's Trim sequence gives the
+timing that the trim benches run.
+
 The comparator's threshold over mismatch runs in CI on a short bench, comp_short
 (bench/comp_short.sp). It holds the comparator, the mux and the bias with the channel's wire, load
 and pad capacitances, and VOUT is driven through the channel's output impedance at the kept code,
