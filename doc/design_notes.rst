@@ -246,7 +246,8 @@ outside the specification's 3%. By hand, six times the pair's area would still l
 3 sigma, and its kickback of 72 to 102 fC into 2.66 to 3.2 pF on VOUT, against 3.1 pF on CMP_REF,
 could differ by 5 mV between the inputs.
 
-A static preamplifier now sits ahead of the StrongARM. Its nfet pair is 40/3 um (120 um2 a device)
+A static preamplifier now sits ahead of the StrongARM. Its nfet pair was 40/3 um (120 um2 a device,
+resized for the offset trim, see Comparator at 0.70 V against the offset trim)
 with 400 kOhm res_xhigh_po loads and a tail of two PBIAS units, and it draws current only while EN
 (SEARCH) is high. The bias is constant-gm, so the drop across the loads follows temperature and the
 gain holds at every corner. The StrongARM's offset is divided by that gain, and its kickback lands
@@ -801,3 +802,24 @@ To shorten offset_step, its largest time step was raised from 0.1 to 0.5 us, whi
 code of the nominal schematic within 1.3 uV. On the extracted core with the planted fault
 offset_weights (bit weights 3 and 4 swapped) VOUT then fell near ground after the change to code
 31, at 0.25 us as well, while 0.1 us gave the fault's true -5.93 mV step. The bench keeps 0.1 us.
+
+Comparator at 0.70 V against the offset trim
+--------------------------------------------
+
+The offset search decides with VOUT near VREF, and its trimmed budget holds the comparator's
+threshold within ±1.8 mV at 3 sigma there. The comparator of the gain trim (a 40/3 um preamplifier
+pair with 400 kOhm loads) gave -2.29 to +1.93 mV at tt, -2.23 to +1.91 at ss_cold and -2.40 to
++2.06 at ff_hot on comp_short at 0.70 V (30 samples, sigma 0.69 to 0.74 mV). A voltage source on
+one gate at a time, scaled by the kit's mismatch sigma of that device, split the 0.70 mV at tt
+into the preamplifier pair 0.43, the latch nfets 0.44, the StrongARM pair 0.23, the DIN resets 0.14
+and the loads 0.10 mV. The preamplifier's tail had 0.123 V across it at ss_cold against a
+saturation voltage of 0.106 V and lost 8% of its current.
+
+The pair is now 46/3.5 um (161 um2 a device) with 600 kOhm loads, so the preamplifier's gain is
+12 to 14, and its tail mirror 8/4 um, which leaves 0.124 V against 0.060 V at ss_cold. The
+StrongARM pair is 8/1.75 um, the latch nfets 4/1 um and the DIN resets 2/1 um. On comp_short
+(``signoff sim signoff/tia.toml comp_short --corner C --samples 30``, commit e3c2f2d) the 3 sigma
+band at 0.70 V is -1.38 to +1.14 mV at tt, -1.41 to +1.17 at ss_cold and -1.41 to +1.19 at ff_hot,
+and at 1.2 V about the same. The slowest latch resolution at ss_cold went from 9.7 to 19 ns, the
+power at tt stayed 21.53 uW, and the comparator adds 65 to 146 fF to VOUT, which moved range 2's
+phase margin at ss_cold by 0.11 deg. A comp_short run takes about a fifth longer.
