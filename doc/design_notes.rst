@@ -823,3 +823,15 @@ band at 0.70 V is -1.38 to +1.14 mV at tt, -1.41 to +1.17 at ss_cold and -1.41 t
 and at 1.2 V about the same. The slowest latch resolution at ss_cold went from 9.7 to 19 ns, the
 power at tt stayed 21.53 uW, and the comparator adds 65 to 146 fF to VOUT, which moved range 2's
 phase margin at ss_cold by 0.11 deg. A comp_short run takes about a fifth longer.
+
+Offset steps with mismatch
+--------------------------
+
+The first string made each bit one w = 0.35 um res_xhigh_po strip, 4.46 um long for the LSB and
+142.72 um for the MSB. Nominal steps were 0.43 mV, but over 30 mismatch samples on the extracted
+core (CI run at commit 3b3fb3f) the largest carry step had a mean of 0.478 mV and a sigma of 0.072
+mV at tt, so mean + 3 sigma reached 0.696 mV at tt, 0.697 mV at ss_cold and 0.746 mV at ff_hot
+(18 samples) against 0.5 mV. The strips are too small for the kit's mismatch of res_xhigh_po, and
+the carry 31 to 32 sets the whole string against the short LSB. The range held (mean - 3 sigma
+10.00 mV at ss_cold, 10.93 mV at tt). This is the first of the step's recorded attempts. The next
+builds each bit from 2^k equal unit strips of larger area, so the carries compare like units.
