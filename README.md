@@ -146,6 +146,32 @@ Range 2's rows, with RANGE high on the code that range 1's search keeps, from th
 
 <!-- end results -->
 
+The generated tables above are from runs before the offset trim. The offset trim's rows below are
+read from the run folders of the CI run at commit 3b3fb3f (`signoff run signoff/tia.toml`, drawn
+core extracted, comparator resized) before that run had ended; the drift row, which had not run
+there, is from `signoff sim signoff/tia.toml drift --corner tt --schematic` at commit 18c02c5, with
+the comparator before its resizing.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Trimmed offset, VOUT − VREF at zero input after both searches (mV) | -2.5 to 2.5 | 0.096 | 0.173 | 0.224 |
+| Trimmed offset, mean ± 3σ of 30 samples (mV) | -2.5 to 2.5 | -1.12 to 1.11 | | |
+| Largest VOUT error at a decision of either search (mV) | ≤ 0.1 | 0.005 | 0.078 | 0.001 |
+| Near-threshold offset decision: error at a decision, VOUT − PAD_TGT after the search (mV) | ≤ 0.1; -2.5 to 2.5 | | 0.0005; 0.083 | |
+| Largest offset step, mean ± 3σ of 30 samples (mV) | ≤ 0.5 | 0.26 to 0.70, not met | 0.25 to 0.70, not met | 0.25 to 0.75 (18 samples), not met |
+| Offset range either side of mid-scale, mean ± 3σ (mV) | ≥ 10 | 10.93 to 13.33 | 10.00 to 13.67 | 11.57 to 13.37 (18 samples) |
+| Input noise at 1 kHz, worst of offset codes 0, 31, 32, 63 (fA/√Hz) | ≤ 136.5 | 123.4 | | |
+| Comparator threshold at 0.70 V, mean ± 3σ of 30 samples (mV) | -1.8 to 1.8 | -1.38 to 1.14 | -1.41 to 1.17 | -1.41 to 1.19 |
+| A -7 mV part trimmed at 27 °C, read at -40 and 85 °C (mV), schematic | -2.5 to 2.5 | 0.18 and -0.46 | | |
+| Model bench: trimmed offset, mean ± 3σ of 1,000 draws (mV) | -2.5 to 2.5 | -1.40 to 1.38 | -1.23 to 1.23 | -1.59 to 1.59 |
+| Model bench: a 3σ part trimmed at 27 °C, read at -40 and 85 °C (mV) | -2.5 to 2.5 | 0.30 and -0.41 | | |
+| Model bench: trimmed offset within ±2.5 mV, stretch (%) | ≥ 99.7 | 100.0 | | |
+
+The trimmed offset in range 2 is 3.29, 3.17 and 2.78 nA at tt, ss_cold and ff_hot in the same run.
+The VREF pin draws 72.8 to 73.8 nA at tt over the 30 samples of offset_step in the same run, and
+the power at tt with the offset circuit at mid-scale is 21.53 µW on the schematic (`signoff sim
+signoff/tia.toml power --corner tt --schematic`), with the comparator before and after its resizing.
+
 At production test both codes are searched in one TEST session, the offset first:
 
 | Step | Tester | Channel and controller |
@@ -180,13 +206,14 @@ little wider. The two benches draw mismatch differently, so their samples are no
 one.
 
 The channel also holds at four crossings of process, supply, temperature and passives outside CI
-(Crossings, from `make crossings`). The datasheet gives the characteristics of both ranges over the
-corners, the gain error before and after trim and the power over the range. What is not met or not
-built yet is listed in the pending list, signoff/pending, which CI prints. It is empty at commit
-996ec99, whose signoff runs ended SIGNOFF PASS for both configurations. On eight cores
-`signoff run signoff/tia.toml` took 34 min there, 28 min of it for the rows and 6 min for the
-faults. The whole of CI (`.ci/run` on a clean clone with an empty HOME) passed in 44 min at commit
-ffc8f46, against its aim of 60 min with every row in it.
+(Crossings, from `make crossings`, before the offset trim). The datasheet gives the characteristics
+of both ranges over the corners, the gain error before and after trim and the power over the range.
+What is not met or not built yet is listed in the pending list, signoff/pending, which CI prints.
+The whole of CI (`.ci/run` on a clean clone with an empty HOME) passed in 44 min at commit ffc8f46,
+before the offset trim. With the offset trim every trim run carries both searches and took 450 to
+610 s of CPU on the extracted core, so the 33 runs of the trim bench alone took the first 47 min of
+the CI run at commit 3b3fb3f on eight cores, and that run was still going at 90 min. CI is over its
+aim of 60 min.
 
 Eight planted faults, each a patch in tests/faults whose first lines say that it is a deliberate test
 bug, are applied by signoff to a copy of the project and must each fail a check:
