@@ -275,7 +275,8 @@ yet and say so. No requirement was eased.
        channel bench takes about twice the CPU, so the comparator's 90 mismatch runs moved to
        make comparator, whose results are recorded in the datasheet. They came back into CI on
        comp_short, which drives the comparator through the channel's output impedance at about a
-       tenth of a comp run's CPU.
+       tenth of a comp run's CPU. With the offset trim each trim run took 450 to 610 s of CPU on
+       the extracted core, and CI is over its 60 minutes (README).
      - CI time in the README.
    * - 28
      - The offset search decides at VOUT near 0.70 V, where the preamplifier's NMOS pair and tail
@@ -400,7 +401,8 @@ temperature and stays open. No requirement was eased.
      - An auxiliary pair inside the op-amp, its gates on taps of a 9.5 MOhm string from INP; the
        step is a ratio of lengths and VREF; PAD_TGT follows the VREF pin in the trim bench.
      - offset_step, offset_monotonic, offset_range (30 samples at each corner),
-       offset_vref_current, offset_noise.
+       offset_vref_current, offset_noise. offset_step is not met with mismatch (0.70 to 0.75 mV at
+       3 sigma) and stands in signoff/pending.
    * - 38
      - A step derived from the bias scales with absolute temperature, so a -7 mV part moves by
        -1.6 and +1.4 mV after a 27 C trim.
