@@ -148,9 +148,7 @@ Range 2's rows, with RANGE high on the code that range 1's search keeps, from th
 
 The generated tables above are from runs before the offset trim. The offset trim's rows below are
 read from the run folders of the CI run at commit 3b3fb3f (`signoff run signoff/tia.toml`, drawn
-core extracted, comparator resized) before that run had ended; the drift row, which had not run
-there, is from `signoff sim signoff/tia.toml drift --corner tt --schematic` at commit 18c02c5, with
-the comparator before its resizing.
+core extracted, comparator resized) before that run had ended, the drift row read once that bench had run.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -162,7 +160,7 @@ the comparator before its resizing.
 | Offset range either side of mid-scale, mean ± 3σ (mV) | ≥ 10 | 10.93 to 13.33 | 10.00 to 13.67 | 11.57 to 13.37 (18 samples) |
 | Input noise at 1 kHz, worst of offset codes 0, 31, 32, 63 (fA/√Hz) | ≤ 136.5 | 123.4 | | |
 | Comparator threshold at 0.70 V, mean ± 3σ of 30 samples (mV) | -1.8 to 1.8 | -1.38 to 1.14 | -1.41 to 1.17 | -1.41 to 1.19 |
-| A -7 mV part trimmed at 27 °C, read at -40 and 85 °C (mV), schematic | -2.5 to 2.5 | 0.18 and -0.46 | | |
+| A -7 mV part trimmed at 27 °C, read at -40 and 85 °C (mV) | -2.5 to 2.5 | 0.44 and -0.12 | | |
 | Model bench: trimmed offset, mean ± 3σ of 1,000 draws (mV) | -2.5 to 2.5 | -1.40 to 1.38 | -1.23 to 1.23 | -1.59 to 1.59 |
 | Model bench: a 3σ part trimmed at 27 °C, read at -40 and 85 °C (mV) | -2.5 to 2.5 | 0.30 and -0.41 | | |
 | Model bench: trimmed offset within ±2.5 mV, stretch (%) | ≥ 99.7 | 100.0 | | |
