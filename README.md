@@ -210,8 +210,11 @@ What is not met or not built yet is listed in the pending list, signoff/pending,
 The whole of CI (`.ci/run` on a clean clone with an empty HOME) passed in 44 min at commit ffc8f46,
 before the offset trim. With the offset trim every trim run carries both searches and took 450 to
 610 s of CPU on the extracted core, so the 33 runs of the trim bench alone took the first 47 min of
-the CI run at commit 3b3fb3f on eight cores, and that run was still going at 90 min. CI is over its
-aim of 60 min.
+the CI run at commit 3b3fb3f on eight cores, and its rows took 96 min. CI is over its aim of 60 min.
+That run's rows ended FAIL on three items: offset_near_settling, whose 0.0005 mV signoff took for a
+unit slip until the bench declared it as printed, and offset_step and offset_range, which stand in
+signoff/pending (a miss with mismatch, and one false state at ff_hot). CI has not been run again
+since those changes.
 
 Eight planted faults, each a patch in tests/faults whose first lines say that it is a deliberate test
 bug, are applied by signoff to a copy of the project and must each fail a check:
