@@ -835,3 +835,11 @@ mV at tt, so mean + 3 sigma reached 0.696 mV at tt, 0.697 mV at ss_cold and 0.74
 the carry 31 to 32 sets the whole string against the short LSB. The range held (mean - 3 sigma
 10.00 mV at ss_cold, 10.93 mV at tt). This is the first of the step's recorded attempts. The next
 builds each bit from 2^k equal unit strips of larger area, so the carries compare like units.
+
+A false state in one offset_step sample
+---------------------------------------
+
+In the CI run at commit 3b3fb3f, ff_hot's mismatch sample 27 of offset_step ended with IN at
+2.71 V, a false state of the transient with steps of 0.1 us, so offset_step and offset_range had
+no value there and the rows failed. The other 89 runs held IN at the reference. Not fixed yet; the
+rows stand in signoff/pending.
