@@ -390,11 +390,9 @@ def stimulus(glitches=(), hold=False, part=0.0, low_at=None):
 def run_search(folder, kind="normal", part=0.0):
     glitched = kind == "glitches"
     schedule = Schedule(OFFSET_GLITCH_DELAY, GAIN_GLITCH_DELAY) if glitched else Schedule()
-    glitches = glitch_times(Schedule()) if glitched else ()
-    if glitched:
-        # glitch times follow the undisturbed offset search and the gain search that the offset
-        # glitch delayed; the gain glitches all fall in the restarted gain searches
-        glitches = (glitches[0], *(schedule.gain_launch + delay for delay in GAIN_GLITCHES))
+    # the delayed schedule starts the offset search on time and the gain search late, where the
+    # gain glitches must fall
+    glitches = tuple(glitch_times(schedule)) if glitched else ()
     hold = kind == "hold"
     near = kind == "near"
     if near or kind == "drift":
