@@ -10,6 +10,8 @@ IIN IN 0 dc 0
 CSRC IN 0 10p
 RLEAK IN 0 100g
 
+.option method=gear
+
 .control
 * The codes are the ones that bound the sweep. Steps shrink away from mid-scale as the offset
 * pair compresses, and a carry's error grows with the number of unit switches that change, so the
@@ -17,9 +19,10 @@ RLEAK IN 0 100g
 * An operating point per code found false states in the resistor string, so the codes are stepped
 * upwards in one transient, at most 15 codes at a time, and each is read over the last 5 us of its
 * 30 us, about ten times R Cf at ss_cold. Holds of 80 us moved no figure by more than 7 uV there.
-* The first code is read at 100 us, which gives the same figures as 150 us at ss_cold. Steps of up
-* to 0.25 or 0.5 us are not used: with them the extracted core fell into a false state, VOUT near
-* ground, at a code change of a part with two bit weights swapped.
+* The first code is read at 100 us, which gives the same figures as 150 us at ss_cold. The codes
+* change in zero time, which left the trapezoidal rule ringing in the string's nodes, held them
+* below ground and the loop in a false state (VOUT at a rail, IN far from VREF). Gear integration
+* damps that ringing, and with it steps of 0.5 us give the figures of 0.1 us to 0.1 uV.
 let supply = @vsup[dc]
 alter vt4 dc = $&supply
 compose codes values 0 15 16 31 32 33 47 48 63
@@ -39,7 +42,7 @@ while index < length(codes)
   let from = until - 5u
   stop when time > $&until
   if index = 0
-    tran 0.1u 340u 0 0.1u uic
+    tran 0.5u 340u 0 0.5u uic
   else
     resume
   end
