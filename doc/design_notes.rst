@@ -836,10 +836,22 @@ the carry 31 to 32 sets the whole string against the short LSB. The range held (
 10.00 mV at ss_cold, 10.93 mV at tt). This is the first of the step's recorded attempts. The next
 builds each bit from 2^k equal unit strips of larger area, so the carries compare like units.
 
-A false state in one offset_step sample
----------------------------------------
+False states in offset_step
+---------------------------
 
 In the CI run at commit 3b3fb3f, ff_hot's mismatch sample 27 of offset_step ended with IN at
-2.71 V, a false state of the transient with steps of 0.1 us, so offset_step and offset_range had
-no value there and the rows failed. The other 89 runs held IN at the reference. Not fixed yet; the
-rows stand in signoff/pending.
+2.71 V, and in the next run the offset_weights fault did the same at ff_hot's nominal part, so
+offset_step, offset_range and offset_monotonic had no value there. The bench changed the code pins
+in zero time inside a resumed transient. Under the trapezoidal rule the string's nodes then rang
+from step to step, and the solution settled with the whole string below ground (OLO at -0.85 V,
+an unbiased resistor chain cannot hold that), the off switches turned on and VOUT at a rail. Gear
+integration alone cleared the fault's case at steps of 0.5 us, but left three of 30 schematic
+samples at ss_cold in the same state, two of them already at power-up. An operating point in
+place of the start from zero put IN at 4604 V in ten samples.
+
+The bench now ramps each code pin in 1 us from one schedule set before a single transient, as a
+tester's pins would, integrates with Gear, starts from zero with steps of 0.1 us, and still
+checks IN against the reference at the end. All 30 samples at ss_cold on the schematic and at
+ff_hot on the extracted core then gave values (``signoff sim signoff/tia.toml offset_step --corner
+C --samples 30``, commit 14aacb2 with this bench), and the offset_weights fault reads -6.06 mV at
+its swapped carry. The figures of the parts that had settled before moved by under 10 uV.
