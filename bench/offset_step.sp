@@ -17,35 +17,66 @@ RLEAK IN 0 100g
 * pair compresses, and a carry's error grows with the number of unit switches that change, so the
 * largest step is at a carry near mid-scale (15-16, 31-32, 32-33, 47-48) and the range is at 0 and 63.
 * An operating point per code found false states in the resistor string, so the codes are stepped
-* upwards in one transient, at most 15 codes at a time, and each is read over the last 5 us of its
-* 30 us, about ten times R Cf at ss_cold. Holds of 80 us moved no figure by more than 7 uV there.
-* The first code is read at 100 us, which gives the same figures as 150 us at ss_cold. The codes
-* change in zero time, which left the trapezoidal rule ringing in the string's nodes, held them
-* below ground and the loop in a false state (VOUT at a rail, IN far from VREF). Gear integration
-* damps that ringing, and with it steps of 0.5 us give the figures of 0.1 us to 0.1 uV.
+* upwards in one transient and each is read over the last 5 us of its 30 us, about ten times R Cf
+* at ss_cold. Holds of 80 us moved no figure by more than 7 uV there. The first code is read at
+* 100 us, which gives the same figures as 150 us at ss_cold.
+* The code pins ramp in 1 us, as a tester's would, and Gear integration is used. Codes changed in
+* zero time set the string's nodes ringing under the trapezoidal rule, and under Gear at steps of
+* 0.5 us they still left some samples with the string below ground and VOUT at a rail.
 let supply = @vsup[dc]
 alter vt4 dc = $&supply
 compose codes values 0 15 16 31 32 33 47 48 63
+let count = length(codes)
 let vout_mv = codes*0
 let hold = 30u
 let first = 100u
-let index = 0
-while index < length(codes)
-  let c = codes[index]
-  let pin = 0
-  while pin < 6
-    let level = (floor(c/2^pin) - 2*floor(c/2^(pin + 1)))*supply
-    alter vofs$&pin dc = $&level
-    let pin = pin + 1
+let edge = 1u
+
+* one ramped schedule per code pin
+let pin = 0
+while pin < 6
+  let weight = 2^pin
+  let level = (floor(codes[0]/weight) - 2*floor(codes[0]/(2*weight)))*supply
+  set points = ( 0 $&level )
+  let index = 1
+  while index < count
+    let c = codes[index]
+    let change = first + (index - 1)*hold
+    let ramped = change + edge
+    set points = ( $points $&change $&level )
+    let level = (floor(c/weight) - 2*floor(c/(2*weight)))*supply
+    set points = ( $points $&ramped $&level )
+    let index = index + 1
   end
+  if pin = 0
+    alter @vofs0[pwl] = [ $points ]
+  end
+  if pin = 1
+    alter @vofs1[pwl] = [ $points ]
+  end
+  if pin = 2
+    alter @vofs2[pwl] = [ $points ]
+  end
+  if pin = 3
+    alter @vofs3[pwl] = [ $points ]
+  end
+  if pin = 4
+    alter @vofs4[pwl] = [ $points ]
+  end
+  if pin = 5
+    alter @vofs5[pwl] = [ $points ]
+  end
+  let pin = pin + 1
+end
+
+let until = first + (count - 1)*hold
+tran 0.1u $&until 0 0.1u uic
+
+let index = 0
+while index < count
+  let c = codes[index]
   let until = first + index*hold
   let from = until - 5u
-  stop when time > $&until
-  if index = 0
-    tran 0.5u 340u 0 0.5u uic
-  else
-    resume
-  end
   meas tran level avg v(vout) from=$&from to=$&until
   meas tran reference avg v(vref) from=$&from to=$&until
   let vout_mv[index] = 1e3*(level - reference)
@@ -55,7 +86,6 @@ while index < length(codes)
   end
   let read_mv = vout_mv[index]
   echo vout_code$&c = $&read_mv
-  delete all
   let index = index + 1
 end
 let held_at = until - 1u

@@ -12,7 +12,10 @@ XM2 X INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=48 l=2.25 nf=1 ad=13.92 as=13.
 
 * offset pair, a third of the input pair at the same current density, so gm ratio is 1/3 at
 * every corner and its step is a ratio of resistors and VREF
-XMT4 ATAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT4A ATAILM PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT4B ATAILM PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT4C ATAIL PBIAS ATAILM VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT4D ATAIL PBIAS ATAILM VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMA1 MIR OREF ATAIL ATAIL sky130_fd_pr__pfet_01v8_lvt w=16 l=2.25 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMA2 X OTAP ATAIL ATAIL sky130_fd_pr__pfet_01v8_lvt w=16 l=2.25 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
@@ -20,20 +23,20 @@ XMA2 X OTAP ATAIL ATAIL sky130_fd_pr__pfet_01v8_lvt w=16 l=2.25 nf=1 ad=4.64 as=
 * The bridge between VREF and OLO carries 76 mV, so one unit (Ru, l = 4.46) is 1.2 mV between
 * OTAP and OREF and 0.40 mV at VOUT. Each bit's unit sits above OTAP when its bit is low and
 * below when high, so the string current never depends on the code.
-XRU5 INP U4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=142.72
-XRU4 U4 U3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=71.36
-XRU3 U3 U2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=35.68
-XRU2 U2 U1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=17.84
-XRU1 U1 U0 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=8.92
-XRU0 U0 UH VSS sky130_fd_pr__res_xhigh_po w=0.35 l=4.46
-XRUH UH OTAP VSS sky130_fd_pr__res_xhigh_po w=0.35 l=2.23
-XRLH OTAP L0 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=2.23
-XRL0 L0 L1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=4.46
-XRL1 L1 L2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=8.92
-XRL2 L2 L3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=17.84
-XRL3 L3 L4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=35.68
-XRL4 L4 L5 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=71.36
-XRL5 L5 OLO VSS sky130_fd_pr__res_xhigh_po w=0.35 l=142.72
+XRU5 INP U4 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=712.31
+XRU4 U4 U3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=356.04
+XRU3 U3 U2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=177.90
+XRU2 U2 U1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=88.83
+XRU1 U1 U0 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=44.30
+XRU0 U0 UH VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.03
+XRUH UH OTAP VSS sky130_fd_pr__res_xhigh_po w=1.41 l=10.90
+XRLH OTAP L0 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=10.90
+XRL0 L0 L1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.03
+XRL1 L1 L2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=44.30
+XRL2 L2 L3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=88.83
+XRL3 L3 L4 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=177.90
+XRL4 L4 L5 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=356.04
+XRL5 L5 OLO VSS sky130_fd_pr__res_xhigh_po w=1.41 l=712.31
 
 * reference side of the bridge, OREF at 32.5 units above OLO, the tap's value at mid-scale
 XRP2 INP OREF VSS sky130_fd_pr__res_xhigh_po w=0.35 l=138.26
