@@ -11,7 +11,8 @@ XM1 MIR INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=48 l=2.25 nf=1 ad=13.92 as=1
 XM2 X INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=48 l=2.25 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * offset pair, a third of the input pair at the same current density, so gm ratio is 1/3 at
-* every corner and its step is a ratio of resistors and VREF
+* every corner and its step is a ratio of resistors and VREF; its tail is one bias unit drawn as
+* four, two in series by two in parallel, since the tail ratio's mismatch set the range's spread
 XMT4A ATAILM PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT4B ATAILM PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT4C ATAIL PBIAS ATAILM VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -20,27 +21,29 @@ XMA1 MIR OREF ATAIL ATAIL sky130_fd_pr__pfet_01v8_lvt w=16 l=2.25 nf=1 ad=4.64 a
 XMA2 X OTAP ATAIL ATAIL sky130_fd_pr__pfet_01v8_lvt w=16 l=2.25 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * offset string from VREF, 9.6 Meg, 73 nA at tt and under 0.1 uA at ff_hot
-* The bridge between VREF and OLO carries 76 mV, so one unit (Ru, l = 4.46) is 1.2 mV between
-* OTAP and OREF and 0.40 mV at VOUT. Each bit's unit sits above OTAP when its bit is low and
-* below when high, so the string current never depends on the code.
-XRU5 INP U4 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=712.31
-XRU4 U4 U3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=356.04
-XRU3 U3 U2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=177.90
-XRU2 U2 U1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=88.83
-XRU1 U1 U0 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=44.30
+* The bridge between VREF and OLO carries 76 mV, so one unit (Ru) is 1.2 mV between OTAP and OREF
+* and 0.40 mV at VOUT. Each bit's unit sits above OTAP when its bit is low and below when high, so
+* the string current never depends on the code. The bits are w = 1.41 strips, 20 times the area
+* of w = 0.35 ones of the same resistance, so a carry's mismatch stays near 5% of a step. Their
+* bodies (l - 0.0592 um) are binary, 21.97 um a unit, and the reference side matches in squares.
+XRU5 INP U4 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=703.12
+XRU4 U4 U3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=351.59
+XRU3 U3 U2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=175.83
+XRU2 U2 U1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=87.94
+XRU1 U1 U0 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=44.00
 XRU0 U0 UH VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.03
-XRUH UH OTAP VSS sky130_fd_pr__res_xhigh_po w=1.41 l=10.90
-XRLH OTAP L0 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=10.90
+XRUH UH OTAP VSS sky130_fd_pr__res_xhigh_po w=1.41 l=11.04
+XRLH OTAP L0 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=11.04
 XRL0 L0 L1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.03
-XRL1 L1 L2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=44.30
-XRL2 L2 L3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=88.83
-XRL3 L3 L4 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=177.90
-XRL4 L4 L5 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=356.04
-XRL5 L5 OLO VSS sky130_fd_pr__res_xhigh_po w=1.41 l=712.31
+XRL1 L1 L2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=44.00
+XRL2 L2 L3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=87.94
+XRL3 L3 L4 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=175.83
+XRL4 L4 L5 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=351.59
+XRL5 L5 OLO VSS sky130_fd_pr__res_xhigh_po w=1.41 l=703.12
 
 * reference side of the bridge, OREF at 32.5 units above OLO, the tap's value at mid-scale
-XRP2 INP OREF VSS sky130_fd_pr__res_xhigh_po w=0.35 l=138.26
-XRP1 OREF OLO VSS sky130_fd_pr__res_xhigh_po w=0.35 l=144.95
+XRP2 INP OREF VSS sky130_fd_pr__res_xhigh_po w=0.35 l=136.46
+XRP1 OREF OLO VSS sky130_fd_pr__res_xhigh_po w=0.35 l=143.06
 XRBOT OLO VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1160
 
 * unit switches, lvt for a low Ron near 0.7 V at ss_cold (about 0.6 k, 2% of a unit)
