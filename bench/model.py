@@ -47,7 +47,7 @@ TRIM_TEMP = 27.0
 
 # offset codes read on the nominal part at the corner, with OFSPHASE
 OFFSET_CODES = ((32, 0), (31, 0), (33, 0), (32, 1), (0, 0), (63, 0))
-STRING = re.compile(r"^(xr[ul][0-5h]|xrp[12]|xrbot)\s.*\bl=([\d.]+)", re.I | re.M)
+STRING = re.compile(r"^(xr[ul][0-5h]|xrp[12]|xrbot)\s(.*)$", re.I | re.M)
 STRING_TOLERANCE = 0.01
 
 RESISTOR = re.compile(r"^x\S*\s.*\bsky130_fd_pr__res_xhigh_po(?:_(\d+)p(\d+))?\b(.*)$", re.I | re.M)
@@ -635,26 +635,48 @@ def opamp_text():
     return subcircuit((ROOT / "circuit/tia_opamp.spice").read_text(), "tia_opamp")
 
 
-def string_lengths(text):
-    """Unit, branch and bottom of the offset string, in um of one width: the tap's branch holds one
-    unit of each weight above or below the tap, and the reference's branch must equal it."""
-    lengths = {match[1].lower(): float(match[2]) for match in STRING.finditer(text)}
+def string_squares(text):
+    """Unit, branch and bottom of the offset string in squares of the res_xhigh_po body, which
+    compare in resistance across widths: the tap's branch holds one unit of each weight above or
+    below the tap, and the reference's branch must equal it.
+
+    The heads are left out. A code change moves whole resistors with their heads across the tap,
+    so the heads add six pairs to the 63 units moved between codes 0 and 63, under 0.05% of the mean
+    step, and under 0.05% to either branch or the bottom."""
+    squares = {}
+    for match in STRING.finditer(text):
+        name, rest = match[1].lower(), match[2]
+        model_name = re.search(r"\bsky130_fd_pr__res_xhigh_po(?:_(\d+)p(\d+))?\b", rest, re.I)
+        width = re.search(r"\bw=([\d.]+)", rest, re.I)
+        length = re.search(r"\bl=([\d.]+)", rest, re.I)
+        if name in squares:
+            raise ValueError(f"{name} appears twice in the offset string")
+        if not model_name or not length or not (width or model_name[1]) or re.search(r"\b(m|mult)=", rest, re.I):
+            raise ValueError(f"{name} is not one res_xhigh_po with its own w and l: {rest.strip()}")
+        size = float(width[1]) if width else float(f"{model_name[1]}.{model_name[2]}")
+        squares[name] = spice.xhigh_squares(size, float(length[1]))
+
     upper = [f"xru{name}" for name in "543210h"]
     lower = [f"xrl{name}" for name in "543210h"]
-    missing = [name for name in [*upper, *lower, "xrp1", "xrp2", "xrbot"] if name not in lengths]
+    missing = [name for name in [*upper, *lower, "xrp1", "xrp2", "xrbot"] if name not in squares]
     if missing:
         raise ValueError(f"the offset string has no {', '.join(missing)}")
-    unit = lengths["xru0"]
+
+    # every bit its binary weight of XRU0
+    unit = squares["xru0"]
     weights = [32, 16, 8, 4, 2, 1, 0.5]
     for side in (upper, lower):
         for name, weight in zip(side, weights):
-            if abs(lengths[name] / (weight * unit) - 1) > STRING_TOLERANCE:
-                raise ValueError(f"{name} is {lengths[name]} um, not {weight} units of {unit} um")
-    branch = sum(lengths[name] for name in upper)
-    reference = lengths["xrp1"] + lengths["xrp2"]
+            error = squares[name] / (weight * unit) - 1
+            if abs(error) > STRING_TOLERANCE:
+                raise ValueError(f"{name} is {squares[name]:.3f} squares, {100 * error:+.2f}% off {weight} "
+                                 f"units of {unit:.3f}")
+
+    branch = sum(squares[name] for name in upper)
+    reference = squares["xrp1"] + squares["xrp2"]
     if abs(reference / branch - 1) > STRING_TOLERANCE:
-        raise ValueError(f"the reference branch is {reference} um against the tap's {branch} um")
-    return unit, branch, lengths["xrbot"]
+        raise ValueError(f"the reference branch is {reference:.3f} squares against the tap's {branch:.3f}")
+    return unit, branch, squares["xrbot"]
 
 
 def header_at(text, temp, res):
@@ -818,6 +840,9 @@ def mismatch_scales(nominal, samples, reference=TRIM_TEMP):
 # model and report
 
 def build(folder, where):
+    # the string first, so that a misdrawn one stops the bench before its simulations
+    ratio = model.string_ratio(*string_squares(opamp_text()))
+
     found = spice.figures(spice.run(network_deck(switch_nodes()), folder, "network"))
     network, totals, admittance = measure_network(found, where)
     fit = max(abs(network.resistance(code, search) / total - 1) for (code, search), total in totals.items())
@@ -845,8 +870,8 @@ def build(folder, where):
     parts["offset_nominal"], parts["offset_samples"], parts["offset_repeated"] = measure_offset(folder, where)
     here = parts["offset_nominal"][where["temp"]]
 
-    # the string's ratio from its drawn lengths, and the gm ratio from the step measured over the range
-    parts["string_ratio"] = model.string_ratio(*string_lengths(opamp_text()))
+    # the gm ratio from the step measured over the range and the string's drawn ratio
+    parts["string_ratio"] = ratio
     parts["gm_ratio"] = here["step"] / (here["vref"] * parts["string_ratio"])
     offset = model.OffsetTrim(untrimmed=here["untrimmed"],
                               step=model.offset_step(here["vref"], parts["string_ratio"], parts["gm_ratio"]),

@@ -572,10 +572,11 @@ def offset_trim(**changes):
 
 
 def test_string_ratio_by_hand():
-    # 63.5 units of 4.46 um a branch, two branches over 1160 um: one unit is 1/583.68 of VREF, 1.1993 mV
-    ratio = model.string_ratio(4.46, 283.21, 1160.0)
-    assert ratio == pytest.approx(1 / 583.68, rel=1e-5)
-    assert model.offset_step(0.7, ratio, 1 / 3) == pytest.approx(0.39976e-3, rel=1e-4)
+    # a unit of 16.227 squares, branches of 1042.76 over a bottom of 4277.82: one unit is 1/591.51 of
+    # VREF, 1.1834 mV, because each branch carries half the string's current
+    ratio = model.string_ratio(16.227, 1042.76, 4277.82)
+    assert ratio == pytest.approx(1 / 591.508, rel=1e-5)
+    assert model.offset_step(0.7, ratio, 1 / 3) == pytest.approx(0.394472e-3, rel=1e-5)
 
 
 def test_string_ratio_follows_the_bottom():
@@ -584,11 +585,11 @@ def test_string_ratio_follows_the_bottom():
     assert model.string_ratio(1.0, 100.0, 50.0) == pytest.approx(1 / 200, rel=1e-12)
 
 
-@pytest.mark.parametrize("lengths", [(0.0, 283.21, 1160.0), (4.46, float("nan"), 1160.0), (4.46, 283.21, -1.0),
-                                     (300.0, 283.21, 1160.0)])
-def test_garbled_string_fails(lengths):
+@pytest.mark.parametrize("squares", [(0.0, 1042.76, 4277.82), (16.227, float("nan"), 4277.82),
+                                     (16.227, 1042.76, -1.0), (1100.0, 1042.76, 4277.82)])
+def test_garbled_string_fails(squares):
     with pytest.raises(ValueError):
-        model.string_ratio(*lengths)
+        model.string_ratio(*squares)
 
 
 def test_offset_output_by_hand():
@@ -759,10 +760,11 @@ def test_offset_yield_needs_the_offset_trim():
 # the bench's offset measurements
 
 def test_bench_reads_the_string_through_the_schematic(monkeypatch):
+    # the upper bits at w=1.41 and 0.69, the lower at 0.5, the reference and bottom at 0.35
     monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "core_schematic.spice"))
     bench = load_bench()
-    assert bench.string_lengths(bench.opamp_text()) == (2.0, 127.0, 500.0)
-    assert model.string_ratio(*bench.string_lengths(bench.opamp_text())) == pytest.approx(2 / 1127, rel=1e-12)
+    assert bench.string_squares(bench.opamp_text()) == pytest.approx((20.0, 1270.0, 5000.0), rel=1e-9)
+    assert model.string_ratio(*bench.string_squares(bench.opamp_text())) == pytest.approx(2 / 1127, rel=1e-9)
 
 
 def test_bench_reads_the_string_of_the_schematic_for_a_flat_core(monkeypatch):
@@ -772,12 +774,26 @@ def test_bench_reads_the_string_of_the_schematic_for_a_flat_core(monkeypatch):
     assert bench.opamp_text() == own
 
 
-@pytest.mark.parametrize("edit", [("XRBOT", "XRBIT"), ("l=64\nXRU4", "l=60\nXRU4"), ("l=62", "l=70")])
+@pytest.mark.parametrize("edit", [
+    ("XRBOT", "XRBIT"),
+    # XRU5 at 31.5 units, then at 16
+    ("l=866.6192", "l=853.0792"), ("l=866.6192", "l=433.3392"),
+    # XRU4's length kept at w=0.69, and XRL1's at w=1.41: read by length alone, either would pass
+    ("w=1.41 l=433.3392", "w=0.69 l=433.3392"), ("w=0.5 l=17.30848", "w=1.41 l=17.30848"),
+    # the reference branch 3% long
+    ("l=168.17344", "l=178.5"),
+    # a resistor with no width, of another kind, or multiplied
+    ("XRL3 L3 L4 VSS sky130_fd_pr__res_xhigh_po w=0.5", "XRL3 L3 L4 VSS sky130_fd_pr__res_xhigh_po"),
+    ("XRU2 U2 U1 VSS sky130_fd_pr__res_xhigh_po", "XRU2 U2 U1 VSS sky130_fd_pr__res_high_po"),
+    ("l=1355.8192", "l=1355.8192 m=2"),
+    # XRU0 twice
+    ("XRUH UH", "XRU0 UH"),
+])
 def test_bench_refuses_a_garbled_string(edit):
-    text = (CASES / "core_schematic.spice").read_text()
-    assert edit[0] in text
+    text = load_bench().subcircuit((CASES / "core_schematic.spice").read_text(), "tia_opamp")
+    assert text.count(edit[0]) == 1
     with pytest.raises(ValueError):
-        load_bench().string_lengths(text.replace(*edit, 1))
+        load_bench().string_squares(text.replace(*edit))
 
 
 def test_bench_header_at_temperature():

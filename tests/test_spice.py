@@ -28,6 +28,29 @@ def test_xhigh_rs_rejects_unknown_corner():
         spice.xhigh_rs("typ", 400)
 
 
+@pytest.mark.parametrize("width, length, squares", [
+    (1.41, 22.03, 21.9708 / 1.354),
+    # below 0.69 the body narrows by 0.0672 (0.69 - w) more
+    (0.35, 4.46, 4.4008 / 0.271152),
+    (0.69, 6.3992, 10.0),
+    (0.5, 8.68384, 20.0),
+])
+def test_xhigh_squares_by_hand(width, length, squares):
+    assert spice.xhigh_squares(width, length) == pytest.approx(squares, rel=1e-9)
+
+
+def test_xhigh_squares_match_across_widths():
+    # the offset string's unit at w=1.41 and at w=0.35, drawn to one resistance
+    assert spice.xhigh_squares(1.41, 22.03) == pytest.approx(spice.xhigh_squares(0.35, 4.46), rel=5e-4)
+    assert spice.xhigh_squares(1.41, 22.03) / spice.xhigh_squares(1.41, 11.015) == pytest.approx(2.0054, rel=1e-4)
+
+
+@pytest.mark.parametrize("width, length", [(1.41, 0.05), (0.05, 10.0), (float("nan"), 10.0), (1.41, float("inf"))])
+def test_xhigh_squares_rejects_no_body(width, length):
+    with pytest.raises(ValueError):
+        spice.xhigh_squares(width, length)
+
+
 def test_figures_reads_last_value():
     log = "code = 12\nnoise here\nz_mohm = 1.98\ncode = 13\n"
     assert spice.figures(log) == {"code": 13.0, "z_mohm": 1.98}

@@ -153,11 +153,12 @@ class Amplifier:
 
 def string_ratio(unit, branch, bottom):
     """Share of VREF across one unit of the offset string. The tap's branch and the reference's,
-    each `branch` long, are in parallel above `bottom` to VSS, all of one width, so lengths stand
-    for resistances: unit / (branch + 2 bottom)."""
+    each of resistance `branch`, are in parallel above `bottom` to VSS. Each branch carries half the
+    string's current, so the share is unit / (branch + 2 bottom). The three are given in any one
+    measure of resistance, such as squares of one sheet."""
     values = (unit, branch, bottom)
     if not all(np.isfinite(values)) or min(values) <= 0 or unit > branch:
-        raise ValueError(f"string lengths out of range: unit {unit}, branch {branch}, bottom {bottom}")
+        raise ValueError(f"string resistances out of range: unit {unit}, branch {branch}, bottom {bottom}")
     return unit / (branch + 2 * bottom)
 
 

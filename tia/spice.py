@@ -1,5 +1,6 @@
 """Corner parameters and ngspice runs for the channel's command benches."""
 
+import math
 import os
 import re
 import subprocess
@@ -22,6 +23,25 @@ def xhigh_rs(res, temp):
     tc1 = -1.47e-3 - 5e-7 * sheet
     delta = temp - 25.0
     return sheet * (1 + tc1 * delta + XHIGH_TC2 * delta**2)
+
+
+# res_xhigh_po body geometry from the model card, um
+XHIGH_LENGTH_CUT = 0.0592
+XHIGH_WIDTH_CUT = 0.056
+XHIGH_CROWDING = 0.0672
+XHIGH_CROWDING_WIDTH = 0.69
+
+
+def xhigh_squares(width, length):
+    """Squares of a res_xhigh_po body, so that strips of different widths compare in resistance.
+    Below 0.69 um the model card narrows the body further for current crowding. The heads are not
+    included, because they are fixed resistances that do not follow the sheet."""
+    if not (math.isfinite(width) and math.isfinite(length)):
+        raise ValueError(f"res_xhigh_po size w={width} l={length} is not a number")
+    effective = width - XHIGH_WIDTH_CUT - XHIGH_CROWDING * max(XHIGH_CROWDING_WIDTH - width, 0.0)
+    if effective <= 0 or length <= XHIGH_LENGTH_CUT:
+        raise ValueError(f"res_xhigh_po w={width} l={length} leaves no body")
+    return (length - XHIGH_LENGTH_CUT) / effective
 
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
