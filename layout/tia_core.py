@@ -25,7 +25,7 @@ UNIT_L = 29.735
 HEAD = 2.08
 UNIT_PITCH = 1.89
 
-# offset string strips of w=0.35 lying along x, one to a row
+# reference side of the offset string, strips of w=0.35 lying along x, one to a row
 STRING_W = 0.35
 ROW_PITCH = 0.83
 
@@ -251,7 +251,7 @@ VDD_EAST = 166.5
 DUMMY_VSS_X = 341.3
 
 # range 2
-BOOST_X = 39.0
+BOOST_X = 49.5
 XMB_X, RANGE_B_X, RANGE_TAP_X = BOOST_X + 13.9, BOOST_X + 18.5, BOOST_X + 20.3
 WIDE_X, WIDE_PITCH = 208.0, 18.0
 GATE_X, TEE_X = 298.6, 303.2
@@ -261,12 +261,15 @@ UP_Y = SWITCH_P + 6.15
 
 # offset trim: the offset pair's wells, the lines up to the string and the string's own block
 AUX_Y, AUX_OFFSET = 9.0, 32.55
-ATAIL_Y, ATAIL_JOG = 14.0, (21.0, 25.5)
+ATAIL_Y, ATAIL_DROP_X = 14.0, 25.5
 OREF_X, OTAP_X, VREF_X = 40.0, 42.0, 46.0
 OREF_WEST_Y, OTAP_WEST_Y, OREF_EAST_Y, OTAP_EAST_Y = 17.525, 18.15, 8.475, 7.65
 OREF_TURN_Y, OTAP_TURN_Y, VREF_TURN_Y = 57.0, 57.8, 58.6
 VREF_PIN_Y, VREF_JOG_X = 8.3, 28.9
-STRING_X, STRING_Y = 26.5, 62.2
+STRING_X, STRING_Y = 26.5, 76.5
+CHAIN_Y = 63.03
+BITS_X, BITS_Y = 26.5, 87.6
+OLO_DROP_X = 216.0
 RBOT_STRIPS, RBOT_L = 7, 165.715
 CHAIN_X = 17.5
 X_OREF, X_OTAP, X_INP, X_OLO, X_VSS = 22.3, 23.1, 23.9, 24.7, 25.5
@@ -278,10 +281,13 @@ VREF_TRACK, RANGE_TRACK, HOLD1_N_TRACK = 2.8, 3.6, 4.4
 TRIM_TRACK, TRIM_TRACK_PITCH = 5.2, 1.6
 NODE_TRACKS = {"Q5": 0, "Q4": 1, "Q3": 2, "Q2": 3, "Q1": 4, "Q0": 5, "OUT": 6}
 
-# the string from VREF, a row each: the bits in chain order, then the reference side and XRBOT
-STRING_ROWS = [("U5", 142.72), ("U4", 71.36), ("U3", 35.68), ("U2", 17.84), ("U1", 8.92), ("U0", 4.46),
-               ("UH", 2.23), ("LH", 2.23), ("L0", 4.46), ("L1", 8.92), ("L2", 17.84), ("L3", 35.68),
-               ("L4", 71.36), ("L5", 142.72), ("RP1", 144.95), ("RP2", 138.26)] + [("RBOT", RBOT_L)] * RBOT_STRIPS
+# offset string bits from INP to OLO: name, l and strips in series
+STRING_BITS = [("U5", 712.31, 32), ("U4", 356.04, 16), ("U3", 177.90, 8), ("U2", 88.83, 4), ("U1", 44.30, 2),
+               ("U0", 22.03, 1), ("UH", 10.90, 1), ("LH", 10.90, 1), ("L0", 22.03, 1), ("L1", 44.30, 2),
+               ("L2", 88.83, 4), ("L3", 177.90, 8), ("L4", 356.04, 16), ("L5", 712.31, 32)]
+
+# reference side and XRBOT, a row each
+STRING_ROWS = [("RP1", 144.95), ("RP2", 138.26)] + [("RBOT", RBOT_L)] * RBOT_STRIPS
 
 # switch gates between the string's nodes, up the switch column from INP to OLO
 CHAIN_GATES = ["OFS5", "OFS4", "OFS3", "OFS2", "OFS1", "OFS0", "OFSPHASE_N",
@@ -457,30 +463,43 @@ def draw_offset_pair(drawing):
 
 
 def draw_sources(drawing):
-    """Tail (T), offset tail (A) and second-stage (L) units of 2/2 in a VDD well, each in a diffusion
-    of its own with its source west, in an order that puts the centroids of all three on the
-    middle unit. Returns the row's east end and the east end of its PBIAS bars."""
-    roles = "LLTTALLTL"
+    """Tail (T), offset tail (A, B) and second-stage (L) units of 2/2 in a VDD well, each in a
+    diffusion of its own with its source west. The offset tail is two A units in parallel from VDD
+    to ATAILM in series with two B units from ATAILM to ATAIL. The offset tail's four units share
+    the row's middle as centroid, and the tail's and the load's lie within a sixth of a pitch of it.
+    Returns the row's east end and the east end of its PBIAS bars."""
+    roles = "LLATBTLBTALL"
     tap_y = SOURCE_Y + 2 + 0.6
     vdd_y = tap_y + 0.205
     east = SOURCE_X + (len(roles) - 1) * SOURCE_PITCH + 3.0
+    atailm_y, atail_y = SOURCE_Y + 0.6, SOURCE_Y + 1.4
+    atailm, atail = [], []
     for index, role in enumerate(roles):
         row = mos(drawing, SOURCE_X + index * SOURCE_PITCH, SOURCE_Y, 2, 2, [("PBIAS", "bottom")], "p")
         source, drain = row["strips"]
-        drawing.vwire("met1", source, SOURCE_Y + 1.5, vdd_y, 0.23)
+        if role == "B":
+            drawing.via1(source, atailm_y)
+            atailm.append(source)
+        else:
+            drawing.vwire("met1", source, SOURCE_Y + 1.5, vdd_y, 0.23)
         if role == "T":
             drawing.vwire("met1", drain, TAIL_RAIL, SOURCE_Y + 0.5, 0.23)
         elif role == "L":
             drawing.vwire("met1", drain, AOUT_RAIL, SOURCE_Y + 0.5, 0.23)
             drawing.via1(drain, AOUT_RAIL)
+        elif role == "A":
+            drawing.via1(drain, atailm_y)
+            atailm.append(drain)
         else:
-            # ATAIL on met3, east past the west well's X drop, then down to its line
-            drawing.stack(drain, SOURCE_Y + 1.0, 1, 3)
-            jog_y, jog_x = ATAIL_JOG
-            drawing.vwire("met3", drain, jog_y - 0.15, SOURCE_Y + 1.0, 0.3)
-            drawing.hwire("met3", drain - 0.15, jog_x + 0.15, jog_y, 0.3)
-            drawing.vwire("met3", jog_x, ATAIL_Y, jog_y + 0.15, 0.3)
-            drawing.via2(jog_x, ATAIL_Y)
+            drawing.stack(drain, atail_y, 1, 3)
+            atail.append(drain)
+
+    # ATAILM on met2 along the row, ATAIL on met3 and down to its line
+    drawing.hwire("met2", min(atailm) - 0.16, max(atailm) + 0.16, atailm_y, 0.32)
+    drawing.hwire("met3", min(atail) - 0.15, max(atail) + 0.15, atail_y, 0.3)
+    drawing.vwire("met3", ATAIL_DROP_X, ATAIL_Y, atail_y, 0.3)
+    drawing.via2(ATAIL_DROP_X, ATAIL_Y)
+
     drawing.box("psdm", SOURCE_X - 0.125, SOURCE_Y - 0.125, east + 0.125, SOURCE_Y + 2.125)
 
     # PBIAS bars joined, and west to the pin
@@ -1087,11 +1106,11 @@ def string_head(drawing, x, y):
     drawing.box("met1", x - 1.0, y - 0.145, x + 1.0, y + 0.145)
 
 
-def draw_offset_string(drawing):
-    """The offset string as one stack of strips along x, a dummy at each end, each resistor one
-    strip but XRBOT, which takes seven in series. The strips of the bits and of the reference side
-    each come back west on met1 in the gap above them, so all their nodes lie on the west heads.
-    Returns the y of the switch chain's nodes, INP first, and OREF's row."""
+def draw_offset_string(drawing, node_ys):
+    """The string's reference side as one stack of w=0.35 strips along x, a dummy at each end, XRP1
+    and XRP2 one strip each and XRBOT seven in series. XRP1 and XRP2 each come back west on met1 in
+    the gap above them, so their nodes lie on the west heads. Returns OREF's row and the top
+    dummy's west head."""
     rows = [("dummy", RBOT_L)] + STRING_ROWS + [("dummy", RBOT_L)]
     heads = [string_strip(drawing, STRING_X, STRING_Y + index * ROW_PITCH, length)
              for index, (name, length) in enumerate(rows)]
@@ -1103,7 +1122,7 @@ def draw_offset_string(drawing):
     last = len(rows) - 1
     rbot = range(len(STRING_ROWS) - RBOT_STRIPS + 1, last)
 
-    # bits and reference side: each east head back to the next strip's west head, the last to INP
+    # XRP1 from OLO up to OREF, XRP2 from OREF up to INP
     for index in range(1, rbot[0]):
         ex, y = heads[index]["east"]
         wx, _ = heads[index]["west"]
@@ -1125,32 +1144,124 @@ def draw_offset_string(drawing):
         y = heads[index]["west"][1]
         drawing.box("li", x, y - STRING_W / 2, x + HEAD + 0.08, y + ROW_PITCH + STRING_W / 2)
 
-    # OREF and OLO west to their columns, INP's column up to its return
-    node_ys = [heads[index]["west"][1] for index in range(1, rbot[0] - 1)]
+    # OREF and OLO west to their columns, OLO's down to the switch column and INP's up to its return
     oref_y = heads[rbot[0] - 1]["west"][1]
-    for column, index in ((X_OREF, rbot[0] - 1), (X_OLO, rbot[0])):
+    for column, index in ((X_OREF, rbot[0] - 1), (X_OLO, 1), (X_OLO, rbot[0])):
         wx, y = heads[index]["west"]
         string_head(drawing, wx, y)
         drawing.hwire("met1", column - 0.16, wx, y, 0.23)
+    for index in (1, rbot[0]):
+        drawing.via1(X_OLO, heads[index]["west"][1])
     drawing.via1(X_OLO, node_ys[-1])
-    drawing.via1(X_OLO, heads[rbot[0]]["west"][1])
     drawing.vwire("met2", X_OLO, node_ys[-1], heads[rbot[0]]["west"][1], 0.32)
     drawing.vwire("met2", X_INP, node_ys[0], oref_y + ROW_PITCH / 2, 0.32)
 
-    # dummies tied to VSS: the bottom one down to the VSS line at both heads, the top one by its
-    # own columns at both ends
+    # dummies tied to VSS by a column at each end
     for end in ("west", "east"):
         for index in (0, last):
             string_head(drawing, *heads[index][end])
-        x, y = heads[0][end]
-        drawing.box("met1", x - 0.15, OFS_VSS_Y, x + 0.15, y)
-    wx, y = heads[last]["west"]
-    drawing.hwire("met1", X_VSS - 0.16, wx, y, 0.23)
-    for x, y in ((X_VSS, y), heads[last]["east"]):
-        drawing.via1(x, y)
+    for index in (0, last):
+        wx, y = heads[index]["west"]
+        drawing.hwire("met1", X_VSS - 0.16, wx, y, 0.23)
+        for x in (X_VSS, heads[index]["east"][0]):
+            drawing.via1(x, y)
+    for x, y in ((X_VSS, heads[last]["west"][1]), heads[last]["east"]):
         drawing.via1(x, OFS_VSS_Y)
         drawing.vwire("met2", x, OFS_VSS_Y, y, 0.32)
-    return node_ys, oref_y
+    return oref_y, heads[last]["west"]
+
+
+def split(length, count):
+    """count strip lengths on the 5 nm grid that add up to length exactly."""
+    total = round(length * 1000)
+    base = total // count // 5 * 5
+    extra = (total - base * count) // 5
+    assert total % 5 == 0 and extra <= count, (length, count)
+    return [(base + (5 if index < extra else 0)) / 1000 for index in range(count)]
+
+
+def bit_join(drawing, first, second, end):
+    """li across the heads of two neighbouring bit strips at one end."""
+    boxes = []
+    for strip in (first, second):
+        x, bottom, top = strip["x"], strip["bottom"], strip["top"]
+        if end == "bottom":
+            boxes.append((bottom, bottom + HEAD + 0.08))
+        else:
+            boxes.append((top - HEAD - 0.08, top))
+    assert abs(boxes[0][0] - boxes[1][0]) < 0.01, (first, second, end)
+    low = min(low for low, _ in boxes)
+    high = max(high for _, high in boxes)
+    drawing.box("li", first["x"], low, second["x"] + UNIT_W, high)
+
+
+def draw_offset_bits(drawing, node_ys, dummy_head):
+    """The string's bits as one row of upright w=1.41 strips, a dummy at each end, each bit made of
+    near-equal strips in series joined alternately at the bottom and top heads. Full strips stand
+    on one line. The two half steps are short strips level with U0's top, so OTAP lies on their
+    lower heads. Each node rises on met2 from its line out of the switch column; OLO comes west
+    above the range-2 caps before it drops."""
+    strips = []
+
+    def place(length, bottom=BITS_Y):
+        x = BITS_X + len(strips) * UNIT_PITCH
+        unit(drawing, x, bottom, length)
+        strips.append({"x": x, "bottom": bottom, "top": bottom + 2 * HEAD + length})
+        return strips[-1]
+
+    longest = max(max(split(length, count)) for _, length, count in STRING_BITS)
+    place(longest)
+
+    # chain from INP, each node on the head where one bit hands over to the next
+    end = "bottom"
+    nodes = [(1, end)]
+    for name, length, count in STRING_BITS:
+        for number, piece in enumerate(split(length, count)):
+            previous = strips[-1]
+            if not name.endswith("H"):
+                strip = place(piece)
+            elif end == "top":
+                strip = place(piece, previous["top"] - 2 * HEAD - piece)
+            else:
+                strip = place(piece, previous["bottom"])
+            if len(strips) > 2:
+                bit_join(drawing, previous, strip, end)
+            end = "top" if end == "bottom" else "bottom"
+        nodes.append((len(strips) - 1, end))
+    place(longest)
+    right = strips[-1]["x"] + UNIT_W
+    drawing.box("urpm", BITS_X - 0.2, BITS_Y - 0.2, right + 0.2, BITS_Y + 2 * HEAD + longest + 0.2)
+    drawing.box("psdm", BITS_X - 0.2, BITS_Y - 0.2, right + 0.2, BITS_Y + 2 * HEAD + longest + 0.2)
+    assert len(nodes) == len(node_ys)
+
+    # node risers, OLO's by way of a met2 line over the row's foot
+    last = len(nodes) - 1
+    for (index, end), line_y in zip(nodes, node_ys):
+        strip = strips[index]
+        x = strip["x"] + UNIT_W / 2
+        y = strip["bottom"] + HEAD / 2 if end == "bottom" else strip["top"] - HEAD / 2
+        head_contacts(drawing, x, y)
+        drawing.via1(x, y)
+        if index == nodes[last][0]:
+            drawing.hwire("met2", OLO_DROP_X - 0.16, x + 0.16, y, 0.32)
+            x = OLO_DROP_X
+        drawing.vwire("met2", x, line_y, y, 0.32)
+        drawing.via1(x, line_y)
+        drawing.hwire("met1", CHAIN_X, x, line_y, 0.23)
+
+    # dummies tied to VSS, the west one down onto the reference side's top dummy, the east one
+    # by a met3 line across the top heads
+    heads = []
+    for strip in (strips[0], strips[-1]):
+        x = strip["x"] + UNIT_W / 2
+        low, high = strip["bottom"] + HEAD / 2, strip["top"] - HEAD / 2
+        for y in (low, high):
+            head_contacts(drawing, x, y)
+        drawing.vwire("met1", x, low, high, 0.5)
+        drawing.stack(x, high, 1, 3)
+        heads.append((x, high))
+    drawing.vwire("met1", heads[0][0], dummy_head[1] - 0.145, strips[0]["bottom"] + HEAD / 2, 0.5)
+    drawing.hwire("met3", heads[0][0] - 0.245, heads[1][0] + 0.245, heads[0][1], 0.3)
 
 
 def draw_offset_inverter(drawing, px):
@@ -1189,7 +1300,7 @@ def draw_offset_switches(drawing, node_ys):
         drawing.cuts("licon", x1 + 0.12, y - 0.085, x2 - 0.12, y + 0.085, 0.17, 0.34)
         drawing.box("li", x1 + 0.04, y - 0.085, x2 - 0.04, y + 0.085)
         drawing.cuts("mcon", x1 + 0.12, y - 0.085, x2 - 0.12, y + 0.085, 0.17, 0.36)
-        drawing.hwire("met1", x1, STRING_X + 1.5, y, 0.23)
+        drawing.hwire("met1", x1, x2, y, 0.23)
     gate_ys = {}
     for y, net in zip([(a + b) / 2 for a, b in zip(node_ys, node_ys[1:])], CHAIN_GATES):
         drawing.box("poly", x1 - 0.69, y - 0.075, x2 + ENDCAP, y + 0.075)
@@ -1260,7 +1371,9 @@ def main(path):
     gates, gate, vref_x, out_x = draw_range2_switches(drawing, range2_taps)
     hold = draw_switches(drawing, taps, out_x)
     draw_controls(drawing, gates, gate, vref_x, range_point, hold)
-    node_ys, oref_y = draw_offset_string(drawing)
+    node_ys = [CHAIN_Y + index * ROW_PITCH for index in range(len(CHAIN_GATES) + 1)]
+    oref_y, dummy_head = draw_offset_string(drawing, node_ys)
+    draw_offset_bits(drawing, node_ys, dummy_head)
     draw_offset_switches(drawing, node_ys)
     draw_offset_lines(drawing, node_ys, oref_y)
 

@@ -232,7 +232,7 @@ bug, are applied by signoff to a copy of the project and must each fail a check:
 
 ![tia_core, drawn](doc/plots/tia_core.png)
 
-The drawn core, tia_core (342 x 87 µm), is written by layout/tia_core.py. The plot above is
+The drawn core, tia_core (342 x 114 µm), is written by layout/tia_core.py. The plot above is
 generated from its GDS by `make plots` (layout/plot_core.py). `signoff run signoff/tia_core.toml`
 ends SIGNOFF PASS. In the signoff run at commit 996ec99 its drc took 5 s, its lvs 2 s and its
 extraction 2 s.
