@@ -21,30 +21,30 @@ XMA1 MIR OREF ATAIL ATAIL sky130_fd_pr__pfet_01v8_lvt w=16 l=2.25 nf=1 ad=4.64 a
 XMA2 X OTAP ATAIL ATAIL sky130_fd_pr__pfet_01v8_lvt w=16 l=2.25 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * offset string from VREF, 9.6 Meg, 73 nA at tt and under 0.1 uA at ff_hot
-* The bridge between VREF and OLO carries 76 mV, so one unit (Ru) is 1.2 mV between OTAP and OREF
-* and 0.40 mV at VOUT. Each bit's unit sits above OTAP when its bit is low and below when high, so
+* The bridge between VREF and OLO carries 76 mV, so one unit (Ru) is 1.24 mV between OTAP and OREF
+* and 0.41 mV at VOUT. Each bit's unit sits above OTAP when its bit is low and below when high, so
 * the string current never depends on the code. The bits are w = 1.41 strips, 20 times the area
 * of w = 0.35 ones of the same resistance, so a carry's mismatch stays near 5% of a step. Their
-* bodies (l - 0.0592 um) are binary, 21.97 um a unit, and the reference side matches in squares.
-XRU5 INP U4 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=703.12
-XRU4 U4 U3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=351.59
-XRU3 U3 U2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=175.83
-XRU2 U2 U1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=87.94
-XRU1 U1 U0 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=44.00
-XRU0 U0 UH VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.03
-XRUH UH OTAP VSS sky130_fd_pr__res_xhigh_po w=1.41 l=11.04
-XRLH OTAP L0 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=11.04
-XRL0 L0 L1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.03
-XRL1 L1 L2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=44.00
-XRL2 L2 L3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=87.94
-XRL3 L3 L4 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=175.83
-XRL4 L4 L5 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=351.59
-XRL5 L5 OLO VSS sky130_fd_pr__res_xhigh_po w=1.41 l=703.12
+* bodies (l - 0.0592 um) are binary, 22.74 um a unit, and the reference side matches in squares.
+XRU5 INP U4 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=727.75
+XRU4 U4 U3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=363.90
+XRU3 U3 U2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=181.98
+XRU2 U2 U1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=91.02
+XRU1 U1 U0 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=45.54
+XRU0 U0 UH VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.80
+XRUH UH OTAP VSS sky130_fd_pr__res_xhigh_po w=1.41 l=11.43
+XRLH OTAP L0 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=11.43
+XRL0 L0 L1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.80
+XRL1 L1 L2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=45.54
+XRL2 L2 L3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=91.02
+XRL3 L3 L4 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=181.98
+XRL4 L4 L5 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=363.90
+XRL5 L5 OLO VSS sky130_fd_pr__res_xhigh_po w=1.41 l=727.75
 
 * reference side of the bridge, OREF at 32.5 units above OLO, the tap's value at mid-scale
-XRP2 INP OREF VSS sky130_fd_pr__res_xhigh_po w=0.35 l=136.46
-XRP1 OREF OLO VSS sky130_fd_pr__res_xhigh_po w=0.35 l=143.06
-XRBOT OLO VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1160
+XRP2 INP OREF VSS sky130_fd_pr__res_xhigh_po w=0.35 l=141.23
+XRP1 OREF OLO VSS sky130_fd_pr__res_xhigh_po w=0.35 l=148.06
+XRBOT OLO VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1155.1
 
 * unit switches, lvt for a low Ron near 0.7 V at ss_cold (about 0.6 k, 2% of a unit)
 XSU5 INP OFS5 U4 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
