@@ -69,18 +69,18 @@ set missing = "$&missing"
 
 * range 1 at the end codes and either side of mid-scale. The VREF string in the op-amp is
 * res_xhigh_po too, so its thermal noise is added: 4kT of the resistance between the offset pair's
-* gates, k times the string's, with k 0.0806, 0.1087, 0.1086 and 0.0774 at codes 0, 31, 32 and 63.
+* gates, k times the string's, with k 0.0825, 0.1118, 0.1117 and 0.0793 at codes 0, 31, 32 and 63.
 * It reaches the op-amp's input scaled by the offset pair's gain, the measured step over the step at
 * its gates, and IN through 1/Rf and 10.6 pF at 1 kHz. Like Rf's, it is added only where the model
 * makes no noise.
 * k and the step at the gates are ratios of the string's resistances. Its strips differ in width, so
-* they are counted in squares of the res_xhigh_po body: a unit of 16.227, two branches of 1042.8 in
-* parallel, and 4277.8 below them to VSS. Each branch carries half the string's current, so one
-* step is 16.227/(1042.8 + 2 x 4277.8) of VREF at the gates.
+* they are counted in squares of the res_xhigh_po body: a unit of 16.795, two branches of 1066.5 in
+* parallel, and 4259.8 below them to VSS. Each branch carries half the string's current, so one
+* step is 16.795/(1066.5 + 2 x 4259.8) of VREF at the gates.
 op
 let string_ohm = v(vref)/(-i(vrefs))
 set string_ohm = "$&string_ohm"
-let gates_step = v(vref)*16.227/9598.4
+let gates_step = v(vref)*16.795/9586.1
 set gates_step = "$&gates_step"
 let vout_mid = v(vout)
 set vout_mid = "$&vout_mid"
@@ -104,7 +104,7 @@ foreach code 0 31 32 63
     echo Error: false operating point at offset code $code
   end
   noise v(vout) iin dec 1 1k 1k
-  let k = 0.0806*($code eq 0) + 0.1087*($code eq 31) + 0.1086*($code eq 32) + 0.0774*($code eq 63)
+  let k = 0.0825*($code eq 0) + 0.1118*($code eq 31) + 0.1117*($code eq 32) + 0.0793*($code eq 63)
   let string_fa = 1e15*$pair_gain*sqrt(4*1.380649e-23*$kelvin*k*$string_ohm)*$admittance*($rnoise_ratio lt 0.5)
   let total_fa = sqrt((1e15*inoise_spectrum)^2 + 1e30*$missing + string_fa^2)
   echo offset code $code: string $&string_fa, total $&total_fa fA/rtHz

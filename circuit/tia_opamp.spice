@@ -24,27 +24,28 @@ XMA2 X OTAP ATAIL ATAIL sky130_fd_pr__pfet_01v8_lvt w=16 l=2.25 nf=1 ad=4.64 as=
 * The bridge between VREF and OLO carries 76 mV, so one unit (Ru) is 1.24 mV between OTAP and OREF
 * and 0.41 mV at VOUT. Each bit's unit sits above OTAP when its bit is low and below when high, so
 * the string current never depends on the code. The bits are w = 1.41 strips, 20 times the area
-* of w = 0.35 ones of the same resistance, so a carry's mismatch stays near 5% of a step. Their
-* bodies (l - 0.0592 um) are binary, 22.74 um a unit, and the reference side matches in squares.
-XRU5 INP U4 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=727.75
-XRU4 U4 U3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=363.90
-XRU3 U3 U2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=181.98
-XRU2 U2 U1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=91.02
-XRU1 U1 U0 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=45.54
+* of w = 0.35 ones of the same resistance, so a carry's mismatch stays near 5% of a step. Each bit
+* is drawn as 2^k equal strips of 22.80 um in series, whose sum is given here, and the half steps
+* and the reference side are single strips matched to the units' bodies (l - 0.0592 um) in squares.
+XRU5 INP U4 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=729.60
+XRU4 U4 U3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=364.80
+XRU3 U3 U2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=182.40
+XRU2 U2 U1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=91.20
+XRU1 U1 U0 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=45.60
 XRU0 U0 UH VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.80
 XRUH UH OTAP VSS sky130_fd_pr__res_xhigh_po w=1.41 l=11.43
 XRLH OTAP L0 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=11.43
 XRL0 L0 L1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.80
-XRL1 L1 L2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=45.54
-XRL2 L2 L3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=91.02
-XRL3 L3 L4 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=181.98
-XRL4 L4 L5 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=363.90
-XRL5 L5 OLO VSS sky130_fd_pr__res_xhigh_po w=1.41 l=727.75
+XRL1 L1 L2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=45.60
+XRL2 L2 L3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=91.20
+XRL3 L3 L4 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=182.40
+XRL4 L4 L5 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=364.80
+XRL5 L5 OLO VSS sky130_fd_pr__res_xhigh_po w=1.41 l=729.60
 
 * reference side of the bridge, OREF at 32.5 units above OLO, the tap's value at mid-scale
 XRP2 INP OREF VSS sky130_fd_pr__res_xhigh_po w=0.35 l=141.23
 XRP1 OREF OLO VSS sky130_fd_pr__res_xhigh_po w=0.35 l=148.06
-XRBOT OLO VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1155.1
+XRBOT OLO VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1155.105
 
 * unit switches, lvt for a low Ron near 0.7 V at ss_cold (about 0.6 k, 2% of a unit)
 XSU5 INP OFS5 U4 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

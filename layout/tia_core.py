@@ -270,7 +270,7 @@ STRING_X, STRING_Y = 26.5, 76.5
 CHAIN_Y = 63.03
 BITS_X, BITS_Y = 26.5, 87.6
 OLO_DROP_X = 216.0
-RBOT_STRIPS, RBOT_L = 7, 165.715
+RBOT_STRIPS, RBOT_L = 7, 165.015
 CHAIN_X = 17.5
 X_OREF, X_OTAP, X_INP, X_OLO, X_VSS = 22.3, 23.1, 23.9, 24.7, 25.5
 INV_X, INV_PITCH, INV_P_Y, INV_N_Y = 1.8, 2.2, 56.6, 59.03
@@ -282,12 +282,12 @@ TRIM_TRACK, TRIM_TRACK_PITCH = 5.2, 1.6
 NODE_TRACKS = {"Q5": 0, "Q4": 1, "Q3": 2, "Q2": 3, "Q1": 4, "Q0": 5, "OUT": 6}
 
 # offset string bits from INP to OLO: name, l and strips in series
-STRING_BITS = [("U5", 712.31, 32), ("U4", 356.04, 16), ("U3", 177.90, 8), ("U2", 88.83, 4), ("U1", 44.30, 2),
-               ("U0", 22.03, 1), ("UH", 10.90, 1), ("LH", 10.90, 1), ("L0", 22.03, 1), ("L1", 44.30, 2),
-               ("L2", 88.83, 4), ("L3", 177.90, 8), ("L4", 356.04, 16), ("L5", 712.31, 32)]
+STRING_BITS = [("U5", 729.60, 32), ("U4", 364.80, 16), ("U3", 182.40, 8), ("U2", 91.20, 4), ("U1", 45.60, 2),
+               ("U0", 22.80, 1), ("UH", 11.43, 1), ("LH", 11.43, 1), ("L0", 22.80, 1), ("L1", 45.60, 2),
+               ("L2", 91.20, 4), ("L3", 182.40, 8), ("L4", 364.80, 16), ("L5", 729.60, 32)]
 
 # reference side and XRBOT, a row each
-STRING_ROWS = [("RP1", 144.95), ("RP2", 138.26)] + [("RBOT", RBOT_L)] * RBOT_STRIPS
+STRING_ROWS = [("RP1", 148.06), ("RP2", 141.23)] + [("RBOT", RBOT_L)] * RBOT_STRIPS
 
 # switch gates between the string's nodes, up the switch column from INP to OLO
 CHAIN_GATES = ["OFS5", "OFS4", "OFS3", "OFS2", "OFS1", "OFS0", "OFSPHASE_N",
