@@ -66,7 +66,7 @@ Pins
      - trim code, MSB first; a high bit inserts its segment of 16, 8, 4, 2 or 1 units of 43.75 kOhm
    * - OFS5..OFS0
      - input
-     - offset code, offset binary, 100000 is no shift; each step moves VOUT by about 0.43 mV, and
+     - offset code, offset binary, 100000 is no shift; each step moves VOUT by about 0.40 mV, and
        a higher code raises VOUT
    * - OFSPHASE
      - input
@@ -979,12 +979,15 @@ Offset trim
 
 The op-amp's offset reaches VOUT with a gain of one in both ranges, so one offset code serves both.
 An auxiliary pfet pair (XMA1, XMA2, 16/2.25 um) with its own tail, one bias unit beside the main
-pair's three, adds a current to the first stage. Its gates sit on two taps of a string of
+pair's three (drawn as four 2/2 um devices, two in series by two in parallel, for matching), adds
+a current to the first stage. Its gates sit on two taps of a string of
 res_xhigh_po units hung from the op-amp's non-inverting input: a fixed reference tap, and a tap that
 the code moves up or down the string by shorting binary-weighted units above it and the matching
 units below it, so the string's total stays the same. The shift at VOUT is therefore VREF times a
-ratio of lengths times the ratio of the two pairs' transconductances, about 0.43 mV a step, and
-tracks neither UT nor a bias current. The string is about 9.5 MOhm, so it draws 73 nA from the VREF
+ratio of resistances times the ratio of the two pairs' transconductances, about 0.40 mV a step,
+and tracks neither UT nor a bias current. Each bit is 2^k equal w = 1.41 um strips of 22.80 um, so
+a carry compares like units, and the strips are large enough that the kit's mismatch moves a carry
+by about 5% of a step. The string is about 9.5 MOhm, so it draws 73 nA from the VREF
 pin at tt and at most 99 nA at ff_hot, and nothing flows into IN. OFSPHASE inserts half a unit during
 the offset search, so the search's decisions fall half a step apart from the kept code's level and
 the kept code rounds.
@@ -1241,7 +1244,7 @@ pair's gate, Cf's top plate and the head of Rbase, lies wholly inside the cell.
 .. image:: plots/tia_core.png
    :alt: tia_core, drawn
 
-The plot is made from the GDS by ``make plots``. The cell is 342 x 87 um. Cc (27 x 27 um) sits in
+The plot is made from the GDS by ``make plots``. The cell is 342 x 114 um (39,248 um2). Cc (27 x 27 um) sits in
 the west corner above the tail and load sources, with Rz beside it. The input pair lies in the
 west part with the NMOS mirror and the second stage below it, and Cf (22.2 x 22.2 um) east of
 it. The resistor array takes the middle and east, with range 1's and range 2's switches under
@@ -1253,12 +1256,15 @@ its east part and range 2's three 30 x 30 um MIM capacitors above it.
   each end.
 * The offset pair XMA1 and XMA2 (16/2.25 um) sits in two ATAIL wells, one on each side of the input
   pair and each the mirror image of the other, each well holding one 8 um finger of both devices,
-  so the pair shares the input pair's centroid. Its tail XMT4 is one of the source row's units,
-  which run L L T T A L L T L (load, main tail, offset tail), each in its own diffusion with its
-  source west, so all three groups are centred on the middle unit.
-* The VREF string is one stack of w = 0.35 um res_xhigh_po strips lying along x above Cc and Cf,
-  one strip a resistor (XRBOT in seven), with a dummy row at each end, and its 14 unit switches
-  and seven inverters in one column beside it.
+  so the pair shares the input pair's centroid. Its tail XMT4 is four of the source row's units,
+  which run L L A T B T L B T A L L (load, main tail, offset tail from VDD to ATAILM and from
+  ATAILM to ATAIL), each in its own diffusion with its source west. The offset tail is centred on
+  the row's middle, and the main tail and the loads lie within a sixth of a pitch of it.
+* The offset string's bits are one row of 130 upright w = 1.41 um res_xhigh_po strips at 1.89 um
+  pitch above range 2's capacitors, all in one orientation with a dummy strip at each end, each
+  bit 2^k equal 22.80 um strips in series and each half step one strip. The reference side (XRP1,
+  XRP2) and XRBOT (in seven) are a stack of w = 0.35 um strips along x, with a dummy row at each
+  end, and the 14 unit switches and seven inverters stand in one column beside them.
 * The tail, load and range-2 output sources are one row of 2/2 um pfets; the five range-2 units
   sit in the same row as the five load units, with their switch XMB and the RANGE_B inverter
   beside them.

@@ -833,8 +833,38 @@ core (CI run at commit 3b3fb3f) the largest carry step had a mean of 0.478 mV an
 mV at tt, so mean + 3 sigma reached 0.696 mV at tt, 0.697 mV at ss_cold and 0.746 mV at ff_hot
 (18 samples) against 0.5 mV. The strips are too small for the kit's mismatch of res_xhigh_po, and
 the carry 31 to 32 sets the whole string against the short LSB. The range held (mean - 3 sigma
-10.00 mV at ss_cold, 10.93 mV at tt). This is the first of the step's recorded attempts. The next
-builds each bit from 2^k equal unit strips of larger area, so the carries compare like units.
+10.00 mV at ss_cold, 10.93 mV at tt). This is the first of the step's recorded attempts.
+
+The second attempt widened the bits to w = 1.41 um strips of the same resistances, 20 times the
+area, and drew XMT4 as four units, two in series by two in parallel. Over the ss_cold samples the
+carry's sigma fell from 0.077 to 0.023 mV and the range's from 0.56 to 0.40 mV, because the range
+had been set by the mismatch of the one-unit offset tail against the main tail's three. Three
+further faults came out on the way. The bit lengths had been scaled as multiples of l, not of the
+body's l - 0.0592 um, so the MSB was 1.3% heavy, the carry 31 to 32 a step 7% long, and the half
+units 1.3% light (the first string had the same error). The model bench's reader, which now
+counts squares of the kit's body law, stopped on it. The switches' on-resistance, 1.6% of a unit
+at ss_cold, makes the 31 to 32 carry 4 Ron long and 32 to 33 one Ron short. And with these fixes
+the ss_cold range (mean - 3 sigma 10.19 mV) had less margin than the step (0.456 mV), so the unit
+was lengthened by 3.5% and XRBOT shortened at the same total resistance, which keeps the VREF pin's
+current. Each bit is now 2^k equal 22.80 um strips in series, in the schematic as their sum and
+in the drawn core strip by strip, so the extracted string is binary strip for strip, heads
+included.
+
+On the extracted core (``signoff sim signoff/tia.toml offset_step --corner C --samples 30`` at
+commit 4f33812) the largest step's mean + 3 sigma is 0.467, 0.486 and 0.467 mV at tt, ss_cold and
+ff_hot and the range's mean - 3 sigma 11.12, 10.52 and 11.56 mV, so both rows are met. The
+schematic reads the largest step lower (0.471 mV at ss_cold), because its bits carry two heads
+each where the drawn ones carry two a strip. The core grew from 342 x 87 to 342 x 114 um.
+
+The noise bench's string term
+-----------------------------
+
+The noise bench adds the offset string's thermal noise, scaled by the offset pair's gain, the
+measured step over the step at the pair's gates. Its constant for the step at the gates counted a
+unit against the whole string current, where each of the two branches carries half, so it was
+twice the true step, and the string's noise entered at half its value (about 12 in place of about
+24 fA/rtHz at the worst code). The constant is now the ratio in squares, unit over the branch plus
+twice XRBOT, and the string's k factors were recomputed for the new string by a nodal solve.
 
 False states in offset_step
 ---------------------------

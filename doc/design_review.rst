@@ -399,10 +399,11 @@ temperature and stays open. No requirement was eased.
        1 uA from VREF.
      - serious
      - An auxiliary pair inside the op-amp, its gates on taps of a 9.5 MOhm string from INP; the
-       step is a ratio of lengths and VREF; PAD_TGT follows the VREF pin in the trim bench.
+       step is a ratio of resistances and VREF; PAD_TGT follows the VREF pin in the trim bench.
      - offset_step, offset_monotonic, offset_range (30 samples at each corner),
-       offset_vref_current, offset_noise. offset_step is not met with mismatch (0.70 to 0.75 mV at
-       3 sigma) and stands in signoff/pending.
+       offset_vref_current, offset_noise. offset_step was first missed with mismatch (0.70 to
+       0.75 mV at 3 sigma); with bits of 2^k equal w = 1.41 um strips and a four-unit offset tail
+       it reads 0.467 to 0.486 mV (Design notes, "Offset steps with mismatch").
    * - 38
      - A step derived from the bias scales with absolute temperature, so a -7 mV part moves by
        -1.6 and +1.4 mV after a 27 C trim.

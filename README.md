@@ -9,7 +9,7 @@ MIM capacitor. At production test two binary searches, run by an on-chip compara
 preamplifier ahead of a StrongARM latch) and a small SystemVerilog controller, first trim the
 op-amp's offset with a 6-bit code and then remove the resistor's spread of tens of percent with a
 5-bit code, after which both kept codes are applied as static pins. The offset code shifts the
-op-amp's input by a ratio of string lengths times VREF, about 0.43 mV a step at VOUT, through an
+op-amp's input by a ratio of string resistances times VREF, about 0.40 mV a step at VOUT, through an
 auxiliary input pair, so it holds over temperature and serves both ranges. Range 2 is trimmed by
 the same gain code, because its network is a copy of range 1's at a ninth, built of the same unit.
 Both searches run in range 1 whatever RANGE says, since the controller's HOLD1 holds range 1 from
