@@ -247,7 +247,7 @@ yet and say so. No requirement was eased.
      - An offset step derived from the bias tracks UT, 1.54 times from ss_cold to ff_hot, so five
        bits cannot hold both a step of 0.75 mV and a range of ±10 mV.
      - serious
-     - Six bits, the step a ratio of string lengths and VREF through an auxiliary pair in the
+     - Six bits, the step a ratio of string resistances and VREF through an auxiliary pair in the
        op-amp (finding 37).
      - offset_step, offset_range, offset_drift_cold and offset_drift_hot.
    * - 25
@@ -275,8 +275,8 @@ yet and say so. No requirement was eased.
        channel bench takes about twice the CPU, so the comparator's 90 mismatch runs moved to
        make comparator, whose results are recorded in the datasheet. They came back into CI on
        comp_short, which drives the comparator through the channel's output impedance at about a
-       tenth of a comp run's CPU. With the offset trim each trim run took 450 to 610 s of CPU on
-       the extracted core, and CI is over its 60 minutes (README).
+       tenth of a comp run's CPU. With the offset trim each trim run took 546 to 817 s of CPU on
+       the extracted core, and CI took 151 minutes at commit 79683c9, over its 60 (README).
      - CI time in the README.
    * - 28
      - The offset search decides at VOUT near 0.70 V, where the preamplifier's NMOS pair and tail

@@ -147,28 +147,29 @@ Range 2's rows, with RANGE high on the code that range 1's search keeps, from th
 <!-- end results -->
 
 The generated tables above are from runs before the offset trim. The offset trim's rows below are
-read from the run folders of the CI run at commit 3b3fb3f (`signoff run signoff/tia.toml`, drawn
-core extracted, comparator resized) before that run had ended, the drift row read once that bench had run.
+from the CI run at commit 79683c9 (`signoff run signoff/tia.toml` in `.ci/run` on a clean clone,
+drawn core extracted, bias, mux and comparator as schematics), where every one of the 53 row items
+was met.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Trimmed offset, VOUT − VREF at zero input after both searches (mV) | -2.5 to 2.5 | 0.096 | 0.173 | 0.224 |
-| Trimmed offset, mean ± 3σ of 30 samples (mV) | -2.5 to 2.5 | -1.12 to 1.11 | | |
-| Largest VOUT error at a decision of either search (mV) | ≤ 0.1 | 0.005 | 0.078 | 0.001 |
-| Near-threshold offset decision: error at a decision, VOUT − PAD_TGT after the search (mV) | ≤ 0.1; -2.5 to 2.5 | | 0.0005; 0.083 | |
-| Largest offset step, mean ± 3σ of 30 samples (mV) | ≤ 0.5 | 0.26 to 0.70, not met | 0.25 to 0.70, not met | 0.25 to 0.75 (18 samples), not met |
-| Offset range either side of mid-scale, mean ± 3σ (mV) | ≥ 10 | 10.93 to 13.33 | 10.00 to 13.67 | 11.57 to 13.37 (18 samples) |
-| Input noise at 1 kHz, worst of offset codes 0, 31, 32, 63 (fA/√Hz) | ≤ 136.5 | 123.4 | | |
+| Trimmed offset, VOUT − VREF at zero input after both searches (mV) | -2.5 to 2.5 | 0.085 | 0.166 | 0.218 |
+| Trimmed offset, mean ± 3σ of 30 samples (mV) | -2.5 to 2.5 | -1.36 to 1.37 | | |
+| Largest VOUT error at a decision of either search (mV) | ≤ 0.1 | 0.008 | 0.078 | 0.001 |
+| Near-threshold offset decision: error at a decision, VOUT − PAD_TGT after the search (mV) | ≤ 0.1; -2.5 to 2.5 | | 0.0005; 0.084 | |
+| Largest offset step, mean ± 3σ of 30 samples (mV) | ≤ 0.5 | 0.37 to 0.467 | 0.36 to 0.486 | 0.38 to 0.467 |
+| Smallest offset step, nominal part (mV) | ≥ 0 | 0.391 | 0.389 | 0.395 |
+| Offset range either side of mid-scale, mean ± 3σ (mV) | ≥ 10 | 11.12 to 12.79 | 10.52 to 13.05 | 11.56 to 12.78 |
+| Current from the VREF pin (nA) | ≤ 100 | 73.4 | 53.7 | 98.7 |
+| Input noise at 1 kHz, worst of offset codes 0, 31, 32, 63 (fA/√Hz) | ≤ 136.5 | 123.2 | | |
 | Comparator threshold at 0.70 V, mean ± 3σ of 30 samples (mV) | -1.8 to 1.8 | -1.38 to 1.14 | -1.41 to 1.17 | -1.41 to 1.19 |
-| A -7 mV part trimmed at 27 °C, read at -40 and 85 °C (mV) | -2.5 to 2.5 | 0.44 and -0.12 | | |
-| Model bench: trimmed offset, mean ± 3σ of 1,000 draws (mV) | -2.5 to 2.5 | -1.40 to 1.38 | -1.23 to 1.23 | -1.59 to 1.59 |
-| Model bench: a 3σ part trimmed at 27 °C, read at -40 and 85 °C (mV) | -2.5 to 2.5 | 0.30 and -0.41 | | |
+| A -7 mV part trimmed at 27 °C, read at -40 and 85 °C (mV) | -2.5 to 2.5 | 0.24 and -0.29 | | |
+| Model bench: trimmed offset, worse end of mean ± 3σ of 1,000 draws (mV) | -2.5 to 2.5 | -1.38 | 1.23 | 1.56 |
+| Model bench: a 3σ part trimmed at 27 °C, read at -40 and 85 °C (mV) | -2.5 to 2.5 | 0.50 and -0.25 | | |
 | Model bench: trimmed offset within ±2.5 mV, stretch (%) | ≥ 99.7 | 100.0 | | |
 
-The trimmed offset in range 2 is 3.29, 3.17 and 2.78 nA at tt, ss_cold and ff_hot in the same run.
-The VREF pin draws 72.8 to 73.8 nA at tt over the 30 samples of offset_step in the same run, and
-the power at tt with the offset circuit at mid-scale is 21.53 µW on the schematic (`signoff sim
-signoff/tia.toml power --corner tt --schematic`), with the comparator before and after its resizing.
+The trimmed offset in range 2 is 3.21, 3.12 and 2.72 nA at tt, ss_cold and ff_hot in the same run.
+The power at tt with the offset circuit at mid-scale is 21.44 µW in the same run.
 
 At production test both codes are searched in one TEST session, the offset first:
 
@@ -208,13 +209,13 @@ The channel also holds at four crossings of process, supply, temperature and pas
 of both ranges over the corners, the gain error before and after trim and the power over the range.
 What is not met or not built yet is listed in the pending list, signoff/pending, which CI prints.
 The whole of CI (`.ci/run` on a clean clone with an empty HOME) passed in 44 min at commit ffc8f46,
-before the offset trim. With the offset trim every trim run carries both searches and took 450 to
-610 s of CPU on the extracted core, so the 33 runs of the trim bench alone took the first 47 min of
-the CI run at commit 3b3fb3f on eight cores, and its rows took 96 min. CI is over its aim of 60 min.
-That run's rows ended FAIL on three items: offset_near_settling, whose 0.0005 mV signoff took for a
-unit slip until the bench declared it as printed, and offset_step and offset_range, which stand in
-signoff/pending (a miss with mismatch, and one false state at ff_hot). CI has not been run again
-since those changes.
+before the offset trim. With the offset trim it passed in 151 min at commit 79683c9 on eight cores,
+both configurations ending SIGNOFF PASS: the rows took 119 min and the faults 31 min. Every trim
+run now carries both searches and took 546 to 817 s on the extracted core, whose offset string is
+now 128 strips, so the trim bench's 33 runs spanned 73 min, and the drift bench, a trim and three
+static reads in one deck, ran alone for its last 11 min. CI is over its aim of 60 min. The
+shortening it needs is in the trim runs, whose searches and reads make up most of each deck's
+simulated time, and none of it has been done yet.
 
 Eight planted faults, each a patch in tests/faults whose first lines say that it is a deliberate test
 bug, are applied by signoff to a copy of the project and must each fail a check:
