@@ -48,24 +48,7 @@ while pin < 6
     set points = ( $points $&ramped $&level )
     let index = index + 1
   end
-  if pin = 0
-    alter @vofs0[pwl] = [ $points ]
-  end
-  if pin = 1
-    alter @vofs1[pwl] = [ $points ]
-  end
-  if pin = 2
-    alter @vofs2[pwl] = [ $points ]
-  end
-  if pin = 3
-    alter @vofs3[pwl] = [ $points ]
-  end
-  if pin = 4
-    alter @vofs4[pwl] = [ $points ]
-  end
-  if pin = 5
-    alter @vofs5[pwl] = [ $points ]
-  end
+  alter vofs$&pin pwl = [ $points ]
   let pin = pin + 1
 end
 
