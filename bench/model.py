@@ -107,14 +107,20 @@ def switch_nodes():
     return [f"xcore.{found[index]}" for index in range(5, -1, -1)]
 
 
+def xhigh_size(line):
+    """w and l of one res_xhigh_po instance, the width from the model's _NpNN name or from w=."""
+    model_name = re.search(r"\bsky130_fd_pr__res_xhigh_po(?:_(\d+)p(\d+))?\b", line, re.I)
+    width = re.search(r"\bw=([\d.]+)", line, re.I)
+    length = re.search(r"\bl=([\d.]+)", line, re.I)
+    if not model_name or not length or not (width or model_name[1]):
+        raise ValueError(f"not one res_xhigh_po with its own w and l: {line.strip()}")
+    size = float(f"{model_name[1]}.{model_name[2]}") if model_name[1] else float(width[1])
+    return size, float(length[1])
+
+
 def unit_area():
     """w l of the trim unit, the most common res_xhigh_po in the core, um^2."""
-    sizes = []
-    for match in RESISTOR.finditer(core_devices()):
-        tail = match[3]
-        width = float(f"{match[1]}.{match[2]}") if match[1] else float(re.search(r"\bw=([\d.]+)", tail)[1])
-        length = float(re.search(r"\bl=([\d.]+)", tail)[1])
-        sizes.append((width, length))
+    sizes = [xhigh_size(match[0]) for match in RESISTOR.finditer(core_devices())]
     if not sizes:
         raise ValueError("no res_xhigh_po in tia_core")
     (width, length), _ = collections.Counter(sizes).most_common(1)[0]
@@ -646,15 +652,11 @@ def string_squares(text):
     squares = {}
     for match in STRING.finditer(text):
         name, rest = match[1].lower(), match[2]
-        model_name = re.search(r"\bsky130_fd_pr__res_xhigh_po(?:_(\d+)p(\d+))?\b", rest, re.I)
-        width = re.search(r"\bw=([\d.]+)", rest, re.I)
-        length = re.search(r"\bl=([\d.]+)", rest, re.I)
         if name in squares:
             raise ValueError(f"{name} appears twice in the offset string")
-        if not model_name or not length or not (width or model_name[1]) or re.search(r"\b(m|mult)=", rest, re.I):
-            raise ValueError(f"{name} is not one res_xhigh_po with its own w and l: {rest.strip()}")
-        size = float(width[1]) if width else float(f"{model_name[1]}.{model_name[2]}")
-        squares[name] = spice.xhigh_squares(size, float(length[1]))
+        if re.search(r"\b(m|mult)=", rest, re.I):
+            raise ValueError(f"{name} is multiplied: {rest.strip()}")
+        squares[name] = spice.xhigh_squares(*xhigh_size(rest))
 
     upper = [f"xru{name}" for name in "543210h"]
     lower = [f"xrl{name}" for name in "543210h"]
