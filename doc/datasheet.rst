@@ -1013,7 +1013,8 @@ comparator as schematics), where every row was met.
      - 0.085
      - 0.166
      - 0.218
-   * - Trimmed offset, mean +/- 3 sigma of 30 samples (mV)
+   * - Trimmed offset, mean +/- 3 sigma of 30 samples, noiseless transients without the noise at
+       each decision (mV)
      - -2.5 to 2.5
      - -1.36 to 1.37
      -
@@ -1054,6 +1055,9 @@ comparator as schematics), where every row was met.
      -
      -
 
+VOUT's own noise at an offset decision is comparable to an offset step, and it widens the trimmed
+offset's spread. ngspice's devices make no noise in a transient, so the 30 samples leave it out.
+
 The trimmed offset in range 2 is the same few hundred microvolts at VOUT, so in input current it is
 ten times range 1's. The offset search's trials settle through Cf, because a step of the offset
 moves IN: VOUT first jumps by about eleven times the step and decays with the feedback resistance
@@ -1067,9 +1071,13 @@ Trim sequence
 Both codes are searched once, at production test, in one TEST session: the offset first, with its
 target at VREF, then the gain with the kept offset applied. Each search starts only on a rising
 START after the previous search's DONE (after reset, START already high counts), takes MODE at
-that start, and keeps the other search's code. Only RST_N clears the codes. The tester's CLK runs at
-40 kHz, high for 20 us of each period, because a trial of either search settles through the
+that start, and keeps the other search's code. Only RST_N clears the codes. The tester's CLK runs
+at 40 kHz, high for 20 us of each period, because a trial of either search settles through the
 feedback resistance and Cf (2.6 us at ss_cold) and the comparator decides as CLK falls.
+
+The controller samples START on rising edges of CLK, so after DONE, START must be low at one rising
+edge at least (one CLK period, 25 us) before it rises again. If it is not, no search starts and
+DONE stays high from the previous search.
 
 .. list-table::
    :header-rows: 1

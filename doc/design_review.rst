@@ -411,3 +411,9 @@ temperature and stays open. No requirement was eased.
      - The step is a ratio of components and VREF.
      - offset_drift_cold and offset_drift_hot (a -7 mV part trimmed at 27 C, read at -40 and
        85 C), the model's drift for a 3 sigma part.
+   * - 39
+     - START dropped and raised between two rising CLK edges after DONE starts no search, and
+       TRIM stays 10000.
+     - serious
+     - The Trim sequence states START's low time.
+     - logic_bench, START held high through DONE. A pulse between edges is not run.

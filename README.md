@@ -154,7 +154,7 @@ was met.
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Trimmed offset, VOUT − VREF at zero input after both searches (mV) | -2.5 to 2.5 | 0.085 | 0.166 | 0.218 |
-| Trimmed offset, mean ± 3σ of 30 samples (mV) | -2.5 to 2.5 | -1.36 to 1.37 | | |
+| Trimmed offset, mean ± 3σ of 30 samples, noiseless transients without the noise at each decision (mV) | -2.5 to 2.5 | -1.36 to 1.37 | | |
 | Largest VOUT error at a decision of either search (mV) | ≤ 0.1 | 0.008 | 0.078 | 0.001 |
 | Near-threshold offset decision: error at a decision, VOUT − PAD_TGT after the search (mV) | ≤ 0.1; -2.5 to 2.5 | | 0.0005; 0.084 | |
 | Largest offset step, mean ± 3σ of 30 samples (mV) | ≤ 0.5 | 0.37 to 0.467 | 0.36 to 0.486 | 0.38 to 0.467 |
@@ -164,9 +164,15 @@ was met.
 | Input noise at 1 kHz, worst of offset codes 0, 31, 32, 63 (fA/√Hz) | ≤ 136.5 | 123.2 | | |
 | Comparator threshold at 0.70 V, mean ± 3σ of 30 samples (mV) | -1.8 to 1.8 | -1.38 to 1.14 | -1.41 to 1.17 | -1.41 to 1.19 |
 | A -7 mV part trimmed at 27 °C, read at -40 and 85 °C (mV) | -2.5 to 2.5 | 0.24 and -0.29 | | |
-| Model bench: trimmed offset, worse end of mean ± 3σ of 1,000 draws (mV) | -2.5 to 2.5 | -1.38 | 1.23 | 1.56 |
+| Model bench: trimmed offset, worse end of mean ± 3σ of 1,000 draws, a lower bound (mV) | -2.5 to 2.5 | -1.38 | 1.23 | 1.56 |
 | Model bench: a 3σ part trimmed at 27 °C, read at -40 and 85 °C (mV) | -2.5 to 2.5 | 0.50 and -0.25 | | |
 | Model bench: trimmed offset within ±2.5 mV, stretch (%) | ≥ 99.7 | 100.0 | | |
+
+VOUT's own noise at an offset decision is comparable to an offset step, and it widens the trimmed
+offset's spread. ngspice's devices make no noise in a transient, so the 30 samples leave it out. The
+model bench draws a noise at each decision, but its op-amp noise comes from a .noise in which the
+res_xhigh_po bodies are silent, so it leaves out the offset string's thermal noise and its spread is
+a lower bound.
 
 The trimmed offset in range 2 is 3.21, 3.12 and 2.72 nA at tt, ss_cold and ff_hot in the same run.
 The power at tt with the offset circuit at mid-scale is 21.44 µW in the same run.
@@ -182,8 +188,10 @@ At production test both codes are searched in one TEST session, the offset first
 | 5 | waits for DONE | five decisions, one a period; DONE high, HOLD1 low |
 | 6 | reads TRIM[4:0], applies both codes on TRIM_SET and OFS_SET (OFS_SET5 the inverse of OFS5), lowers TEST | the kept codes reach the channel through the static pins |
 
-A search starts only on a rising START after the previous DONE and takes MODE there, TEST low ends
-either search at once, and only RST_N clears the codes. The datasheet's Trim sequence gives the
+The controller samples START on rising edges of CLK, so after DONE, START must be low at one rising
+edge at least (one CLK period, 25 µs) before it rises again. If it is not, no search starts and DONE
+stays high from the previous search. A search takes MODE at its start, TEST low ends either search
+at once, and only RST_N clears the codes. The datasheet's Trim sequence gives the
 timing that the trim benches run.
 
 The comparator's threshold over mismatch runs in CI on a short bench, comp_short
