@@ -146,10 +146,15 @@ Range 2's rows, with RANGE high on the code that range 1's search keeps, from th
 
 <!-- end results -->
 
-The generated tables above are from runs before the offset trim. The offset trim's rows below are
-from the CI run at commit 79683c9 (`signoff run signoff/tia.toml` in `.ci/run` on a clean clone,
-drawn core extracted, bias, mux and comparator as schematics), where every one of the 53 row items
-was met.
+The generated tables above are from runs before the offset trim. Their untrimmed offset row no
+longer describes the product, because the offset circuit at mid-scale moved its mean. In the CI run
+at commit 067030f (`signoff run signoff/tia.toml` in `.ci/run` on a clean clone, drawn core
+extracted) the current design, with the offset code at mid-scale, gives an untrimmed offset current
+of -3.53 to 1.12 nA (mean ± 3σ of 30 samples at tt, mean -1.21 nA) and an input noise at 1 kHz of
+118.7 to 123.7 fA/√Hz, which leaves out the offset string's thermal noise. The offset trim's rows
+below are from the CI run at commit 79683c9 (`signoff run signoff/tia.toml` in `.ci/run` on a clean
+clone, drawn core extracted, bias, mux and comparator as schematics), where every one of the 53 row
+items was met.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
