@@ -34,9 +34,10 @@ alter @iin[pwl] = steps
 * power-up, the fixture's supply ramping from zero, from an operating point at zero supply. Not
 * with uic, because ngspice would then start the run from the static search's nodesets (IN and
 * VOUT at 0.7 V with the supply at zero).
-* steps of at most 100 ns: a 1 us step across the op-amp's swing from one rail to the other, as
-* IN reaches VREF at power-up, put a node inside the resistor chain at 3 kV in one offset sample
-tran 0.5u 1.12m 0 0.1u
+* steps of at most 250 ns from a first one of 20 ns: a 1 us step across the op-amp's swing from one
+* rail to the other, as IN reaches VREF at power-up, put a node inside the resistor chain at 3 kV in
+* one offset sample, and a first step of 100 ns stopped two offset_step samples in the supply's ramp
+tran 20n 1.12m 0 0.25u
 
 * each plateau read 0.5 us before the next ramp starts
 let current = vector($points)

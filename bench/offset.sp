@@ -18,9 +18,10 @@ alter vt4 dc = $&supply
 * uic starts every node at zero, as at power-up, with no operating point at zero supply. There the
 * solver had put the comparator's preamplifier load at 1.5 MV, where res_xhigh_po's body
 * resistance is negative, in 4 of 30 comp samples at ss_cold
-* steps of at most 100 ns: a 1 us step across the op-amp's swing from one rail to the other, as
-* IN reaches VREF at power-up, put a node inside the resistor chain at 3 kV in one offset sample
-tran 0.1u 200u 0 0.1u uic
+* steps of at most 250 ns from a first one of 20 ns: a 1 us step across the op-amp's swing from one
+* rail to the other, as IN reaches VREF at power-up, put a node inside the resistor chain at 3 kV in
+* one offset sample, and a first step of 100 ns stopped two offset_step samples in the supply's ramp
+tran 20n 200u 0 0.25u uic
 meas tran early avg v(vout) from=170u to=180u
 meas tran late avg v(vout) from=190u to=200u
 meas tran held find v(in) at=200u

@@ -22,7 +22,10 @@ RLEAK IN 0 100g
 * 100 us, which gives the same figures as 150 us at ss_cold.
 * The code pins ramp in 1 us, as a tester's would, and Gear integration is used. Codes changed in
 * zero time set the string's nodes ringing under the trapezoidal rule, and under Gear at steps of
-* 0.5 us they still left some samples with the string below ground and VOUT at a rail.
+* 0.5 us they still left some samples with the string below ground and VOUT at a rail. With the
+* ramps, a largest step of 0.25 us gave every code's level within 0.1 uV of 0.1 us at tt in under
+* half the time, but a first step of 0.1 us stopped 2 of 30 samples at ss_cold with too small a
+* timestep at 4.3 us, in the supply's ramp; a first step of 20 ns carried both through.
 let supply = @vsup[dc]
 alter vt4 dc = $&supply
 compose codes values 0 15 16 31 32 33 47 48 63
@@ -53,7 +56,7 @@ while pin < 6
 end
 
 let until = first + (count - 1)*hold
-tran 0.1u $&until 0 0.1u uic
+tran 20n $&until 0 0.25u uic
 
 let index = 0
 while index < count

@@ -64,8 +64,8 @@ foreach case 1 2 3 4
   compose levels values 0 $first $toggle $first $edge_end $second
   alter @vrange[pwl] = levels
 
-  * steps of at most 100 ns through power-up, as in the inl bench
-  tran 0.5u $finish 0 0.1u
+  * steps of at most 250 ns from a first one of 20 ns through power-up, as in the inl bench
+  tran 20n $finish 0 0.25u
 
   meas tran held find v(in) at=$finish
 

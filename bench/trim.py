@@ -41,7 +41,7 @@ READ_DRAWN2 = (142.5e-6, 152.5e-6)
 
 # VOUT a little before each decision and SPACING before and after it, for the error left at the decision
 BEFORE_DECISION = 0.1e-6
-MAX_STEP = 250e-9
+MAX_STEP = 500e-9
 SPACING = 4.9e-6
 
 # TEST glitches of 200 ns at the pin, each cutting a search that restarts at the next edge with MODE
@@ -119,8 +119,11 @@ XCTL VDD 0 CLK RST_N TEST START MODE COMP SET4 SET3 SET2 SET1 SET0 OSET5 OSET4 O
 CLOAD VOUT 0 2p
 CDONE DONE 0 20f
 
-* the default reltol moves a near-threshold decision of the comparator by millivolts
-.option reltol=1e-5
+* The default reltol moves a near-threshold decision of the comparator by millivolts. At tt, 1e-4
+* with KLU gave the same codes as 1e-5 and every decision level within 2 uV.
+* ngspice's trtol of 1 for XSPICE devices stays: raised to 2 or 3 it moved a gain trial's level
+* by 6 or 11 uV, which the settling rows would read as error.
+.option reltol=1e-4 klu
 """
 
 PINS = ["TEST", "RST", "START", "MODE", "RANGE", *(f"SET{bit}" for bit in range(4, -1, -1)),
@@ -245,7 +248,8 @@ def offset_phase(schedule, near=False):
 * uic starts every node at zero, as at power-up, with no operating point at zero supply. There the
 * solver had put the comparator's preamplifier load at 1.5 MV, where res_xhigh_po's body
 * resistance is negative, in 4 of 30 comp samples at ss_cold. A largest step of 250 ns gave the same
-* codes and levels within 1 uV as 100 ns at tt, in three quarters of the time.
+* codes and levels within 1 uV as 100 ns at tt, in three quarters of the time, and with reltol 1e-4
+* one of 500 ns gave the same codes and every decision level within 1 uV of 250 ns at tt.
 tran 20n {schedule.end:g} 0 {MAX_STEP:g} uic
 let supply = v(vdd)[length(time) - 1]
 set supply = "$&supply"
