@@ -229,7 +229,7 @@ Characteristics
 The table below comes from runs before the offset trim. Its untrimmed offset row no longer
 describes the product, because the offset circuit at mid-scale moved that row's mean, and its
 power and noise rows are from the earlier circuit as well. For these three rows the current design
-gives the figures below, from the CI run at commit 067030f (``signoff run signoff/tia.toml`` in
+gives the figures below, from the CI run at commit 0c8e189 (``signoff run signoff/tia.toml`` in
 ``.ci/run`` on a clean clone, drawn core extracted, bias, mux and comparator as schematics), with
 the offset code at mid-scale (OFS 100000). The noise row leaves out the offset string's thermal
 noise, which the Offset trim table's noise row includes.
@@ -1033,7 +1033,7 @@ the kept code rounds.
 
 The table between the markers above is written by ``make tables``, which needs a schematic run
 that has not been made since the offset trim, so it is empty. The figures below are from the CI
-run at commit 79683c9 (``signoff run signoff/tia.toml``, drawn core extracted, bias, mux and
+run at commit 0c8e189 (``signoff run signoff/tia.toml``, drawn core extracted, bias, mux and
 comparator as schematics), where every row was met.
 
 .. list-table::
@@ -1072,8 +1072,8 @@ comparator as schematics), where every row was met.
      - 11.56
    * - Largest VOUT error at a decision of either search (mV)
      - 0.1 max
-     - 0.008
-     - 0.078
+     - 0.005
+     - 0.080
      - 0.001
    * - Current from the VREF pin (nA)
      - 100 max

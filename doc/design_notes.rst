@@ -885,3 +885,25 @@ checks IN against the reference at the end. All 30 samples at ss_cold on the sch
 ff_hot on the extracted core then gave values (``signoff sim signoff/tia.toml offset_step --corner
 C --samples 30``, commit 14aacb2 with this bench), and the offset_weights fault reads -6.06 mV at
 its swapped carry. The figures of the parts that had settled before moved by under 10 uV.
+
+CI over its time limit
+----------------------
+
+CI at commit 067030f took 253 min on eight cores, and at commit 04b8155 it did not finish within
+the 7200 s that CI is given. Each of the 50 runs of the whole trim sequence (the trim bench's 33,
+glitch, hold, near, drift and the model bench's three) took about 1000 s of CPU, and offset_step's
+93 runs about 70 s each at fixed steps of 0.1 us. Five of six stack samples of a trim run were in
+ngspice's expression evaluator, in the tanh and power terms of the kit's res_xhigh_po body law,
+and 70% of a trim run's steps fall within 1.5 us of a clock edge.
+
+The trim deck now runs at reltol 1e-4 with KLU in place of 1e-5, with steps of at most 500 ns. At
+tt, reltol 1e-4 kept the same codes and every decision level within 2 uV of the 1e-5 run, and
+500 ns steps within 1 uV of 250 ns. ngspice cuts trtol
+to 1 in a circuit with XSPICE devices, and raising it back (``set xtrtol``) to 7, 3 or 2 moved a
+gain trial's level by 39, 11 or 6 uV, which the settling rows read as error, so it stays at 1.
+offset_step, offset, inl, inl2 and range_change now step at most 250 ns. From a first step of
+0.1 us, offset_step stopped at ss_cold samples 10 and 16 with too small a timestep at 4.3 us, in
+the supply's ramp; from a first step of 20 ns all 93 runs gave values. With the code ramps, the
+offset_weights fault now reads its true steps at 250 ns (-5.72 to -5.90 mV at its swapped carries
+in the CI run at commit 0c8e189), where before the ramps 0.25 us left VOUT near ground. That CI
+run passed in 97 min, the rows in 77 and the faults in 19.

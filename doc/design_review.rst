@@ -276,7 +276,10 @@ yet and say so. No requirement was eased.
        make comparator, whose results are recorded in the datasheet. They came back into CI on
        comp_short, which drives the comparator through the channel's output impedance at about a
        tenth of a comp run's CPU. With the offset trim each trim run took 546 to 817 s of CPU on
-       the extracted core, and CI took 151 minutes at commit 79683c9, over its 60 (README).
+       the extracted core, and CI took 151 minutes at commit 79683c9 and 253 at commit 067030f.
+       With looser solver settings and longer steps in the trim deck and the fixed-step benches,
+       the figures as before but for the settling row (3 uV) and range_change (0.11 us), it took
+       97 minutes at commit 0c8e189, still over its 60 (README).
      - CI time in the README.
    * - 28
      - The offset search decides at VOUT near 0.70 V, where the preamplifier's NMOS pair and tail

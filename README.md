@@ -148,19 +148,18 @@ Range 2's rows, with RANGE high on the code that range 1's search keeps, from th
 
 The generated tables above are from runs before the offset trim. Their untrimmed offset row no
 longer describes the product, because the offset circuit at mid-scale moved its mean. In the CI run
-at commit 067030f (`signoff run signoff/tia.toml` in `.ci/run` on a clean clone, drawn core
-extracted) the current design, with the offset code at mid-scale, gives an untrimmed offset current
-of -3.53 to 1.12 nA (mean ± 3σ of 30 samples at tt, mean -1.21 nA) and an input noise at 1 kHz of
-118.7 to 123.7 fA/√Hz, which leaves out the offset string's thermal noise. The offset trim's rows
-below are from the CI run at commit 79683c9 (`signoff run signoff/tia.toml` in `.ci/run` on a clean
-clone, drawn core extracted, bias, mux and comparator as schematics), where every one of the 53 row
-items was met.
+at commit 0c8e189 (`signoff run signoff/tia.toml` in `.ci/run` on a clean clone, drawn core
+extracted, bias, mux and comparator as schematics), where every one of the 53 row items was met,
+the current design, with the offset code at mid-scale, gives an untrimmed offset current of -3.53
+to 1.12 nA (mean ± 3σ of 30 samples at tt, mean -1.21 nA) and an input noise at 1 kHz of 118.7 to
+123.7 fA/√Hz, which leaves out the offset string's thermal noise. The offset trim's rows below are
+from the same run.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Trimmed offset, VOUT − VREF at zero input after both searches (mV) | -2.5 to 2.5 | 0.085 | 0.166 | 0.218 |
 | Trimmed offset, mean ± 3σ of 30 samples, noiseless transients without the noise at each decision (mV) | -2.5 to 2.5 | -1.36 to 1.37 | | |
-| Largest VOUT error at a decision of either search (mV) | ≤ 0.1 | 0.008 | 0.078 | 0.001 |
+| Largest VOUT error at a decision of either search (mV) | ≤ 0.1 | 0.005 | 0.080 | 0.001 |
 | Near-threshold offset decision: error at a decision, VOUT − PAD_TGT after the search (mV) | ≤ 0.1; -2.5 to 2.5 | | 0.0005; 0.084 | |
 | Largest offset step, mean ± 3σ of 30 samples (mV) | ≤ 0.5 | 0.37 to 0.467 | 0.36 to 0.486 | 0.38 to 0.467 |
 | Smallest offset step, nominal part (mV) | ≥ 0 | 0.391 | 0.389 | 0.395 |
@@ -222,13 +221,17 @@ The channel also holds at four crossings of process, supply, temperature and pas
 of both ranges over the corners, the gain error before and after trim and the power over the range.
 What is not met or not built yet is listed in the pending list, signoff/pending, which CI prints.
 The whole of CI (`.ci/run` on a clean clone with an empty HOME) passed in 44 min at commit ffc8f46,
-before the offset trim. With the offset trim it passed in 151 min at commit 79683c9 on eight cores,
-both configurations ending SIGNOFF PASS: the rows took 119 min and the faults 31 min. Every trim
-run now carries both searches and took 546 to 817 s on the extracted core, whose offset string is
-now 128 strips, so the trim bench's 33 runs spanned 73 min, and the drift bench, a trim and three
-static reads in one deck, ran alone for its last 11 min. CI is over its aim of 60 min. The
-shortening it needs is in the trim runs, whose searches and reads make up most of each deck's
-simulated time, and none of it has been done yet.
+before the offset trim. With the offset trim it took 151 min at commit 79683c9 and 253 min at
+commit 067030f on eight cores, when each of the 50 runs of the whole trim sequence took about
+1000 s. At commit 0c8e189 the trim runs use reltol 1e-4 with KLU and steps of up to 500 ns, and
+offset_step, offset, inl, inl2 and range_change steps of up to 250 ns from a first one of 20 ns
+(the design notes, CI over its time limit). CI then passed in 97 min (617 CPU-min), both
+configurations ending SIGNOFF PASS: the rows took 77 min, with each run of the trim bench at 342
+to 465 s of CPU and the glitch bench's longer schedule at 714 to 789 s, and the faults 19 min,
+where r16_half and range_phase each run three trims two at a time. Against the run at 067030f the
+largest VOUT error at a decision moved from 0.008, 0.078 and 0.001 mV to 0.005, 0.080 and
+0.001 mV, and range_change from 16.37 to 16.48 us; every other row printed the same figure or
+moved in its last printed digit. CI is still over its aim of 60 min.
 
 Eight planted faults, each a patch in tests/faults whose first lines say that it is a deliberate test
 bug, are applied by signoff to a copy of the project and must each fail a check:
